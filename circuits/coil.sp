@@ -1,0 +1,2 @@
+.subckt coil tank_p tank_n center
+.ends coil

@@ -1,0 +1,2 @@
+.subckt loop_filter vctrl vtune vss
+.ends loop_filter

@@ -1,0 +1,2 @@
+.subckt output_buffer vcc vdd vss iref_output in_p in_n out
+.ends output_buffer
