@@ -5,9 +5,24 @@ class MeasurementError(ValueError):
     pass
 
 
+def _number(value, what):
+    if isinstance(value, (str, bytes)):
+        raise MeasurementError(f"{what} is not a number: {value!r}")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{what} is not a number: {value!r}") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"{what} is not finite")
+    return value
+
+
 def _waveform(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
+    try:
+        t = np.asarray(t, dtype=float)
+        v = np.asarray(v, dtype=float)
+    except (TypeError, ValueError) as problem:
+        raise MeasurementError(f"the waveform is not numbers: {problem}") from None
     if t.ndim != 1 or v.shape != t.shape:
         raise MeasurementError(f"time and value differ in shape: {t.shape} against {v.shape}")
     if t.size < 2:
@@ -22,6 +37,7 @@ def _waveform(t, v):
 def crossings(t, v, level, edge="rise"):
     """Times at which v crosses level, interpolated linearly between samples."""
     t, v = _waveform(t, v)
+    level = _number(level, "level")
     above = v > level
     if edge == "rise":
         index = np.flatnonzero(~above[:-1] & above[1:])
@@ -77,7 +93,10 @@ def phase_errors(t, ref, fb, level, start=None):
 
 def worst(values):
     """The value of largest magnitude, with its sign."""
-    values = np.asarray(values, dtype=float)
+    try:
+        values = np.ravel(np.asarray(values, dtype=float))
+    except (TypeError, ValueError):
+        raise MeasurementError("the values are not numbers") from None
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasurementError("no finite values to judge")
     return float(values[np.abs(values).argmax()])
@@ -86,6 +105,12 @@ def worst(values):
 def tone_amplitude(t, v, frequency_hz, cycles):
     """Peak amplitude of the component at frequency_hz over the last whole cycles."""
     t, v = _waveform(t, v)
+    frequency_hz = _number(frequency_hz, "frequency")
+    if frequency_hz <= 0:
+        raise MeasurementError("the frequency must be positive")
+    if _number(cycles, "cycle count") < 1 or cycles != int(cycles):
+        raise MeasurementError(f"the cycle count must be a whole number from 1, not {cycles!r}")
+    cycles = int(cycles)
     span = cycles / frequency_hz
     if t[-1] - t[0] < span * (1 - 1e-9):
         raise MeasurementError(f"the waveform is shorter than {cycles} cycles")
@@ -98,14 +123,17 @@ def tone_amplitude(t, v, frequency_hz, cycles):
 
 def spur_dbc(ripple_v, kvco_hz_per_v, fref_hz):
     """Sideband of narrow-band FM from a control ripple of peak ripple_v at fref."""
-    if ripple_v <= 0 or kvco_hz_per_v <= 0 or fref_hz <= 0:
+    values = [_number(value, name) for value, name in
+              ((ripple_v, "ripple"), (kvco_hz_per_v, "gain"), (fref_hz, "reference"))]
+    if min(values) <= 0:
         raise MeasurementError("ripple, gain and reference must be positive")
+    ripple_v, kvco_hz_per_v, fref_hz = values
     return float(20 * np.log10(kvco_hz_per_v * ripple_v / (2 * fref_hz)))
 
 
 def count_cycles(t, v, level, start, stop):
     """Rising edges of v in [start, stop)."""
-    if stop <= start:
+    if not _number(stop, "stop") > _number(start, "start"):
         raise MeasurementError("the counting window is empty")
     edges = crossings(t, v, level, "rise")
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
