@@ -1,0 +1,533 @@
+import csv
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from aalis.measure import MeasurementError, crossings
+from aalis.spice import SimulationError
+
+CODES = 8
+WINDOW_MARGIN = 0.25
+SEARCH_COUNT = 32 * 125e6 / 256
+MAX_STEP = 4e-12
+SETTLE = 3e-9
+MEASURE = 3e-9
+KICK = 0.05
+MIN_CYCLES = 8
+MIN_AMPLITUDE = 0.05
+WORKERS = 2
+
+# A transient with the bias cell sometimes stops at its first steps (timestep too small in the
+# cell's supply detectors, which sit in deep saturation at 2 ua) for one setting and not another.
+# A point that stops so is run again with the next setting; each moves frequency under 0.1 MHz.
+ATTEMPTS = ((2e-3, MAX_STEP), (1e-3, MAX_STEP / 2), (3e-3, MAX_STEP / 2), (1e-3, MAX_STEP),
+            (2e-3, MAX_STEP / 4), (1e-3, 3 * MAX_STEP / 4))
+RETRY_ON = ("timestep too small", "op failed")
+
+# wire loads of the top level, in farads
+WIRES = {"tank_p": 15e-15, "tank_n": 15e-15, "div_p": 15e-15, "div_n": 15e-15, "clk_p": 15e-15,
+         "clk_n": 15e-15, "vtune": 30e-15, "iref_vco": 30e-15, "iref_cml": 45e-15}
+
+PORTS = "vcc vss vtune band2 band1 band0 enable iref_vco tank_p tank_n div_p div_n clk_p clk_n".split()
+TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "npn13G2": 4, "rppd": 3, "cap_cmim": 2, "cparasitic": 2}
+
+# cml input stage standing in for a next block that has no devices yet: a follower into a
+# 200 ua sink, as the divide_by_two's clock input, with its own reference device
+STAND_IN = """.subckt vco_load vcc vss iref in_p in_n
+xqref iref iref eref vss npn13G2 Nx=1
+xrref eref vss vss rppd w=1u l=7.5u
+xqfp vcc in_p follow_p vss npn13G2 Nx=1
+xqfn vcc in_n follow_n vss npn13G2 Nx=1
+xqsp follow_p iref esp vss npn13G2 Nx=2
+xrsp esp vss vss rppd w=2u l=7.5u
+xqsn follow_n iref esn vss npn13G2 Nx=2
+xrsn esn vss vss rppd w=2u l=7.5u
+xcp follow_p vss cparasitic c=20f
+xcn follow_n vss cparasitic c=20f
+.ends vco_load"""
+
+
+def window(vdd, points=5):
+    """Tuning voltages from 0.25 V to vdd - 0.25 V; the middle one of an odd count is vdd / 2."""
+    if points < 2:
+        raise MeasurementError("a tuning window needs at least two points")
+    if vdd <= 2 * WINDOW_MARGIN:
+        raise MeasurementError(f"vdd of {vdd} V leaves no tuning window")
+    return np.linspace(WINDOW_MARGIN, vdd - WINDOW_MARGIN, points)
+
+
+def band_bits(code):
+    """(band2, band1, band0) of a band code, band2 the most significant."""
+    if code not in range(CODES):
+        raise MeasurementError(f"band code {code!r} is outside 0 to {CODES - 1}")
+    return (code >> 2) & 1, (code >> 1) & 1, code & 1
+
+
+def oscillation(t, v, start):
+    """Frequency (Hz) and peak amplitude of the differential tank voltage from start on."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    edges = crossings(t, v, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size < MIN_CYCLES + 1:
+        raise MeasurementError(f"{edges.size} rising zero crossings after {start:.3g} s, "
+                               f"{MIN_CYCLES + 1} needed: the oscillator is not running")
+    inside = t >= start
+    amplitude = 0.5 * (v[inside].max() - v[inside].min())
+    if amplitude < MIN_AMPLITUDE:
+        raise MeasurementError(f"tank amplitude of {amplitude:.3g} V is too small to be an oscillation")
+    return (edges.size - 1) / (edges[-1] - edges[0]), amplitude
+
+
+@dataclass
+class Tuning:
+    """Frequencies (Hz) of band codes over tuning voltages, with what each run also measured."""
+
+    codes: np.ndarray
+    vtune: np.ndarray
+    frequency: np.ndarray
+    amplitude: np.ndarray
+    power: np.ndarray
+    div_swing: np.ndarray
+    clk_swing: np.ndarray
+    lv_voltage: np.ndarray
+    vce: np.ndarray
+
+    def __post_init__(self):
+        self.codes = np.asarray(self.codes, dtype=int)
+        self.vtune = np.asarray(self.vtune, dtype=float)
+        shape = (self.codes.size, self.vtune.size)
+        for name in ("frequency", "amplitude", "power", "div_swing", "clk_swing", "lv_voltage", "vce"):
+            value = np.asarray(getattr(self, name), dtype=float)
+            if value.shape != shape:
+                raise MeasurementError(f"{name} has shape {value.shape}, not {shape}")
+            if not np.all(np.isfinite(value)):
+                raise MeasurementError(f"{name} holds a value that is not finite")
+            setattr(self, name, value)
+        if self.codes.size == 0 or np.any(np.diff(self.codes) <= 0):
+            raise MeasurementError("band codes must rise")
+        if self.vtune.size < 2 or np.any(np.diff(self.vtune) <= 0):
+            raise MeasurementError("tuning voltages must rise, at least two of them")
+        if np.any(self.frequency <= 0):
+            raise MeasurementError("frequencies must be positive")
+
+    def at(self, code):
+        return self.frequency[list(self.codes).index(code)]
+
+
+def _bands(frequency):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 2 or frequency.shape[0] < 2 or frequency.shape[1] < 2:
+        raise MeasurementError(f"a tuning table needs two bands at two voltages at least, not {frequency.shape}")
+    if not np.all(np.isfinite(frequency)):
+        raise MeasurementError("the tuning table holds a value that is not finite")
+    return frequency
+
+
+def overlaps(frequency):
+    """Shared frequency range of each pair of adjacent bands (rows), negative for a gap."""
+    frequency = _bands(frequency)
+    low, high = frequency.min(axis=1), frequency.max(axis=1)
+    return np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])
+
+
+def gains(vtune, frequency):
+    """Slope of each band between adjacent tuning voltages, in Hz/V."""
+    frequency = _bands(frequency)
+    vtune = np.asarray(vtune, dtype=float)
+    if vtune.shape != frequency.shape[1:] or np.any(np.diff(vtune) <= 0):
+        raise MeasurementError("tuning voltages must rise and match the table's columns")
+    return np.diff(frequency, axis=1) / np.diff(vtune)
+
+
+def steps(frequency):
+    """Frequency of each band less that of the next slower band, at every voltage."""
+    frequency = _bands(frequency)
+    return frequency[:-1] - frequency[1:]
+
+
+def reach_margins(vtune, frequency, vdd, count=SEARCH_COUNT):
+    """Each band's reach from vdd / 2 to either window edge, less half its larger step and one count.
+
+    Band search parks vtune at vdd / 2 and keeps a band within half a step plus one count of
+    the target, which the loop must then reach inside the window."""
+    frequency = _bands(frequency)
+    vtune = np.asarray(vtune, dtype=float)
+    middle = np.flatnonzero(np.isclose(vtune, vdd / 2, atol=1e-6))
+    if middle.size != 1 or middle[0] in (0, vtune.size - 1):
+        raise MeasurementError(f"the tuning voltages need vdd / 2 = {vdd / 2:g} V inside the window")
+    middle = middle[0]
+    park = frequency[:, middle]
+    reach = np.minimum(park - frequency[:, 0], frequency[:, -1] - park)
+    step = np.abs(np.diff(park))
+    larger = np.maximum(np.append(step, 0.0), np.insert(step, 0, 0.0))
+    return reach - (larger / 2 + count)
+
+
+def summary(tuning, vdd, rails):
+    """Figures of a tuning table and of the fastest band's runs at the rails (vtune = 0 and vdd)."""
+    frequency = tuning.frequency
+    slope = gains(tuning.vtune, frequency)
+    step = steps(frequency)
+    runs = (tuning, rails)
+    return {
+        "f_low_ghz": frequency.min() / 1e9,
+        "f_high_ghz": frequency.max() / 1e9,
+        "overlap_mhz": overlaps(frequency).min() / 1e6,
+        "f_max_ghz": max(frequency.max(), rails.frequency.max()) / 1e9,
+        "kvco_min_mhz_per_v": slope.min() / 1e6,
+        "kvco_max_mhz_per_v": slope.max() / 1e6,
+        "band_step_min_mhz": step.min() / 1e6,
+        "band_step_max_mhz": step.max() / 1e6,
+        "reach_margin_mhz": reach_margins(tuning.vtune, frequency, vdd).min() / 1e6,
+        "vco_power_mw": tuning.power.max() * 1e3,
+        "tank_amplitude_min_v": tuning.amplitude.min(),
+        "tank_amplitude_max_v": tuning.amplitude.max(),
+        "div_swing_min_v": min(run.div_swing.min() for run in runs),
+        "div_swing_max_v": max(run.div_swing.max() for run in runs),
+        "clk_swing_min_v": min(run.clk_swing.min() for run in runs),
+        "clk_swing_max_v": max(run.clk_swing.max() for run in runs),
+        "lv_voltage_max_v": max(run.lv_voltage.max() for run in runs),
+        "npn_vce_max_v": max(run.vce.max() for run in runs),
+    }
+
+
+def write_table(path, tuning, note=""):
+    """The tuning table as vtune_v and band_N_ghz columns, the form band search reads."""
+    if list(tuning.codes) != list(range(CODES)):
+        raise MeasurementError(f"a tuning table file holds all {CODES} bands")
+    with open(path, "w", newline="") as handle:
+        if note:
+            handle.write(f"# {note}\n")
+        writer = csv.writer(handle)
+        writer.writerow(["vtune_v"] + [f"band_{code}_ghz" for code in tuning.codes])
+        for column, vtune in enumerate(tuning.vtune):
+            writer.writerow([f"{vtune:.4f}"] + [f"{value / 1e9:.5f}" for value in tuning.frequency[:, column]])
+
+
+def read_table(path):
+    """(vtune, frequency in Hz by band code, first comment) from a file that write_table wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = list(csv.reader(line for line in lines if line.strip() and not line.startswith("#")))
+    expected = ["vtune_v"] + [f"band_{code}_ghz" for code in range(CODES)]
+    if not rows or [name.strip() for name in rows[0]] != expected:
+        raise MeasurementError(f"{path}: the header must be {','.join(expected)}")
+    try:
+        table = np.array([[float(value) for value in row] for row in rows[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(expected):
+        raise MeasurementError(f"{path}: needs two rows at least, each of {len(expected)} values")
+    vtune, frequency = table[:, 0], 1e9 * table[:, 1:].T
+    _bands(frequency)
+    if np.any(np.diff(vtune) <= 0) or np.any(frequency <= 0):
+        raise MeasurementError(f"{path}: voltages must rise and frequencies be positive")
+    return vtune, frequency, notes[0] if notes else ""
+
+
+def plot(path, vtune, frequency, title, targets=(3.85e9, 4.03e9)):
+    """Tuning curves of every band, with the coverage targets as dashed lines."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    frequency = _bands(frequency)
+    figure, axes = pyplot.subplots(figsize=(7, 4.8))
+    for code, curve in enumerate(frequency):
+        axes.plot(vtune, curve / 1e9, marker="o", markersize=3, label=f"band {code}")
+    for target in targets:
+        axes.axhline(target / 1e9, color="gray", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
+def subckt_devices(text, name):
+    """(instance, model, nodes) of every kit device in subcircuit name, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, ports, devices = False, None, []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == name:
+            inside, ports = True, words[2:]
+            continue
+        if inside and head == ".ends":
+            break
+        if inside and head.startswith("x"):
+            model = next((word for word in words[1:] if word in TERMINALS), None)
+            if model is None:
+                raise SimulationError(f"{name}: {words[0]} is not a kit device")
+            nodes = words[1:words.index(model)]
+            if len(nodes) != TERMINALS[model]:
+                raise SimulationError(f"{name}: {words[0]} has {len(nodes)} terminals, {model} has {TERMINALS[model]}")
+            devices.append((words[0], model, nodes))
+    if ports is None:
+        raise SimulationError(f"subcircuit {name} is missing")
+    if not devices:
+        raise SimulationError(f"subcircuit {name} holds no devices")
+    return ports, devices
+
+
+def stress_nodes(text, instance="xvco", name="vco", connections=None):
+    """Nodes of the lv MOS and npn devices of a subcircuit as the bench names them."""
+    ports, devices = subckt_devices(text, name)
+    connections = connections or dict(zip(ports, ports))
+
+    def outside(node):
+        if node in ("0", "gnd"):
+            return "0"
+        return connections[node] if node in ports else f"{instance}.{node}"
+
+    mos, npn = [], []
+    for device, model, nodes in devices:
+        mapped = [outside(node) for node in nodes]
+        if model.startswith("sg13_lv"):
+            mos.append((device, mapped))
+        elif model == "npn13G2":
+            npn.append((device, mapped))
+    return mos, npn
+
+
+def stress(columns, mos, npn):
+    """Largest voltage between two terminals of any lv MOS, and largest npn collector-emitter voltage.
+
+    columns maps a node name to its waveform; each result comes with the device that sets it."""
+    def wave(node):
+        if node == "0":
+            return 0.0
+        if node not in columns:
+            raise MeasurementError(f"node {node} was not saved")
+        return columns[node]
+
+    lv, lv_device = 0.0, ""
+    for device, nodes in mos:
+        for first in range(4):
+            for second in range(first + 1, 4):
+                value = float(np.max(np.abs(np.asarray(wave(nodes[first]) - wave(nodes[second])))))
+                if value > lv:
+                    lv, lv_device = value, device
+    vce, vce_device = -np.inf, ""
+    for device, (collector, _base, emitter, _bulk) in npn:
+        value = float(np.max(np.asarray(wave(collector) - wave(emitter))))
+        if value > vce:
+            vce, vce_device = value, device
+    return lv, lv_device, vce, vce_device
+
+
+def _loads(netlist_text, use_blocks):
+    if use_blocks is None:
+        return ["* the other two shares of iref_cml",
+                "xqhalf iref_cml iref_cml ehalf vss npn13G2 Nx=1",
+                "xrhalf ehalf vss vss rppd w=1u l=7.5u",
+                "xqprescaler iref_cml iref_cml eprescaler vss npn13G2 Nx=1",
+                "xrprescaler eprescaler vss vss rppd w=1u l=7.5u"]
+    if not use_blocks:
+        return [STAND_IN,
+                "xdiv_load vcc vss iref_cml div_p div_n vco_load",
+                "xclk_load vcc vss iref_cml clk_p clk_n vco_load"]
+    for block in ("prescaler", "divide_by_two"):
+        subckt_devices(netlist_text, block)
+    return ["* prescaler held at divide by 5",
+            "vmc_high mc_high 0 dc {vcc}",
+            "vmc_low mc_low 0 dc {vcc - 0.3}",
+            "xrmc_p mc_high mc_p vss rppd w=2u l=2.2u",
+            "xrmc_n mc_low mc_n vss rppd w=2u l=2.2u",
+            "xprescaler vcc vss iref_cml div_p div_n mc_p mc_n pre_p pre_n prescaler",
+            "xw_pre_p pre_p vss cparasitic c=8f",
+            "xw_pre_n pre_n vss cparasitic c=8f",
+            "xhalf vcc vss iref_cml clk_p clk_n half_p half_n divide_by_two",
+            "xw_half_p half_p vss cparasitic c=10f",
+            "xw_half_n half_n vss cparasitic c=10f"]
+
+
+BIAS = [
+    "vcc vcc 0 dc {vcc}",
+    "vdd vdd 0 dc {vdd}",
+    "vss vss 0 dc 0",
+    "ven enable 0 dc {vdd}",
+    "xbias vcc vdd vss enable bias_ok iref_vco iref_cml iref_output iref_pump bias",
+    "* reference devices for the currents this bench does not use",
+    "xqout iref_output iref_output eout vss npn13G2 Nx=1",
+    "xrout eout vss vss rppd w=1u l=7.5u",
+    "xqpump iref_pump iref_pump epump vss npn13G2 Nx=1",
+    "xrpump epump vss vss rppd w=1u l=7.5u",
+    "xqquarter iref_cml iref_cml equarter vss npn13G2 Nx=1",
+    "xrquarter equarter vss vss rppd w=1u l=7.5u",
+]
+
+
+def bias_nodeset(workspace):
+    """A .nodeset line from the bias cell's own operating point at this corner.
+
+    The whole bench's operating point does not converge from scratch with the bias cell's
+    start-up leg in it, so its nodes are seeded from a run of the bias cell on reference loads."""
+    lines = BIAS + [
+        "xqvco iref_vco iref_vco evco vss npn13G2 Nx=1",
+        "xrvco evco vss vss rppd w=1u l=7.5u",
+        "xqcml iref_cml iref_cml ecml vss npn13G2 Nx=2",
+        "xrcml ecml vss vss rppd w=2u l=7.5u",
+        ".control", "op", "print all", ".endc",
+    ]
+    figures = workspace.run("vco_bias_op", "\n".join(lines))
+    seeds = {name: value for name, value in figures.items() if name.startswith("xbias.") and name.count(".") == 1}
+    if not seeds:
+        raise SimulationError("the bias cell's operating point printed no nodes")
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(seeds.items()))
+
+
+def fixture(workspace, code, vtune, use_blocks, source="dc", nodeset=""):
+    """Bias cell, oscillator, coil, next stages and wire loads around one band code and vtune."""
+    netlist_text = Path(workspace.netlist).read_text()
+    band2, band1, band0 = band_bits(code)
+    lines = BIAS + [
+        "vvco vcc_vco 0 dc {vcc}",
+        f"vband2 band2 0 dc {band2 * workspace.vdd:g}",
+        f"vband1 band1 0 dc {band1 * workspace.vdd:g}",
+        f"vband0 band0 0 dc {band0 * workspace.vdd:g}",
+    ]
+    if source == "dc":
+        lines += [f"vtune_source tune 0 dc {vtune:g}",
+                  "* the filter's 2 kohm r3",
+                  "xrtune tune vtune vss rppd w=1u l=7.5u"]
+    else:
+        lines += [f"vtune_source vtune 0 dc {vtune:g} ac 1"]
+    lines += ["xvco vcc_vco vss vtune band2 band1 band0 enable iref_vco tank_p tank_n div_p div_n clk_p clk_n vco",
+              "xcoil tank_p tank_n vcc_vco coil"]
+    lines += _loads(netlist_text, use_blocks)
+    for node, value in WIRES.items():
+        if source != "dc" and node == "vtune":
+            continue
+        lines.append(f"xw_{node} {node} vss cparasitic c={value * 1e15:g}f")
+    if nodeset:
+        lines.append(nodeset)
+    return lines
+
+
+def point_body(workspace, name, code, vtune, use_blocks, nodes=(), nodeset="", attempt=0):
+    lines = fixture(workspace, code, vtune, use_blocks, nodeset=nodeset)
+    stop = SETTLE + MEASURE
+    saved = ["v(tank_p)-v(tank_n)", "i(vvco)", "v(div_p)", "v(clk_p)"] + [f"v({node})" for node in nodes]
+    reltol, first_step = ATTEMPTS[attempt]
+    lines += [
+        f".ic v(tank_p)={{vcc+{KICK:g}}} v(tank_n)={{vcc-{KICK:g}}}",
+        f".options method=trap reltol={reltol:g}",
+        ".control",
+        f"tran {first_step:g} {stop:g} 0 {MAX_STEP:g}",
+        f"wrdata {name}.dat " + " ".join(saved),
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def measure_point(workspace, name, vcc, mos, npn, nodes):
+    t, columns = workspace.table(f"{name}.dat")
+    tank, current, div, clk = columns[:4]
+    frequency, amplitude = oscillation(t, tank, SETTLE)
+    inside = t >= SETTLE
+    waves = {node: column[inside] for node, column in zip(nodes, columns[4:])}
+    lv, _, vce, _ = stress(waves, mos, npn)
+    power = -vcc * float(np.mean(current[inside]))
+    if power <= 0:
+        raise MeasurementError(f"{name}: the oscillator draws no current")
+    return dict(frequency=frequency, amplitude=amplitude, power=power,
+                div_swing=float(np.ptp(div[inside])), clk_swing=float(np.ptp(clk[inside])),
+                lv_voltage=lv, vce=vce)
+
+
+def _points(workspace, jobs, use_blocks, workers):
+    text = Path(workspace.netlist).read_text()
+    connections = {port: port for port in PORTS}
+    connections["vcc"] = "vcc_vco"
+    mos, npn = stress_nodes(text, "xvco", "vco", connections)
+    nodes = sorted({node for _, group in mos + npn for node in group} - {"0"})
+    nodeset = bias_nodeset(workspace)
+    names = [f"vco_band{code}_{vtune * 1000:04.0f}mv" for code, vtune in jobs]
+
+    def attempt(job, name):
+        for index in range(len(ATTEMPTS)):
+            try:
+                return workspace.run(name, point_body(workspace, name, *job, use_blocks, nodes, nodeset, index))
+            except SimulationError as error:
+                log = Path(workspace.directory) / f"{name}.log"
+                text = log.read_text(errors="replace").lower() if log.is_file() else ""
+                if not any(sign in text for sign in RETRY_ON) or index == len(ATTEMPTS) - 1:
+                    raise
+                workspace.cpu_seconds[f"{name} attempt {index}"] = workspace.cpu_seconds.pop(name, 0.0)
+                print(f"{name}: {error}; trying again with reltol and first step {ATTEMPTS[index + 1]}",
+                      file=sys.stderr)
+
+    # the first run alone, so a deck that cannot run fails before the rest are spent
+    attempt(jobs[0], names[0])
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        for future in [pool.submit(attempt, job, name) for job, name in zip(jobs[1:], names[1:])]:
+            future.result()
+    return [measure_point(workspace, name, workspace.vcc, mos, npn, nodes) for name in names]
+
+
+def tuning_table(workspace, codes=range(CODES), voltages=None, use_blocks=True, workers=WORKERS):
+    """Run each band code at each tuning voltage (default the window's five) and collect a Tuning."""
+    codes = list(codes)
+    voltages = window(workspace.vdd) if voltages is None else np.asarray(voltages, dtype=float)
+    jobs = [(code, float(vtune)) for code in codes for vtune in voltages]
+    results = _points(workspace, jobs, use_blocks, workers)
+    shape = (len(codes), len(voltages))
+    pick = {key: np.array([result[key] for result in results]).reshape(shape) for key in results[0]}
+    return Tuning(codes=codes, vtune=voltages, **pick)
+
+
+def rail_frequencies(workspace, code=0, use_blocks=True, workers=WORKERS):
+    """A Tuning of one band at vtune = 0 and vtune = vdd, where acquisition can drive it."""
+    return tuning_table(workspace, [code], [0.0, workspace.vdd], use_blocks, workers)
+
+
+def vtune_capacitance(workspace, voltages, frequency=1e6):
+    """Small-signal capacitance (F) into the oscillator's vtune pin, wire excluded, from an AC run.
+
+    The buffers' loads play no part here and are left out, because with them in the operating
+    point does not converge without the transient's initial conditions."""
+    voltages = np.asarray(voltages, dtype=float)
+    if voltages.ndim != 1 or voltages.size == 0:
+        raise MeasurementError("give at least one tuning voltage")
+    lines = fixture(workspace, 0, float(voltages[0]), None, source="ac", nodeset=bias_nodeset(workspace))
+    lines.append(".control")
+    for index, vtune in enumerate(voltages):
+        lines += [
+            f"alter vtune_source dc = {vtune:g}",
+            f"ac lin 1 {frequency:g} {frequency:g}",
+            f"let vtune_capacitance_{index} = imag(-i(vtune_source)) / (2 * pi * {frequency:g})",
+            f"print vtune_capacitance_{index}",
+        ]
+    lines.append(".endc")
+    figures = workspace.run("vco_vtune_ac", "\n".join(lines))
+    values = []
+    for index in range(voltages.size):
+        key = f"vtune_capacitance_{index}"
+        if key not in figures:
+            raise SimulationError(f"the AC run printed no {key}")
+        values.append(figures[key])
+    values = np.array(values)
+    if np.any(values <= 0):
+        raise MeasurementError(f"vtune capacitance is not positive: {values}")
+    return values
