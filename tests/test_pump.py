@@ -1,0 +1,251 @@
+import re
+
+import numpy as np
+import pytest
+
+from aalis import pump
+from aalis.measure import MeasurementError
+from aalis.spice import SimulationError
+
+
+def square(start, width, level=1.0, stop=10e-9, step=1e-12, edge=5e-12, active="high"):
+    """One pulse with linear edges on a uniform grid."""
+    t = np.arange(0.0, stop, step)
+    rise = np.clip((t - start) / edge, 0, 1)
+    fall = np.clip((t - start - width) / edge, 0, 1)
+    v = level * (rise - fall)
+    return t, (v if active == "high" else level - v)
+
+
+def run(skew, charge):
+    return pump.ChargeRun(skew=skew, charge=charge, up_width=200e-12, dn_width=200e-12,
+                          power=0.4e-3, reference_current=100e-6)
+
+
+# charge over a window
+
+def test_charge_of_a_constant_current():
+    t = np.linspace(0, 10e-9, 1001)
+    assert pump.charge_over(t, np.full(t.size, 2e-6), 1e-9, 2e-9) == pytest.approx(2e-15, rel=1e-9)
+
+
+def test_charge_keeps_the_sign_and_interpolates_the_ends():
+    t, v = square(2e-9, 300e-12)
+    current = -200e-6 * v
+    charge = pump.charge_over(t, current, 1.0005e-9, 5.0005e-9)
+    assert charge == pytest.approx(-200e-6 * 300e-12, rel=1e-3)
+    half = pump.charge_over(t, np.full(t.size, 1e-6), 1.0005e-9, 1.5005e-9)
+    assert half == pytest.approx(0.5e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("t, current, start, stop", [
+    ([0, 1e-9, 2e-9], [0, 1], 0, 1e-9),
+    ([0, 2e-9, 1e-9], [0, 1, 2], 0, 1e-9),
+    ([0, 1e-9, 2e-9], [0, np.nan, 2], 0, 1e-9),
+    ([0, 1e-9, 2e-9], [0, 1, 2], 1e-9, 3e-9),
+    ([0, 1e-9, 2e-9], [0, 1, 2], 1.5e-9, 1e-9),
+])
+def test_charge_refuses_garbled_input(t, current, start, stop):
+    with pytest.raises(MeasurementError):
+        pump.charge_over(t, current, start, stop)
+
+
+# pulse widths
+
+def test_width_of_a_high_pulse():
+    t, v = square(3e-9, 200e-12)
+    assert pump.pulse_width(t, v, 0.5, 2e-9) == pytest.approx(200e-12, abs=0.5e-12)
+
+
+def test_width_of_a_low_pulse_is_not_the_gap_around_it():
+    t, v = square(3e-9, 200e-12, active="low")
+    assert pump.pulse_width(t, v, 0.5, 2e-9, active="low") == pytest.approx(200e-12, abs=0.5e-12)
+    with pytest.raises(MeasurementError):
+        pump.pulse_width(t, v, 0.5, 2e-9, active="high")
+
+
+def test_width_refuses_a_missing_pulse_or_polarity():
+    t, v = square(3e-9, 200e-12)
+    with pytest.raises(MeasurementError):
+        pump.pulse_width(t, v, 0.5, 4e-9)
+    with pytest.raises(MeasurementError):
+        pump.pulse_width(t, v, 0.5, 2e-9, active="both")
+
+
+# one charge run read back
+
+def test_charge_run_from_waveforms():
+    vdd = 1.2
+    fixture = pump.Fixture(vdd=vdd, vcc=2.5)
+    edge = pump.FIRST_EDGE + pump.SETTLING_CYCLES * pump.PERIOD
+    t, up = square(edge, 210e-12, stop=edge + pump.PERIOD, step=0.5e-12)
+    _, dn = square(edge + 10e-12, 200e-12, stop=edge + pump.PERIOD, step=0.5e-12)
+    up_b = vdd * (1 - up)
+    current = 200e-6 * (up - dn)
+    columns = [current, up_b, vdd * dn, 0 * t, 0 * t, np.full(t.size, -300e-6), np.full(t.size, 100e-6),
+               np.full(t.size, 0.6), np.full(t.size, 0.6)]
+    result = pump.read_charge_run((t, columns), fixture, 10e-12)
+    assert result.charge == pytest.approx(200e-6 * 10e-12, rel=0.02)
+    assert result.up_width == pytest.approx(210e-12, abs=1e-12)
+    assert result.dn_width == pytest.approx(200e-12, abs=1e-12)
+    assert result.power == pytest.approx(300e-6 * vdd, rel=1e-6)
+
+
+def test_charge_run_refuses_missing_vectors():
+    t = np.linspace(0, 20e-9, 100)
+    with pytest.raises(SimulationError):
+        pump.read_charge_run((t, [t] * 8), pump.Fixture(vdd=1.2, vcc=2.5), 0.0)
+
+
+# zero-charge search
+
+def linear_pump(monkeypatch, offset, slope=180e-6, bend=0.0):
+    calls = []
+
+    def fake(workspace, fixture, vctrl, skew, name):
+        calls.append(skew)
+        error = skew - offset
+        return run(skew, slope * error + bend * error * abs(error))
+    monkeypatch.setattr(pump, "net_charge", fake)
+    return calls
+
+
+@pytest.mark.parametrize("offset", [7e-12, -12e-12])
+def test_search_finds_the_offset_of_either_sign(monkeypatch, offset):
+    calls = linear_pump(monkeypatch, offset, bend=2e3)
+    search = pump.zero_charge_skew(None, pump.Fixture(vdd=1.2, vcc=2.5), 0.25, "test", max_runs=6)
+    assert search.skew == pytest.approx(offset, abs=0.1e-12)
+    assert len(calls) <= 6
+
+
+def test_search_stops_at_its_count(monkeypatch):
+    calls = linear_pump(monkeypatch, 30e-12, bend=2e3)
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_skew(None, pump.Fixture(vdd=1.2, vcc=2.5), 0.25, "test", max_runs=2)
+    assert len(calls) == 2
+
+
+def test_search_refuses_a_reversed_pump(monkeypatch):
+    linear_pump(monkeypatch, 5e-12, slope=-180e-6)
+    with pytest.raises(MeasurementError):
+        pump.zero_charge_skew(None, pump.Fixture(vdd=1.2, vcc=2.5), 0.25, "test")
+
+
+# static phase error over the window's ends
+
+@pytest.mark.parametrize("skews", [(-12e-12, 5e-12), (5e-12, -12e-12)])
+def test_static_phase_error_takes_the_larger_magnitude(skews):
+    searches = [pump.Search(0.25, skew, []) for skew in skews]
+    assert pump.static_phase_error(searches) == pytest.approx(12e-12)
+
+
+@pytest.mark.parametrize("skews", [(), (np.nan, 1e-12)])
+def test_static_phase_error_refuses_missing_skews(skews):
+    with pytest.raises(MeasurementError):
+        pump.static_phase_error([pump.Search(0.25, skew, []) for skew in skews])
+
+
+# pump currents from the forced-vctrl sweeps
+
+class FakeWorkspace:
+    def __init__(self, up, dn, reference=100e-6):
+        self.tables = {"up": up, "dn": dn}
+        self.reference = reference
+
+    def run(self, name, body):
+        assert "charge_pump" in body
+        return {}
+
+    def table(self, name):
+        v = np.linspace(0.2, 1.0, 81)
+        side = "up" if name.endswith("_up.txt") else "dn"
+        return v, [self.tables[side](v), np.full(v.size, self.reference)]
+
+
+def test_currents_come_out_positive_for_both_sides():
+    workspace = FakeWorkspace(lambda v: 190e-6 + 20e-6 * v, lambda v: -(210e-6 + 0 * v))
+    up, dn = pump.pump_currents(workspace, pump.Fixture(vdd=1.2, vcc=2.5), [0.5])
+    assert up[0] == pytest.approx(200e-6)
+    assert dn[0] == pytest.approx(210e-6)
+
+
+def test_currents_refuse_a_dead_bias():
+    workspace = FakeWorkspace(lambda v: 0 * v, lambda v: 0 * v, reference=0.0)
+    with pytest.raises(SimulationError):
+        pump.pump_currents(workspace, pump.Fixture(vdd=1.2, vcc=2.5), [0.5])
+
+
+# ripple at the reference frequency
+
+def test_ripple_ignores_drift_and_scales():
+    t = np.arange(0, 40e-9, 2e-12)
+    tone = 1e-3 * np.sin(2 * np.pi * pump.FREF * t + 0.4)
+    drift = 0.6 + 2e5 * t
+    assert pump.ripple_amplitude(t, drift + tone, pump.FREF, 4) == pytest.approx(1e-3, rel=0.02)
+    assert pump.ripple_amplitude(t, drift + 2 * tone, pump.FREF, 4) == pytest.approx(2e-3, rel=0.02)
+
+
+def test_ripple_refuses_a_short_waveform():
+    t = np.arange(0, 20e-9, 2e-12)
+    with pytest.raises(MeasurementError):
+        pump.ripple_amplitude(t, np.sin(2 * np.pi * pump.FREF * t), pump.FREF, 4)
+
+
+# fixture and decks
+
+def test_fixture_window_and_codes():
+    assert pump.Fixture(vdd=1.14, vcc=2.375).window() == pytest.approx((0.25, 0.89))
+    with pytest.raises(ValueError):
+        pump.Fixture(vdd=1.2, vcc=2.5, code=4)
+
+
+def test_positive_skew_makes_fb_late():
+    deck = pump.charge_deck(pump.Fixture(vdd=1.2, vcc=2.5), 0.25, 30e-12, "out.txt")
+    delays = dict(re.findall(r"^vsrc_(ref|fb) \S+ 0 pulse\(0 \S+ (\S+) ", deck, re.M))
+    assert float(delays["fb"]) - float(delays["ref"]) == pytest.approx(30e-12)
+    assert ".ic v(vctrl)=0.2500" in deck
+
+
+def test_code_bits_reach_the_pump():
+    deck = pump.charge_deck(pump.Fixture(vdd=1.2, vcc=2.5, code=2), 0.6, 0.0, "out.txt")
+    assert "vset_icp1 icp1_set 0 1.2000" in deck
+    assert "vset_icp0 icp0_set 0 0.0000" in deck
+
+
+def test_empty_and_filled_subcircuits(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco a b\n* nothing yet\n.ends vco\n"
+                       ".subckt coil a b c\nl1 a b 1n\n.ends coil\n")
+    assert not pump.subckt_has_devices(netlist, "vco")
+    assert pump.subckt_has_devices(netlist, "coil")
+    assert not pump.subckt_has_devices(netlist, "bias")
+
+
+# device stress
+
+def test_stress_finds_the_worst_pair_and_its_duration():
+    t = np.arange(0, 10e-9, 1e-12)
+    spike = np.where((t > 4e-9) & (t < 4.05e-9), 1.40, 1.20)
+    waves = {"a": spike, "b": np.full(t.size, 0.6), "c": np.zeros(t.size)}
+    devices = [("pfd", "x1", ["a", "c", "0", "0"]), ("pfd", "x2", ["b", "c", "0", "0"])]
+    worst, where, duration = pump.over_limit(t, waves, devices, 1e-9, 9e-9)
+    assert worst == pytest.approx(1.40)
+    assert where == "pfd.x1"
+    assert duration == pytest.approx(50e-12, abs=3e-12)
+
+
+def test_stress_refuses_a_missing_node():
+    t = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        pump.over_limit(t, {"a": t}, [("pfd", "x1", ["a", "b", "0", "0"])], 1e-9, 9e-9)
+
+
+def test_stress_names_detector_and_pump_nodes(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfd vdd vss ref fb up up_b dn dn_b\n"
+                       "xn1 x ref vss vss sg13_lv_nmos w=1u l=0.13u\n.ends pfd\n"
+                       ".subckt charge_pump vdd vss iref_pump up up_b dn dn_b icp1 icp0 hold vctrl\n"
+                       "xp1 vctrl up_b sp vdd sg13_lv_pmos w=1u l=0.13u\n.ends charge_pump\n")
+    devices = pump.lv_devices(netlist)
+    assert devices == [("pfd", "xn1", ["xpfd.x", "ref", "0", "0"]),
+                       ("charge_pump", "xp1", ["vctrl_pump", "up_b", "xpump.sp", "vddp"])]
