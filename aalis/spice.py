@@ -59,15 +59,15 @@ class Workspace:
         log = self.directory / f"{name}.log"
         env = dict(os.environ, OMP_NUM_THREADS="1")
         with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.directory, env=env,
-                                    stdout=handle, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.directory, env=env,
+                                       stdout=handle, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds[name] = usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace")
-        usage = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", text)
-        if usage:
-            self.cpu_seconds[name] = float(usage.group(1))
         problem = check_log(text)
-        if result.returncode != 0 or problem:
-            raise SimulationError(f"{name}: {problem or f'ngspice exit {result.returncode}'} (see {log})")
+        if process.returncode != 0 or problem:
+            raise SimulationError(f"{name}: {problem or f'ngspice exit {process.returncode}'} (see {log})")
         return parse_figures(text)
 
     def run_many(self, jobs, workers=1):

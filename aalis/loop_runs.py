@@ -1,0 +1,209 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from aalis import measure
+from aalis.spice import SimulationError
+
+FREF = 125e6
+REF_BUFFER_DELAY = 40e-12
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def control_lines(levels, vdd):
+    """Static register outputs, each through a kit resistor as a driver's output resistance."""
+    lines = []
+    for name, level in levels.items():
+        lines.append(f"vset_{name} {name}_set 0 {vdd * level:.4f}")
+        lines.append(f"xrset_{name} {name}_set {name} 0 rppd w=1u l=3.5u")
+    return "\n".join(lines)
+
+
+def reference_loads(net, count):
+    """Receivers' npn references on a bias output whose blocks are not in the run."""
+    lines = []
+    for index in range(count):
+        lines.append(f"xqload_{net}_{index} {net} {net} {net}_e{index} 0 npn13G2 Nx=1")
+        lines.append(f"xrload_{net}_{index} {net}_e{index} 0 0 rppd w=1u l=7.5u")
+    return "\n".join(lines)
+
+
+def edge_source(name, rises, period, vdd, edge=50e-12):
+    """A clock with rising edges at the given instants, each high for half a period, through a kit buffer."""
+    points = ["0 0"]
+    for rise in rises:
+        fall = rise + period / 2
+        points += [f"{rise:.6e} 0", f"{rise + edge:.6e} {vdd:.4f}", f"{fall:.6e} {vdd:.4f}", f"{fall + edge:.6e} 0"]
+    return "\n".join([
+        f"vsrc_{name} {name}_src 0 pwl({' '.join(points)})",
+        f"vbuf_{name} {name}_vdd 0 {vdd:.4f}",
+        f"xbuf_{name} {name} {name}_src {name}_vdd 0 sg13g2_buf_4",
+    ])
+
+
+def clock_source(name, period, delay, vdd, edge=50e-12):
+    """A clock from a pulse source through a kit buffer, as the chip's clock tree would give."""
+    high = period / 2 - edge
+    return "\n".join([
+        f"vsrc_{name} {name}_src 0 pulse(0 {vdd:.4f} {delay:.6e} {edge:.3e} {edge:.3e} {high:.6e} {period:.6e})",
+        f"vbuf_{name} {name}_vdd 0 {vdd:.4f}",
+        f"xbuf_{name} {name} {name}_src {name}_vdd 0 sg13g2_buf_4",
+    ])
+
+
+@dataclass
+class Oscillator:
+    """Behavioural oscillator and divider: frequency against vtune, fitted to a measured band."""
+
+    voltages: np.ndarray
+    frequencies: np.ndarray
+    divide: int
+    edge: float = 40e-12
+
+    def frequency(self, vtune):
+        return float(np.interp(vtune, self.voltages, self.frequencies))
+
+    def lock_voltage(self, fref=FREF):
+        target = self.divide * fref
+        order = np.argsort(self.frequencies)
+        if not self.frequencies.min() <= target <= self.frequencies.max():
+            raise SimulationError(f"the band does not reach {target / 1e9:.4f} GHz")
+        return float(np.interp(target, self.frequencies[order], self.voltages[order]))
+
+    def gain(self, vtune):
+        slopes = np.diff(self.frequencies) / np.diff(self.voltages)
+        index = int(np.clip(np.searchsorted(self.voltages, vtune) - 1, 0, slopes.size - 1))
+        return float(slopes[index])
+
+    def netlist(self, delay, vdd, fref=FREF):
+        # fb phase in reference cycles is fref*t plus the oscillator's excess cycles over N,
+        # so the excess integrator holds (f - N*fref) and fb turns it into time
+        table = ", ".join(f"{v:.5f}, {f:.6e}" for v, f in zip(self.voltages, self.frequencies))
+        sharpness = 1 / (2 * np.pi * fref * self.edge)
+        return "\n".join([
+            f"bfrequency frequency 0 v = pwl(v(vtune), {table})",
+            f"bexcess 0 excess i = 1e-12*(v(frequency) - {self.divide * fref:.6e})",
+            "cexcess excess 0 1e-12",
+            f"bdivider fb_ideal 0 v = {vdd / 2:.4f}*(1 + tanh({sharpness:.4f}*sin(2*pi*({fref:.6e}*(time - {delay:.6e})"
+            f" + v(excess)/{self.divide}))))",
+            "xrdivider fb_ideal fb 0 rppd w=1u l=3.5u",
+        ])
+
+
+def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, start=2e-9):
+    """Transistor detector, pump, filter and bias around the behavioural oscillator and divider.
+
+    The oscillator cell stays in the run with enable low, as the vtune node's capacitance."""
+    controls = {"enable": 1, "vco_enable": 0, "hold": 0, "icp1": 0, "icp0": 1}
+    controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
+    return "\n".join([
+        ".include " + str(STDCELLS),
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        control_lines(controls, vdd),
+        "xbias vcc vdd 0 enable bias_ok iref_vco iref_cml iref_output iref_pump bias",
+        reference_loads("iref_cml", 3),
+        reference_loads("iref_output", 1),
+        clock_source("ref", 1 / FREF, start, vdd),
+        "xpfd vdd 0 ref fb up up_b dn dn_b pfd",
+        "xpump vdd 0 iref_pump up up_b dn dn_b icp1 icp0 hold vctrl charge_pump",
+        "xfilter vctrl vtune 0 loop_filter",
+        "xmonitor vdd 0 vtune tune_low tune_high tune_monitor",
+        "xvco vcc 0 vtune band2 band1 band0 vco_enable iref_vco tank_p tank_n div_p div_n clk_p clk_n vco",
+        "xcoil tank_p tank_n vcc coil",
+        "xw_vtune vtune 0 cparasitic c=30f",
+        "xw_vctrl vctrl 0 cparasitic c=15f",
+        "xw_fb fb 0 cparasitic c=20f",
+        oscillator.netlist(start + phase_step, vdd),
+        f".ic v(excess)=0 v(vctrl)={vlock:.5f} v(vtune)={vlock:.5f}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "save v(ref) v(fb) v(vtune) v(vctrl)",
+        f"tran 5p {duration:.6e} 0 200p",
+        "wrdata settling.dat v(ref) v(fb) v(vtune) v(vctrl)",
+        ".endc",
+    ])
+
+
+def cycle_errors(t, ref, fb, vdd, start=0.0):
+    """Phase error at each fb edge (positive: fb late), in seconds."""
+    edges, errors = measure.phase_errors(t, ref, fb, vdd / 2, start=start)
+    return edges, errors
+
+
+def settled_error(edges, errors, cycles=32):
+    """Mean phase error over the last cycles, and its drift from the cycles before them."""
+    if errors.size < 2 * cycles:
+        raise measure.MeasurementError(f"{errors.size} cycles, {2 * cycles} needed to judge settling")
+    last = float(np.mean(errors[-cycles:]))
+    before = float(np.mean(errors[-2 * cycles:-cycles]))
+    return last, abs(last - before)
+
+
+TRANSISTOR_SAVES = ("v(ref) v(fb) v(xpll.tank_p) v(xpll.tank_n) v(vtune) v(xpll.vctrl) v(xpll.xfilter.zero)"
+                    " i(vvcc) i(vvdd) i(vvdd_div) v(xpll.up) v(xpll.dn)")
+
+
+def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e-12):
+    """The whole loop on transistors from preset codes and vtune, with ref rising at ref_rises."""
+    program, swallow = divmod(divide, 4)
+    controls = {"enable": 1, "hold": 0, "icp1": 0, "icp0": 1}
+    controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
+    controls.update({f"p{2 - index}": bit for index, bit in enumerate(bits(program, 3))})
+    controls.update({f"s{2 - index}": bit for index, bit in enumerate(bits(swallow, 3))})
+    ref = edge_source("ref", ref_rises, 1 / FREF, vdd)
+    return "\n".join([
+        ".include " + str(STDCELLS),
+        ".include " + str(Path(__file__).resolve().parent.parent / "circuits" / "pll.sp"),
+        "vvcc vcc 0 {vcc}",
+        "vvdd vdd 0 {vdd}",
+        "vvdd_div vdd_div 0 pwl(0 0 0.1n 0 0.6n {vdd})",
+        control_lines(controls, vdd),
+        ref,
+        "xpll vcc vdd vdd_div 0 enable ref band2 band1 band0 icp1 icp0 hold p2 p1 p0 s2 s1 s0",
+        "+ clk_out bias_ok tune_low tune_high fb vtune pll",
+        "vspine spine_vdd 0 {vdd}",
+        "xspine spine clk_out spine_vdd 0 sg13g2_buf_8",
+        "xw_clk_out clk_out 0 cparasitic c=50f",
+        f".ic v(xpll.vctrl)={vlock:.5f} v(vtune)={vlock:.5f}",
+        "* the latches and registers make the operating point hard to find without more iterations",
+        ".options method=trap itl1=1000 itl2=1000",
+        ".control",
+        "set num_threads=1",
+        f"save {TRANSISTOR_SAVES}",
+        f"tran {step:.3e} {duration:.6e} 0 {step:.3e}",
+        f"wrdata {name}.dat {TRANSISTOR_SAVES}",
+        ".endc",
+    ])
+
+
+def steady_periods(edges, period, tolerance, cycles=3):
+    """True when the last cycles fb periods each lie within tolerance of period."""
+    if edges.size < cycles + 1:
+        return False
+    return bool(np.all(np.abs(np.diff(edges[-cycles - 1:]) - period) <= tolerance))
+
+
+def tank_counts(t, tank, fb_edges):
+    """Oscillator cycles between consecutive fb rising edges."""
+    tank_edges = measure.crossings(t, tank, 0.0, "rise")
+    return np.array([np.count_nonzero((tank_edges >= first) & (tank_edges < second))
+                     for first, second in zip(fb_edges[:-1], fb_edges[1:])])
+
+
+def net_charge(t, zero, start, stop, capacitance):
+    """Charge the pump left in the filter between two instants, from the voltage on C1's node.
+
+    At an instant just before a pulse the filter is nearly quiet, so C1's node carries the charge
+    of the whole filter."""
+    if not start < stop:
+        raise measure.MeasurementError("the charge window is empty")
+    change = np.interp(stop, t, zero) - np.interp(start, t, zero)
+    return float(capacitance * change)
