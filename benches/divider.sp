@@ -106,11 +106,11 @@ foreach case 1 2 3 4
   alterparam s0_code = $&code0
   reset
 
-  * 50 steps an input cycle, until the fourth fb edge after power-up at the latest (4.42 periods)
+  * 50 steps an input cycle, until the fourth fb edge after power-up at the latest (4.19 periods)
   let period = n/frequency
   let step = 1/(50*frequency)
   let counting = 0.6n + 5/frequency
-  let stop = counting + 4.4*period
+  let stop = counting + 4.3*period
   tran $&step $&stop 0 $&step
 
   * count: input cycles between successive fb rising edges, against n
