@@ -106,14 +106,19 @@ class LoopParameters:
 
 def measure(workspace, points=5, workers=2):
     """Oscillator bands, vtune capacitance, pump currents and filter impedance at this corner."""
-    vdd = workspace.vdd
-    window = oscillator.window(vdd, points)
+    window = oscillator.window(workspace.vdd, points)
     tuning = oscillator.tuning_table(workspace, voltages=window, workers=workers)
+    return measure_rest(workspace, tuning, workers)
+
+
+def measure_rest(workspace, tuning, workers=2):
+    """The loop's other parameters, on the tuning voltages of a tuning table already run."""
+    window = tuning.vtune
     c3 = oscillator.vtune_capacitance(workspace, [window[0], window[-1]])
-    fixture = pump.Fixture(vdd=vdd, vcc=workspace.vcc, vco_load=True)
+    fixture = pump.Fixture(vdd=workspace.vdd, vcc=workspace.vcc, vco_load=True)
     icp = pump.current_table(workspace, fixture, window, workers=workers)
     impedance = filter_impedances(workspace, [window[0], window[len(window) // 2], window[-1]])
-    return LoopParameters(vdd, tuning, c3, icp, impedance)
+    return LoopParameters(workspace.vdd, tuning, c3, icp, impedance)
 
 
 def loop_figures(parameters):

@@ -12,6 +12,17 @@ REF_BUFFER_DELAY = 40e-12
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
+PROGRAM = 7
+
+
+def divider_codes(divide):
+    """Program and swallow counts for N = 4P + S, with P = 7 and S from 0 to 4 as the counters take."""
+    swallow = divide - 4 * PROGRAM
+    if not 0 <= swallow <= 4:
+        raise SimulationError(f"N = {divide} needs a swallow count of {swallow}; the counters take 0 to 4 with P = 7")
+    return PROGRAM, swallow
+
+
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
 
@@ -151,9 +162,23 @@ TRANSISTOR_SAVES = ("v(ref) v(fb) v(xpll.tank_p) v(xpll.tank_n) v(vtune) v(xpll.
                     " i(vvcc) i(vvdd) i(vvdd_div) v(xpll.up) v(xpll.dn)")
 
 
-def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e-12):
-    """The whole loop on transistors from preset codes and vtune, with ref rising at ref_rises."""
-    program, swallow = divmod(divide, 4)
+# KLU found the whole loop's operating point at tt, ss and ff where the default sparse solver was
+# still stepping gmin after four minutes, and steps the transient about 15% faster. Its operating
+# point still fails now and then for one setting and not another (band 5 at ff failed unseeded and
+# ran with the bias cell's nodes seeded), so a run that stops is tried again with the next
+# setting: solver, bias cell seeded or not, and first step as a share of the maximum step.
+ATTEMPTS = (("klu", False, 1.0), ("klu", True, 1.0), ("klu", True, 0.25), ("sparse", True, 1.0))
+
+
+def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e-12, attempt=0, nodeset=""):
+    """The whole loop on transistors from preset codes and vtune, with ref rising at ref_rises.
+
+    nodeset seeds the bias cell's nodes, named as inside the pll instance, on the attempts that
+    take a seed."""
+    solver, seeded, first_share = ATTEMPTS[attempt]
+    if seeded and not nodeset:
+        raise SimulationError(f"attempt {attempt} of {name} needs the bias cell's seed")
+    program, swallow = divider_codes(divide)
     controls = {"enable": 1, "hold": 0, "icp1": 0, "icp0": 1}
     controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
     controls.update({f"p{2 - index}": bit for index, bit in enumerate(bits(program, 3))})
@@ -174,11 +199,12 @@ def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e
         "xw_clk_out clk_out 0 cparasitic c=50f",
         f".ic v(xpll.vctrl)={vlock:.5f} v(vtune)={vlock:.5f}",
         "* the latches and registers make the operating point hard to find without more iterations",
-        ".options method=trap itl1=1000 itl2=1000",
+        ".options method=trap itl1=1000 itl2=1000" + (" klu" if solver == "klu" else ""),
+        nodeset if seeded else "",
         ".control",
         "set num_threads=1",
         f"save {TRANSISTOR_SAVES}",
-        f"tran {step:.3e} {duration:.6e} 0 {step:.3e}",
+        f"tran {step * first_share:.3e} {duration:.6e} 0 {step:.3e}",
         f"wrdata {name}.dat {TRANSISTOR_SAVES}",
         ".endc",
     ])

@@ -55,11 +55,13 @@ def _enough(edges, count, what):
     return edges
 
 
-def frequency(t, v, level, start=None):
-    """Mean frequency from the rising edges at or after start."""
+def frequency(t, v, level, start=None, stop=None):
+    """Mean frequency from the rising edges at or after start and at or before stop."""
     edges = crossings(t, v, level, "rise")
     if start is not None:
         edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
     edges = _enough(edges, 3, "frequency")
     return (edges.size - 1) / (edges[-1] - edges[0])
 

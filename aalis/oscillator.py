@@ -21,9 +21,9 @@ MIN_CYCLES = 8
 MIN_AMPLITUDE = 0.05
 WORKERS = 2
 
-# A transient with the bias cell sometimes stops at its first steps (timestep too small in the
-# cell's supply detectors, which sit in deep saturation at 2 ua) for one setting and not another.
-# A point that stops so is run again with the next setting; each moves frequency under 0.1 MHz.
+# A transient with the bias cell sometimes stops at its first steps (timestep too small) for one
+# setting and not another. The first attempt starts from no seed; a point that stops is run again
+# with the bias cell's nodes seeded and the next setting; each moves frequency under 0.1 MHz.
 ATTEMPTS = ((2e-3, MAX_STEP), (1e-3, MAX_STEP / 2), (3e-3, MAX_STEP / 2), (1e-3, MAX_STEP),
             (2e-3, MAX_STEP / 4), (1e-3, 3 * MAX_STEP / 4))
 RETRY_ON = ("timestep too small", "op failed")
@@ -468,7 +468,8 @@ def _points(workspace, jobs, use_blocks, workers):
     def attempt(job, name):
         for index in range(len(ATTEMPTS)):
             try:
-                return workspace.run(name, point_body(workspace, name, *job, use_blocks, nodes, nodeset, index))
+                seed = nodeset if index else ""
+                return workspace.run(name, point_body(workspace, name, *job, use_blocks, nodes, seed, index))
             except SimulationError as error:
                 log = Path(workspace.directory) / f"{name}.log"
                 text = log.read_text(errors="replace").lower() if log.is_file() else ""

@@ -90,7 +90,7 @@ foreach case 1 2 3 4 5 6 7
     alter @vvdd[pwl] = [ 0 0 100n $supply_dd ]
     alter @venable[pwl] = [ 0 0 100n $supply_dd ]
     alter @vvcc[pwl] = [ 0 0 1u 0 101u $supply_cc ]
-    tran 100n 106u 0 50n
+    tran 2n 106u 0 2n
   end
   if $case = 7
     set name = "e, vcc, then vdd and enable"

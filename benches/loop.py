@@ -1,5 +1,6 @@
 import os
 import sys
+import threading
 
 import numpy as np
 
@@ -20,21 +21,24 @@ FREQUENCY_SPAN = 3e-9
 CLEAR_LEAD = 0.5e-9
 CLEAR_DELAY = 0.4e-9
 PRESET_TOLERANCE = 5e6
-PRESETS = 3
+PRESET_SPAN = 12e6
+PRESET_ROUNDS = 2
+RETRY_ON = ("timestep too small", "op failed", "gmin stepping failed", "source stepping failed")
 CYCLES = 10
 
 
-def chosen_band(parameters, divide):
-    result = band_search.search(parameters.bands(), parameters.vdd, band_search.target(divide))
+def chosen_band(tuning, vdd, divide):
+    bands = band_search.Bands(tuning.vtune, tuning.frequency)
+    result = band_search.search(bands, vdd, band_search.target(divide))
     if result.cal_fail:
         raise SimulationError(f"the band search fails for N = {divide} at this corner")
     return result.code
 
 
-def band_curve(workspace, parameters, band):
+def band_curve(workspace, tuning, band):
     """The chosen band at five tuning voltages across the window, adding the points not yet run."""
-    voltages = oscillator.window(parameters.vdd, 5)
-    known = dict(zip(np.round(parameters.tuning.vtune, 6), parameters.tuning.at(band)))
+    voltages = oscillator.window(workspace.vdd, 5)
+    known = dict(zip(np.round(tuning.vtune, 6), tuning.at(band)))
     missing = [vtune for vtune in voltages if round(vtune, 6) not in known]
     extra = oscillator.tuning_table(workspace, codes=[band], voltages=missing)
     known.update(zip(np.round(extra.vtune, 6), extra.at(band)))
@@ -79,30 +83,65 @@ def settling_run(workspace, parameters, curve, divide, band, vlock, rise):
                 t=t, vtune=vtune, edges=edges, errors=errors)
 
 
-def start_up(workspace, parameters, band, divide, vlock, name):
+SEEDS = {}
+SEED_LOCK = threading.Lock()
+
+
+def bias_seed(workspace):
+    """The bias cell's nodes from its own operating point, named as inside the pll instance.
+
+    Run once a bench run, before any runs side by side, as the oscillator's runs use the same deck."""
+    with SEED_LOCK:
+        if workspace.directory not in SEEDS:
+            SEEDS[workspace.directory] = oscillator.bias_nodeset(workspace).replace("v(xbias.", "v(xpll.xbias.")
+        return SEEDS[workspace.directory]
+
+
+def run_whole_loop(workspace, name, *arguments, **options):
+    """A transistor deck, tried again with the next setting if its operating point or first step stops."""
+    attempts = loop_runs.ATTEMPTS
+    seed = ""
+    for attempt in range(len(attempts)):
+        if attempts[attempt][1] and not seed:
+            seed = bias_seed(workspace)
+        try:
+            return workspace.run(name, loop_runs.transistor_deck(*arguments, name, attempt=attempt,
+                                                                 nodeset=seed, **options))
+        except SimulationError as error:
+            log = workspace.directory / f"{name}.log"
+            text = log.read_text(errors="replace").lower() if log.is_file() else ""
+            if attempt == len(attempts) - 1 or not any(sign in text for sign in RETRY_ON):
+                raise
+            kept = workspace.directory / f"{name}_attempt{attempt}.log"
+            log.replace(kept)
+            workspace.cpu_seconds[f"{name} attempt {attempt}"] = workspace.cpu_seconds.pop(name, 0.0)
+            print(f"{name}: {error}; log kept as {kept.name}; trying again with solver, seed and first "
+                  f"step share {attempts[attempt + 1]}", file=sys.stderr)
+
+
+def start_up(workspace, band, divide, vlock, name):
     """Loop on transistors with ref silent, long enough for the first fb edge of the settled oscillator."""
-    workspace.run(name, loop_runs.transistor_deck(parameters.vdd, vlock, band, divide, [], START_UP, name,
-                                                  step=START_UP_STEP))
+    run_whole_loop(workspace, name, workspace.vdd, vlock, band, divide, [], START_UP, step=START_UP_STEP)
     t, columns = workspace.table(f"{name}.dat")
     up, down = columns[-2:]
-    if max(up[0], down[0]) > parameters.vdd / 2:
+    if max(up[0], down[0]) > workspace.vdd / 2:
         raise SimulationError(f"{name}: the detector starts with a pump source on")
     return t, columns
 
 
-def first_fb(parameters, t, columns):
+def first_fb(vdd, t, columns):
     """The first fb edge of the settled oscillator, the oscillator's frequency before it, fb's 20 to
     80% rise time, and the instant at which a ref edge must clear the detector, if one must."""
     fb, tank, up, down = columns[1], columns[2] - columns[3], columns[-2], columns[-1]
-    half = parameters.vdd / 2
+    half = vdd / 2
     edges = measure.crossings(t, fb, half, "rise")
     settled = edges[edges >= OSCILLATOR_SETTLED]
     if settled.size == 0:
         raise SimulationError(f"no fb edge between {OSCILLATOR_SETTLED * 1e9:.0f} and {START_UP * 1e9:.0f} ns")
     first = float(settled[0])
-    frequency = measure.frequency(t, tank, 0.0, start=first - FREQUENCY_SPAN)
-    low = measure.crossings(t, fb, 0.2 * parameters.vdd, "rise")
-    high = measure.crossings(t, fb, 0.8 * parameters.vdd, "rise")
+    frequency = measure.frequency(t, tank, 0.0, start=first - FREQUENCY_SPAN, stop=first)
+    low = measure.crossings(t, fb, 0.2 * vdd, "rise")
+    high = measure.crossings(t, fb, 0.8 * vdd, "rise")
     rise = float(high[high > first][0] - low[low < first][-1])
 
     # counters that power up can pulse fb before the oscillator settles and leave dn set
@@ -115,16 +154,40 @@ def first_fb(parameters, t, columns):
     return first, frequency, rise, clear
 
 
-def preset(workspace, parameters, band, divide, vlock, kvco):
-    """vtune at which the free-running oscillator sits at N fref, and its first settled fb edge there."""
-    for attempt in range(PRESETS):
-        t, columns = start_up(workspace, parameters, band, divide, vlock, f"start_up_{attempt}")
-        first, frequency, rise, clear = first_fb(parameters, t, columns)
-        offset = frequency - divide * FREF
-        if abs(offset) <= PRESET_TOLERANCE:
-            return vlock, first, rise, clear
-        vlock -= offset / kvco
-    raise SimulationError(f"the oscillator is {offset / 1e6:.1f} MHz off after {PRESETS} presets")
+def preset(workspace, band, divide, vlock, kvco):
+    """vtune at which the free-running oscillator sits at N fref, and its first settled fb edge there.
+
+    Three start-up runs side by side bracket the fitted vtune; vtune is then interpolated on their
+    frequencies, and the first fb edge on their edges. A target outside the bracket centres a new
+    round on the estimate. The transistor run checks the frequency that this vtune gives."""
+    goal = divide * FREF
+    step = PRESET_SPAN / kvco
+    for round_ in range(PRESET_ROUNDS):
+        voltages = [vlock - step, vlock, vlock + step]
+        names = [f"start_up_{round_}_{index}" for index in range(len(voltages))]
+        with ThreadPoolExecutor(max_workers=len(voltages)) as pool:
+            runs = list(pool.map(lambda job: start_up(workspace, band, divide, *job),
+                                 zip(voltages, names)))
+        found = [first_fb(workspace.vdd, t, columns) for t, columns in runs]
+        frequencies = np.array([item[1] for item in found])
+        for voltage, (first, frequency, _rise, _clear) in zip(voltages, found):
+            print(f"start-up run at vtune {voltage:.4f} V: {frequency / 1e6:.2f} MHz before the first "
+                  f"fb edge at {first * 1e9:.3f} ns")
+        if np.any(np.diff(frequencies) <= 0):
+            raise SimulationError("the oscillator's frequency does not rise with vtune in the start-up runs")
+        estimate = float(np.interp(goal, frequencies, voltages, left=np.nan, right=np.nan))
+        if np.isnan(estimate):
+            slope = (frequencies[-1] - frequencies[0]) / (voltages[-1] - voltages[0])
+            nearest = int(np.argmin(np.abs(frequencies - goal)))
+            vlock = voltages[nearest] - (frequencies[nearest] - goal) / slope
+            if not 0 < vlock < workspace.vdd:
+                raise SimulationError(f"N fref needs vtune = {vlock:.2f} V, outside the rails, in band {band}")
+            continue
+        nearest = int(np.argmin(np.abs(np.array(voltages) - estimate)))
+        _first, _frequency, rise, clear = found[nearest]
+        first = float(np.interp(estimate, voltages, [item[0] for item in found]))
+        return estimate, first, rise, clear
+    raise SimulationError(f"no bracket of N fref in {PRESET_ROUNDS} rounds of start-up runs")
 
 
 def transistor_run(workspace, parameters, divide, band, vlock, first, clear):
@@ -135,8 +198,7 @@ def transistor_run(workspace, parameters, divide, band, vlock, first, clear):
     if clear is not None:
         rises.insert(0, clear)
     duration = first + (CYCLES + 0.6) * PERIOD
-    workspace.run("transistor", loop_runs.transistor_deck(parameters.vdd, vlock, band, divide, rises,
-                                                          duration, "transistor"))
+    run_whole_loop(workspace, "transistor", parameters.vdd, vlock, band, divide, rises, duration)
     t, (ref, fb, tank_p, tank_n, vtune, vctrl, zero, current_vcc, current_vdd, current_div, up, down) = \
         workspace.table("transistor.dat")
     if max(up[0], down[0]) > parameters.vdd / 2:
@@ -151,7 +213,10 @@ def transistor_run(workspace, parameters, divide, band, vlock, first, clear):
     count_error = int(np.max(np.abs(counts - divide)))
 
     # pump's effect on the phase, less the drift of the oscillator as it ran before the first pulse
-    free_running = measure.frequency(t, tank, 0.0, start=lead - FREQUENCY_SPAN)
+    free_running = measure.frequency(t, tank, 0.0, start=lead - FREQUENCY_SPAN, stop=lead)
+    if abs(free_running - divide * FREF) > PRESET_TOLERANCE:
+        raise SimulationError(f"the transistor run starts {(free_running - divide * FREF) / 1e6:.1f} MHz "
+                              f"from N fref, more than {PRESET_TOLERANCE / 1e6:.0f} MHz: it is not in lock")
     drift = divide / free_running - PERIOD
     correction_phase = (errors[-1] - errors[0]) - CYCLES * drift
     quiet = 2e-9
@@ -161,7 +226,7 @@ def transistor_run(workspace, parameters, divide, band, vlock, first, clear):
     correction = 1 if (np.sign(charge) == right and np.sign(correction_phase) == -right) else -1
 
     inside = (t >= edges[0]) & (t <= edges[-1])
-    supply = current_vcc * parameters.vcc + (current_vdd + current_div) * parameters.vdd
+    supply = current_vcc * workspace.vcc + (current_vdd + current_div) * workspace.vdd
     power = -np.trapezoid(supply[inside], t[inside]) / (t[inside][-1] - t[inside][0])
     return dict(count_error=count_error, counts=counts, correction=correction, charge=charge,
                 correction_phase=correction_phase, drift=drift, first=errors[0], last=errors[-1],
@@ -171,12 +236,19 @@ def transistor_run(workspace, parameters, divide, band, vlock, first, clear):
 def main():
     divide = int(os.environ.get("AALIS_N", "32"))
     workspace = Workspace()
-    parameters = characterise.measure(workspace, points=3)
-    band = chosen_band(parameters, divide)
-    curve = band_curve(workspace, parameters, band)
+    tuning = oscillator.tuning_table(workspace, voltages=oscillator.window(workspace.vdd, 3), workers=3)
+    band = chosen_band(tuning, workspace.vdd, divide)
+    curve = band_curve(workspace, tuning, band)
     fitted = fitted_oscillator(curve, divide, edge=0.0)
-    vlock, first, rise, clear = preset(workspace, parameters, band, divide, fitted.lock_voltage(),
-                                       fitted.gain(fitted.lock_voltage()))
+
+    bias_seed(workspace)
+
+    # the pump, filter and vtune node are measured while the start-up runs find the preset
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        rest = pool.submit(characterise.measure_rest, workspace, tuning)
+        presets = pool.submit(preset, workspace, band, divide, fitted.lock_voltage(),
+                              fitted.gain(fitted.lock_voltage()))
+        parameters, (vlock, first, rise, clear) = rest.result(), presets.result()
     print(f"preset: band {band}, vtune {vlock:.4f} V, first fb edge at {first * 1e9:.3f} ns, "
           f"fb rise {rise * 1e12:.0f} ps")
 
@@ -204,11 +276,13 @@ def main():
           f"detector cleared after power-up: {transistor['cleared']}")
 
     seconds = workspace.cpu_seconds
-    transistor_runs = ["transistor"] + [key for key in seconds if key.startswith("start_up")]
-    emit("settling_cpu_s", seconds["settling"])
-    emit("transistor_cpu_s", sum(seconds[key] for key in transistor_runs))
-    emit("blocks_cpu_s", sum(value for key, value in seconds.items()
-                             if key != "settling" and key not in transistor_runs))
+    groups = {"settling": ("settling",), "transistor": ("transistor",), "start_up": ("start_up",)}
+    spent = {group: sum(value for key, value in seconds.items() if key.startswith(prefixes))
+             for group, prefixes in groups.items()}
+    emit("settling_cpu_s", spent["settling"])
+    emit("transistor_cpu_s", spent["transistor"])
+    emit("start_up_cpu_s", spent["start_up"])
+    emit("blocks_cpu_s", sum(seconds.values()) - sum(spent.values()))
     return 0
 
 

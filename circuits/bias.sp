@@ -83,14 +83,24 @@ xrstart start_b base vss rppd w=0.5u l=19u b=1 $ 20 kohm, about 20 ua into q1
 * always above the vcc at which the outputs come within 3% of their final values
 xrvcc0 vcc vcc_tap vss rppd w=0.5u l=22.4u b=12 $ 154 kohm, 10 ua
 xrvcc1 vcc_tap vss vss rppd w=0.5u l=22.7u b=7 $ 96 kohm, vcc above 2.05 v at 25 c
-xqvcc vcc_low vcc_tap vcc_emitter vss npn13G2 Nx=1 $ sinks the 2 ua reference above the threshold
+xqvcc vcc_mirror vcc_tap vcc_emitter vss npn13G2 Nx=1 $ draws more than the 2 ua reference above the threshold
 xrvccemitter vcc_emitter vss vss rppd w=0.5u l=18.8u b=4 $ 50 kohm, 0.1 v ptat flattens the vbe threshold
-xmvccref vcc_low sense vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 ua ptat reference
+xmvccdiode vcc_mirror vcc_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the collector 0.6 v below vdd, so xqvcc never saturates
+xmvcccopy vcc_ok vcc_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1:1 copy of the npn current
+xmvccsink vcc_ok sink_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 ua ptat reference, wins below the threshold
+xmvcclowp vcc_low vcc_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
+xmvcclown vcc_low vcc_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
 xrvdd0 vdd vdd_tap vss rppd w=0.5u l=19.6u b=4 $ 50 kohm, 5 ua
 xrvdd1 vdd_tap vss vss rppd w=0.5u l=23.8u b=15 $ 190 kohm, vdd above 1.0 v at 25 c
-xqvdd vdd_low vdd_tap vdd_emitter vss npn13G2 Nx=1 $ sinks the 2 ua reference above the threshold
+xqvdd vdd_mirror vdd_tap vdd_emitter vss npn13G2 Nx=1 $ draws more than the 2 ua reference above the threshold
 xrvddemitter vdd_emitter vss vss rppd w=0.5u l=18.8u b=4 $ 50 kohm, as the vcc detector
-xmvddref vdd_low sense vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 ua ptat reference
+xmvdddiode vdd_mirror vdd_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as on the vcc side
+xmvddcopy vdd_ok vdd_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as on the vcc side
+xmvddsink vdd_ok sink_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as on the vcc side
+xmvddlowp vdd_low vdd_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
+xmvddlown vdd_low vdd_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
+xmsinkfeed sink_ref sense vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 ua ptat from the core sense
+xmsinkdiode sink_ref sink_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ turns it into the detectors' sink reference
 
 * settling delay
 xmdelay settle sense vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ 1 ua into 1 pf, 0.4 us after the currents settle

@@ -131,7 +131,7 @@ The change under review fixed the band search's end codes, the retry direction, 
    * - 18
      - The transistor run passes out of lock: an oscillator a band step slow, a divider at 31 for n = 32, or a detector that starts with up asserted still gives ten fb edges and an up charge, and the loop corrects only 63 ps of a 100 ps error in ten cycles, less than a 5 MHz offset drifts.
      - serious
-     - The count is the tank cycles between consecutive fb edges, which must equal N in every period. ref is placed 100 ps before an fb edge only once the start-up run shows steady fb periods, and the correction is judged on the phase change less the drift of the free-running start-up run, as well as on the sign of the net charge.
+     - The count is the tank cycles between consecutive fb edges, which must equal N in every period. ref is placed 100 ps before an fb edge only once a start-up run on transistors, with ref silent, shows the free-running tank within 5 MHz of N fref before its first fb edge after 6 ns (up to three presets of vtune), and the correction is judged on the phase change less the drift of the free-running start-up run, as well as on the sign of the net charge.
      - Loop bench, transistor run.
    * - 19
      - The bias bench never has enable high before vcc arrives, which the controller's vcc-late case makes possible. A start-up leg kicked on the enable edge then leaves the core off.
@@ -142,7 +142,7 @@ The change under review fixed the band search's end codes, the retry direction, 
      - A single lv PMOS output on vcc would see 1.45 V (iref_cml) to 2.2 V (iref_pump) from source to drain.
      - moderate
      - Every bias output is a cascoded pair of lv PMOS, each in its own n-well, with its cascode gate from a tap of vcc.
-     - Bias bench at ff, which checks the largest voltage across each lv device.
+     - circuits/bias.sp, where every stack from vcc has three lv devices. No bench yet prints the largest voltage across each lv device of the bias cell; that check stands in signoff/pending (lv_overstress).
    * - 21
      - The shared 300 uA iref_cml gives the prescaler 300 uA in a bench without the dividers, so the divider bench would judge a prescaler three times faster.
      - moderate
@@ -167,7 +167,7 @@ The change under review fixed the band search's end codes, the retry direction, 
      - With a constant-gm tail the CML swing scales with absolute temperature by 1.71 from -40 to 125 C, more than the 0.25 to 0.4 V window allows.
      - minor
      - The CML swing window is taken as 0.24 to 0.43 V.
-     - Divider, output and vco benches at ss and ff.
+     - The vco bench prints the smallest and largest div and clk swings at each corner, and the divider bench drives the prescaler with a 0.25 V swing. Neither judges the window; no row holds it.
    * - 26
      - After lock a 100 K warm-up drives vtune out of the window, and both the loss-of-lock restart and the retry rule act on it.
      - minor
@@ -176,5 +176,5 @@ The change under review fixed the band search's end codes, the retry direction, 
    * - 27
      - The settling run's wording left out the 1/N of the behavioural divider, the state of the vco instance and the divider fit.
      - minor
-     - The integrator holds the excess cycles of f(vtune) - N fref and fb's phase adds them divided by N. The oscillator cell stays disabled in the run as the vtune load (its R3 C3 pole costs about 1.6 degrees). fb's edges take their rise time from the divider chain measured in the same run.
+     - The integrator holds the excess cycles of f(vtune) - N fref and fb's phase adds them divided by N. The oscillator cell stays disabled in the run as the vtune load (its R3 C3 pole costs about 1.6 degrees). fb's edges take their 20 to 80% rise time from the divider chain in the same bench run's transistor start-up run.
      - Loop bench, settling run.

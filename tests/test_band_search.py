@@ -9,6 +9,8 @@ from aalis.band_search import (Bands, BandError, acquire, band_margin, reach, re
 CASES = Path(__file__).resolve().parent / "cases"
 EVEN = CASES / "bands_even.csv"
 SUPPLIES = (1.14, 1.2, 1.26)
+# a table from an oscillator run spans that run's window only, so it is swept at its own supply
+CASE_SUPPLIES = {"bands_vco_tt.csv": (1.2,)}
 COUNT_ERRORS = (-1, 0, 1)
 
 # interior misses of the swept target, by case, vdd and count error
@@ -157,7 +159,7 @@ def test_bad_target_raises(even):
 
 def sweep_cases():
     for path in sorted(CASES.glob("bands_*.csv")):
-        for vdd in SUPPLIES:
+        for vdd in CASE_SUPPLIES.get(path.name, SUPPLIES):
             for count_error in COUNT_ERRORS:
                 reason = SWEEP_MISSES.get((path.name, vdd, count_error))
                 marks = [pytest.mark.xfail(reason=reason, strict=True)] if reason else []

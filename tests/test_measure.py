@@ -108,6 +108,17 @@ def test_frequency_counts_only_edges_after_start():
     assert frequency(t, v, 0.5) == pytest.approx(10 / 75e-9, rel=1e-6)
 
 
+def test_frequency_counts_only_edges_before_stop():
+    slow_t, slow_v = pulses(10e-9, 5e-9, 5)
+    fast_t, fast_v = pulses(5e-9, 2.5e-9, 6)
+    t = np.concatenate([slow_t, slow_t[-1] + fast_t[1:]])
+    v = np.concatenate([slow_v, fast_v[1:]])
+    assert frequency(t, v, 0.5, stop=45e-9) == pytest.approx(100e6, rel=1e-6)
+    assert frequency(t, v, 0.5, start=50e-9, stop=70e-9) == pytest.approx(200e6, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        frequency(t, v, 0.5, start=40e-9, stop=50e-9)
+
+
 def test_frequency_needs_three_edges():
     t, v = pulses(10e-9, 5e-9, 2)
     with pytest.raises(MeasurementError):
