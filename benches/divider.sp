@@ -67,7 +67,9 @@ xw_iref_cml iref_cml 0 cparasitic c=45f
 xw_iref_output iref_output 0 cparasitic c=30f
 xw_iref_pump iref_pump 0 cparasitic c=30f
 
-.options method=trap klu
+* 1 tohm from every node to ground (1 pa at 1 v): without it the operating point with the bias
+* cell's mirrored supply detectors stopped at tt, gmin and source stepping both failing
+.options method=trap klu rshunt=1e12
 
 .control
 set num_threads=1

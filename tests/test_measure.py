@@ -99,20 +99,21 @@ def test_frequency_of_a_sine():
     assert frequency(t, v, 0.0) == pytest.approx(125e6, rel=1e-6)
 
 
-def test_frequency_counts_only_edges_after_start():
+def two_rates():
+    """Five 100 MHz pulses, then six at 200 MHz."""
     slow_t, slow_v = pulses(10e-9, 5e-9, 5)
     fast_t, fast_v = pulses(5e-9, 2.5e-9, 6)
-    t = np.concatenate([slow_t, slow_t[-1] + fast_t[1:]])
-    v = np.concatenate([slow_v, fast_v[1:]])
+    return np.concatenate([slow_t, slow_t[-1] + fast_t[1:]]), np.concatenate([slow_v, fast_v[1:]])
+
+
+def test_frequency_counts_only_edges_after_start():
+    t, v = two_rates()
     assert frequency(t, v, 0.5, start=50e-9) == pytest.approx(200e6, rel=1e-6)
     assert frequency(t, v, 0.5) == pytest.approx(10 / 75e-9, rel=1e-6)
 
 
 def test_frequency_counts_only_edges_before_stop():
-    slow_t, slow_v = pulses(10e-9, 5e-9, 5)
-    fast_t, fast_v = pulses(5e-9, 2.5e-9, 6)
-    t = np.concatenate([slow_t, slow_t[-1] + fast_t[1:]])
-    v = np.concatenate([slow_v, fast_v[1:]])
+    t, v = two_rates()
     assert frequency(t, v, 0.5, stop=45e-9) == pytest.approx(100e6, rel=1e-6)
     assert frequency(t, v, 0.5, start=50e-9, stop=70e-9) == pytest.approx(200e6, rel=1e-6)
     with pytest.raises(MeasurementError):
