@@ -107,10 +107,13 @@ class Oscillator:
         ])
 
 
-def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, start=2e-9):
+def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, start=2e-9, attempt=0,
+                  nodeset=""):
     """Transistor detector, pump, filter and bias around the behavioural oscillator and divider.
 
-    The oscillator cell stays in the run with enable low, as the vtune node's capacitance."""
+    The oscillator cell stays in the run with enable low, as the vtune node's capacitance. attempt
+    and nodeset (the bias cell's nodes as a .nodeset line) are as for transistor_deck."""
+    solver, first_share, seed = attempt_setting(attempt, nodeset)
     controls = {"enable": 1, "vco_enable": 0, "hold": 0, "icp1": 0, "icp0": 1}
     controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
     return "\n".join([
@@ -133,11 +136,12 @@ def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, 
         "xw_fb fb 0 cparasitic c=20f",
         oscillator.netlist(start + phase_step, vdd),
         f".ic v(excess)=0 v(vctrl)={vlock:.5f} v(vtune)={vlock:.5f}",
-        ".options method=trap",
+        ".options method=trap" + (" klu" if solver == "klu" else ""),
+        seed,
         ".control",
         "set num_threads=1",
         "save v(ref) v(fb) v(vtune) v(vctrl)",
-        f"tran 5p {duration:.6e} 0 200p",
+        f"tran {5e-12 * first_share:.3e} {duration:.6e} 0 200p",
         "wrdata settling.dat v(ref) v(fb) v(vtune) v(vctrl)",
         ".endc",
     ])
@@ -164,20 +168,31 @@ TRANSISTOR_SAVES = ("v(ref) v(fb) v(xpll.tank_p) v(xpll.tank_n) v(vtune) v(xpll.
 
 # KLU found the whole loop's operating point at tt, ss and ff where the default sparse solver was
 # still stepping gmin after four minutes, and steps the transient about 15% faster. Its operating
-# point still fails now and then for one setting and not another (band 5 at ff failed unseeded and
-# ran with the bias cell's nodes seeded), so a run that stops is tried again with the next
-# setting: solver, bias cell seeded or not, and first step as a share of the maximum step.
-ATTEMPTS = (("klu", False, 1.0), ("klu", True, 1.0), ("klu", True, 0.25), ("sparse", True, 1.0))
+# point still fails now and then for one setting and not another (band 5 at ff failed with the
+# bias cell's nodes free and ran with them seeded; at ss only held ones served), so a run that
+# stops is tried again with the next setting: solver, the bias cell's nodes free, held (.ic,
+# released at the first step) or seeded (.nodeset), and first step as a share of the maximum
+# step. Held at ss, the bias nodes moved under 1 mV in the 6 ns after release (base 0.6466 V
+# throughout, iref_vco within 0.7 mV).
+ATTEMPTS = (("klu", "free", 1.0), ("klu", "held", 1.0), ("klu", "seeded", 1.0), ("klu", "seeded", 0.25),
+            ("sparse", "seeded", 1.0))
+
+
+def attempt_setting(attempt, nodeset):
+    """Solver, first step share and the line that holds or seeds the bias cell, for one attempt."""
+    solver, bias_nodes, first_share = ATTEMPTS[attempt]
+    if bias_nodes != "free" and not nodeset.startswith(".nodeset "):
+        raise SimulationError(f"attempt {attempt} needs the bias cell's nodes as a .nodeset line")
+    seed = {"free": "", "seeded": nodeset, "held": ".ic " + nodeset[len(".nodeset "):]}[bias_nodes]
+    return solver, first_share, seed
 
 
 def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e-12, attempt=0, nodeset=""):
     """The whole loop on transistors from preset codes and vtune, with ref rising at ref_rises.
 
-    nodeset seeds the bias cell's nodes, named as inside the pll instance, on the attempts that
-    take a seed."""
-    solver, seeded, first_share = ATTEMPTS[attempt]
-    if seeded and not nodeset:
-        raise SimulationError(f"attempt {attempt} of {name} needs the bias cell's seed")
+    nodeset (a .nodeset line) holds the bias cell's nodes, named as inside the pll instance, for
+    the attempts that seed or hold them."""
+    solver, first_share, seed = attempt_setting(attempt, nodeset)
     program, swallow = divider_codes(divide)
     controls = {"enable": 1, "hold": 0, "icp1": 0, "icp0": 1}
     controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
@@ -200,7 +215,7 @@ def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e
         f".ic v(xpll.vctrl)={vlock:.5f} v(vtune)={vlock:.5f}",
         "* the latches and registers make the operating point hard to find without more iterations",
         ".options method=trap itl1=1000 itl2=1000" + (" klu" if solver == "klu" else ""),
-        nodeset if seeded else "",
+        seed,
         ".control",
         "set num_threads=1",
         f"save {TRANSISTOR_SAVES}",

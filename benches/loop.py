@@ -15,13 +15,12 @@ PHASE_STEP = 1e-9
 FB_EDGE_SPAN = 1.386
 PRESET_ERROR = 100e-12
 START_UP = 15e-9
-START_UP_STEP = 2e-12
 OSCILLATOR_SETTLED = 6e-9
 FREQUENCY_SPAN = 3e-9
 CLEAR_LEAD = 0.5e-9
 CLEAR_DELAY = 0.4e-9
 PRESET_TOLERANCE = 5e6
-PRESET_SPAN = 12e6
+PRESET_SPAN = 7e6
 PRESET_ROUNDS = 2
 RETRY_ON = ("timestep too small", "op failed", "gmin stepping failed", "source stepping failed")
 CYCLES = 10
@@ -68,8 +67,10 @@ def settling_run(workspace, parameters, curve, divide, band, vlock, rise):
     loop = loop_model.Loop(pump_current_at(parameters, vlock), behavioural.gain(vlock), divide,
                            parameters.impedance_near(vlock))
     duration = settling_duration(loop, PHASE_STEP)
-    workspace.run("settling", loop_runs.settling_deck(behavioural, parameters.vdd, behavioural.lock_voltage(),
-                                                      band, PHASE_STEP, duration))
+    def deck(attempt, nodeset):
+        return loop_runs.settling_deck(behavioural, parameters.vdd, behavioural.lock_voltage(), band,
+                                       PHASE_STEP, duration, attempt=attempt, nodeset=nodeset)
+    run_ladder(workspace, "settling", deck, "xbias")
     t, (ref, fb, vtune, _vctrl) = workspace.table("settling.dat")
     edges, errors = loop_runs.cycle_errors(t, ref, fb, parameters.vdd, start=2e-9)
     settled, drift = loop_runs.settled_error(edges, errors)
@@ -87,26 +88,25 @@ SEEDS = {}
 SEED_LOCK = threading.Lock()
 
 
-def bias_seed(workspace):
-    """The bias cell's nodes from its own operating point, named as inside the pll instance.
+def bias_seed(workspace, instance="xpll.xbias"):
+    """The bias cell's nodes from its own operating point as a .nodeset line, named under instance.
 
     Run once a bench run, before any runs side by side, as the oscillator's runs use the same deck."""
     with SEED_LOCK:
         if workspace.directory not in SEEDS:
-            SEEDS[workspace.directory] = oscillator.bias_nodeset(workspace).replace("v(xbias.", "v(xpll.xbias.")
-        return SEEDS[workspace.directory]
+            SEEDS[workspace.directory] = oscillator.bias_nodeset(workspace)
+        return SEEDS[workspace.directory].replace("v(xbias.", f"v({instance}.")
 
 
-def run_whole_loop(workspace, name, *arguments, **options):
-    """A transistor deck, tried again with the next setting if its operating point or first step stops."""
+def run_ladder(workspace, name, deck, instance, first=0):
+    """Run deck(attempt, nodeset) from attempt first on, trying the next setting while its operating
+    point or first step stops; the attempt that ran."""
     attempts = loop_runs.ATTEMPTS
-    seed = ""
-    for attempt in range(len(attempts)):
-        if attempts[attempt][1] and not seed:
-            seed = bias_seed(workspace)
+    for attempt in range(first, len(attempts)):
+        seed = bias_seed(workspace, instance) if attempts[attempt][1] != "free" else ""
         try:
-            return workspace.run(name, loop_runs.transistor_deck(*arguments, name, attempt=attempt,
-                                                                 nodeset=seed, **options))
+            workspace.run(name, deck(attempt, seed))
+            return attempt
         except SimulationError as error:
             log = workspace.directory / f"{name}.log"
             text = log.read_text(errors="replace").lower() if log.is_file() else ""
@@ -115,18 +115,29 @@ def run_whole_loop(workspace, name, *arguments, **options):
             kept = workspace.directory / f"{name}_attempt{attempt}.log"
             log.replace(kept)
             workspace.cpu_seconds[f"{name} attempt {attempt}"] = workspace.cpu_seconds.pop(name, 0.0)
-            print(f"{name}: {error}; log kept as {kept.name}; trying again with solver, seed and first "
-                  f"step share {attempts[attempt + 1]}", file=sys.stderr)
+            print(f"{name}: {error}; log kept as {kept.name}; trying again with solver, bias nodes "
+                  f"and first step share {attempts[attempt + 1]}", file=sys.stderr)
+
+
+def run_whole_loop(workspace, name, vlock, band, divide, rises, duration, first=0):
+    """The whole loop on transistors, by the attempt ladder; the attempt that ran."""
+    def deck(attempt, nodeset):
+        return loop_runs.transistor_deck(workspace.vdd, vlock, band, divide, rises, duration, name,
+                                         attempt=attempt, nodeset=nodeset)
+    return run_ladder(workspace, name, deck, "xpll.xbias", first)
 
 
 def start_up(workspace, band, divide, vlock, name):
-    """Loop on transistors with ref silent, long enough for the first fb edge of the settled oscillator."""
-    run_whole_loop(workspace, name, workspace.vdd, vlock, band, divide, [], START_UP, step=START_UP_STEP)
+    """Loop on transistors with ref silent, long enough for the first fb edge of the settled oscillator.
+
+    Its deck, step and attempt are the transistor run's, so that run repeats it exactly until its
+    first ref edge."""
+    attempt = run_whole_loop(workspace, name, vlock, band, divide, [], START_UP)
     t, columns = workspace.table(f"{name}.dat")
     up, down = columns[-2:]
     if max(up[0], down[0]) > workspace.vdd / 2:
         raise SimulationError(f"{name}: the detector starts with a pump source on")
-    return t, columns
+    return t, columns, attempt
 
 
 def first_fb(vdd, t, columns):
@@ -155,42 +166,41 @@ def first_fb(vdd, t, columns):
 
 
 def preset(workspace, band, divide, vlock, kvco):
-    """vtune at which the free-running oscillator sits at N fref, and its first settled fb edge there.
+    """vtune at which the free-running oscillator sits within the tolerance of N fref, the first
+    settled fb edge there, fb's rise time, the clearing edge if one is needed, and the attempt.
 
-    Three start-up runs side by side bracket the fitted vtune; vtune is then interpolated on their
-    frequencies, and the first fb edge on their edges. A target outside the bracket centres a new
-    round on the estimate. The transistor run checks the frequency that this vtune gives."""
+    Three start-up runs side by side span the fitted vtune, and the one nearest N fref is kept as it
+    ran, since the counters' power-up can move the first fb edge by whole prescaler cycles from one
+    vtune to the next. When none is within the tolerance, a new round is centred on the vtune
+    interpolated (or extrapolated) on their frequencies."""
     goal = divide * FREF
     step = PRESET_SPAN / kvco
     for round_ in range(PRESET_ROUNDS):
         voltages = [vlock - step, vlock, vlock + step]
         names = [f"start_up_{round_}_{index}" for index in range(len(voltages))]
         with ThreadPoolExecutor(max_workers=len(voltages)) as pool:
-            runs = list(pool.map(lambda job: start_up(workspace, band, divide, *job),
-                                 zip(voltages, names)))
-        found = [first_fb(workspace.vdd, t, columns) for t, columns in runs]
+            runs = list(pool.map(lambda job: start_up(workspace, band, divide, *job), zip(voltages, names)))
+        found = [first_fb(workspace.vdd, t, columns) for t, columns, _attempt in runs]
         frequencies = np.array([item[1] for item in found])
         for voltage, (first, frequency, _rise, _clear) in zip(voltages, found):
             print(f"start-up run at vtune {voltage:.4f} V: {frequency / 1e6:.2f} MHz before the first "
                   f"fb edge at {first * 1e9:.3f} ns")
         if np.any(np.diff(frequencies) <= 0):
             raise SimulationError("the oscillator's frequency does not rise with vtune in the start-up runs")
-        estimate = float(np.interp(goal, frequencies, voltages, left=np.nan, right=np.nan))
-        if np.isnan(estimate):
-            slope = (frequencies[-1] - frequencies[0]) / (voltages[-1] - voltages[0])
-            nearest = int(np.argmin(np.abs(frequencies - goal)))
-            vlock = voltages[nearest] - (frequencies[nearest] - goal) / slope
-            if not 0 < vlock < workspace.vdd:
-                raise SimulationError(f"N fref needs vtune = {vlock:.2f} V, outside the rails, in band {band}")
-            continue
-        nearest = int(np.argmin(np.abs(np.array(voltages) - estimate)))
-        _first, _frequency, rise, clear = found[nearest]
-        first = float(np.interp(estimate, voltages, [item[0] for item in found]))
-        return estimate, first, rise, clear
-    raise SimulationError(f"no bracket of N fref in {PRESET_ROUNDS} rounds of start-up runs")
+        nearest = int(np.argmin(np.abs(frequencies - goal)))
+        if abs(frequencies[nearest] - goal) <= PRESET_TOLERANCE:
+            first, _frequency, rise, clear = found[nearest]
+            return voltages[nearest], first, rise, clear, runs[nearest][2]
+        slope = (frequencies[-1] - frequencies[0]) / (voltages[-1] - voltages[0])
+        vlock = voltages[nearest] - (frequencies[nearest] - goal) / slope
+        step = min(step, PRESET_SPAN / slope)
+        if not 0 < vlock < workspace.vdd:
+            raise SimulationError(f"N fref needs vtune = {vlock:.2f} V, outside the rails, in band {band}")
+    raise SimulationError(f"no start-up run within {PRESET_TOLERANCE / 1e6:.0f} MHz of N fref in "
+                          f"{PRESET_ROUNDS} rounds")
 
 
-def transistor_run(workspace, parameters, divide, band, vlock, first, clear):
+def transistor_run(workspace, parameters, divide, band, vlock, first, clear, attempt):
     # ref leads the first settled fb edge, less the ref buffer's delay; one earlier edge clears a
     # detector that the counters' power-up left with dn set
     lead = first - PRESET_ERROR - loop_runs.REF_BUFFER_DELAY
@@ -198,7 +208,10 @@ def transistor_run(workspace, parameters, divide, band, vlock, first, clear):
     if clear is not None:
         rises.insert(0, clear)
     duration = first + (CYCLES + 0.6) * PERIOD
-    run_whole_loop(workspace, "transistor", parameters.vdd, vlock, band, divide, rises, duration)
+    ran = run_whole_loop(workspace, "transistor", vlock, band, divide, rises, duration, first=attempt)
+    if ran != attempt:
+        print(f"transistor run: its operating point needed attempt {ran}, the start-up run's was {attempt}",
+              file=sys.stderr)
     t, (ref, fb, tank_p, tank_n, vtune, vctrl, zero, current_vcc, current_vdd, current_div, up, down) = \
         workspace.table("transistor.dat")
     if max(up[0], down[0]) > parameters.vdd / 2:
@@ -248,32 +261,41 @@ def main():
         rest = pool.submit(characterise.measure_rest, workspace, tuning)
         presets = pool.submit(preset, workspace, band, divide, fitted.lock_voltage(),
                               fitted.gain(fitted.lock_voltage()))
-        parameters, (vlock, first, rise, clear) = rest.result(), presets.result()
+        parameters, (vlock, first, rise, clear, attempt) = rest.result(), presets.result()
     print(f"preset: band {band}, vtune {vlock:.4f} V, first fb edge at {first * 1e9:.3f} ns, "
-          f"fb rise {rise * 1e12:.0f} ps")
+          f"fb rise {rise * 1e12:.0f} ps, attempt {attempt}")
 
-    # the two runs share nothing, so they run side by side
+    # the two runs share nothing, so they run side by side; each reports what it can
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling_job = pool.submit(settling_run, workspace, parameters, curve, divide, band, vlock, rise)
-        transistor_job = pool.submit(transistor_run, workspace, parameters, divide, band, vlock, first, clear)
-        settling, transistor = settling_job.result(), transistor_job.result()
+        jobs = {"transistor": pool.submit(transistor_run, workspace, parameters, divide, band, vlock, first,
+                                          clear, attempt),
+                "settling": pool.submit(settling_run, workspace, parameters, curve, divide, band, vlock, rise)}
+        failures = {}
+        for key, job in jobs.items():
+            try:
+                job.result()
+            except (SimulationError, measure.MeasurementError) as error:
+                failures[key] = error
 
-    emit("settling_error_ps", abs(settling["settled"]) * 1e12)
-    emit("model_error_pct", settling["agreement"])
-    print(f"settling run: {settling['duration'] * 1e6:.2f} us from a first error of "
-          f"{settling['first'] * 1e12:.1f} ps")
-    np.savetxt(workspace.directory / "settling_errors.csv",
-               np.column_stack([settling["edges"], settling["errors"]]), delimiter=",",
-               header="fb_edge_s,phase_error_s", comments="")
-
-    emit("transistor_count_error", transistor["count_error"])
-    emit("transistor_correction", transistor["correction"])
-    emit("power_mw", transistor["power"] * 1e3)
-    emit("transistor_charge_fc", transistor["charge"] * 1e15)
-    emit("transistor_phase_change_ps", transistor["correction_phase"] * 1e12)
-    print(f"transistor run: errors {transistor['first'] * 1e12:.1f} to {transistor['last'] * 1e12:.1f} ps, "
-          f"free-running drift {transistor['drift'] * 1e12:.2f} ps a cycle, counts {transistor['counts'].tolist()}, "
-          f"detector cleared after power-up: {transistor['cleared']}")
+    if "transistor" not in failures:
+        transistor = jobs["transistor"].result()
+        emit("transistor_count_error", transistor["count_error"])
+        emit("transistor_correction", transistor["correction"])
+        emit("power_mw", transistor["power"] * 1e3)
+        emit("transistor_charge_fc", transistor["charge"] * 1e15)
+        emit("transistor_phase_change_ps", transistor["correction_phase"] * 1e12)
+        print(f"transistor run: errors {transistor['first'] * 1e12:.1f} to {transistor['last'] * 1e12:.1f} ps, "
+              f"free-running drift {transistor['drift'] * 1e12:.2f} ps a cycle, "
+              f"counts {transistor['counts'].tolist()}, detector cleared after power-up: {transistor['cleared']}")
+    if "settling" not in failures:
+        settling = jobs["settling"].result()
+        emit("settling_error_ps", abs(settling["settled"]) * 1e12)
+        emit("model_error_pct", settling["agreement"])
+        print(f"settling run: {settling['duration'] * 1e6:.2f} us from a first error of "
+              f"{settling['first'] * 1e12:.1f} ps")
+        np.savetxt(workspace.directory / "settling_errors.csv",
+                   np.column_stack([settling["edges"], settling["errors"]]), delimiter=",",
+                   header="fb_edge_s,phase_error_s", comments="")
 
     seconds = workspace.cpu_seconds
     groups = {"settling": ("settling",), "transistor": ("transistor",), "start_up": ("start_up",)}
@@ -283,7 +305,9 @@ def main():
     emit("transistor_cpu_s", spent["transistor"])
     emit("start_up_cpu_s", spent["start_up"])
     emit("blocks_cpu_s", sum(seconds.values()) - sum(spent.values()))
-    return 0
+    for key, error in failures.items():
+        print(f"{key} run failed: {error}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ def oscillator(monkeypatch, frequency_at, first_at):
 
     def start_up(workspace, band, divide, vlock, name):
         seen.append(vlock)
-        return vlock, None
+        return vlock, None, 1
 
     def first_fb(vdd, vlock, _columns):
         return first_at(vlock), frequency_at(vlock), 80e-12, None
@@ -25,18 +25,21 @@ def oscillator(monkeypatch, frequency_at, first_at):
     return seen
 
 
-def test_preset_interpolates_vtune_and_first_edge(monkeypatch):
-    seen = oscillator(monkeypatch, lambda v: 4.0e9 + 200e6 * (v - 0.55), lambda v: 7e-9 - 2e-9 * (v - 0.55))
-    vlock, first, rise, clear = loop.preset(Workspace(), 2, 32, 0.5, 200e6)
-    assert vlock == pytest.approx(0.55, abs=1e-9)
-    assert first == pytest.approx(7e-9, abs=1e-15)
-    assert len(seen) == 3 and rise == 80e-12 and clear is None
+def test_preset_keeps_the_start_up_run_nearest_n_fref_as_it_ran(monkeypatch):
+    # the first edge jumps by two oscillator cycles between neighbouring runs, as the counters' power-up can
+    seen = oscillator(monkeypatch, lambda v: 4.0e9 + 200e6 * (v - 0.53),
+                      lambda v: 7.2e-9 if v < 0.52 else 6.7e-9)
+    vlock, first, rise, clear, attempt = loop.preset(Workspace(), 2, 32, 0.5, 200e6)
+    assert vlock == pytest.approx(0.535)
+    assert first == 6.7e-9
+    assert (rise, clear, attempt) == (80e-12, None, 1)
+    assert len(seen) == 3
 
 
-def test_preset_centres_a_second_round_when_the_target_is_outside(monkeypatch):
+def test_preset_centres_a_second_round_when_none_is_near(monkeypatch):
     seen = oscillator(monkeypatch, lambda v: 4.0e9 + 200e6 * (v - 0.8), lambda v: 7e-9)
-    vlock, _first, _rise, _clear = loop.preset(Workspace(), 2, 32, 0.5, 200e6)
-    assert vlock == pytest.approx(0.8, abs=1e-6)
+    vlock, _first, _rise, _clear, _attempt = loop.preset(Workspace(), 2, 32, 0.5, 200e6)
+    assert vlock == pytest.approx(0.8, abs=0.025)
     assert len(seen) == 6
 
 
@@ -44,7 +47,7 @@ def test_preset_fails_on_a_falling_curve_or_no_bracket(monkeypatch):
     oscillator(monkeypatch, lambda v: 4.0e9 - 200e6 * (v - 0.5), lambda v: 7e-9)
     with pytest.raises(SimulationError):
         loop.preset(Workspace(), 2, 32, 0.5, 200e6)
-    oscillator(monkeypatch, lambda v: 4.0e9 + 1e6 * (v - 3.0), lambda v: 7e-9)
+    oscillator(monkeypatch, lambda v: 4.0e9 + 1e6 * (v - 10.0), lambda v: 7e-9)
     with pytest.raises(SimulationError):
         loop.preset(Workspace(), 2, 32, 0.5, 200e6)
 
@@ -92,9 +95,9 @@ def waveforms(first, lead, pull, charge_sign, divide=32, skip=None):
 def transistor_figures(monkeypatch, pull, charge_sign, skip=None):
     first = 7e-9
     lead = first - loop.PRESET_ERROR - loop.loop_runs.REF_BUFFER_DELAY
-    monkeypatch.setattr(loop, "run_whole_loop", lambda *arguments, **options: None)
+    monkeypatch.setattr(loop, "run_whole_loop", lambda *arguments, **options: 0)
     workspace = RunWorkspace(waveforms(first, lead, pull, charge_sign, skip=skip))
-    return loop.transistor_run(workspace, Parameters(), 32, 2, 0.6, first, None)
+    return loop.transistor_run(workspace, Parameters(), 32, 2, 0.6, first, None, 0)
 
 
 def test_transistor_run_reads_a_right_correction_count_and_power(monkeypatch):
@@ -118,9 +121,9 @@ def test_transistor_run_counts_a_short_cycle(monkeypatch):
 def test_transistor_run_refuses_a_start_out_of_lock(monkeypatch):
     first = 7e-9
     lead = first - loop.PRESET_ERROR - loop.loop_runs.REF_BUFFER_DELAY
-    monkeypatch.setattr(loop, "run_whole_loop", lambda *arguments, **options: None)
+    monkeypatch.setattr(loop, "run_whole_loop", lambda *arguments, **options: 0)
     t, columns = waveforms(first, lead, 0.0, +1)
     slow = np.sin(2 * np.pi * 3.99e9 * t)
     columns = (*columns[:2], slow / 2, -slow / 2, *columns[4:])
     with pytest.raises(SimulationError):
-        loop.transistor_run(RunWorkspace((t, columns)), Parameters(), 32, 2, 0.6, first, None)
+        loop.transistor_run(RunWorkspace((t, columns)), Parameters(), 32, 2, 0.6, first, None, 0)

@@ -20,7 +20,26 @@ The prescaler divides by 5 while the swallow counter runs and by 4 after it, so 
 
 The figures below come from `signoff sim signoff/aalis.toml BENCH --corner C` runs of the schematic netlists on this commit's circuits (each bench includes the bias cell and the blocks it names; every netlist carries junction areas and estimated wire loads, nothing is extracted). "Model" marks a figure of the phase-domain model whose parameters were measured by transistor runs in the same bench run. Figures at ss and ff that no such run made are left blank here; CI (`make test`) runs every bench at every corner.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Bench, netlist |
+|---|---|---|---|---|---|
+| vco_low | ≤ 3.85 GHz | 3.655 met | | 3.828 met | vco, schematic |
+| vco_high | ≥ 4.03 GHz | 4.248 met | | 4.453 met | vco, schematic |
+| vco_overlap | ≥ 40 MHz | 88.7 met | | 107.8 met | vco, schematic |
+| vco_max | ≤ 5.0 GHz | 4.261 met | | 4.472 met | vco, schematic |
+| divider_count | 0 cycles | 0 met | 0 met | 0 met | divider, schematic |
+| modulus_timing | ≥ 0 ps | 394 met | 224 met | 501 met | divider, schematic |
+| bias_startup | ≤ 2 µs | 0.592 met | 0.569 met | 0.568 met | bias, schematic |
+| tune_monitor | ≤ 50 mV | 5.2 met (5 samples) | | | monitor, schematic |
+| static_phase_error | ≤ 40 ps | 13.1 met (5 samples) | | 7.9 met (5 samples) | pump, schematic |
+| spur | ≤ −40 dBc | −89.1 met | | −92.9 met | spur, schematic |
+| duty_cycle | 48 to 52% | 49.71 to 50.03 met (5 samples) | | | output, schematic |
+| bandwidth_low | ≥ 1.2 MHz | 1.83 met | 1.76 met | 1.78 met | model, on transistor block runs |
+| bandwidth_high | ≤ 3.0 MHz | 3.17 missed | 2.79 met | 3.35 missed | model, on transistor block runs |
+| phase_margin | ≥ 55° | 63.0 met | 63.1 met | 62.9 met | model, on transistor block runs |
+| band_search | ≥ 0 MHz | 62.5 met | 41.8 met | 42.7 met | model, on transistor block runs |
+| lock_time | ≤ 20 µs | 13.3 met | 13.3 met | 13.3 met | model, on transistor block runs |
+| jitter | ≤ 1.5 ps | not estimated | | | model (make noise not built) |
+LOOP_ROWS
 
 Random jitter and the jitter budget are not estimated yet (`make noise` is not built), so the jitter rows stand in signoff/pending. The loop bench records the CPU time of each of its runs:
 
