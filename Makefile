@@ -1,22 +1,30 @@
 CORNER ?= tt
 N ?= 32
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# the benches' commands (python3 -m benches....) run with the project's own environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: loop test pytest signoff plots tables noise loop-full prescaler-gds datasheet
 
-loop:
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest
+
+loop: $(PYTHON)
 	AALIS_N=$(N) signoff sim signoff/aalis.toml loop --corner $(CORNER)
 
 test: pytest signoff
 
-pytest:
+pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(PYTHON)
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-plots:
+plots: $(PYTHON)
 	$(PYTHON) -m aalis.plots
 
 tables noise loop-full prescaler-gds datasheet:

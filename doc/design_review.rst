@@ -131,7 +131,7 @@ The change under review fixed the band search's end codes, the retry direction, 
    * - 18
      - The transistor run passes out of lock: an oscillator a band step slow, a divider at 31 for n = 32, or a detector that starts with up asserted still gives ten fb edges and an up charge, and the loop corrects only 63 ps of a 100 ps error in ten cycles, less than a 5 MHz offset drifts.
      - serious
-     - The count is the tank cycles between consecutive fb edges, which must equal N in every period. ref is placed 100 ps before an fb edge only once a start-up run on transistors, with ref silent, shows the free-running tank within 5 MHz of N fref before its first fb edge after 6 ns (up to three presets of vtune), and the correction is judged on the phase change less the drift of the free-running start-up run, as well as on the sign of the net charge.
+     - The count is the tank cycles between consecutive fb edges, which must equal N in every period. ref is placed 100 ps before an fb edge only once a start-up run on transistors, with ref silent and the transistor run's step, shows the free-running tank within 5 MHz of N fref before its first fb edge after 6 ns; the transistor run repeats that start-up run up to its first ref edge and checks the frequency again, and the correction is judged on the phase change less the drift of the free-running start-up run, as well as on the sign of the net charge.
      - Loop bench, transistor run.
    * - 19
      - The bias bench never has enable high before vcc arrives, which the controller's vcc-late case makes possible. A start-up leg kicked on the enable edge then leaves the core off.
