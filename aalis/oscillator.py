@@ -1,6 +1,6 @@
 import csv
 import re
-import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,7 +26,7 @@ WORKERS = 2
 # with the bias cell's nodes seeded and the next setting; each moves frequency under 0.1 MHz.
 ATTEMPTS = ((2e-3, MAX_STEP), (1e-3, MAX_STEP / 2), (3e-3, MAX_STEP / 2), (1e-3, MAX_STEP),
             (2e-3, MAX_STEP / 4), (1e-3, 3 * MAX_STEP / 4))
-RETRY_ON = ("timestep too small", "op failed")
+RETRY_ON = ("timestep too small", "op failed", "simulation(s) aborted")
 
 # wire loads of the top level, in farads
 WIRES = {"tank_p": 15e-15, "tank_n": 15e-15, "div_p": 15e-15, "div_n": 15e-15, "clk_p": 15e-15,
@@ -378,11 +378,22 @@ BIAS = [
 ]
 
 
+_NODESETS = {}
+_NODESET_LOCK = threading.Lock()
+
+
 def bias_nodeset(workspace):
-    """A .nodeset line from the bias cell's own operating point at this corner.
+    """A .nodeset line from the bias cell's own operating point at this corner, found once a run folder.
 
     The whole bench's operating point does not converge from scratch with the bias cell's
     start-up leg in it, so its nodes are seeded from a run of the bias cell on reference loads."""
+    with _NODESET_LOCK:
+        if workspace.directory not in _NODESETS:
+            _NODESETS[workspace.directory] = _bias_operating_point(workspace)
+        return _NODESETS[workspace.directory]
+
+
+def _bias_operating_point(workspace):
     lines = BIAS + [
         "xqvco iref_vco iref_vco evco vss npn13G2 Nx=1",
         "xrvco evco vss vss rppd w=1u l=7.5u",
@@ -466,18 +477,11 @@ def _points(workspace, jobs, use_blocks, workers):
     names = [f"vco_band{code}_{vtune * 1000:04.0f}mv" for code, vtune in jobs]
 
     def attempt(job, name):
-        for index in range(len(ATTEMPTS)):
-            try:
-                seed = nodeset if index else ""
-                return workspace.run(name, point_body(workspace, name, *job, use_blocks, nodes, seed, index))
-            except SimulationError as error:
-                log = Path(workspace.directory) / f"{name}.log"
-                text = log.read_text(errors="replace").lower() if log.is_file() else ""
-                if not any(sign in text for sign in RETRY_ON) or index == len(ATTEMPTS) - 1:
-                    raise
-                workspace.cpu_seconds[f"{name} attempt {index}"] = workspace.cpu_seconds.pop(name, 0.0)
-                print(f"{name}: {error}; trying again with reltol and first step {ATTEMPTS[index + 1]}",
-                      file=sys.stderr)
+        def deck(index):
+            if index >= len(ATTEMPTS):
+                return None
+            return point_body(workspace, name, *job, use_blocks, nodes, nodeset if index else "", index)
+        return workspace.run_retrying(name, deck, RETRY_ON)[0]
 
     # the first run alone, so a deck that cannot run fails before the rest are spent
     attempt(jobs[0], names[0])

@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -11,6 +12,13 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 FAILURES = ("error", "simulation interrupted", "timestep too small", "singular matrix",
             "no convergence", "failed")
+
+# ngspice prints these inside a line, and a run that printed one can still leave a partial table
+ABORTS = ("timestep too small", "simulation(s) aborted", "simulation interrupted", "iteration limit reached")
+
+# signs that a run stopped at its operating point or first steps, where another setting can serve
+RETRY_ON = ("timestep too small", "op failed", "gmin stepping failed", "source stepping failed",
+            "iteration limit reached")
 
 
 class SimulationError(RuntimeError):
@@ -33,8 +41,8 @@ class Workspace:
                 raise SimulationError(f"{path} is missing")
         self.directory.mkdir(parents=True, exist_ok=True)
         self.corner = env.get("SIGNOFF_CORNER", "tt")
-        self.vdd = float(env.get("SIGNOFF_VDD", "1.2"))
-        self.vcc = float(env.get("SIGNOFF_VCC", "2.5"))
+        self.vdd = _supply("SIGNOFF_VDD")
+        self.vcc = _supply("SIGNOFF_VCC")
         self.temp = float(env.get("SIGNOFF_TEMP", "25"))
         self.seed = env.get("SIGNOFF_SEED", "")
         self.cpu_seconds = {}
@@ -70,22 +78,58 @@ class Workspace:
             raise SimulationError(f"{name}: {problem or f'ngspice exit {process.returncode}'} (see {log})")
         return parse_figures(text)
 
+    def run_retrying(self, name, decks, retry_on=RETRY_ON):
+        """Run the decks of decks(attempt) for attempt 0, 1, ... until one runs; (figures, attempt).
+
+        decks(attempt) gives the body for that attempt, or None when no setting is left. A run that
+        fails without one of the retry signs in its log fails at once. Each failed attempt's log
+        is kept beside the run, and its CPU time under its own key."""
+        attempt = 0
+        while True:
+            body = decks(attempt)
+            if body is None:
+                raise SimulationError(f"{name}: no attempt ran")
+            try:
+                return self.run(name, body), attempt
+            except SimulationError as error:
+                log = self.directory / f"{name}.log"
+                text = log.read_text(errors="replace").lower() if log.is_file() else ""
+                if decks(attempt + 1) is None or not any(sign in text for sign in retry_on):
+                    raise
+                log.replace(self.directory / f"{name}_attempt{attempt}.log")
+                self.cpu_seconds[f"{name} attempt {attempt}"] = self.cpu_seconds.pop(name, 0.0)
+                print(f"{name}: {error}; log kept as {name}_attempt{attempt}.log, trying attempt {attempt + 1}",
+                      file=sys.stderr)
+                attempt += 1
+
     def run_many(self, jobs, workers=1):
         """Run (name, body[, include]) jobs, a few at a time, each ngspice on one thread."""
         with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
             futures = [pool.submit(self.run, *job) for job in jobs]
             return [future.result() for future in futures]
 
-    def table(self, name):
-        return read_wrdata(self.directory / name)
+    def table(self, name, stop=None):
+        return read_wrdata(self.directory / name, stop)
+
+
+def _supply(name):
+    try:
+        return float(os.environ[name])
+    except KeyError:
+        raise SimulationError(f"{name} is not set: run this bench through signoff") from None
+    except ValueError:
+        raise SimulationError(f"{name} is not a number: {os.environ[name]!r}") from None
 
 
 def check_log(text):
+    """The first line of an ngspice log that shows a failed or aborted run, or an empty string."""
     for line in text.splitlines():
         low = line.strip().lower()
-        if low.startswith("warning"):
+        if any(sign in low for sign in ABORTS):
+            return line.strip()
+        if low.startswith("warning") or low.startswith("note"):
             continue
-        if any(low.startswith(word) for word in FAILURES) or "simulation interrupted" in low:
+        if any(low.startswith(word) for word in FAILURES):
             return line.strip()
         if "measure" in low and "failed" in low:
             return line.strip()
@@ -101,8 +145,10 @@ def parse_figures(text):
     return figures
 
 
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file, with one time (or frequency) column kept."""
+def read_wrdata(path, stop=None):
+    """Columns of an ngspice wrdata file, with one time (or frequency) column kept.
+
+    With stop, a table whose axis ends short of it fails, as an aborted run leaves one."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"{path} was not written")
@@ -115,6 +161,8 @@ def read_wrdata(path):
     for column in range(2, data.shape[1], 2):
         if not np.array_equal(data[:, column], x):
             raise SimulationError(f"{path}: column {column} is not the common axis")
+    if stop is not None and x[-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{path} ends at {x[-1]:.6g}, short of {stop:.6g}: the run stopped early")
     return x, data[:, 1::2].T
 
 
