@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the benches' commands (python3 -m benches....) run with the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop test pytest signoff plots tables noise loop-full prescaler-gds datasheet
+.PHONY: loop test pytest signoff plots crossings tables noise loop-full prescaler-gds datasheet
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -26,6 +26,10 @@ signoff: $(PYTHON)
 
 plots: $(PYTHON)
 	$(PYTHON) -m aalis.plots
+
+# every block's shortest bench beyond the three corners, outside CI
+crossings: $(PYTHON)
+	signoff run crossings/crossings.toml
 
 tables noise loop-full prescaler-gds datasheet:
 	@echo "make $@ is not built yet; it stands in signoff/pending" >&2

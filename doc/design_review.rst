@@ -178,3 +178,123 @@ The change under review fixed the band search's end codes, the retry direction, 
      - minor
      - The integrator holds the excess cycles of f(vtune) - N fref and fb's phase adds them divided by N. The oscillator cell stays disabled in the run as the vtune load (its R3 C3 pole costs about 1.6 degrees). fb's edges take their 20 to 80% rise time from the divider chain in the same bench run's transistor start-up run.
      - Loop bench, settling run.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was reviewed from its netlists, benches, model code, tests, plots and a CI run on a clean clone. Short runs of the two level converters alone confirmed findings 28 and 29.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 28
+     - cml_to_cmos took its pair's gate level from vcc less one vbe while its loads hang from vdd. At 125 C with vcc 2.625 V and vdd 1.14 V the pair has about 0.1 V left, out peaks at 0.13 V (tt) and 5 mV (ss), fb stops and every band count reads zero.
+     - serious
+     - The gate level is set from vdd, so levels and loads follow one supply.
+     - Rows divider_count_hot and divider_count_cold (divider bench at both supply crossings).
+   * - 29
+     - cmos_to_cml's cascode bases follow vcc, so an off switch's drain floats to 1.41 to 1.43 V at 125 C with vcc 2.625 V for as long as mc rests.
+     - serious
+     - The cascode bases are referred to vss and the switch drains are bled.
+     - Rows lv_max_divider and lv_max_divider_hot (divider bench, largest lv voltage).
+   * - 30
+     - .ci/run took 93 of the 120 minutes allowed, 53 to 60 minutes a corner in the loop bench, with the controller's bench and flow, the noise runs, the faults and the extracted prescaler still to come.
+     - serious
+     - One start-up run in place of the search, only the measurements the loop runs use, a 2 ps step where runs at 1 and 2 ps agree, a duty integrator started near its settled value, cheaper oscillator, pump and divider benches, and faults aimed at short benches. .ci/run prints its wall and CPU time.
+     - The times that .ci/run prints, and the CPU table in the README.
+   * - 31
+     - lock_time_us was a fixed 2 us plus fixed cycle counts plus an acquisition whose 8 ns criterion is met at once, so tables shifted 400 MHz out of reach still gave 13.3 us.
+     - serious
+     - The model runs the controller's cold start: the bias start-up from a run in the same bench, the controller's cycle counts, the later of its lock declaration and the phase error staying within 40 ps for 256 cycles, retries included, and cal_fail as a failure.
+     - Row lock_time (model bench), and tests/test_cold_start.py with out-of-reach tables for N = 31 and 32 and a pump at a tenth of its current.
+   * - 32
+     - check_log looked for failure words only at the start of a line, so "doAnalyses: TRAN: Timestep too small" and "tran simulation(s) aborted" passed, and the settling run never checked that its table reached its end.
+     - serious
+     - Abort lines are matched anywhere in the log, and a table that ends short of its stop time fails.
+     - tests/test_spice.py, on a log that ngspice wrote for an aborted run (tests/cases/abort_timestep.log).
+   * - 33
+     - At ff the loop bench's preset search read a start-up run disturbed by a power-up fb edge and stopped.
+     - moderate
+     - One start-up run (findings 37 and 38), whose free-running frequency is read only while the pump is idle.
+     - Rows lock, transistor_count, transistor_correction and model_agreement at ff (loop bench).
+   * - 34
+     - Bandwidth reached 3.17 MHz at tt and 3.35 MHz at ff, because Kvco spans 174 to 325 MHz/V and Icp is 25% higher at ff than at ss, and the model took one mean pump current over the window.
+     - moderate
+     - Pump codes of 140, 150, 160 and 170 uA with the reset code at 150 uA (reviewed below, findings 42 to 45), and the pump current read at each tuning segment's vtune.
+     - Rows bandwidth_low, bandwidth_high and phase_margin (model bench, every corner).
+   * - 35
+     - The pfd's lv devices reached 1.42 V and the counters' 1.645 V at ff, and the kit's model card rates npn13G2 at a vce of 1.6 V, not 1.7 V.
+     - moderate
+     - The bootstrapped nodes are mended, every transistor bench prints its blocks' largest lv voltage, and each npn above 1.6 V is mended or shown safe by its base drive.
+     - Rows lv_max_vco, lv_max_divider, lv_max_divider_hot, lv_max_pump, lv_max_bias, lv_max_output and lv_max_monitor at 1.32 V, and the ratings table of doc/crossings.rst.
+   * - 36
+     - The pump bench loaded vtune with 0.9 pF in place of the oscillator, the spur took the middle band's gain, and several worst-case picks were tested in one order only.
+     - moderate
+     - The oscillator is the pump bench's vtune load, the spur takes the largest gain over the bands at the lock voltage, and the picks are tested in both orders.
+     - Pump and spur benches, and tests/test_pump.py, tests/test_oscillator.py and tests/test_loop_model.py.
+   * - 37
+     - The whole-IP run cannot start from stated node voltages: without uic the coil shorts a stated swing to vcc, and with uic every other node starts at 0 V.
+     - serious
+     - One start-up run at the transistor run's step, which the transistor run repeats exactly to its first reference edge, and no search.
+     - Rows transistor_count and transistor_correction at tt, ss and ff.
+   * - 38
+     - The band fitted from oscillator runs at a 4 ps step reads the tank 3.4 MHz slow, so at ff the start-up ran 5.8 MHz off.
+     - serious
+     - The chosen band is measured at the transistor run's step, and the start-up run is repeated once at a corrected vtune if it is more than 5 MHz from N fref.
+     - Rows transistor_count and transistor_correction at ff.
+   * - 39
+     - A fault planted in the prescaler's schematic stops being caught once its layout is simulated in every bench.
+     - serious
+     - The second circuit fault is planted in a block that stays schematic, on a one-corner row.
+     - The faults check of signoff run, with the counters' fault on divider_count_hot.
+   * - 40
+     - A count within plus or minus 1 is met at once by a healthy loop, so lock declared on it reads the same for a loop with a tenth of the pump current.
+     - moderate
+     - Lock time is the later of the controller's declaration and the phase error staying within 40 ps for 256 cycles.
+     - tests/test_cold_start.py, a pump at a tenth of its current reads longer.
+   * - 41
+     - The crossings planned were not the specification's slow and cold, fast and hot at low supply, and passives against transistors.
+     - moderate
+     - Every block's shortest bench is run at those and at the two supply crossings, by make crossings.
+     - doc/crossings.rst.
+
+Review of the pump code change
+------------------------------
+
+The change set the pump's codes to 140, 150, 160 and 170 uA from a proposal of 140, 160, 180 and 200 uA, and the reviewer worked the loop by hand from the requirements, the plan and the proposal. Findings 42 and 44 changed the proposal before the pump was redesigned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 42
+     - With codes of 140 to 200 uA, 180 and 200 uA cross at 3.05 and 3.35 MHz at ff, and 140 uA at 1.26 MHz at ss, yet all four codes are legal.
+     - moderate
+     - Legs of 2 and 4 fingers of 5 uA give 140, 150, 160 and 170 uA.
+     - The model bench prints the least and greatest bandwidth at every code.
+   * - 43
+     - A flat 62.9 to 63.1 degrees over a 1.9 to 1 range of crossover cannot come from this filter without about 5 ns of unstated lag, or a margin read at one frequency.
+     - moderate
+     - Known-answer tests of the model: 200 uA, 180 MHz/V, N = 32 and C3 = 0.9 pF give 1.90 MHz and 69.1 degrees, and 342 MHz/V with C3 = 1.2 pF gives 3.35 MHz and 61.2 degrees. The bench states any lag it adds.
+     - tests/test_loop_model.py.
+   * - 44
+     - The crossover moves by 0.81 to 0.82 for 0.8 of the current, so a reset current of 160 uA gives 1.43 to 2.75 MHz, 21% above the lower limit and only 10% below the upper one.
+     - minor
+     - The reset code 1 is 150 uA (30 fingers), about 1.34 to 2.59 MHz.
+     - Rows bandwidth_low and bandwidth_high.
+   * - 45
+     - Acquisition overshoots the lock voltage by 49 mV, so a lock point 20 mV inside the window leaves vtune outside it for about 76 reference cycles, and a 64-cycle rule applied before lock moves the band for no reason.
+     - minor
+     - The 64-cycle window rule applies only after lock is declared. Before that the window gates the declaration, and a retry follows a much longer time outside it.
+     - Logic bench, the retry cases in both halves of the bank.
