@@ -7,14 +7,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the benches' commands (python3 -m benches....) run with the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop test pytest signoff plots tables noise loop-full prescaler-gds datasheet
+.PHONY: loop logic test pytest signoff plots tables noise loop-full prescaler-gds datasheet
 
 $(PYTHON):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest cocotb
 
 loop: $(PYTHON)
 	AALIS_N=$(N) signoff sim signoff/aalis.toml loop --corner $(CORNER)
+
+logic: $(PYTHON)
+	signoff sim signoff/aalis.toml logic --corner tt
 
 test: pytest signoff
 
