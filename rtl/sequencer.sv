@@ -86,10 +86,12 @@ module sequencer #(
             state <= START;
 
           START: begin
-            if (override)
+            if (override) begin
               state <= PARK;
-            else
+              cal_done <= 1'b1;
+            end else begin
               state <= SEARCH;
+            end
             code <= override_code;
             retries <= '0;
             park_timer <= '0;
