@@ -73,6 +73,7 @@ module sequencer #(
       lost_lock <= 1'b0;
 
       if (!bias_ok || start) begin
+        lost_lock <= state == LOCKED && !bias_ok;
         state <= BIAS;
         cal_done <= 1'b0;
         cal_fail <= 1'b0;

@@ -83,6 +83,7 @@ class Bench:
         self.bias_enable_cycle = None
         self.bias_ok_cycle = None
         self.fb_mode = "loop"
+        self.monitor_override = None
         self.trace = []
         self.counts = []
         self.release_phases = {}
@@ -186,8 +187,12 @@ class Bench:
             if len(self.trace) > 1 and self.trace[-2]["hold"] and not out["hold"]:
                 self.release_phases[self.cycle] = self.plant.release_phase()
             edges = self.plant.step(out["band"], bool(out["hold"]), running, 4 * out["p"] + out["s"], out["icp"])
-            dut.tune_low.value = int(self.plant.tune_low)
-            dut.tune_high.value = int(self.plant.tune_high)
+            tune_low, tune_high = self.plant.tune_low, self.plant.tune_high
+            if self.monitor_override is not None:
+                tune_low, tune_high = self.monitor_override
+            out["outside"] = int(tune_low or tune_high)
+            dut.tune_low.value = int(tune_low)
+            dut.tune_high.value = int(tune_high)
             if edges:
                 cocotb.start_soon(self._drive_fb(edges))
 
@@ -253,10 +258,21 @@ def compare_lock(bench, checks, locked, divide, errors, bias_time, label, retrie
     difference = None if locked is None else locked - model.declared_edges
     agrees = difference is not None and (difference <= LOCK_TOLERANCE if retried else abs(difference) <= LOCK_TOLERANCE)
     checks.check(agrees, f"{label}: lock at cycle {locked} against the model's declaration at {model.declared_edges}")
+    release = bench.first("hold", 0)
+    excursion = longest_run(bench.trace[release:locked], "outside", 1) if release is not None else None
     checks.note(f"lock at {locked} cycles from reset, model declares at {model.declared_edges} cycles; "
                 f"model lock_time {worst.total * 1e6:.2f} us ({worst.total * FREF:.0f} cycles, "
-                f"phase within 40 ps at {worst.settled_edges})")
+                f"phase within 40 ps at {worst.settled_edges}); vtune outside the window for at most "
+                f"{excursion} cycles running before lock")
     return model
+
+
+def longest_run(records, name, value):
+    longest = run = 0
+    for out in records:
+        run = run + 1 if out[name] == value else 0
+        longest = max(longest, run)
+    return longest
 
 
 async def check_locked_state(bench, checks, divide, band):
@@ -620,3 +636,59 @@ async def registers_case(bench, checks):
 @cocotb.test()
 async def registers(dut):
     await run_case(dut, "registers", registers_case)
+
+
+async def overshoot_case(bench, checks):
+    # the monitor reports vtune above the window for 150 cycles after release, longer than the
+    # 64 cycles that end a lock and shorter than the 512 that start a retry
+    release = await bench.wait_for("hold", 0, 4000)
+    checks.check(release is not None, "hold released")
+    if release is None:
+        return
+    band = bench.trace[-1]["band"]
+    bench.monitor_override = (False, True)
+    await bench.cycles(150)
+    bench.monitor_override = None
+    locked = await bench.wait_for("locked", 1, 1500)
+    checks.check(locked is not None, "locked after the overshoot")
+    checks.check(locked is not None and locked - release >= 150 + 256,
+                 f"lock {None if locked is None else locked - release} cycles after release, after the overshoot")
+    checks.check(bench.held_throughout("band", band, release), "no band step for the overshoot")
+    checks.check(bench.held_throughout("hold", 0, release + 1), "no re-park for the overshoot")
+    status = await bench.status()
+    checks.check(status["lost_lock"] == 0 and status["cal_fail"] == 0, f"no loss or cal_fail ({status})")
+
+
+@cocotb.test()
+async def overshoot_before_lock(dut):
+    await run_case(dut, "overshoot_before_lock", overshoot_case)
+
+
+async def window_loss_case(bench, checks):
+    locked = await lock_from_cold(bench, checks)
+    if locked is None:
+        return
+
+    # the bands drift 120 MHz slower, slowly enough for the loop to follow, so vtune climbs out of the window
+    original = bench.plant.bands
+    for step in range(1, 601):
+        bench.plant.bands = shifted(original, -0.2e6 * step)
+        await bench.cycles(1)
+        if bench.trace[-1]["locked"] == 0:
+            break
+    left = bench.first("outside", 1, locked)
+    lost = bench.first("locked", 0, locked)
+    checks.check(left is not None, "vtune leaves the window")
+    checks.check(lost is not None and left is not None and 64 <= lost - left <= 64 + 8,
+                 f"locked falls {None if lost is None or left is None else lost - left} cycles after vtune leaves the window")
+    status = await bench.status()
+    checks.check(status["lost_lock"] == 1, "lost_lock set")
+    relocked = await bench.wait_for("locked", 1, 3000)
+    checks.check(relocked is not None, "locked again after a new search")
+    if relocked is not None:
+        checks.note(f"band {bench.trace[locked]['band']} before the drift, {bench.trace[-1]['band']} after")
+
+
+@cocotb.test()
+async def window_loss_while_locked(dut):
+    await run_case(dut, "window_loss_while_locked", window_loss_case)
