@@ -1,0 +1,342 @@
+Controller
+==========
+
+The controller starts the PLL, calibrates the oscillator band, detects lock and its loss, and holds the registers that the SoC reads and writes. It runs on the 125 MHz reference, is written in synthesisable SystemVerilog in rtl/ with one module a file, and has controller.sv as its top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - File
+     - Contents
+   * - controller.sv
+     - Top level. Registers every analog control (bias_enable, vco_enable, hold, band, s, icp) and locked.
+   * - reset_synchronizer.sv
+     - Asserts the ref-domain reset asynchronously and releases it on the second rising edge of ref_clk.
+   * - synchronizer.sv
+     - Two flip-flops for bias_ok, tune_low and tune_high.
+   * - fb_counter.sv
+     - Free-running 4-bit Gray counter clocked by fb.
+   * - fb_sampler.sv
+     - Samples the Gray count on the falling edge of ref_clk and gives the fb cycles of each reference cycle.
+   * - band_search.sv
+     - Binary search, fourth count, tolerance and the one repeat.
+   * - lock_detector.sv
+     - Count drift, lock qualification, loss of lock and the acquisition timers.
+   * - sequencer.sv
+     - State machine from bias start-up to lock, retries and cal_fail.
+   * - registers.sv
+     - Register block and the synchronous bus.
+
+Ports
+-----
+
+The reference clock port is called ref_clk because ref is a keyword in SystemVerilog. It connects to the top-level net ref.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 8 64
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ref_clk
+     - input
+     - 1
+     - 125 MHz reference. Every register but the fb counter is clocked by it.
+   * - fb
+     - input
+     - 1
+     - Divided oscillator clock from the counters.
+   * - reset_n
+     - input
+     - 1
+     - Asynchronous reset, active low.
+   * - bias_ok
+     - input
+     - 1
+     - From the bias cell, asynchronous.
+   * - tune_low, tune_high
+     - input
+     - 1 each
+     - From tune_monitor: vtune below 0.25 V, above vdd − 0.25 V. Asynchronous.
+   * - write, read
+     - input
+     - 1 each
+     - Bus strobes, sampled on the rising edge of ref_clk.
+   * - address
+     - input
+     - 3
+     - Register address.
+   * - write_data
+     - input
+     - 8
+     - Data for a write.
+   * - read_data
+     - output
+     - 8
+     - Data of the last read, valid after the edge that sampled read and held until the next read.
+   * - bias_enable
+     - output
+     - 1
+     - Bias cell enable, high from the second edge after reset.
+   * - vco_enable
+     - output
+     - 1
+     - Oscillator enable, high once bias_ok has been seen.
+   * - hold
+     - output
+     - 1
+     - Charge pump hold. High parks vtune at vdd/2.
+   * - band
+     - output
+     - 3
+     - Capacitor bank code. Code 0 is the fastest band.
+   * - p, s
+     - output
+     - 3 each
+     - Program and swallow codes of the counters, p = 7 and s = n − 28.
+   * - icp
+     - output
+     - 2
+     - Pump current code.
+   * - locked, clk_valid
+     - output
+     - 1 each
+     - Lock declared. clk_valid is the same signal for the clock spine.
+
+Registers
+---------
+
+A write takes write, address and write_data on one rising edge. A read takes read and address on one rising edge, and read_data holds the value from that edge on. Unused addresses read as zero and ignore writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 30 12 36
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+     - Access
+   * - 0
+     - ctrl
+     - [0] start, [1] recalibrate, [2] hold_on_loss
+     - 0
+     - start and recalibrate act when written as 1 and read as 0. hold_on_loss is read and write.
+   * - 1
+     - divide
+     - [5:0] n
+     - 32
+     - Only 31 and 32 are accepted. Any other byte is refused, n keeps its value and err_n is set.
+   * - 2
+     - band
+     - [3] override, [2:0] code
+     - 0, 0
+     - Read and write. With override set the search is skipped and code is used.
+   * - 3
+     - pump
+     - [1:0] icp
+     - 1
+     - Read and write. Codes 0 to 3 select 140, 150, 160 and 170 µA. The rows are judged at code 1.
+   * - 4
+     - status
+     - [0] locked, [1] lost_lock, [2] cal_done, [3] cal_fail, [4] err_n, [7:5] band
+     - 0
+     - Read only. A read clears lost_lock and err_n, and an event in the same cycle as the read wins.
+
+Operation
+---------
+
+After reset the controller enables the bias cell and waits for bias_ok. It then enables the oscillator and runs the band search with hold asserted, so vtune sits at vdd/2. The kept band is parked for 32 cycles before hold is released, and lock is declared once the fb count and the tuning window have both been steady for 256 cycles. cal_done is set when the band is chosen, by the search or by the band register.
+
+Band search
+~~~~~~~~~~~
+
+Each step sets a code, lets the oscillator settle for 32 reference cycles and counts fb cycles over the next 256. A count above 256 means that the oscillator is too fast, so the search keeps that code and moves to larger capacitance. Three binary steps from code 4 end on the faster of the two codes that bracket the target. A fourth count then counts the next slower code and the count nearer 256 is kept, with a tie going to the slower code because a count can read one cycle short. A search that ends on code 0 counts code 0 in its fourth step and compares it with the count of code 1, and one that ends on code 7 has no fourth step.
+
+A kept count more than 3 from 256 repeats the search once, and a second miss sets cal_fail with hold left on. Codes 0 and 7 are not held to this tolerance, because an end band can read far off and still reach the target. An end band that cannot reach it rails vtune, and the acquisition retries then end in cal_fail. aalis/band_search.py is the model of these rules, and the logic bench compares the two count for count.
+
+Lock detection
+~~~~~~~~~~~~~~
+
+The fb domain holds a free-running Gray counter. The ref domain samples it on the falling edge of ref_clk, which in lock is 4 ns clear of every fb edge, gives the sample half a cycle to resolve and differences successive samples, so a stopped fb reads as missing cycles. Each reference cycle adds the fb cycles seen, less one, to a drift count that starts at zero when hold is released.
+
+Lock is declared after 256 consecutive cycles in which the drift stays within ±1 and neither tune_low nor tune_high is asserted. A cycle that breaks either condition restarts the 256 and takes the drift from zero again. In lock, a drift of 2 or more, or vtune outside the window for 64 consecutive cycles, is a loss of lock.
+
+Acquisition and retries
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Before lock the window only gates the declaration, because the acquisition overshoot can take vtune out of the window for about 76 cycles, as the design review of the pump codes found. A retry starts when vtune has stayed outside the window for 512 cycles or when lock has not been declared 2048 cycles after hold release. 512 cycles is nearly seven times that overshoot, and a railed loop never returns, so the longer wait costs only time on a band that has already failed. A healthy loop declares lock 256 to 300 cycles after release in the logic bench and the model, so the 2048-cycle bound is met only by a loop that slips cycles with vtune inside the window.
+
+tune_low moves to the next slower band (code + 1) and tune_high to the next faster one (code − 1). A timeout with vtune inside the window retries the same band. Each retry parks for 512 cycles before hold is released again, because vtune comes back from a rail and C1 charges through the 11 kΩ zero resistor and the pump's 1.5 kΩ hold divider with a time constant of about 0.56 µs. After two retries, or when the step would leave the bank, or with the band overridden, cal_fail is set and hold stays on.
+
+Restarts
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Event
+     - Result
+   * - bias_ok low
+     - Back to the bias wait with the oscillator off and hold on. A lock in progress sets lost_lock.
+   * - start written as 1
+     - Back to the bias wait.
+   * - recalibrate written as 1, an accepted write that changes n, a write that changes the band register
+     - A new search, or the overridden band, with the retries cleared.
+   * - A refused write of n
+     - Nothing but err_n.
+   * - A write of the same n or band, of hold_on_loss or of the pump code
+     - No restart. A new pump code reaches icp on the next edge.
+   * - Loss of lock with hold_on_loss clear
+     - lost_lock, then a new search.
+   * - Loss of lock with hold_on_loss set
+     - lost_lock, then hold on until start or recalibrate.
+
+Cycle counts
+~~~~~~~~~~~~
+
+aalis/cold_start.py holds the same counts, and its tests check them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Interval
+     - Reference cycles
+   * - Reset release to bias_enable
+     - 2
+   * - bias_ok seen to the first search step
+     - 3
+   * - Search step (settle and count)
+     - 32 + 256
+   * - Park after the search
+     - 32
+   * - Park after a retry
+     - 512
+   * - Park over to hold released
+     - 2
+   * - Lock qualification
+     - 256
+   * - Hold release to the first fb cycle the detector sees
+     - 3
+   * - Qualified to locked
+     - 2
+   * - vtune outside the window, in lock
+     - 64
+   * - vtune outside the window, before lock
+     - 512
+   * - Lock declaration bound after release
+     - 2048
+
+Clock domains
+~~~~~~~~~~~~~
+
+fb clocks only the Gray counter, whose reset is released asynchronously to fb. That is harmless, because the first increment moves one bit, so a late release costs one count. The path from the Gray counter to the falling-edge sample is asynchronous and carries one changing bit at a time. The path from the falling-edge sample to the next rising edge is a half-cycle path of 4 ns. bias_ok, tune_low and tune_high pass through two flip-flops, and the ref-domain reset through the reset synchroniser.
+
+Verification
+------------
+
+The logic bench (benches/logic.py, run by `make logic` or `signoff sim signoff/aalis.toml logic --corner tt`) synthesises the controller, runs the reset test and runs the cases in tests/logic/controller_cases.py with cocotb in Icarus. It prints a line for each case, then failures (failed checks) and unknown_outputs. A case that fails stays in the count, and the bench exits with an error only when a tool is missing, synthesis finds a latch, a logic loop or an error, or a simulation cannot run.
+
+The cases close the loop around a plant stepped once a reference cycle. The oscillator follows a band table typed in from the vco bench on the schematic at tt, ss or ff (tests/cases/bands_tt.csv, bands_ss.csv, bands_ff.csv), carried on linearly beyond the window to the rails. The divider gives fb edges at their computed times, to 1 ps. A tri-state detector drives the pump current (150 µA at code 1) into the plan's filter (45 pF, 11 kΩ, 0.5 pF, 2 kΩ and 0.9 pF of varactor node), integrated exactly between edges, and hold ties vctrl to vdd/2 through 1.5 kΩ. The tuning monitor compares vtune with 0.25 V and vdd − 0.25 V. bias_ok rises 2 µs after bias_enable, the bias_startup limit. The plant follows the linear loop model within 15% of the peak phase error after release (tests/logic/test_logic_bench.py).
+
+The results below come from `signoff sim signoff/aalis.toml logic --corner tt` on this branch, which printed failures = 0 and unknown_outputs = 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 56 18
+
+   * - Case
+     - What it shows
+     - Result
+   * - cold_start_tt_n32, _n31, and the same at ss and ff
+     - Search count for count against the model, lock, p and s, status, lock time beside the model's
+     - pass
+   * - out_of_reach_below, out_of_reach_above
+     - Tables shifted 400 MHz either way end on band 7 or 0, set cal_fail 512 cycles after release with hold left on, and the model raises CalFail
+     - pass
+   * - end_band_fast, end_band_slow
+     - Band 0 with four counts and band 7 with three
+     - pass
+   * - retry_fast_half, retry_slow_half
+     - Band 2 rails high and moves to band 1, band 5 rails low and moves to band 6, as the model does
+     - pass
+   * - vcc_late
+     - bias_ok 102 µs after bias_enable. Oscillator off, hold on and no count until then, then lock as the model has it
+     - pass
+   * - fb_stopped
+     - Loss within 10 cycles, lost_lock cleared by its read, new search counting zero
+     - pass
+   * - fb_161mhz
+     - Loss within 15 cycles with hold_on_loss set, hold kept on with no search, lock again after recalibrate
+     - pass
+   * - refused_write
+     - n = 33, 0, 30, 63, 96 and 255 refused with err_n, lock kept, and writes that change nothing do not restart
+     - pass
+   * - change_n_while_locked
+     - n = 31 restarts, searches at N = 31 against the model and locks with s = 3
+     - pass
+   * - overshoot_before_lock
+     - vtune reported outside for 150 cycles after release delays lock but starts no retry
+     - pass
+   * - window_loss_while_locked
+     - Bands drifting 120 MHz slower take vtune out of the window, lock is lost 64 cycles later and a new search locks in band 1
+     - pass
+   * - band_override
+     - No search, lock in the register's band
+     - pass
+   * - registers
+     - Reset values and read back
+     - pass
+
+The controller's lock from cold start is counted from reset release. The model's declaration and lock_time are those of aalis/cold_start.py on the same table, filter and pump current, with the same bias time, as the bench computes them. Its lock_time is the later of the declaration and the phase error staying within 40 ps for 256 cycles, with the phase at release taken as the worse of half a cycle either way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 20 22 18
+
+   * - Table
+     - N
+     - Controller (cycles)
+     - Model declaration (cycles)
+     - Model lock_time (µs)
+   * - tt
+     - 32
+     - 1710
+     - 1711
+     - 15.07
+   * - tt
+     - 31
+     - 1699
+     - 1708
+     - 15.09
+   * - ss
+     - 32
+     - 1737
+     - 1722
+     - 15.12
+   * - ss
+     - 31
+     - 1699
+     - 1699
+     - 15.20
+   * - ff
+     - 32
+     - 1699
+     - 1699
+     - 15.10
+   * - ff
+     - 31
+     - 1442
+     - 1433
+     - 12.90
+
+The bench holds the controller's lock to within 24 cycles of the model's declaration, because the pump's first pulse after release lifts vtune in the plant for a few cycles and the linear model has no such ripple. In a band that cannot reach the target the model's loop does not slip cycles, so its vtune leaves the window later than the plant's and its retry comes late. There the model only has to be no earlier than the controller (2802 against 2878 cycles, and 2840 against 3001).
+
+The reset test (tests/logic/reset_test.sv) drives X on every input, applies reset with the other inputs still X, then starts the clocks and runs 30 µs. No output bit was unknown at any check. Yosys maps the design to sg13g2_stdcell (typ_1p20V_25C Liberty) in 1080 cells with no latch and no logic loop.
+
+The fault tests/faults/logic-refused-write-restart.patch lets a refused write of n restart the sequence. On a patched copy the bench printed failures = 3, all in refused_write (lock dropped, hold rose and a search ran).
