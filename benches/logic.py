@@ -23,7 +23,7 @@ WINDOW_MARGIN = 0.25
 PUMP_CURRENTS = (140e-6, 150e-6, 160e-6, 170e-6)
 RESET_PUMP_CODE = 1
 
-# the plan's filter, with the varactor node in the middle of its 0.6 to 1.2 pF
+# circuits/loop_filter.sp, with the varactor node in the middle of its 0.6 to 1.2 pF
 FILTER = loop_model.Filter(c1=45e-12, r=11e3, c2=0.5e-12, r3=2e3, c3=0.9e-12)
 
 # the pump's hold divider, two 3 kOhm rppd legs to the rails

@@ -242,7 +242,7 @@ Verification
 
 The logic bench (benches/logic.py, run by `make logic` or `signoff sim signoff/aalis.toml logic --corner tt`) synthesises the controller, runs the reset test and runs the cases in tests/logic/controller_cases.py with cocotb in Icarus. It prints a line for each case, then failures (failed checks) and unknown_outputs. A case that fails stays in the count, and the bench exits with an error only when a tool is missing, synthesis finds a latch, a logic loop or an error, or a simulation cannot run.
 
-The cases close the loop around a plant stepped once a reference cycle. The oscillator follows a band table typed in from the vco bench on the schematic at tt, ss or ff (tests/cases/bands_tt.csv, bands_ss.csv, bands_ff.csv), carried on linearly beyond the window to the rails. The divider gives fb edges at their computed times, to 1 ps. A tri-state detector drives the pump current (150 µA at code 1) into the plan's filter (45 pF, 11 kΩ, 0.5 pF, 2 kΩ and 0.9 pF of varactor node), integrated exactly between edges, and hold ties vctrl to vdd/2 through 1.5 kΩ. The tuning monitor compares vtune with 0.25 V and vdd − 0.25 V. bias_ok rises 2 µs after bias_enable, the bias_startup limit. The plant follows the linear loop model within 15% of the peak phase error after release (tests/logic/test_logic_bench.py).
+The cases close the loop around a plant stepped once a reference cycle. The oscillator follows a band table typed in from the vco bench on the schematic at tt, ss or ff (tests/cases/bands_tt.csv, bands_ss.csv, bands_ff.csv), carried on linearly beyond the window to the rails. The divider gives fb edges at their computed times, to 1 ps. A tri-state detector drives the pump current (150 µA at code 1) into the loop filter's values (45 pF, 11 kΩ, 0.5 pF, 2 kΩ and 0.9 pF of varactor node), integrated exactly between edges, and hold ties vctrl to vdd/2 through 1.5 kΩ. The tuning monitor compares vtune with 0.25 V and vdd − 0.25 V. bias_ok rises 2 µs after bias_enable, the bias_startup limit. The plant follows the linear loop model within 15% of the peak phase error after release (tests/logic/test_logic_bench.py).
 
 The results below come from `signoff sim signoff/aalis.toml logic --corner tt` on this branch, which printed failures = 0 and unknown_outputs = 0.
 

@@ -112,7 +112,7 @@ def test_cal_fail_is_a_model_error():
 
 
 def test_search_cal_fail_raises(tt):
-    # a gap in the bank: band 2 is moved 100 MHz away from every neighbour's count
+    # a 150 MHz gap between bands 0 and 1 with the target inside it
     frequency = tt.frequency.copy()
     frequency[1:] -= 150e6
     bands = placed(Bands(tt.vtune, frequency), 1, TARGET, -60e6)
