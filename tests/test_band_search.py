@@ -10,7 +10,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 EVEN = CASES / "bands_even.csv"
 SUPPLIES = (1.14, 1.2, 1.26)
 # a table from an oscillator run spans that run's window only, so it is swept at its own supply
-CASE_SUPPLIES = {"bands_vco_tt.csv": (1.2,)}
+CASE_SUPPLIES = {"bands_tt.csv": (1.2,), "bands_ss.csv": (1.14,), "bands_ff.csv": (1.26,)}
 COUNT_ERRORS = (-1, 0, 1)
 
 # interior misses of the swept target, by case, vdd and count error
