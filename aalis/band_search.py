@@ -1,10 +1,11 @@
-import csv
 import itertools
 import math
 from collections import namedtuple
-from pathlib import Path
 
 import numpy as np
+
+from aalis import oscillator
+from aalis.measure import MeasurementError
 
 FREF = 125e6
 CODES = 8
@@ -42,22 +43,12 @@ class Bands:
 
     @classmethod
     def read(cls, path):
-        """A table of vtune_v and band_0_ghz to band_7_ghz, after any lines starting with #."""
-        path = Path(path)
-        if not path.is_file():
-            raise BandError(f"{path} is missing")
-        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-        rows = list(csv.reader(lines))
-        expected = ["vtune_v"] + [f"band_{code}_ghz" for code in range(CODES)]
-        if not rows or [name.strip() for name in rows[0]] != expected:
-            raise BandError(f"{path}: the header must be {','.join(expected)}")
+        """A tuning table file as the oscillator bench writes it."""
         try:
-            table = np.array([[float(value) for value in row] for row in rows[1:]])
-        except ValueError as error:
-            raise BandError(f"{path}: {error}") from None
-        if table.ndim != 2 or table.shape[1] != len(expected):
-            raise BandError(f"{path}: every row needs {len(expected)} values")
-        return cls(table[:, 0], 1e9 * table[:, 1:].T)
+            vtune, frequency, _note = oscillator.read_table(path)
+        except MeasurementError as error:
+            raise BandError(str(error)) from None
+        return cls(vtune, frequency)
 
     def at(self, code, vtune):
         if code not in range(CODES):

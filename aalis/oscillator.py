@@ -15,9 +15,9 @@ WINDOW_MARGIN = 0.25
 SEARCH_COUNT = 32 * 125e6 / 256
 MAX_STEP = 4e-12
 SETTLE = 3e-9
-MEASURE = 3e-9
+MEASURE = 1.5e-9
 KICK = 0.05
-MIN_CYCLES = 8
+MIN_CYCLES = 4
 MIN_AMPLITUDE = 0.05
 WORKERS = 2
 
@@ -191,7 +191,7 @@ def summary(tuning, vdd, rails):
         "div_swing_max_v": max(run.div_swing.max() for run in runs),
         "clk_swing_min_v": min(run.clk_swing.min() for run in runs),
         "clk_swing_max_v": max(run.clk_swing.max() for run in runs),
-        "lv_voltage_max_v": max(run.lv_voltage.max() for run in runs),
+        "lv_max_v": max(run.lv_voltage.max() for run in runs),
         "npn_vce_max_v": max(run.vce.max() for run in runs),
     }
 
@@ -443,7 +443,7 @@ def point_body(workspace, name, code, vtune, use_blocks, nodes=(), nodeset="", a
     reltol, first_step = ATTEMPTS[attempt]
     lines += [
         f".ic v(tank_p)={{vcc+{KICK:g}}} v(tank_n)={{vcc-{KICK:g}}}",
-        f".options method=trap reltol={reltol:g}",
+        f".options method=trap klu reltol={reltol:g}",
         ".control",
         f"tran {first_step:g} {stop:g} 0 {MAX_STEP:g}",
         f"wrdata {name}.dat " + " ".join(saved),

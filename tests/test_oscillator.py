@@ -147,7 +147,49 @@ def test_summary_figures():
     assert figures["kvco_min_mhz_per_v"] == pytest.approx(200)
     assert figures["band_step_max_mhz"] == pytest.approx(60)
     assert figures["vco_power_mw"] == pytest.approx(15)
-    assert figures["lv_voltage_max_v"] == pytest.approx(1.29)
+    assert figures["lv_max_v"] == pytest.approx(1.29)
+    assert "lv_voltage_max_v" not in figures
+
+
+def rails_run(frequency, lv=1.0, vce=1.2):
+    return tuning(np.array([frequency]), [0.0, 1.2], lv_voltage=np.full((1, 2), lv), vce=np.full((1, 2), vce))
+
+
+@pytest.mark.parametrize("table_top,rail_top", [(4.2e9, 4.35e9), (4.45e9, 4.3e9)], ids=["rails", "table"])
+def test_summary_f_max_from_either_run(table_top, rail_top):
+    vtune, frequency = bands(top=table_top)
+    figures = oscillator.summary(tuning(frequency, vtune), 1.2, rails_run([4.0e9, rail_top]))
+    assert figures["f_max_ghz"] == pytest.approx(max(table_top, rail_top) / 1e9)
+    assert figures["f_high_ghz"] == pytest.approx(table_top / 1e9)
+
+
+@pytest.mark.parametrize("table_lv,rail_lv", [(1.31, 1.05), (1.05, 1.31)], ids=["table", "rails"])
+def test_summary_lv_max_from_either_run(table_lv, rail_lv):
+    vtune, frequency = bands()
+    lv = np.full(frequency.shape, 1.0)
+    lv[6, 3] = table_lv
+    figures = oscillator.summary(tuning(frequency, vtune, lv_voltage=lv), 1.2,
+                                 rails_run([4.0e9, 4.3e9], lv=rail_lv))
+    assert figures["lv_max_v"] == pytest.approx(1.31)
+
+
+@pytest.mark.parametrize("table_vce,rail_vce", [(1.55, 1.3), (1.3, 1.55)], ids=["table", "rails"])
+def test_summary_vce_max_from_either_run(table_vce, rail_vce):
+    vtune, frequency = bands()
+    figures = oscillator.summary(tuning(frequency, vtune, vce=np.full(frequency.shape, table_vce)), 1.2,
+                                 rails_run([4.0e9, 4.3e9], vce=rail_vce))
+    assert figures["npn_vce_max_v"] == pytest.approx(1.55)
+
+
+@pytest.mark.parametrize("band", [0, 7], ids=["first band", "last band"])
+def test_summary_kvco_extremes_in_either_band(band):
+    vtune, frequency = bands(gain=200e6)
+    # one band flattens in its first segment and steepens in its last
+    frequency[band, 0] += 0.175 * 50e6
+    frequency[band, -1] += 0.175 * 80e6
+    figures = oscillator.summary(tuning(frequency, vtune), 1.2, rails_run([4.0e9, 4.3e9]))
+    assert figures["kvco_min_mhz_per_v"] == pytest.approx(150)
+    assert figures["kvco_max_mhz_per_v"] == pytest.approx(280)
 
 
 def test_tuning_refuses_garbled_tables():
