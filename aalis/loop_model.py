@@ -262,11 +262,12 @@ def acquisition_time(loop, frequency_offset, phase_step=0.0, counts=1, horizon_c
     return float(times[outside[-1] + 1])
 
 
-def lock_time(loop, search_steps, frequency_offset, phase_step=0.0):
+def lock_time(loop, search_steps, frequency_offset, phase_step=0.0, bias_time=BIAS_TIME):
     """Lock from cold start in seconds: bias, band search, acquisition and lock detection."""
+    bias_time = _value("bias start-up time", bias_time)
     steps = _value("search steps", search_steps)
     if steps != int(steps):
         raise ModelError(f"search steps must be a whole number, not {search_steps}")
     search = steps * (SETTLE_CYCLES + COUNT_CYCLES) / loop.fref
     acquisition = acquisition_time(loop, frequency_offset, phase_step)
-    return BIAS_TIME + search + acquisition + LOCK_CYCLES / loop.fref
+    return bias_time + search + acquisition + LOCK_CYCLES / loop.fref

@@ -1,64 +1,88 @@
 import sys
 
-import numpy as np
+from aalis import band_search, characterise, loop_model, oscillator
+from aalis.characterise import DIVIDES, RESET_CODE
+from aalis.measure import MeasurementError
+from aalis.spice import SimulationError, Workspace, emit
 
-from aalis import band_search, characterise, loop_model
-from aalis.spice import Workspace, emit
+# The pump's codes move to 140, 150, 160 and 170 uA. Until its netlist has them, a reset code
+# that still measures near 200 uA is also reported with every current scaled by 150/200.
+PREDICTION = (200e-6, 150e-6)
 
 
-def lock_time(parameters):
+def lock_time(parameters, bias_time):
     """Worst lock from cold start over N and count error, from the search's own steps."""
     bands = parameters.bands()
+    middle = parameters.vdd / 2
     worst = 0.0
-    for divide in characterise.DIVIDES:
+    for divide in DIVIDES:
         goal = band_search.target(divide)
         for error in (-1, 0, 1):
             result = band_search.search(bands, parameters.vdd, goal, error)
-            offset = bands.at(result.code, parameters.vdd / 2) - goal
-            loop = loop_model.Loop(parameters.pump_current(), kvco_at(parameters, result.code),
-                                   divide, parameters.impedance_near(parameters.vdd / 2))
-            worst = max(worst, loop_model.lock_time(loop, len(result.steps), offset))
+            if result.cal_fail:
+                raise MeasurementError(f"the band search ends in cal_fail for N = {divide} with the count {error:+d}")
+            offset = bands.at(result.code, middle) - goal
+            loop = parameters.loop_for(result.code, middle, divide)
+            worst = max(worst, loop_model.lock_time(loop, len(result.steps), offset, bias_time=bias_time))
     return worst
 
 
-def kvco_at(parameters, code, vtune=None):
-    vtune = parameters.vdd / 2 if vtune is None else vtune
-    curve = parameters.tuning.at(code)
-    slopes = np.diff(curve) / np.diff(parameters.tuning.vtune)
-    index = int(np.clip(np.searchsorted(parameters.tuning.vtune, vtune) - 1, 0, slopes.size - 1))
-    return float(slopes[index])
+def report_loop(parameters, prefix="", label="measured"):
+    figures = characterise.loop_figures(parameters)
+    emit(f"{prefix}bandwidth_min_mhz", figures.bandwidth_min / 1e6)
+    emit(f"{prefix}bandwidth_max_mhz", figures.bandwidth_max / 1e6)
+    emit(f"{prefix}phase_margin_deg", figures.phase_margin)
+    emit(f"{prefix}closed_loop_3db_min_mhz", figures.closed_loop_min / 1e6)
+    emit(f"{prefix}closed_loop_3db_max_mhz", figures.closed_loop_max / 1e6)
+    worst = figures.worst
+    print(f"{label}: least phase margin in band {worst.band} at {worst.vtune:.3f} V with N of {worst.divide}, "
+          f"crossover {worst.crossover / 1e6:.3f} MHz")
 
 
-def report(parameters):
-    bandwidth_min, bandwidth_max, margin = characterise.loop_figures(parameters)
-    emit("bandwidth_min_mhz", bandwidth_min / 1e6)
-    emit("bandwidth_max_mhz", bandwidth_max / 1e6)
-    emit("phase_margin_deg", margin)
+def report(parameters, bias_time):
+    print("loop model: continuous time, Icp Z(f) Kvco / (N s), no detector or pump delay added")
+    report_loop(parameters)
     emit("band_margin_mhz", band_search.band_margin(parameters.bands(), parameters.vdd, parameters.window))
-    emit("lock_time_us", lock_time(parameters) * 1e6)
+    emit("bias_startup_us", bias_time * 1e6)
 
-    emit("icp_ua", parameters.pump_current() * 1e6)
+    middle = parameters.vdd / 2
+    low, high = parameters.window
+    emit("icp_ua", parameters.pump_current(RESET_CODE, middle) * 1e6)
+    emit("icp_low_ua", parameters.pump_current(RESET_CODE, low) * 1e6)
+    emit("icp_high_ua", parameters.pump_current(RESET_CODE, high) * 1e6)
     emit("c3_low_pf", parameters.c3[0] * 1e12)
     emit("c3_high_pf", parameters.c3[-1] * 1e12)
-    slopes = np.diff(parameters.tuning.frequency, axis=1) / np.diff(parameters.tuning.vtune)
+    slopes = oscillator.gains(parameters.tuning.vtune, parameters.tuning.frequency)
     emit("kvco_min_mhz_per_v", slopes.min() / 1e6)
     emit("kvco_max_mhz_per_v", slopes.max() / 1e6)
 
-    # datasheet figures in the middle band at N = 32
-    middle = loop_model.Loop(parameters.pump_current(), kvco_at(parameters, 4), 32,
-                             parameters.impedance_near(parameters.vdd / 2))
-    emit("closed_loop_3db_mhz", loop_model.closed_loop_3db(middle) / 1e6)
-    for code in sorted(parameters.icp):
-        loop = loop_model.Loop(parameters.pump_current(code), middle.kvco, 32, middle.filter)
-        emit(f"bandwidth_code{code}_mhz", loop_model.crossover(loop) / 1e6)
+    # datasheet: every pump code over bands, segments and N
+    for code in parameters.codes():
+        figures = characterise.loop_figures(parameters, code)
+        emit(f"bandwidth_code{code}_min_mhz", figures.bandwidth_min / 1e6)
+        emit(f"bandwidth_code{code}_max_mhz", figures.bandwidth_max / 1e6)
+
+    measured, planned = PREDICTION
+    if parameters.pump_current(RESET_CODE, middle) > (measured + planned) / 2:
+        print(f"prediction, not measured: every pump current scaled by {planned * 1e6:.0f}/{measured * 1e6:.0f}")
+        report_loop(parameters.scaled(planned / measured), prefix="predicted_", label="predicted")
+
+    emit("lock_time_us", lock_time(parameters, bias_time) * 1e6)
 
 
 def main():
     workspace = Workspace()
-    parameters = characterise.measure(workspace)
-    report(parameters)
-    for name, seconds in sorted(workspace.cpu_seconds.items()):
-        print(f"cpu {name}: {seconds:.1f} s")
+    try:
+        parameters = characterise.measure(workspace)
+        bias_time = characterise.bias_startup(workspace)
+        report(parameters, bias_time)
+    except (SimulationError, MeasurementError, loop_model.ModelError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+    finally:
+        for name, seconds in sorted(workspace.cpu_seconds.items()):
+            print(f"cpu {name}: {seconds:.1f} s")
+        print(f"cpu seconds: {sum(workspace.cpu_seconds.values()):.0f}")
     return 0
 
 

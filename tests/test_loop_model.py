@@ -133,6 +133,28 @@ def test_design_figures(c3):
     assert 1.3 < closed_loop_3db(loop) / crossover(loop) < 1.5
 
 
+# known answers, each checked against a nodal solution and a bisection on |G| = 1
+
+@pytest.mark.parametrize("kvco,c3,bandwidth,margin,closed", [
+    (180e6, 0.9e-12, 1.9022e6, 69.103, 2.7031e6),
+    (342e6, 1.2e-12, 3.3462e6, 61.223, 5.4008e6),
+], ids=["middle band", "steepest segment"])
+def test_known_answers(kvco, c3, bandwidth, margin, closed):
+    loop = Loop(ICP, kvco, 32, Filter(C1, R, 0.5e-12, 2e3, c3))
+    assert crossover(loop) == pytest.approx(bandwidth, rel=2e-4)
+    assert phase_margin(loop) == pytest.approx(margin, abs=0.01)
+    assert closed_loop_3db(loop) == pytest.approx(closed, rel=2e-4)
+
+
+def test_known_answer_from_measured_samples():
+    # 20 points a decade, as the filter's AC run writes them
+    third = Filter(C1, R, 0.5e-12, 2e3, 1.2e-12)
+    frequency = np.logspace(4, 10, 121)
+    loop = Loop(ICP, 342e6, 32, MeasuredImpedance(frequency, third.impedance(frequency)))
+    assert crossover(loop) == pytest.approx(3.3462e6, rel=1e-3)
+    assert phase_margin(loop) == pytest.approx(61.223, abs=0.05)
+
+
 def test_larger_varactor_node_costs_margin():
     assert phase_margin(designed(1.2e-12)) < phase_margin(designed(0.6e-12)) - 4
 
@@ -270,6 +292,15 @@ def test_acquisition_of_a_phase_step_and_a_band_offset(offset):
 def test_acquisition_beyond_the_horizon_raises():
     with pytest.raises(ModelError):
         acquisition_time(second_order(icp=10e-6), 200e6, horizon_cycles=50)
+
+
+def test_lock_time_takes_the_bias_start_up():
+    loop = designed(0.9e-12)
+    assert lock_time(loop, 4, 0.0, bias_time=0.6e-6) == pytest.approx(13.264e-6 - 1.4e-6)
+    with pytest.raises(ModelError):
+        lock_time(loop, 4, 0.0, bias_time=float("nan"))
+    with pytest.raises(ModelError):
+        lock_time(loop, 4, 0.0, bias_time=-1e-6)
 
 
 @pytest.mark.parametrize("steps", [3.5, -1, "four"])
