@@ -6,10 +6,6 @@ from scipy import linalg, optimize, signal
 
 FREF = 125e6
 STEP = 1e-9
-BIAS_TIME = 2e-6
-SETTLE_CYCLES = 32
-COUNT_CYCLES = 256
-LOCK_CYCLES = 256
 
 
 class ModelError(ValueError):
@@ -244,30 +240,3 @@ def model_error_pct(loop, times, errors, step=STEP):
         raise ModelError("the step must not be zero")
     model = phase_error(loop, times, step)
     return float(100 * np.max(np.abs(model - errors)) / abs(step))
-
-
-def acquisition_time(loop, frequency_offset, phase_step=0.0, counts=1, horizon_cycles=5000):
-    """Time from hold release after which the error stays within the lock detector's counts."""
-    counts = _value("counts", counts, strict=True)
-    times = np.arange(int(horizon_cycles) + 1) / loop.fref
-    error = frequency_error(loop, times, frequency_offset)
-    if phase_step:
-        error = error + phase_error(loop, times, phase_step)
-
-    outside = np.flatnonzero(np.abs(error) >= counts / loop.fref)
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] == times.size - 1:
-        raise ModelError(f"the error is still beyond {counts:g} count after {horizon_cycles} cycles")
-    return float(times[outside[-1] + 1])
-
-
-def lock_time(loop, search_steps, frequency_offset, phase_step=0.0, bias_time=BIAS_TIME):
-    """Lock from cold start in seconds: bias, band search, acquisition and lock detection."""
-    bias_time = _value("bias start-up time", bias_time)
-    steps = _value("search steps", search_steps)
-    if steps != int(steps):
-        raise ModelError(f"search steps must be a whole number, not {search_steps}")
-    search = steps * (SETTLE_CYCLES + COUNT_CYCLES) / loop.fref
-    acquisition = acquisition_time(loop, frequency_offset, phase_step)
-    return bias_time + search + acquisition + LOCK_CYCLES / loop.fref

@@ -1,6 +1,6 @@
 import sys
 
-from aalis import band_search, characterise, loop_model, oscillator
+from aalis import band_search, characterise, cold_start, loop_model, oscillator
 from aalis.characterise import DIVIDES, RESET_CODE
 from aalis.measure import MeasurementError
 from aalis.spice import SimulationError, Workspace, emit
@@ -11,19 +11,14 @@ PREDICTION = (200e-6, 150e-6)
 
 
 def lock_time(parameters, bias_time):
-    """Worst lock from cold start over N and count error, from the search's own steps."""
+    """Worst cold start over N and count error, as the controller runs it; cal_fail stops the bench."""
     bands = parameters.bands()
-    middle = parameters.vdd / 2
     worst = 0.0
     for divide in DIVIDES:
-        goal = band_search.target(divide)
+        def loop_for(code, vtune):
+            return parameters.loop_for(code, vtune, divide)
         for error in (-1, 0, 1):
-            result = band_search.search(bands, parameters.vdd, goal, error)
-            if result.cal_fail:
-                raise MeasurementError(f"the band search ends in cal_fail for N = {divide} with the count {error:+d}")
-            offset = bands.at(result.code, middle) - goal
-            loop = parameters.loop_for(result.code, middle, divide)
-            worst = max(worst, loop_model.lock_time(loop, len(result.steps), offset, bias_time=bias_time))
+            worst = max(worst, cold_start.lock_time(bands, loop_for, parameters.vdd, divide, bias_time, error))
     return worst
 
 

@@ -1,9 +1,8 @@
 import numpy as np
 import pytest
 
-from aalis.loop_model import (Filter, Loop, MeasuredImpedance, ModelError, acquisition_time,
-                              closed_loop_3db, crossover, frequency_error, lock_time, model_error_pct,
-                              phase_error, phase_margin, phase_step_response)
+from aalis.loop_model import (Filter, Loop, MeasuredImpedance, ModelError, closed_loop_3db, crossover,
+                              frequency_error, model_error_pct, phase_error, phase_margin, phase_step_response)
 
 ICP, KVCO, C1, R = 200e-6, 180e6, 45e-12, 11e3
 TREF = 8e-9
@@ -246,64 +245,3 @@ def test_model_error_uses_the_run_times():
 def test_garbled_run_raises(times, errors, step):
     with pytest.raises(ModelError):
         model_error_pct(designed(0.9e-12), times, errors, step)
-
-
-# lock time
-
-def test_lock_time_without_acquisition():
-    loop = designed(0.9e-12)
-    assert lock_time(loop, 4, 0.0) == pytest.approx(2e-6 + 4 * 288 * TREF + 256 * TREF)
-    assert lock_time(loop, 4, 0.0) == pytest.approx(13.264e-6)
-    assert lock_time(loop, 8, 0.0) == pytest.approx(22.48e-6)
-
-
-def test_designed_loop_pulls_in_a_band_offset_within_one_count():
-    loop = designed(0.9e-12)
-    assert acquisition_time(loop, 53e6) == 0.0
-    assert acquisition_time(loop, -53e6, phase_step=0.9 * TREF) == 0.0
-
-
-@pytest.mark.parametrize("offset", [100e6, -100e6, 200e6])
-def test_acquisition_against_the_closed_form(offset):
-    # a twentieth of the pump current makes the error ring through several counts
-    loop = second_order(icp=10e-6)
-    p1, p2 = closed_loop_poles(loop)
-    times = np.arange(5001) * TREF
-    slope = -offset / (32 * 125e6)
-    errors = slope * ((np.exp(p1 * times) - np.exp(p2 * times)) / (p1 - p2)).real
-    expected = times[np.flatnonzero(np.abs(errors) >= TREF)[-1] + 1]
-    assert expected > 1e-6
-    assert acquisition_time(loop, offset) == pytest.approx(expected)
-    assert lock_time(loop, 4, offset) == pytest.approx(13.264e-6 + expected)
-
-
-@pytest.mark.parametrize("offset", [100e6, -100e6])
-def test_acquisition_of_a_phase_step_and_a_band_offset(offset):
-    loop = second_order(icp=10e-6)
-    p1, p2 = closed_loop_poles(loop)
-    times = np.arange(5001) * TREF
-    slope = -offset / (32 * 125e6)
-    errors = ((4e-9 * (p1 * np.exp(p1 * times) - p2 * np.exp(p2 * times))
-               + slope * (np.exp(p1 * times) - np.exp(p2 * times))) / (p1 - p2)).real
-    expected = times[np.flatnonzero(np.abs(errors) >= TREF)[-1] + 1]
-    assert acquisition_time(loop, offset, phase_step=4e-9) == pytest.approx(expected)
-
-
-def test_acquisition_beyond_the_horizon_raises():
-    with pytest.raises(ModelError):
-        acquisition_time(second_order(icp=10e-6), 200e6, horizon_cycles=50)
-
-
-def test_lock_time_takes_the_bias_start_up():
-    loop = designed(0.9e-12)
-    assert lock_time(loop, 4, 0.0, bias_time=0.6e-6) == pytest.approx(13.264e-6 - 1.4e-6)
-    with pytest.raises(ModelError):
-        lock_time(loop, 4, 0.0, bias_time=float("nan"))
-    with pytest.raises(ModelError):
-        lock_time(loop, 4, 0.0, bias_time=-1e-6)
-
-
-@pytest.mark.parametrize("steps", [3.5, -1, "four"])
-def test_bad_search_steps_raise(steps):
-    with pytest.raises(ModelError):
-        lock_time(designed(0.9e-12), steps, 0.0)
