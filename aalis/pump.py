@@ -5,19 +5,34 @@ from pathlib import Path
 
 import numpy as np
 
+from aalis import oscillator
 from aalis.measure import MeasurementError, crossings, tone_amplitude
 from aalis.oscillator import subckt_devices
 from aalis.spice import SimulationError
 
 FREF = 125e6
 PERIOD = 1 / FREF
-ICP_NOMINAL = 200e-6
-CODES = {0: 175e-6, 1: 200e-6, 2: 225e-6, 3: 250e-6}
+CODES = {0: 140e-6, 1: 150e-6, 2: 160e-6, 3: 170e-6}
+RESET_CODE = 1
+ICP_NOMINAL = CODES[RESET_CODE]
 WINDOW_MARGIN = 0.25
 EDGE = 40e-12
-FIRST_EDGE = 1e-9
-SETTLING_CYCLES = 1
-MAX_STEP = 2e-12
+
+# one cycle from LEAD before the rising edge, both falling edges and the quiet time inside it;
+# the quiet state before the first edge is the operating point, so no settling cycle is run
+LEAD = 2e-9
+FIRST_EDGE = LEAD
+
+# steps set by the truncation error with tight tolerances, small at the edges and up to
+# MAX_STEP between them; against a fixed 1 ps step over a settled second cycle the net charge
+# moved by under 0.008 fC (0.05 ps of skew) in the schematic charge runs at tt, ss and ff
+MAX_STEP = 50e-12
+OPTIONS = "method=trap trtol=1 reltol=1e-4 chgtol=1e-16"
+
+# a tran step of 0.5 ps stopped every ss run at the low end of the window at its first time
+# point, in the bias cell's saturated vcc detector, and 1 to 5 ps started at every corner,
+# sample and end; a run that stops anyway is tried again with the bias cell's nodes seeded
+ATTEMPTS = ((False, 2e-12), (True, 2e-12), (True, 1e-12), (True, 5e-12))
 
 # wire loads of the top level, in farads
 WIRES = {"up": 8e-15, "up_b": 8e-15, "dn": 8e-15, "dn_b": 8e-15, "vctrl": 15e-15, "vtune": 30e-15,
@@ -116,14 +131,17 @@ def clock(name, delay, vdd):
     ])
 
 
-def charge_deck(fixture, vctrl, skew, path, cycles=1):
+def charge_deck(fixture, vctrl, skew, path, cycles=1, nodes=(), attempt=0, nodeset=""):
     """Detector, pump and filter held near vctrl, fb later than ref by skew; waveforms go to path.
 
-    The run settles for SETTLING_CYCLES reference cycles and then lasts the given number more."""
-    stop = FIRST_EDGE + (SETTLING_CYCLES + cycles - 0.5) * PERIOD + 0.2e-9
-    vectors = "i(vmeter_pump) v(up_b) v(dn) v(ref) v(fb) i(vvddp) i(vmeter_iref) v(vctrl) v(vtune)"
-    return "\n".join([
-        ".options method=trap",
+    The run lasts the given number of reference cycles, each from LEAD before its rising edge.
+    nodes are saved after the nine vectors that read_charge_run reads."""
+    seeded, first_step = ATTEMPTS[attempt]
+    stop = FIRST_EDGE - LEAD + cycles * PERIOD + 0.05e-9
+    vectors = ["i(vmeter_pump)", "v(up_b)", "v(dn)", "v(ref)", "v(fb)", "i(vvddp)", "i(vmeter_iref)",
+               "v(vctrl)", "v(vtune)"] + [f"v({node})" for node in nodes]
+    lines = [
+        f".options {OPTIONS}",
         fixture.supplies(),
         fixture.bias(),
         fixture.controls(),
@@ -136,12 +154,17 @@ def charge_deck(fixture, vctrl, skew, path, cycles=1):
         fixture.tune_load(),
         fixture.wire_loads(),
         f".ic v(vctrl)={vctrl:.4f} v(xfilter.zero)={vctrl:.4f} v(vtune)={vctrl:.4f}",
-        ".save " + vectors,
+    ]
+    if seeded:
+        lines.append(nodeset)
+    lines += [
+        ".save " + " ".join(vectors),
         ".control",
-        f"tran 0.5p {stop:.6e} 0 {MAX_STEP:.3e}",
-        f"wrdata {path} {vectors}",
+        f"tran {first_step:.3g} {stop:.6e} 0 {MAX_STEP:.3e}",
+        f"wrdata {path} " + " ".join(vectors),
         ".endc",
-    ])
+    ]
+    return "\n".join(lines)
 
 
 def charge_over(t, current, start, stop):
@@ -186,16 +209,22 @@ class ChargeRun:
     dn_width: float
     power: float
     reference_current: float
+    lv_max: float = 0.0
+    lv_device: str = ""
+    lv_over: float = 0.0
 
 
-def read_charge_run(table, fixture, skew):
-    """Net charge of the last whole cycle and the pulses inside it."""
+def read_charge_run(table, fixture, skew, nodes=(), devices=()):
+    """Net charge of a one-cycle run, the pulses inside it and the device stress over it.
+
+    nodes name the columns after the first nine, and devices are the lv devices whose largest
+    terminal voltage is read from them."""
     t, columns = table
-    if len(columns) != 9:
-        raise SimulationError(f"the charge run wrote {len(columns)} vectors, not 9")
-    current, up_b, dn, ref, fb, supply, reference, vctrl, vtune = columns
-    edge = FIRST_EDGE + SETTLING_CYCLES * PERIOD
-    start, stop = edge - PERIOD / 2, edge + PERIOD / 2
+    if len(columns) != 9 + len(nodes):
+        raise SimulationError(f"the charge run wrote {len(columns)} vectors, not {9 + len(nodes)}")
+    current, up_b, dn, ref, fb, supply, reference, vctrl, vtune = columns[:9]
+    start = FIRST_EDGE - LEAD
+    stop = start + PERIOD
     charge = charge_over(t, current, start, stop)
     level = fixture.vdd / 2
     up_width = pulse_width(t, up_b, level, start, active="low")
@@ -203,14 +232,29 @@ def read_charge_run(table, fixture, skew):
     power = -charge_over(t, supply, start, stop) / PERIOD * fixture.vdd
     inside = (t >= start) & (t <= stop)
     reference_current = float(np.mean(reference[inside]))
-    return ChargeRun(skew, charge, up_width, dn_width, power, reference_current)
+    run = ChargeRun(skew, charge, up_width, dn_width, power, reference_current)
+    if devices:
+        waves = dict(zip(nodes, columns[9:]))
+        run.lv_max, run.lv_device, run.lv_over = over_limit(t, waves, devices, start, stop)
+    return run
 
 
-def net_charge(workspace, fixture, vctrl, skew, name):
-    """One transient: net charge into the filter over the last reference cycle."""
+def net_charge(workspace, fixture, vctrl, skew, name, stress=((), ())):
+    """One transient: net charge into the filter over one reference cycle.
+
+    stress is (nodes, devices) for the device voltages, or empty."""
+    nodes, devices = stress
     data = f"{name}.txt"
-    workspace.run(name, charge_deck(fixture, vctrl, skew, data))
-    run = read_charge_run(workspace.table(data), fixture, skew)
+
+    def deck(attempt):
+        if attempt >= len(ATTEMPTS):
+            return None
+        nodeset = oscillator.bias_nodeset(workspace) if ATTEMPTS[attempt][0] else ""
+        return charge_deck(fixture, vctrl, skew, data, nodes=nodes, attempt=attempt, nodeset=nodeset)
+
+    workspace.run_retrying(name, deck)
+    stop = FIRST_EDGE - LEAD + PERIOD
+    run = read_charge_run(workspace.table(data, stop), fixture, skew, nodes, devices)
     if not 50e-6 < run.reference_current < 200e-6:
         raise SimulationError(f"{name}: the pump's reference current is {run.reference_current * 1e6:.1f} uA;"
                               " the bias cell did not start")
@@ -228,22 +272,40 @@ class Search:
         return min(self.runs, key=lambda run: abs(run.charge))
 
 
-def zero_charge_skew(workspace, fixture, vctrl, name, max_runs=6, tolerance=0.1e-12):
-    """Skew of fb after ref (s) at which the net charge over a cycle is zero, by secant steps."""
+def first_slope(fixture, charge, currents=None):
+    """Expected charge per second of skew from a run at zero skew.
+
+    A negative charge asks for fb later, which lengthens the up pulse, so the up current
+    sets the slope; a positive one asks for fb earlier and the dn current sets it. currents
+    is (up, dn) at the run's vctrl, and the code's nominal current serves without it."""
+    if currents is None:
+        return CODES[fixture.code]
+    up, dn = (float(value) for value in currents)
+    if not (np.isfinite(up) and np.isfinite(dn)) or min(up, dn) <= 0:
+        raise MeasurementError(f"pump currents {up:.3g} and {dn:.3g} A cannot set a slope")
+    return up if charge < 0 else dn
+
+
+def zero_charge_skew(workspace, fixture, vctrl, name, max_runs=5, tolerance=0.1e-12, currents=None,
+                     stress=((), ())):
+    """Skew of fb after ref (s) at which the net charge over a cycle is zero, by secant steps.
+
+    The charge is close to linear in the skew, so a run at zero skew, a run at the skew that
+    the pump current predicts and a third that confirms are usually all it takes."""
     if max_runs < 2:
         raise ValueError("the search needs at least two runs")
-    runs = [net_charge(workspace, fixture, vctrl, 0.0, f"{name}_0")]
-    slope = CODES[fixture.code]
+    runs = [net_charge(workspace, fixture, vctrl, 0.0, f"{name}_0", stress)]
+    slope = first_slope(fixture, runs[0].charge, currents)
     next_skew = -runs[0].charge / slope
     for index in range(1, max_runs):
-        run = net_charge(workspace, fixture, vctrl, next_skew, f"{name}_{index}")
+        run = net_charge(workspace, fixture, vctrl, next_skew, f"{name}_{index}", stress)
         runs.append(run)
         if abs(run.charge) <= tolerance * slope:
             return Search(vctrl, run.skew, runs)
-        previous = runs[-2]
-        if run.skew == previous.skew:
+        nearest = min(runs[:-1], key=lambda other: abs(other.charge))
+        if run.skew == nearest.skew:
             break
-        slope = (run.charge - previous.charge) / (run.skew - previous.skew)
+        slope = (run.charge - nearest.charge) / (run.skew - nearest.skew)
         if not 0.2 * ICP_NOMINAL < slope < 3 * ICP_NOMINAL:
             raise MeasurementError(f"{name}: charge against skew has slope {slope * 1e6:.1f} uA,"
                                    " not a pump current; the detector or pump is broken")
@@ -261,12 +323,27 @@ def static_phase_error(searches):
     return float(np.max(np.abs(skews)))
 
 
-def window_searches(workspace, fixture, max_runs=6, workers=2):
-    """Zero-charge searches at both ends of the tuning window, two at a time."""
+def largest_stress(runs):
+    """(volts, device, seconds over the limit) of the run whose device voltage is largest."""
+    runs = list(runs)
+    if not runs:
+        raise MeasurementError("no runs to read the device stress from")
+    values = [run.lv_max for run in runs]
+    if not np.all(np.isfinite(values)) or min(values) <= 0 or not all(run.lv_device for run in runs):
+        raise MeasurementError("a run carries no device stress")
+    worst = max(runs, key=lambda run: run.lv_max)
+    return worst.lv_max, worst.lv_device, max(run.lv_over for run in runs)
+
+
+def window_searches(workspace, fixture, currents=None, stress=((), ()), max_runs=5, workers=2):
+    """Zero-charge searches at both ends of the tuning window, two at a time.
+
+    currents maps each end's vctrl to the (up, dn) currents there, for the searches' first step."""
     low, high = fixture.window()
     jobs = [(low, "charge_low"), (high, "charge_high")]
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(zero_charge_skew, workspace, fixture, vctrl, name, max_runs)
+        futures = [pool.submit(zero_charge_skew, workspace, fixture, vctrl, name, max_runs,
+                               currents=None if currents is None else currents[vctrl], stress=stress)
                    for vctrl, name in jobs]
         return [future.result() for future in futures]
 
@@ -326,6 +403,21 @@ def current_table(workspace, fixture, vctrl_values, codes=tuple(CODES), workers=
         return {code: future.result() for code, future in futures.items()}
 
 
+def largest_mismatch(table):
+    """Largest up-dn difference (%) of their mean over the codes and voltages of a current table."""
+    differences = []
+    for code, (up, dn) in table.items():
+        up, dn = np.asarray(up, dtype=float), np.asarray(dn, dtype=float)
+        if up.shape != dn.shape or up.size == 0:
+            raise MeasurementError(f"code {code}: up and dn currents differ in count or are missing")
+        if not (np.all(np.isfinite(up)) and np.all(np.isfinite(dn))) or min(up.min(), dn.min()) <= 0:
+            raise MeasurementError(f"code {code}: a pump current is not positive")
+        differences.append(np.abs(up - dn) / ((up + dn) / 2))
+    if not differences:
+        raise MeasurementError("no pump currents to compare")
+    return float(100 * np.max(np.concatenate(differences)))
+
+
 def ripple_amplitude(t, v, frequency_hz, cycles):
     """Peak amplitude at frequency_hz over the last whole cycles, less a straight-line drift.
 
@@ -351,8 +443,15 @@ def ripple_amplitude(t, v, frequency_hz, cycles):
 def lock_ripple(workspace, fixture, vctrl, skew, name, cycles=4):
     """Peak ripple (V) at the reference frequency on vtune, held near vctrl at the given skew."""
     data = f"{name}.txt"
-    workspace.run(name, charge_deck(fixture, vctrl, skew, data, cycles=cycles))
-    t, columns = workspace.table(data)
+
+    def deck(attempt):
+        if attempt >= len(ATTEMPTS):
+            return None
+        nodeset = oscillator.bias_nodeset(workspace) if ATTEMPTS[attempt][0] else ""
+        return charge_deck(fixture, vctrl, skew, data, cycles=cycles, attempt=attempt, nodeset=nodeset)
+
+    workspace.run_retrying(name, deck)
+    t, columns = workspace.table(data, FIRST_EDGE - LEAD + cycles * PERIOD)
     if len(columns) != 9:
         raise SimulationError(f"the ripple run wrote {len(columns)} vectors, not 9")
     reference = columns[6]
@@ -410,23 +509,8 @@ def over_limit(t, waves, devices, start, stop, limit=LV_LIMIT):
     return worst, where, duration
 
 
-def stress_run(workspace, fixture, vctrl, name="stress"):
-    """The charge run at zero skew with every detector and pump node saved; (volts, device, seconds a cycle)."""
-    devices = lv_devices(workspace.netlist)
+def stress_nodes(netlist):
+    """(nodes, devices) for the charge runs to save and judge: every lv device of detector and pump."""
+    devices = lv_devices(netlist)
     nodes = sorted({node for _, _, group in devices for node in group} - {"0"})
-    data = f"{name}.txt"
-    deck = charge_deck(fixture, vctrl, 0.0, data)
-    vectors = " ".join(f"v({node})" for node in nodes)
-    lines = []
-    for line in deck.splitlines():
-        if line.startswith(".save "):
-            line = ".save " + vectors
-        elif line.startswith("wrdata "):
-            line = f"wrdata {data} {vectors}"
-        lines.append(line)
-    workspace.run(name, "\n".join(lines))
-    t, columns = workspace.table(data)
-    if len(columns) != len(nodes):
-        raise SimulationError(f"the stress run wrote {len(columns)} vectors, not {len(nodes)}")
-    edge = FIRST_EDGE + SETTLING_CYCLES * PERIOD
-    return over_limit(t, dict(zip(nodes, columns)), devices, edge - PERIOD / 2, edge + PERIOD / 2)
+    return nodes, devices

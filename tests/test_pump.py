@@ -77,9 +77,10 @@ def test_width_refuses_a_missing_pulse_or_polarity():
 def test_charge_run_from_waveforms():
     vdd = 1.2
     fixture = pump.Fixture(vdd=vdd, vcc=2.5)
-    edge = pump.FIRST_EDGE + pump.SETTLING_CYCLES * pump.PERIOD
-    t, up = square(edge, 210e-12, stop=edge + pump.PERIOD, step=0.5e-12)
-    _, dn = square(edge + 10e-12, 200e-12, stop=edge + pump.PERIOD, step=0.5e-12)
+    edge = pump.FIRST_EDGE
+    stop = pump.FIRST_EDGE - pump.LEAD + pump.PERIOD + 0.05e-9
+    t, up = square(edge, 210e-12, stop=stop, step=0.5e-12)
+    _, dn = square(edge + 10e-12, 200e-12, stop=stop, step=0.5e-12)
     up_b = vdd * (1 - up)
     current = 200e-6 * (up - dn)
     columns = [current, up_b, vdd * dn, 0 * t, 0 * t, np.full(t.size, -300e-6), np.full(t.size, 100e-6),
@@ -89,6 +90,23 @@ def test_charge_run_from_waveforms():
     assert result.up_width == pytest.approx(210e-12, abs=1e-12)
     assert result.dn_width == pytest.approx(200e-12, abs=1e-12)
     assert result.power == pytest.approx(300e-6 * vdd, rel=1e-6)
+
+
+def test_charge_run_reads_the_device_stress():
+    vdd = 1.2
+    fixture = pump.Fixture(vdd=vdd, vcc=2.5)
+    stop = pump.FIRST_EDGE - pump.LEAD + pump.PERIOD + 0.05e-9
+    t, up = square(pump.FIRST_EDGE, 200e-12, stop=stop, step=0.5e-12)
+    spike = np.where((t > 3e-9) & (t < 3.03e-9), 1.38, 1.2)
+    columns = [0 * t, vdd * (1 - up), vdd * up, 0 * t, 0 * t, np.full(t.size, -300e-6),
+               np.full(t.size, 100e-6), np.full(t.size, 0.6), np.full(t.size, 0.6), spike]
+    devices = [("pfd", "x1", ["xpfd.a", "0", "0", "0"])]
+    result = pump.read_charge_run((t, columns), fixture, 0.0, ["xpfd.a"], devices)
+    assert result.lv_max == pytest.approx(1.38)
+    assert result.lv_device == "pfd.x1"
+    assert result.lv_over == pytest.approx(30e-12, abs=2e-12)
+    with pytest.raises(SimulationError):
+        pump.read_charge_run((t, columns[:-1]), fixture, 0.0, ["xpfd.a"], devices)
 
 
 def test_charge_run_refuses_missing_vectors():
@@ -102,7 +120,7 @@ def test_charge_run_refuses_missing_vectors():
 def linear_pump(monkeypatch, offset, slope=180e-6, bend=0.0):
     calls = []
 
-    def fake(workspace, fixture, vctrl, skew, name):
+    def fake(workspace, fixture, vctrl, skew, name, stress=((), ())):
         calls.append(skew)
         error = skew - offset
         return run(skew, slope * error + bend * error * abs(error))
@@ -131,6 +149,44 @@ def test_search_refuses_a_reversed_pump(monkeypatch):
         pump.zero_charge_skew(None, pump.Fixture(vdd=1.2, vcc=2.5), 0.25, "test")
 
 
+def unequal_pump(monkeypatch, offset, up, dn):
+    """Charge of a pump whose up current sets the slope for fb late and dn for fb early."""
+    calls = []
+
+    def fake(workspace, fixture, vctrl, skew, name, stress=((), ())):
+        calls.append(skew)
+        error = skew - offset
+        return run(skew, (up if error > 0 else dn) * error)
+    monkeypatch.setattr(pump, "net_charge", fake)
+    return calls
+
+
+@pytest.mark.parametrize("offset", [9e-12, -14e-12])
+def test_search_with_measured_currents_confirms_in_its_third_run(monkeypatch, offset):
+    calls = unequal_pump(monkeypatch, offset, up=133e-6, dn=128e-6)
+    search = pump.zero_charge_skew(None, pump.Fixture(vdd=1.2, vcc=2.5), 0.25, "test",
+                                   currents=(133e-6, 128e-6))
+    assert search.skew == pytest.approx(offset, abs=0.1e-12)
+    assert len(calls) <= 3
+
+
+@pytest.mark.parametrize("charge, expected", [(-1e-15, 133e-6), (1e-15, 128e-6)])
+def test_first_slope_takes_the_current_that_the_skew_lengthens(charge, expected):
+    fixture = pump.Fixture(vdd=1.2, vcc=2.5)
+    assert pump.first_slope(fixture, charge, (133e-6, 128e-6)) == pytest.approx(expected)
+    assert pump.first_slope(fixture, charge, (128e-6, 133e-6)) == pytest.approx(261e-6 - expected)
+
+
+def test_first_slope_without_currents_is_the_code_current():
+    assert pump.first_slope(pump.Fixture(vdd=1.2, vcc=2.5, code=3), 1e-15) == pytest.approx(170e-6)
+
+
+@pytest.mark.parametrize("currents", [(np.nan, 1e-4), (1e-4, 0.0), (-1e-4, 1e-4)])
+def test_first_slope_refuses_garbled_currents(currents):
+    with pytest.raises(MeasurementError):
+        pump.first_slope(pump.Fixture(vdd=1.2, vcc=2.5), 1e-15, currents)
+
+
 # static phase error over the window's ends
 
 @pytest.mark.parametrize("skews", [(-12e-12, 5e-12), (5e-12, -12e-12)])
@@ -143,6 +199,49 @@ def test_static_phase_error_takes_the_larger_magnitude(skews):
 def test_static_phase_error_refuses_missing_skews(skews):
     with pytest.raises(MeasurementError):
         pump.static_phase_error([pump.Search(0.25, skew, []) for skew in skews])
+
+
+# largest device voltage over the runs
+
+def stressed(volts, device, seconds):
+    result = run(0.0, 0.0)
+    result.lv_max, result.lv_device, result.lv_over = volts, device, seconds
+    return result
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_stress_takes_the_worst_run(order):
+    runs = [stressed(1.25, "pfd.xa", 0.0), stressed(1.36, "pfd.xb", 12e-12)][::order]
+    assert pump.largest_stress(runs) == (1.36, "pfd.xb", 12e-12)
+
+
+def test_largest_stress_refuses_runs_without_stress():
+    with pytest.raises(MeasurementError):
+        pump.largest_stress([])
+    with pytest.raises(MeasurementError):
+        pump.largest_stress([stressed(1.25, "pfd.xa", 0.0), run(0.0, 0.0)])
+
+
+# current mismatch over codes and window
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_mismatch_finds_the_worst_code_and_voltage(order):
+    table = {0: (np.array([140e-6, 150e-6][::order]), np.array([140e-6, 144e-6][::order])),
+             1: (np.array([150e-6, 160e-6]), np.array([151e-6, 159e-6]))}
+    assert pump.largest_mismatch(table) == pytest.approx(100 * 6 / 147)
+    flipped = {code: (dn, up) for code, (up, dn) in table.items()}
+    assert pump.largest_mismatch(flipped) == pytest.approx(100 * 6 / 147)
+
+
+@pytest.mark.parametrize("table", [
+    {},
+    {1: (np.array([150e-6, 151e-6]), np.array([150e-6]))},
+    {1: (np.array([150e-6]), np.array([np.nan]))},
+    {1: (np.array([150e-6]), np.array([0.0]))},
+])
+def test_largest_mismatch_refuses_garbled_tables(table):
+    with pytest.raises(MeasurementError):
+        pump.largest_mismatch(table)
 
 
 # pump currents from the forced-vctrl sweeps
@@ -204,6 +303,35 @@ def test_positive_skew_makes_fb_late():
     delays = dict(re.findall(r"^vsrc_(ref|fb) \S+ 0 pulse\(0 \S+ (\S+) ", deck, re.M))
     assert float(delays["fb"]) - float(delays["ref"]) == pytest.approx(30e-12)
     assert ".ic v(vctrl)=0.2500" in deck
+
+
+def test_codes_step_by_ten_microamps_from_the_reset_code():
+    assert pump.CODES == pytest.approx({0: 140e-6, 1: 150e-6, 2: 160e-6, 3: 170e-6})
+    assert pump.ICP_NOMINAL == pytest.approx(150e-6)
+
+
+def test_charge_run_is_one_cycle_and_saves_the_stress_nodes():
+    deck = pump.charge_deck(pump.Fixture(vdd=1.2, vcc=2.5), 0.25, 0.0, "out.txt", nodes=["xpfd.q_r"])
+    stop = float(re.search(r"^tran \S+ (\S+)", deck, re.M).group(1))
+    assert pump.PERIOD < stop < pump.PERIOD + 0.1e-9
+    assert re.search(r"^wrdata out.txt .* v\(xpfd.q_r\)$", deck, re.M)
+    assert ".nodeset" not in deck
+
+
+def test_retried_charge_run_seeds_the_bias_cell(monkeypatch):
+    decks = []
+
+    class Retrying:
+        def run_retrying(self, name, deck):
+            decks.extend(deck(attempt) for attempt in range(len(pump.ATTEMPTS) + 1))
+            raise SimulationError("stop here")
+
+    monkeypatch.setattr(pump.oscillator, "bias_nodeset", lambda workspace: ".nodeset v(xbias.base)=0.75")
+    with pytest.raises(SimulationError):
+        pump.net_charge(Retrying(), pump.Fixture(vdd=1.2, vcc=2.5), 0.25, 0.0, "test")
+    assert ".nodeset" not in decks[0]
+    assert all(".nodeset v(xbias.base)=0.75" in deck for deck in decks[1:-1])
+    assert decks[-1] is None
 
 
 def test_code_bits_reach_the_pump():
