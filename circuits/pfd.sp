@@ -1,47 +1,45 @@
 .subckt pfd vdd vss ref fb up up_b dn dn_b
 
 * input buffers
-xnri ref_b ref vss vss sg13_lv_nmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u $ inv_1 size, presents 3 ff to the clock wire
-xpri ref_b ref vdd vdd sg13_lv_pmos w=1.12u l=0.13u ad=0.3808p as=0.3808p pd=2.92u ps=2.92u $ inv_1 size
-xnrc ck_r ref_b vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ three register gates and the keeper, about 8 ff
-xprc ck_r ref_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ 1.5 mobility ratio
-xnfi fb_b fb vss vss sg13_lv_nmos w=0.74u l=0.13u ad=0.2516p as=0.2516p pd=2.16u ps=2.16u $ same as the ref side
-xpfi fb_b fb vdd vdd sg13_lv_pmos w=1.12u l=0.13u ad=0.3808p as=0.3808p pd=2.92u ps=2.92u $ same as the ref side
-xnfc ck_f fb_b vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ same as the ref side
+xnri ref_b ref vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slow fall, so the kick through the next inverter keeps ck above -50 mv at ff
+xpri ref_b ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slow rise, so ck stays under vdd + 50 mv; not smaller, its delay mismatch adds to the static phase error
+xnrc ck_r ref_b vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 ad=0.5328p as=0.5328p pd=4.4u ps=4.4u $ holds ck low while ref_b falls
+xprc ck_r ref_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ holds ck high against y's reset edge through xnre
+xnfi fb_b fb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as the ref side
+xpfi fb_b fb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as the ref side
+xnfc ck_f fb_b vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 ad=0.5328p as=0.5328p pd=4.4u ps=4.4u $ same as the ref side
 xpfc ck_f fb_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ same as the ref side
 
 * ref register
-xpra x_r ck_r vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ arms x while the clock is low, loses to xnrr if both are on
-xnrr x_r rst vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ part of the reset path, 150 ps at ff
+xpra x_r ck_r vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ arms x while the clock is low, slowly, so x's rise kicks the floating y little
+xnrr x_r rst vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ the channel charge it leaves on x at the end of reset sets x's undershoot, 40 mv at ff
 xnrk x_r y_r vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ 2 ua keeper, pulls x back to ground after reset coupling, loses to xpra
 xpry y_r x_r vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ part of the reset path
-xnre y_r ck_r m_r vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ evaluate stack, clock to q in about 40 ps
-xnrx m_r x_r vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ evaluate stack
+xnre y_r ck_r m_r vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ evaluate stack, narrower than xnrx to couple less of y's reset edge into ck
+xnrx m_r x_r vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ evaluate stack, y must settle low before the reset arrives or mismatch moves the pulses
 xpryk y_r q_r vdd vdd sg13_lv_pmos w=0.2u l=0.5u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ weak keeper, y floats high while the clock is low
-xnrq q_r y_r vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=0.5624p as=0.7844p pd=4.48u ps=6.56u $ the and, the keeper and both output paths, about 15 ff
-xprq q_r y_r vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=0.8512p as=1.187p pd=6u ps=8.84u $ 1.5 mobility ratio
+xnrq q_r y_r vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ the and, the keeper and both output paths, edges slow enough for q_fb
+xprq q_r y_r vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ 1.5 mobility ratio
 
 * fb register
-xpfa x_f ck_f vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as the ref register
-xnfr x_f rst vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ same as the ref register
+xpfa x_f ck_f vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as the ref register
+xnfr x_f rst vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ same as the ref register
 xnfk x_f y_f vss vss sg13_lv_nmos w=0.15u l=1u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ same as the ref register
 xpfy y_f x_f vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ same as the ref register
-xnfe y_f ck_f m_f vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as the ref register
+xnfe y_f ck_f m_f vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ same as the ref register
 xnfx m_f x_f vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ same as the ref register
 xpfyk y_f q_f vdd vdd sg13_lv_pmos w=0.2u l=0.5u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ same as the ref register
-xnfq q_f y_f vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=0.5624p as=0.7844p pd=4.48u ps=6.56u $ same as the ref register
-xpfq q_f y_f vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=0.8512p as=1.187p pd=6u ps=8.84u $ same as the ref register
+xnfq q_f y_f vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ same as the ref register
+xpfq q_f y_f vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ same as the ref register
 
-* reset nand (pass-gate and and inverter) and delay
+* reset and
+* the and drives both reset gates itself: its output falls slowly, so the reset devices leave
+* little channel charge on x, and no delay inverter with its own miller kick sits in the loop
 xnfi2 q_fb q_f vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 ad=0.5328p as=0.5328p pd=4.4u ps=4.4u $ opens the and's pmos half with q_f
 xpfi2 q_fb q_f vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=3 ad=0.8064p as=0.8064p pd=5.92u ps=5.92u $ 1.5 mobility ratio
-xnan rst_a q_f q_r vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ pass-gate and, so no stacked node floats and bootstraps past 1.32 v
-xpan rst_a q_fb q_r vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ pass-gate and, pmos half
-xnaz rst_a q_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the and low while q_f is low
-xnd2 rst_b rst_a vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 ad=0.5328p as=0.5328p pd=4.4u ps=4.4u $ part of the reset delay
-xpd2 rst_b rst_a vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=3 ad=0.8064p as=0.8064p pd=5.92u ps=5.92u $ part of the reset delay
-xnd3 rst rst_b vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 ad=0.5328p as=0.5328p pd=4.4u ps=4.4u $ both registers' reset gates, about 8 ff
-xpd3 rst rst_b vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=0.8512p as=1.187p pd=6u ps=8.84u $ 1.5 mobility ratio
+xnan rst q_f q_r vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ pass-gate and, so no stacked node floats and bootstraps past 1.32 v
+xpan rst q_fb q_r vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ pmos half only tops up the level, its channel couples q_r's fall into q_fb
+xnaz rst q_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the and low while q_f is low
 
 * up outputs
 xnua ua q_r vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ taper toward the pump's switch gates
