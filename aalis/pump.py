@@ -31,8 +31,15 @@ OPTIONS = "method=trap trtol=1 reltol=1e-4 chgtol=1e-16"
 
 # a tran step of 0.5 ps stopped every ss run at the low end of the window at its first time
 # point, in the bias cell's saturated vcc detector, and 1 to 5 ps started at every corner,
-# sample and end; a run that stops anyway is tried again with the bias cell's nodes seeded
-ATTEMPTS = ((False, 2e-12), (True, 2e-12), (True, 1e-12), (True, 5e-12))
+# sample and end; the operating point itself can fail in the bias core (tt, vtune at vdd/2),
+# which a 1 tohm shunt on every node mends, so a run that stops is tried again with the shunt,
+# then seeded from the bias cell's own operating point
+ATTEMPTS = (
+    (False, 2e-12, ""),
+    (False, 2e-12, "rshunt=1e12"),
+    (True, 2e-12, ""),
+    (True, 1e-12, "rshunt=1e12"),
+)
 
 # wire loads of the top level, in farads
 WIRES = {"up": 8e-15, "up_b": 8e-15, "dn": 8e-15, "dn_b": 8e-15, "vctrl": 15e-15, "vtune": 30e-15,
@@ -136,12 +143,12 @@ def charge_deck(fixture, vctrl, skew, path, cycles=1, nodes=(), attempt=0, nodes
 
     The run lasts the given number of reference cycles, each from LEAD before its rising edge.
     nodes are saved after the nine vectors that read_charge_run reads."""
-    seeded, first_step = ATTEMPTS[attempt]
+    seeded, first_step, options = ATTEMPTS[attempt]
     stop = FIRST_EDGE - LEAD + cycles * PERIOD + 0.05e-9
     vectors = ["i(vmeter_pump)", "v(up_b)", "v(dn)", "v(ref)", "v(fb)", "i(vvddp)", "i(vmeter_iref)",
                "v(vctrl)", "v(vtune)"] + [f"v({node})" for node in nodes]
     lines = [
-        f".options {OPTIONS}",
+        f".options {OPTIONS} {options}".rstrip(),
         fixture.supplies(),
         fixture.bias(),
         fixture.controls(),

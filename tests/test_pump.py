@@ -329,8 +329,9 @@ def test_retried_charge_run_seeds_the_bias_cell(monkeypatch):
     monkeypatch.setattr(pump.oscillator, "bias_nodeset", lambda workspace: ".nodeset v(xbias.base)=0.75")
     with pytest.raises(SimulationError):
         pump.net_charge(Retrying(), pump.Fixture(vdd=1.2, vcc=2.5), 0.25, 0.0, "test")
-    assert ".nodeset" not in decks[0]
-    assert all(".nodeset v(xbias.base)=0.75" in deck for deck in decks[1:-1])
+    seeded = [seed for seed, _, _ in pump.ATTEMPTS]
+    assert not seeded[0]
+    assert [".nodeset v(xbias.base)=0.75" in deck for deck in decks[:-1]] == seeded
     assert decks[-1] is None
 
 
