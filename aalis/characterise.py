@@ -1,5 +1,5 @@
 from collections import namedtuple
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -168,12 +168,6 @@ class LoopParameters:
             for vtune in middles:
                 for divide in divides:
                     yield int(band), float(vtune), divide, self.loop_for(band, vtune, divide, code)
-
-    def scaled(self, factor):
-        """The same parameters with every pump current multiplied by factor."""
-        icp = {code: tuple(np.asarray(side, dtype=float) * factor for side in sides)
-               for code, sides in self.icp.items()}
-        return replace(self, icp=icp)
 
 
 def measure(workspace, points=5, workers=2):

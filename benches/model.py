@@ -5,11 +5,6 @@ from aalis.characterise import DIVIDES, RESET_CODE
 from aalis.measure import MeasurementError
 from aalis.spice import SimulationError, Workspace, emit
 
-# The pump's codes move to 140, 150, 160 and 170 uA. Until its netlist has them, a reset code
-# that still measures near 200 uA is also reported with every current scaled by 150/200.
-PREDICTION = (200e-6, 150e-6)
-
-
 def lock_time(parameters, bias_time):
     """Worst cold start over N and count error, as the controller runs it; cal_fail stops the bench."""
     bands = parameters.bands()
@@ -56,11 +51,6 @@ def report(parameters, bias_time):
         figures = characterise.loop_figures(parameters, code)
         emit(f"bandwidth_code{code}_min_mhz", figures.bandwidth_min / 1e6)
         emit(f"bandwidth_code{code}_max_mhz", figures.bandwidth_max / 1e6)
-
-    measured, planned = PREDICTION
-    if parameters.pump_current(RESET_CODE, middle) > (measured + planned) / 2:
-        print(f"prediction, not measured: every pump current scaled by {planned * 1e6:.0f}/{measured * 1e6:.0f}")
-        report_loop(parameters.scaled(planned / measured), prefix="predicted_", label="predicted")
 
     emit("lock_time_us", lock_time(parameters, bias_time) * 1e6)
 

@@ -87,14 +87,6 @@ def test_pump_current_is_the_mean_of_up_and_dn():
     assert measured.pump_current(1, 0.5) == pytest.approx(200e-6)
 
 
-def test_scaled_currents_move_the_bandwidth():
-    measured = parameters((STEEP, MILD))
-    scaled = measured.scaled(0.75)
-    assert scaled.pump_current(1, 0.425) == pytest.approx(150e-6)
-    assert measured.pump_current(1, 0.425) == pytest.approx(200e-6)
-    assert characterise.loop_figures(scaled, divides=(32,)).bandwidth_max < 0.8 * 3.3462e6
-
-
 @pytest.mark.parametrize("vtune", [0.2, 1.0])
 def test_outside_the_tables_fails(vtune):
     measured = parameters((STEEP, MILD))
