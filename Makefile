@@ -27,6 +27,13 @@ signoff: $(PYTHON)
 plots: $(PYTHON)
 	$(PYTHON) -m aalis.plots
 
-tables noise loop-full prescaler-gds datasheet:
+# the jitter budget by source, an estimate from simulated sensitivities and device noise;
+# the phase noise plot is redrawn from the same run
+noise: $(PYTHON)
+	signoff sim signoff/aalis.toml noise --corner $(CORNER)
+	$(PYTHON) -m benches.noise --plot build/signoff/aalis.sim.noise/spec/noise/$(CORNER)/phase_noise.csv \
+		--output doc/plots/phase_noise_$(CORNER).png
+
+tables loop-full prescaler-gds datasheet:
 	@echo "make $@ is not built yet; it stands in signoff/pending" >&2
 	@exit 1

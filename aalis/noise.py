@@ -1,0 +1,1141 @@
+import os
+import threading
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import BSpline
+
+from aalis import band_search, loop_model, oscillator, pump
+from aalis.measure import MeasurementError, crossings
+from aalis.spice import SimulationError
+
+FREF = 125e6
+BAND = (1e4, 62.5e6)
+OUTPUT_DIVIDE = 4
+SOURCES = ("vco", "pump", "filter", "divider", "output")
+CAVEAT = ("random jitter is an estimate from simulated sensitivities (impulse sensitivity, loop transfers, "
+          "edge slews) and device noise (.noise at frozen bias points); ngspice has no periodic noise analysis")
+REFERENCE = "the reference source is excluded"
+
+# noise analyses
+NOISE_START = 1e3
+NOISE_STOP = 1e11
+NOISE_POINTS = 10
+PLOT_POINTS = 200
+
+# impulse sensitivity run
+KICKS = 20
+CHECKS = 6
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 6e-12
+KICK_SPACING = 6
+KICK_GUARD = 3
+KICK_START = 4e-9
+KICK_STEP = 4e-12
+HARMONICS = 6
+KNOT = 5e-9
+LINEARITY = 0.05
+PHASES = 24
+
+# the transient with the bias cell sometimes stops at its first steps; each retry seeds the bias
+# cell and shortens the first step, as the tuning runs do
+ATTEMPTS = ((1e-4, 1e-13, False), (1e-4, 1e-13, True), (2e-4, 5e-14, True))
+
+# devices whose noise reaches the tank as a change of tail current, so that the pair steers it
+# to one side or the other with the sign of the tank voltage
+TAIL_PATH = ("xbias.", "xvco.xqref", "xvco.xrref", "xvco.xrf", "xvco.xqt", "xvco.xret", "xvco.xrtail",
+             "xvco.xmoff", "xvco.xmen", "xvco.xren", "xqout", "xrout", "xqpump", "xrpump", "xqquarter",
+             "xrquarter", "xqhalf", "xrhalf", "xqprescaler", "xrprescaler")
+VARACTOR_GATES = ("gate0_p", "gate0_n", "gate1_p", "gate1_n", "gate2_p", "gate2_n")
+
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+class NoiseError(MeasurementError):
+    pass
+
+
+# integration and loop weighting
+
+def _grid(frequency, density, what):
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or density.shape != frequency.shape or frequency.size < 2:
+        raise NoiseError(f"{what}: frequency and density differ in shape or are too short")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise NoiseError(f"{what} holds a value that is not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise NoiseError(f"{what}: frequencies must be positive and rise")
+    if np.any(density < 0):
+        raise NoiseError(f"{what}: a noise density is negative")
+    return frequency, density
+
+
+def integrate(frequency, density, band=BAND):
+    """Integral of a one-sided density over band, trapezoidal in log frequency."""
+    frequency, density = _grid(frequency, density, "the density")
+    low, high = band
+    if not 0 < low < high:
+        raise NoiseError(f"the band {low} to {high} Hz is empty")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise NoiseError(f"the density covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
+                         f"not the band {low:.3g} to {high:.3g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    x = np.log(np.concatenate([[low], frequency[inside], [high]]))
+    y = np.interp(x, np.log(frequency), density) * np.exp(x)
+    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2))
+
+
+def offsets(points_per_decade=PLOT_POINTS, band=BAND):
+    low, high = band
+    count = int(np.ceil(points_per_decade * np.log10(high / low))) + 1
+    return np.geomspace(low, high, count)
+
+
+def transfers(loop, frequency):
+    """Closed-loop low pass G / (1 + G) and high pass 1 / (1 + G) of a loop_model.Loop."""
+    gain = loop.open_loop(frequency)
+    return gain / (1 + gain), 1 / (1 + gain)
+
+
+def vco_timing(frequency, phase_noise, loop):
+    """Output timing density (s^2/Hz) of oscillator phase noise L(f) (1/Hz) in the closed loop."""
+    frequency, phase_noise = _grid(frequency, phase_noise, "the oscillator phase noise")
+    carrier = loop.divide * loop.fref
+    _, high_pass = transfers(loop, frequency)
+    return 2 * phase_noise * np.abs(high_pass) ** 2 / (2 * np.pi * carrier) ** 2
+
+
+def pump_timing(frequency, current_density, loop):
+    """Output timing density of a pump noise current density (A^2/Hz) through the closed loop."""
+    frequency, current_density = _grid(frequency, current_density, "the pump noise current")
+    low_pass, _ = transfers(loop, frequency)
+    return current_density * np.abs(low_pass) ** 2 / (loop.icp * loop.fref) ** 2
+
+
+def tune_timing(frequency, voltage_density, loop):
+    """Output timing density of a noise voltage density (V^2/Hz) at vtune with the pump open."""
+    frequency, voltage_density = _grid(frequency, voltage_density, "the vtune noise voltage")
+    carrier = loop.divide * loop.fref
+    _, high_pass = transfers(loop, frequency)
+    phase = (loop.kvco / frequency) ** 2 * voltage_density * np.abs(high_pass) ** 2
+    return phase / (2 * np.pi * carrier) ** 2
+
+
+def reference_timing(frequency, edge_density, loop):
+    """Output timing density of timing noise (s^2/Hz) on the detector's inputs."""
+    frequency, edge_density = _grid(frequency, edge_density, "the detector input timing noise")
+    low_pass, _ = transfers(loop, frequency)
+    return edge_density * np.abs(low_pass) ** 2
+
+
+def sampled_timing(frequency, noise_frequency, noise_density, slew, rate):
+    """Timing density (s^2/Hz) of edges at rate per second that sample a node noise at slew (V/s).
+
+    Noise below rate / 2 is seen as it is; the rest folds down evenly, so the whole integral of the
+    node noise over slew squared lands between 0 and rate / 2."""
+    noise_frequency, noise_density = _grid(noise_frequency, noise_density ** 2, "the node noise")
+    slew = float(slew)
+    if not np.isfinite(slew) or slew <= 0:
+        raise NoiseError(f"the slew must be positive, not {slew}")
+    if not rate > 0:
+        raise NoiseError(f"the edge rate must be positive, not {rate}")
+    nyquist = rate / 2
+    if noise_frequency[0] > BAND[0] or noise_frequency[-1] < 10 * rate:
+        raise NoiseError(f"the node noise covers {noise_frequency[0]:.3g} to {noise_frequency[-1]:.3g} Hz, "
+                         f"short of {BAND[0]:.3g} Hz or of ten times the edge rate")
+    folded = integrate(noise_frequency, noise_density, (nyquist, noise_frequency[-1]))
+    frequency = np.asarray(frequency, dtype=float)
+    below = np.exp(np.interp(np.log(frequency), np.log(noise_frequency), np.log(np.maximum(noise_density, 1e-300))))
+    density = (below + 2 * folded / rate) / slew ** 2
+    return np.where(frequency <= nyquist, density, 0.0)
+
+
+def jitter(frequency, timing_density, band=BAND):
+    """rms timing jitter (s) from a one-sided timing density over the band."""
+    return float(np.sqrt(integrate(frequency, timing_density, band)))
+
+
+def phase_noise_dbc(timing_density, carrier):
+    """L(f) in dBc/Hz at the carrier of a one-sided timing density."""
+    timing_density = np.asarray(timing_density, dtype=float)
+    return 10 * np.log10(np.maximum(timing_density * (2 * np.pi * carrier) ** 2 / 2, 1e-300))
+
+
+# impulse sensitivity
+
+def kick_schedule(period, kicks=KICKS, checks=CHECKS, start=KICK_START, spacing=KICK_SPACING, charge=KICK_CHARGE):
+    """Kick times and charges: one sweep of the cycle at charge, then a coarser sweep at twice it."""
+    times = [start + index * (spacing + 1 / kicks) * period for index in range(kicks)]
+    charges = [charge] * kicks
+    second = times[-1] + spacing * period
+    times += [second + index * (spacing + 1 / checks) * period for index in range(checks)]
+    charges += [2 * charge] * checks
+    return np.array(times), np.array(charges)
+
+
+def kick_source(times, charges, width=KICK_WIDTH):
+    """A current source from tank_n into tank_p giving a triangle of the given charge at each time."""
+    points = ["0 0"]
+    for time, charge in zip(times, charges):
+        peak = 2 * charge / width
+        points += [f"{time - width / 2:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + width / 2:.6e} 0"]
+    return f"ikick tank_n tank_p pwl({' '.join(points)})"
+
+
+def _zero_crossings(t, v):
+    rise = crossings(t, v, 0.0, "rise")
+    fall = crossings(t, v, 0.0, "fall")
+    times = np.concatenate([rise, fall])
+    order = np.argsort(times)
+    return times[order], np.concatenate([np.ones(rise.size), np.zeros(fall.size)])[order]
+
+
+def kick_shifts(t, v, kicks, period, guard=KICK_GUARD, knot=KNOT, lead=2e-9):
+    """Time shift (s) of the zero crossings of v caused by each kick, and the fit's rms residual.
+
+    Every crossing from lead before the first kick is fitted at once: a smooth spline in crossing
+    count for the slow drift of a run that is still settling, an offset between rising and falling
+    crossings, and a step at each kick. Crossings within guard cycles after a kick are left out
+    while the tank amplitude recovers."""
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.ndim != 1 or kicks.size == 0 or np.any(np.diff(kicks) <= 0):
+        raise NoiseError("kick times must be a rising list")
+    times, rising = _zero_crossings(t, v)
+    keep = times >= kicks[0] - lead
+    times, rising = times[keep], rising[keep]
+    if times.size < 4 or times[-1] < kicks[-1] + (guard + 1) * period:
+        raise NoiseError("the run ends before the last kick has settled")
+    half = np.diff(times)
+    if np.any(half < 0.25 * period) or np.any(half > 0.75 * period):
+        raise NoiseError("a zero crossing is missing or doubled: the kicks are too large or the tank stopped")
+    steps = (times[:, None] > kicks[None, :]).astype(float)
+    since = times[:, None] - kicks[None, :]
+    settling = np.any((since > 0) & (since < guard * period), axis=1)
+    count = np.arange(times.size, dtype=float)
+    intervals = max(1, int(np.ceil((times[-1] - times[0]) / knot)))
+    inner = np.linspace(0.0, count[-1], intervals + 1)
+    knots = np.concatenate([[0.0] * 3, inner, [count[-1]] * 3])
+    basis = BSpline.design_matrix(count, knots, 3).toarray()
+    matrix = np.column_stack([basis, rising, steps])[~settling]
+    for index in range(kicks.size):
+        after = (~settling) & (times > kicks[index]) & (times < (kicks[index + 1] if index + 1 < kicks.size else np.inf))
+        if np.count_nonzero(after) < 2:
+            raise NoiseError(f"kick {index} leaves fewer than two settled crossings before the next one")
+    coefficients, *_ = np.linalg.lstsq(matrix, times[~settling], rcond=None)
+    residual = times[~settling] - matrix @ coefficients
+    return coefficients[-kicks.size:], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def kick_phases(t, v, kicks):
+    """Phase (rad) of each kick after the preceding rising zero crossing, by the local period."""
+    rise = crossings(t, v, 0.0, "rise")
+    phases = []
+    for kick in np.asarray(kicks, dtype=float):
+        before = rise[rise < kick]
+        if before.size < 2:
+            raise NoiseError(f"no whole cycle before the kick at {kick:.4g} s")
+        period = before[-1] - before[-2]
+        phases.append(2 * np.pi * (((kick - before[-1]) / period) % 1.0))
+    return np.array(phases)
+
+
+def fourier_basis(phase, harmonics=HARMONICS):
+    phase = np.asarray(phase, dtype=float)
+    columns = [np.ones_like(phase)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(order * phase), np.sin(order * phase)]
+    return np.column_stack(columns)
+
+
+def fit_isf(phase, sensitivity, harmonics=HARMONICS):
+    """Fourier coefficients of a sensitivity sampled at the given phases (least squares)."""
+    phase = np.asarray(phase, dtype=float)
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    if phase.shape != sensitivity.shape or phase.ndim != 1:
+        raise NoiseError("phases and sensitivities differ in shape")
+    if phase.size < 2 * harmonics + 2:
+        raise NoiseError(f"{phase.size} kicks cannot fix {2 * harmonics + 1} Fourier terms")
+    if not (np.all(np.isfinite(phase)) and np.all(np.isfinite(sensitivity))):
+        raise NoiseError("the kick results hold a value that is not finite")
+    coefficients, *_ = np.linalg.lstsq(fourier_basis(phase, harmonics), sensitivity, rcond=None)
+    return coefficients
+
+
+def isf_at(coefficients, phase):
+    harmonics = (len(coefficients) - 1) // 2
+    return fourier_basis(phase, harmonics) @ coefficients
+
+
+def isf_rms(coefficients):
+    """rms over a cycle of a Fourier series, from its coefficients."""
+    coefficients = np.asarray(coefficients, dtype=float)
+    return float(np.sqrt(coefficients[0] ** 2 + np.sum(coefficients[1:] ** 2) / 2))
+
+
+def tank_phase_noise(sensitivity, spectra, signs, noise_frequency, carrier, frequency):
+    """L(f) (1/Hz) of current noise into the tank, by the impulse-sensitivity relation.
+
+    sensitivity: rad/C at each of P evenly spaced phases. spectra: one-sided current densities
+    (A^2/Hz) by phase, source and noise frequency. signs: +1 or -1 by phase and source, the sign of
+    each source's path into the tank. Noise near the harmonics is taken at the carrier and folds in
+    through the sensitivity's rms less its mean; noise near the offset folds in through the mean of
+    sensitivity times noise amplitude (the dc term), source by source."""
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    spectra = np.asarray(spectra, dtype=float)
+    signs = np.asarray(signs, dtype=float)
+    noise_frequency = np.asarray(noise_frequency, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    phases = sensitivity.size
+    if spectra.ndim != 3 or spectra.shape[0] != phases or spectra.shape[2] != noise_frequency.size:
+        raise NoiseError(f"spectra of shape {spectra.shape} do not match {phases} phases "
+                         f"and {noise_frequency.size} frequencies")
+    if signs.shape != spectra.shape[:2] or not np.all(np.isin(signs, (-1.0, 1.0))):
+        raise NoiseError("a sign is needed for every phase and source, each +1 or -1")
+    if not (np.all(np.isfinite(spectra)) and np.all(spectra >= 0) and np.all(np.isfinite(sensitivity))):
+        raise NoiseError("the tank noise or the sensitivity holds a value that is not finite or negative")
+    if not noise_frequency[0] <= frequency[0] and frequency[-1] <= noise_frequency[-1] and carrier <= noise_frequency[-1]:
+        raise NoiseError("the noise analyses do not cover the offsets and the carrier")
+
+    def at(target):
+        logs = np.log(np.maximum(spectra, 1e-300))
+        index = np.searchsorted(noise_frequency, target)
+        index = np.clip(index, 1, noise_frequency.size - 1)
+        weight = (np.log(target) - np.log(noise_frequency[index - 1])) / (
+            np.log(noise_frequency[index]) - np.log(noise_frequency[index - 1]))
+        return np.exp(logs[:, :, index - 1] * (1 - weight) + logs[:, :, index] * weight)
+
+    weight = sensitivity[:, None]
+    white = at(carrier)
+    amplitude = signs * np.sqrt(white)
+    harmonic = np.sum(np.mean(weight ** 2 * white, axis=0) - np.mean(weight * amplitude, axis=0) ** 2)
+    low = np.stack([at(value) for value in frequency], axis=-1)
+    direct = signs[:, :, None] * np.sqrt(low)
+    baseband = np.sum(np.mean(weight[:, :, None] * direct, axis=0) ** 2, axis=0)
+    return (harmonic + baseband) / (2 * (2 * np.pi * frequency) ** 2)
+
+
+def fm_phase_noise(frequency, gain, voltage_density):
+    """L(f) of a noise voltage density (V^2/Hz) that moves the frequency by gain (Hz/V)."""
+    frequency = np.asarray(frequency, dtype=float)
+    return gain ** 2 * np.asarray(voltage_density, dtype=float) / (2 * frequency ** 2)
+
+
+def pulsed_current(on, off, duty, white_on, white_off):
+    """Pump noise current density (A^2/Hz) when the sources conduct for a share duty of each period.
+
+    Near-dc noise is scaled by duty squared, and white noise by duty, because a pulsed white noise
+    folds every band around the reference harmonics down as well."""
+    if not 0 < duty < 1:
+        raise NoiseError(f"the pump's on-time share must lie between 0 and 1, not {duty}")
+    on = np.asarray(on, dtype=float)
+    off = np.asarray(off, dtype=float)
+    return (duty ** 2 * on + duty * (1 - duty) * white_on
+            + (1 - duty) ** 2 * off + duty * (1 - duty) * white_off)
+
+
+# ngspice raw files
+
+def read_raw(path):
+    """Vectors of each plot of an ascii raw file, as a list of {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text(errors="replace").split("\n")
+    plots, index = [], 0
+    try:
+        while index < len(lines):
+            if not lines[index].startswith("No. Variables:"):
+                index += 1
+                continue
+            count = int(lines[index].split(":")[1])
+            points = int(lines[index + 1].split(":")[1])
+            while not lines[index].startswith("Variables:"):
+                index += 1
+            names = [lines[index + 1 + column].split("\t")[2] for column in range(count)]
+            index += 1 + count
+            if not lines[index].startswith("Values:"):
+                raise SimulationError(f"{path}: no values after the variables")
+            index += 1
+            values = np.empty((points, count))
+            for point in range(points):
+                while not lines[index].strip():
+                    index += 1
+                values[point, 0] = float(lines[index].split("\t")[1])
+                index += 1
+                for column in range(1, count):
+                    values[point, column] = float(lines[index].strip())
+                    index += 1
+            plots.append(dict(zip(names, values.T)))
+    except (IndexError, ValueError) as error:
+        raise SimulationError(f"{path} is garbled: {error}") from None
+    if not plots:
+        raise SimulationError(f"{path} holds no plot")
+    return plots
+
+
+def device_spectra(plot, tolerance=0.02):
+    """(frequency, {source: density in output units per root hertz}) of a noise1 plot.
+
+    The sources are the leaves, the vectors that no other vector extends with '_' (a device's
+    collector shot noise, not its total), because they are independent; their powers must add up
+    to onoise_spectrum, or the file is not what it seems."""
+    if "frequency" not in plot or "onoise_spectrum" not in plot:
+        raise SimulationError("the noise plot has no frequency or onoise_spectrum")
+    names = [name for name in plot if name.startswith("onoise_") and name != "onoise_spectrum"]
+    prefixes = set()
+    for name in names:
+        for cut in range(len("onoise_"), len(name)):
+            if name[cut] == "_":
+                prefixes.add(name[:cut])
+    totals = {name[len("onoise_"):]: plot[name] for name in names if name not in prefixes}
+    if not totals:
+        raise SimulationError("the noise plot holds no device contributions (ptspersum must be 1)")
+    power = sum(value ** 2 for value in totals.values())
+    expected = plot["onoise_spectrum"] ** 2
+    if np.any(np.abs(power - expected) > tolerance * expected + 1e-60):
+        raise SimulationError("the device contributions do not add up to onoise_spectrum")
+    return plot["frequency"], totals
+
+
+def device_name(source):
+    """Instance path of a noise source name such as q.xvco.xq1.qnpn13g2."""
+    parts = source.split(".")
+    return ".".join(parts[1:-1]) if len(parts) > 2 else source
+
+
+# lock point
+
+@dataclass
+class Lock:
+    divide: int
+    code: int
+    vtune: float
+    kvco: float
+
+
+def lock_point(parameters, divide):
+    """Band, vtune and gain where the loop locks for N, after band search and any retry."""
+    bands = parameters.bands()
+    goal = band_search.target(divide)
+    search = band_search.search(bands, parameters.vdd, goal)
+    if search.cal_fail:
+        raise NoiseError(f"band search fails for N = {divide}")
+    acquired = band_search.acquire(bands, search.code, goal, parameters.window)
+    if acquired.cal_fail:
+        raise NoiseError(f"no band reaches {goal / 1e9:.4f} GHz inside the window")
+    code = acquired.code
+    vtune = parameters.tuning.vtune
+    curve = parameters.tuning.at(code)
+    if np.any(np.diff(curve) <= 0):
+        raise NoiseError(f"band {code} does not rise with vtune")
+    lock = float(np.interp(goal, curve, vtune))
+    slopes = np.diff(curve) / np.diff(vtune)
+    segment = int(np.clip(np.searchsorted(vtune, lock) - 1, 0, slopes.size - 1))
+    return Lock(divide, code, lock, float(slopes[segment]))
+
+
+# oscillator runs
+
+ISF_VECTORS = ("v(tank_p)", "v(tank_n)", "v(div_p)", "v(div_n)", "v(clk_p)", "v(clk_n)",
+               "v(pre_p)", "v(pre_n)", "v(half_p)", "v(half_n)",
+               "v(xprescaler.clock_p)", "v(xprescaler.clock_n)", "v(xhalf.clock_p)", "v(xhalf.clock_n)",
+               "v(xprescaler.m2_p)", "v(xprescaler.m2_n)", "v(xhalf.master_p)", "v(xhalf.master_n)",
+               "v(iref_cml)", "v(iref_output)")
+
+
+@dataclass
+class Sensitivity:
+    coefficients: np.ndarray
+    phases: np.ndarray
+    values: np.ndarray
+    charges: np.ndarray
+    residual: float
+    linearity: float
+    period: float
+    waves: dict = field(repr=False)
+
+
+def isf_run(workspace, lock, name):
+    """One transient of the oscillator with its loads and KICKS + CHECKS charge kicks."""
+    period = 1 / (lock.divide * FREF)
+    times, charges = kick_schedule(period)
+    stop = times[-1] + (KICK_SPACING + 1) * period
+    nodeset = oscillator.bias_nodeset(workspace)
+
+    def deck(attempt):
+        if attempt >= len(ATTEMPTS):
+            return None
+        reltol, first, seeded = ATTEMPTS[attempt]
+        lines = oscillator.fixture(workspace, lock.code, lock.vtune, True, nodeset=nodeset if seeded else "")
+        lines += [
+            kick_source(times, charges),
+            f".ic v(tank_p)={{vcc+{oscillator.KICK:g}}} v(tank_n)={{vcc-{oscillator.KICK:g}}}",
+            f".options method=trap reltol={reltol:g}",
+            ".control",
+            f"tran {first:g} {stop:.6e} 0 {KICK_STEP:g}",
+            f"wrdata {name}.dat " + " ".join(ISF_VECTORS),
+            ".endc",
+        ]
+        return "\n".join(lines)
+
+    workspace.run_retrying(name, deck)
+    t, columns = workspace.table(f"{name}.dat", stop)
+    if len(columns) != len(ISF_VECTORS):
+        raise SimulationError(f"{name} wrote {len(columns)} vectors, not {len(ISF_VECTORS)}")
+    waves = dict(zip(ISF_VECTORS, columns))
+    tank = waves["v(tank_p)"] - waves["v(tank_n)"]
+    shifts, residual = kick_shifts(t, tank, times, period)
+    phases = kick_phases(t, tank, times)
+    measured = float(np.mean(np.diff(crossings(t, tank, 0.0, "rise")[-4:])))
+    values = -2 * np.pi * shifts / measured / charges
+    first = charges == charges[0]
+    coefficients = fit_isf(phases[first], values[first])
+    scale = isf_rms(coefficients)
+    linearity = float(np.max(np.abs(values[~first] - isf_at(coefficients, phases[~first]))) / (np.sqrt(2) * scale))
+    if linearity > LINEARITY:
+        raise NoiseError(f"{name}: kicks of {2 * KICK_CHARGE * 1e15:g} fC depart {100 * linearity:.1f}% of the peak "
+                         f"sensitivity from those of {KICK_CHARGE * 1e15:g} fC; the phase shift is not linear")
+    if residual > 0.05 * np.median(np.abs(shifts)):
+        raise NoiseError(f"{name}: the crossing fit leaves {residual * 1e15:.1f} fs, too much against the kicks' shifts")
+    return Sensitivity(coefficients, phases, values, charges, residual, linearity, measured,
+                       {"t": t, **waves, "kick_start": times[0]})
+
+
+def _frozen_levels(sensitivity, phases=PHASES):
+    """Tank voltages at evenly spaced phases of the cycle before the first kick."""
+    t = sensitivity.waves["t"]
+    positive, negative = sensitivity.waves["v(tank_p)"], sensitivity.waves["v(tank_n)"]
+    rise = crossings(t, positive - negative, 0.0, "rise")
+    rise = rise[rise < sensitivity.waves["kick_start"] - KICK_WIDTH]
+    if rise.size < 2:
+        raise NoiseError("no settled cycle before the first kick")
+    instants = rise[-2] + np.arange(phases) / phases * (rise[-1] - rise[-2])
+    return np.interp(instants, t, positive), np.interp(instants, t, negative)
+
+
+def tank_noise_deck(workspace, lock, positive, negative, name):
+    """Frozen operating points of the oscillator at each phase, with the tank held by two sources.
+
+    The current each source takes is the noise the rest of the circuit drives into that tank node
+    with the node held, and half their difference is the floating current that the kicks model.
+    The buffers' prescaler and divider are left out (their reference devices stay), because the
+    operating point does not converge with them; at phase 0 the buffers' own output noise and the
+    varactor gate noise are taken too."""
+    lines = oscillator.fixture(workspace, lock.code, lock.vtune, None, source="ac",
+                               nodeset=oscillator.bias_nodeset(workspace))
+    lines += [
+        f"vforce_p tank_p 0 dc {positive[0]:.6f}",
+        f"vforce_n tank_n 0 dc {negative[0]:.6f}",
+        "hsense_p sense_p 0 vforce_p 0.5",
+        "hsense_n sense_n 0 vforce_n 0.5",
+        ".control",
+        "set filetype=ascii",
+    ]
+    sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}"
+    for index, (high, low) in enumerate(zip(positive, negative)):
+        lines += [
+            f"alter vforce_p dc = {high:.6f}",
+            f"alter vforce_n dc = {low:.6f}",
+            f"noise v(sense_p,sense_n) vtune_source {sweep} 1",
+            "setplot noise1",
+            f"write {name}_{index}.raw",
+            "destroy all",
+        ]
+    lines += [f"alter vforce_p dc = {positive[0]:.6f}", f"alter vforce_n dc = {negative[0]:.6f}"]
+    outputs = [("div", "v(div_p,div_n)"), ("clk", "v(clk_p,clk_n)")]
+    outputs += [(gate, f"v(xvco.{gate})") for gate in VARACTOR_GATES]
+    for label, output in outputs:
+        lines += [
+            f"noise {output} vtune_source {sweep} 0",
+            "setplot noise1",
+            f"wrdata {name}_{label}.dat onoise_spectrum",
+            "destroy all",
+        ]
+    lines.append(".endc")
+    return "\n".join(lines), [label for label, _ in outputs]
+
+
+@dataclass
+class TankNoise:
+    frequency: np.ndarray
+    sources: list
+    spectra: np.ndarray
+    signs: np.ndarray
+    outputs: dict
+
+
+def tank_noise(workspace, lock, sensitivity, name):
+    positive, negative = _frozen_levels(sensitivity)
+    body, labels = tank_noise_deck(workspace, lock, positive, negative, name)
+    workspace.run(name, body)
+    frequency, sources, rows = None, None, []
+    for index in range(positive.size):
+        grid, totals = device_spectra(read_raw(workspace.directory / f"{name}_{index}.raw")[0])
+        if sources is None:
+            frequency, sources = grid, sorted(totals)
+        elif sorted(totals) != sources or not np.allclose(grid, frequency):
+            raise SimulationError(f"{name}: phase {index} lists other sources or frequencies")
+        rows.append([totals[source] ** 2 for source in sources])
+    spectra = np.array(rows)
+    devices = [device_name(source) for source in sources]
+    tail = np.array([device.startswith(TAIL_PATH) for device in devices])
+    if not any(device.startswith("xvco.xqt") for device in devices):
+        raise NoiseError(f"{name}: no tail device among the noise sources; the oscillator's names have changed")
+    steer = np.sign(positive - negative)
+    steer[steer == 0] = 1.0
+    signs = np.where(tail[None, :], steer[:, None], 1.0)
+    outputs = {}
+    for label in labels:
+        grid, (density,) = workspace.table(f"{name}_{label}.dat")
+        if not np.allclose(grid, frequency):
+            raise SimulationError(f"{name}: the {label} noise has other frequencies")
+        outputs[label] = density
+    return TankNoise(frequency, sources, spectra, signs, outputs)
+
+
+def oscillator_phase_noise(sensitivity, noise, lock, frequency):
+    """L(f) of the free-running oscillator at the lock point: tank noise and varactor gate FM."""
+    phases = 2 * np.pi * np.arange(noise.spectra.shape[0]) / noise.spectra.shape[0]
+    weight = isf_at(sensitivity.coefficients, phases)
+    carrier = 1 / sensitivity.period
+    tank = tank_phase_noise(weight, noise.spectra, noise.signs, noise.frequency, carrier, frequency)
+
+    # each varactor group moves the frequency by a share of the gain, with the shares adding up to
+    # the gain, so the worst gate node's noise times the whole gain bounds the sum
+    gates = np.max([noise.outputs[gate] ** 2 for gate in VARACTOR_GATES], axis=0)
+    gate = np.exp(np.interp(np.log(frequency), np.log(noise.frequency), np.log(gates)))
+    return tank + fm_phase_noise(frequency, lock.kvco, gate)
+
+
+# pump and filter
+
+def pump_noise(workspace, parameters, lock, name):
+    """Pump output noise current density (A^2/Hz) in lock, weighted by its on-time, and the duty."""
+    fixture = pump.Fixture(vdd=workspace.vdd, vcc=workspace.vcc, code=1, vco_load=False)
+    run = pump.net_charge(workspace, fixture, lock.vtune, 0.0, f"{name}_charge")
+    duty = max(run.up_width, run.dn_width) * FREF
+    on, off = f"{fixture.vdd:.4f}", "0"
+    drive = {"up": on, "up_b": off, "dn": on, "dn_b": off}
+    lines = [fixture.supplies(), fixture.bias(vco_present=False), fixture.controls()]
+    for net, level in drive.items():
+        lines += [f"vdrive_{net} {net}_set 0 {level}", f"xrdrive_{net} {net}_set {net} 0 rppd w=1u l=3.5u",
+                  f"xw_{net} {net} 0 cparasitic c=8f"]
+    sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}"
+    lines += [
+        "xpump vddp 0 iref_pump up up_b dn dn_b icp1 icp0 hold vctrl charge_pump",
+        "xw_iref_pump iref_pump 0 cparasitic c=30f",
+        f"vhold vctrl 0 dc {lock.vtune:.4f} ac 1",
+        "hsense sense 0 vhold 1",
+        oscillator.bias_nodeset(workspace),
+        ".control",
+        f"noise v(sense) vhold {sweep} 0",
+        "setplot noise1",
+        f"wrdata {name}_on.dat onoise_spectrum",
+        "destroy all",
+    ]
+    for net, level in drive.items():
+        lines.append(f"alter vdrive_{net} dc = {off if level == on else on}")
+    lines += [f"noise v(sense) vhold {sweep} 0", "setplot noise1", f"wrdata {name}_off.dat onoise_spectrum", ".endc"]
+    workspace.run(name, "\n".join(lines))
+    frequency, (on_density,) = workspace.table(f"{name}_on.dat")
+    grid, (off_density,) = workspace.table(f"{name}_off.dat")
+    if not np.allclose(grid, frequency):
+        raise SimulationError(f"{name}: the two noise runs have other frequencies")
+    white_on = float(np.interp(np.log(FREF / 2), np.log(frequency), on_density ** 2))
+    white_off = float(np.interp(np.log(FREF / 2), np.log(frequency), off_density ** 2))
+    density = pulsed_current(on_density ** 2, off_density ** 2, duty, white_on, white_off)
+    return frequency, density, duty
+
+
+def filter_noise(workspace, parameters, lock, name):
+    """Noise voltage density (V^2/Hz) at vtune from the filter's resistors, pump open."""
+    c3 = float(np.interp(lock.vtune, list(parameters.window), parameters.c3))
+    side = np.sqrt(c3 / 1.5e-15)
+    sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}"
+    lines = [
+        "xfilter vctrl vtune 0 loop_filter",
+        f"xc3 vtune 0 cap_cmim w={side:.2f}u l={side:.2f}u",
+        "xw_vtune vtune 0 cparasitic c=30f",
+        "xw_vctrl vctrl 0 cparasitic c=15f",
+        f"vset vset 0 dc {lock.vtune:.4f} ac 1",
+        "* a bench-only bias tee holds the dc level and is open at every noise frequency",
+        "lset vset vctrl 1e6",
+        ".control",
+        f"noise v(vtune) vset {sweep} 0",
+        "setplot noise1",
+        f"wrdata {name}.dat onoise_spectrum",
+        ".endc",
+    ]
+    workspace.run(name, "\n".join(lines))
+    frequency, (density,) = workspace.table(f"{name}.dat")
+    return frequency, density ** 2
+
+
+# dividers and output path
+
+def slew(t, v, level, edge="both"):
+    """Median |dv/dt| (V/s) at the crossings of level, from the two samples around each."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    kinds = ("rise", "fall") if edge == "both" else (edge,)
+    times = np.concatenate([crossings(t, v, level, kind) for kind in kinds])
+    if times.size == 0:
+        raise NoiseError("no crossing to take a slew from")
+    index = np.clip(np.searchsorted(t, times), 1, t.size - 1)
+    return float(np.median(np.abs((v[index] - v[index - 1]) / (t[index] - t[index - 1]))))
+
+
+EDGE_OUTPUT = ("v(quarter_p)", "v(quarter_n)", "v(xsecond.clock_p)", "v(xsecond.clock_n)", "v(clock_out)",
+               "v(xsecond.master_p)", "v(xsecond.master_n)")
+EDGE_DIVIDER = ("v(pre_clk)", "v(fb)", "v(xdetector.ck_f)", "v(xdetector.ck_r)", "v(xcounters.count_high)")
+
+
+def _bias_lines(workspace, cml=0, output=0, levels=None):
+    """The bias cell, with the shares of the blocks a deck leaves out drawn by npn reference devices,
+    or, given the reference levels, by one rppd a net sized to draw them at that level."""
+    lines = [
+        "vcc vcc 0 dc {vcc}",
+        "vdd vdd 0 dc {vdd}",
+        "xbias vcc vdd 0 vdd bias_ok iref_vco iref_cml iref_output iref_pump bias",
+    ]
+    for net, count in (("iref_vco", 1), ("iref_pump", 1), ("iref_cml", cml), ("iref_output", output)):
+        if count and levels and net in levels:
+            # a reference device drops 0.2 V on 2 kohm (7.5 um) at one share
+            length = 7.5 * levels[net] / (0.2 * count) * levels.get("scale", 1.0)
+            lines.append(f"xrshare_{net} {net} 0 0 rppd w=1u l={length:.2f}u")
+            continue
+        for index in range(count):
+            lines += [f"xqload_{net}{index} {net} {net} {net}_e{index} 0 npn13G2 Nx=1",
+                      f"xrload_{net}{index} {net}_e{index} 0 0 rppd w=1u l=7.5u"]
+    if not levels or levels.get("seeded", True):
+        lines.append(oscillator.bias_nodeset(workspace))
+    return lines
+
+
+def edge_runs(workspace, carrier, name):
+    """Edges of the output path from a tank-rate sine, and of the converter, counters and detector
+    input from a prescaler-rate sine; waveforms for the slews and the latches' levels."""
+    quarter = carrier / 4
+    output = _bias_lines(workspace, cml=1) + [
+        f"vclock_p clock_source_p 0 sin({{vcc-0.15}} 0.15 {carrier:.6e} 0 0 0)",
+        f"vclock_n clock_source_n 0 sin({{vcc-0.15}} 0.15 {carrier:.6e} 0 0 180)",
+        "xrclock_p clock_source_p clock_p 0 rppd w=2u l=2.16u",
+        "xrclock_n clock_source_n clock_n 0 rppd w=2u l=2.16u",
+        "xw_clock_p clock_p 0 cparasitic c=15f",
+        "xw_clock_n clock_n 0 cparasitic c=15f",
+        "xfirst vcc 0 iref_cml clock_p clock_n half_p half_n divide_by_two",
+        "xw_half_p half_p 0 cparasitic c=10f",
+        "xw_half_n half_n 0 cparasitic c=10f",
+        "xsecond vcc 0 iref_cml half_p half_n quarter_p quarter_n divide_by_two",
+        "xw_quarter_p quarter_p 0 cparasitic c=10f",
+        "xw_quarter_n quarter_n 0 cparasitic c=10f",
+        "xoutput vcc vdd 0 iref_output quarter_p quarter_n clock_out output_buffer",
+        "xw_out clock_out 0 cparasitic c=50f",
+        "xspine spine clock_out vdd 0 sg13g2_buf_8",
+        ".options method=trap",
+        ".control",
+        f"tran 1e-13 {6 / quarter:.6e} 0 2e-12",
+        f"wrdata {name}_output.dat " + " ".join(EDGE_OUTPUT),
+        ".endc",
+    ]
+    stop = 20 / quarter
+    divider = _bias_lines(workspace, cml=3) + [
+        "vdd_counters vdd_counters 0 pwl(0 0 0.1n 0 0.6n {vdd})",
+        f"vpre_p pre_source_p 0 sin({{vcc-0.15}} 0.15 {quarter:.6e} 0 0 0)",
+        f"vpre_n pre_source_n 0 sin({{vcc-0.15}} 0.15 {quarter:.6e} 0 0 180)",
+        "xrpre_p pre_source_p pre_p 0 rppd w=1u l=3.6u",
+        "xrpre_n pre_source_n pre_n 0 rppd w=1u l=3.6u",
+        "xw_pre_p pre_p 0 cparasitic c=8f",
+        "xw_pre_n pre_n 0 cparasitic c=8f",
+        "xtocmos vcc vdd 0 pre_p pre_n pre_clk cml_to_cmos",
+        "xw_pre_clk pre_clk 0 cparasitic c=10f",
+        "vp2 p2 0 {vdd}", "vp1 p1 0 {vdd}", "vp0 p0 0 {vdd}",
+        "vs2 s2 0 {vdd}", "vs1 s1 0 0", "vs0 s0 0 0",
+        "xcounters vdd_counters 0 pre_clk p2 p1 p0 s2 s1 s0 mc fb counters",
+        "xtocml vcc vdd 0 mc mc_p mc_n cmos_to_cml",
+        "xw_mc mc 0 cparasitic c=10f",
+        "xw_mc_p mc_p 0 cparasitic c=10f",
+        "xw_mc_n mc_n 0 cparasitic c=10f",
+        "xw_fb fb 0 cparasitic c=20f",
+        pump.clock("ref", 2e-9, workspace.vdd),
+        "xw_ref ref 0 cparasitic c=20f",
+        "xdetector vdd 0 ref fb up up_b dn dn_b pfd",
+        *(f"xw_{net} {net} 0 cparasitic c=45f" for net in ("up", "up_b", "dn", "dn_b")),
+        ".options method=trap rshunt=1e12",
+        ".control",
+        f"tran 1e-13 {stop:.6e} 0 5e-12",
+        f"wrdata {name}_divider.dat " + " ".join(EDGE_DIVIDER),
+        ".endc",
+    ]
+    workspace.run(f"{name}_output", "\n".join(output), include=[STDCELLS])
+    workspace.run(f"{name}_divider", "\n".join(divider))
+    t, columns = workspace.table(f"{name}_output.dat", 6 / quarter)
+    waves = dict(zip(EDGE_OUTPUT, columns))
+    waves["t_output"] = t
+    t, columns = workspace.table(f"{name}_divider.dat", stop)
+    waves.update(dict(zip(EDGE_DIVIDER, columns)))
+    waves["t_divider"] = t
+    return waves
+
+
+# each CMOS block is taken at its last inverter, whose input is held at the level that puts its
+# output at vdd / 2; the block's other inverting stages are counted as equal contributions, because
+# a chain held at its threshold as a whole has a gain no sweep can resolve
+CMOS_SWEEPS = {
+    "converter": ("vconvert", "v(convert_out)"),
+    "counters": ("vcount", "v(count_fb)"),
+    "detector_fb": ("vdetect_fb", "v(xdetect.ck_f)"),
+    "detector_ref": ("vdetect_ref", "v(xdetect.ck_r)"),
+}
+INVERTING_STAGES = {"converter": 3, "counters": 3, "detector_fb": 2, "detector_ref": 2}
+SWEEP_STEP = 2e-4
+
+
+def _cmos_stages(workspace, levels):
+    half = workspace.vdd / 2
+    level = {stage: levels.get(stage, half) for stage in CMOS_SWEEPS}
+    return [
+        "vconvert_p convert_p 0 dc {vcc-0.15}",
+        "vconvert_n convert_n 0 dc {vcc-0.15}",
+        "xconvert vcc vdd 0 convert_p convert_n convert_out cml_to_cmos",
+        f"vconvert xconvert.mid 0 dc {level['converter']:.5f} ac 1",
+        "xw_convert_out convert_out 0 cparasitic c=40f",
+        "vcount_clk count_clk 0 dc {vdd}",
+        "vcount_p2 count_p2 0 {vdd}", "vcount_p1 count_p1 0 {vdd}", "vcount_p0 count_p0 0 {vdd}",
+        "vcount_s2 count_s2 0 {vdd}", "vcount_s1 count_s1 0 0", "vcount_s0 count_s0 0 0",
+        "xcount vdd 0 count_clk count_p2 count_p1 count_p0 count_s2 count_s1 count_s0 count_mc count_fb counters",
+        f"vcount xcount.count_high_b 0 dc {level['counters']:.5f}",
+        "xw_count_fb count_fb 0 cparasitic c=23f",
+        "xw_count_mc count_mc 0 cparasitic c=20f",
+        "vdetect_inputs detect_in 0 dc 0",
+        "xdetect vdd 0 detect_in detect_in detect_up detect_up_b detect_dn detect_dn_b pfd",
+        f"vdetect_fb xdetect.fb_b 0 dc {level['detector_fb']:.5f}",
+        f"vdetect_ref xdetect.ref_b 0 dc {level['detector_ref']:.5f}",
+        *(f"xw_detect_{net} detect_{net} 0 cparasitic c=45f" for net in ("up", "up_b", "dn", "dn_b")),
+    ]
+
+
+def stage_thresholds(workspace, name):
+    """Input levels that put each CMOS block's last inverter at vdd / 2, by DC sweeps."""
+    low, high = 0.2 * workspace.vdd, 0.8 * workspace.vdd
+    lines = _bias_lines(workspace, cml=3, output=1) + _cmos_stages(workspace, {}) + [
+        ".options rshunt=1e12",
+        ".control",
+    ]
+    for stage, (source, output) in CMOS_SWEEPS.items():
+        lines += [f"dc {source} {low:.4f} {high:.4f} {SWEEP_STEP:g}", f"wrdata {name}_{stage}.dat {output}"]
+    lines.append(".endc")
+    workspace.run(name, "\n".join(lines))
+    levels = {}
+    for stage in CMOS_SWEEPS:
+        x, (y,) = workspace.table(f"{name}_{stage}.dat")
+        found = np.concatenate([crossings(x, y, workspace.vdd / 2, edge) for edge in ("rise", "fall")])
+        if found.size != 1:
+            raise NoiseError(f"{stage}: the output crosses vdd / 2 {found.size} times over the sweep")
+        levels[stage] = float(found[0])
+    return levels
+
+
+def _clock_lines():
+    return [
+        "vclock_high clock_high 0 dc {vcc} ac 1",
+        "vclock_low clock_low 0 dc {vcc-0.3}",
+        "xrclock_p clock_low clock_p 0 rppd w=2u l=2.16u",
+        "xrclock_n clock_high clock_n 0 rppd w=2u l=2.16u",
+    ]
+
+
+def _prescaler_stage(workspace, levels):
+    """The prescaler with ff2's slave transparent and its master's outputs held equal, so that its
+    output sits at the crossing."""
+    return _clock_lines() + [
+        "vmc_high mc_high 0 dc {vcc}",
+        "vmc_low mc_low 0 dc {vcc - 0.3}",
+        "xrmc_p mc_high mc_p 0 rppd w=2u l=2.2u",
+        "xrmc_n mc_low mc_n 0 rppd w=2u l=2.2u",
+        "xpre vcc 0 iref_cml clock_p clock_n mc_p mc_n pre_p pre_n prescaler",
+        "xw_pre_p pre_p 0 cparasitic c=8f",
+        "xw_pre_n pre_n 0 cparasitic c=8f",
+        "* the converter's followers",
+        "xw_load_p pre_p 0 cparasitic c=10f",
+        "xw_load_n pre_n 0 cparasitic c=10f",
+        f"vpre_m2p xpre.m2_p 0 dc {levels['prescaler_data']:.5f}",
+        f"vpre_m2n xpre.m2_n 0 dc {levels['prescaler_data']:.5f}",
+    ]
+
+
+def _divider_stage(workspace, levels):
+    """A divide_by_two with its slave transparent and its master's outputs held equal."""
+    return _clock_lines() + [
+        "xhalf vcc 0 iref_cml clock_p clock_n half_p half_n divide_by_two",
+        f"vhalf_mp xhalf.master_p 0 dc {levels['divider_data']:.5f}",
+        f"vhalf_mn xhalf.master_n 0 dc {levels['divider_data']:.5f}",
+        "xw_half_p half_p 0 cparasitic c=10f",
+        "xw_half_n half_n 0 cparasitic c=10f",
+        "* the next stage's clock followers",
+        "xw_load_p half_p 0 cparasitic c=10f",
+        "xw_load_n half_n 0 cparasitic c=10f",
+    ]
+
+
+def _buffer_stage(workspace, levels):
+    """The output buffer on a balanced input; its duty integrator holds the output at its switching point."""
+    return [
+        f"vbuffer_p buffer_p 0 dc {levels['divider_data']:.5f} ac 1",
+        f"vbuffer_n buffer_n 0 dc {levels['divider_data']:.5f}",
+        "xoutput vcc vdd 0 iref_output buffer_p buffer_n clock_out output_buffer",
+        "xw_out clock_out 0 cparasitic c=50f",
+        "xspine spine clock_out vdd 0 sg13g2_buf_8",
+    ]
+
+
+# deck: (its lines, bias loads on iref_cml and iref_output, noise input, {stage: (output, level)});
+# a level of None marks a differential output that must sit near zero
+STAGE_DECKS = {
+    "cmos": (_cmos_stages, (3, 1), "vconvert", {
+        "converter": ("v(convert_out)", "half"),
+        "counters": ("v(count_fb)", "half"),
+        "detector_fb": ("v(xdetect.ck_f)", "half"),
+        "detector_ref": ("v(xdetect.ck_r)", "half"),
+    }),
+    "prescaler": (_prescaler_stage, (2, 1), "vclock_high", {
+        "prescaler": (("pre_p", "pre_n"), None),
+        "prescaler_clock": (("xpre.clock_p", "xpre.clock_n"), None),
+    }),
+    "divide_by_two": (_divider_stage, (2, 1), "vclock_high", {
+        "divide_by_two": (("half_p", "half_n"), None),
+        "divide_by_two_clock": (("xhalf.clock_p", "xhalf.clock_n"), None),
+    }),
+    "output_buffer": (_buffer_stage, (3, 0), "vbuffer_p", {
+        "output_buffer": ("v(clock_out)", "half"),
+    }),
+}
+
+
+SHARE_SCALES = ((1.0, True), (1.0, False), (1.02, True), (1.02, False), (0.98, True), (0.98, False))
+
+
+def stage_noise(workspace, levels, name):
+    """Output noise density (V/rtHz) of every divider and output stage at its switching point, one deck a block."""
+    sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}"
+    spectra, frequency, failures = {}, None, {}
+    for deck, (stage_lines, (cml, output), source, stages) in STAGE_DECKS.items():
+        # the CML decks' operating points converge only with resistive shares on the bias outputs,
+        # and not for every share; the attempts move the shares by 2% and leave the bias cell unseeded
+        def deck_body(attempt, deck=deck, stage_lines=stage_lines, cml=cml, output=output, source=source,
+                      stages=stages):
+            if attempt >= len(SHARE_SCALES) or (deck == "cmos" and attempt):
+                return None
+            references = None if deck == "cmos" else {
+                "iref_cml": levels["iref_cml"], "iref_output": levels["iref_output"],
+                "scale": SHARE_SCALES[attempt][0], "seeded": SHARE_SCALES[attempt][1]}
+            lines = [f".include {STDCELLS}"] + _bias_lines(workspace, cml, output, references)
+            lines += stage_lines(workspace, levels) + [".options rshunt=1e12", ".control", "op"]
+            for stage, (node, _) in stages.items():
+                level = f"v({node[0]}) - v({node[1]})" if isinstance(node, tuple) else node
+                lines += [f"let {stage}_level = {level}", f"print {stage}_level"]
+            for stage, (node, _) in stages.items():
+                output_node = f"v({node[0]},{node[1]})" if isinstance(node, tuple) else node
+                lines += [f"noise {output_node} {source} {sweep} 0", "setplot noise1",
+                          f"wrdata {name}_{stage}.dat onoise_spectrum", "destroy all"]
+            lines.append(".endc")
+            return "\n".join(lines)
+
+        outputs = {stage: (f"v({node[0]},{node[1]})" if isinstance(node, tuple) else node)
+                   for stage, (node, _) in stages.items()}
+        try:
+            figures, _ = workspace.run_retrying(f"{name}_{deck}", deck_body)
+        except SimulationError as error:
+            failures.update({stage: str(error) for stage in stages})
+            continue
+        for stage, (node, switching) in stages.items():
+            level = 0.0 if switching is None else workspace.vdd / 2
+            value = figures.get(f"{stage}_level")
+            if value is None or abs(value - level) > 0.1 * workspace.vdd:
+                raise NoiseError(f"{name}: {outputs[stage]} sits at {value} V, not at its switching point {level:.3f} V")
+            grid, (density,) = workspace.table(f"{name}_{stage}.dat")
+            if frequency is not None and not np.allclose(grid, frequency):
+                raise SimulationError(f"{name}: {stage} has other noise frequencies")
+            frequency, spectra[stage] = grid, density
+    return frequency, spectra, failures
+
+
+def divider_stages(workspace, sensitivity, carrier, name="stages"):
+    """Additive jitter of each divider, detector input and output stage: node noise at its
+    switching point over its edge slew."""
+    waves = sensitivity.waves
+    edges = edge_runs(workspace, carrier, f"{name}_edges")
+    t, t_output, t_divider = waves["t"], edges["t_output"], edges["t_divider"]
+    late = t >= waves["kick_start"] - 1.5e-9
+
+    def pair(source, time, prefix, keep=None):
+        keep = np.ones(time.size, dtype=bool) if keep is None else keep
+        return time[keep], (source[f"v({prefix}_p)"] - source[f"v({prefix}_n)"])[keep]
+
+    levels = {
+        "prescaler_data": float(np.mean((waves["v(xprescaler.m2_p)"] + waves["v(xprescaler.m2_n)"])[late] / 2)),
+        "divider_data": float(np.mean((waves["v(xhalf.master_p)"] + waves["v(xhalf.master_n)"])[late] / 2)),
+        "iref_cml": float(np.mean(waves["v(iref_cml)"][late])),
+        "iref_output": float(np.mean(waves["v(iref_output)"][late])),
+    }
+    levels.update(stage_thresholds(workspace, f"{name}_sweeps"))
+    frequency, spectra, failures = stage_noise(workspace, levels, f"{name}_noise")
+    output_rate = carrier / OUTPUT_DIVIDE
+    half = workspace.vdd / 2
+
+    slews = {
+        "vco_div": ("divider", slew(*pair(waves, t, "div", late), 0.0), "div"),
+        "prescaler": ("divider", slew(*pair(waves, t, "pre", late), 0.0), "prescaler"),
+        "prescaler_clock": ("divider", slew(*pair(waves, t, "xprescaler.clock", late), 0.0), "prescaler_clock"),
+        "converter": ("divider", slew(t_divider, edges["v(pre_clk)"], half, "rise"), "converter"),
+        "counters": ("divider", slew(t_divider, edges["v(fb)"], half, "rise"), "counters"),
+        "detector_fb": ("divider", slew(t_divider, edges["v(xdetector.ck_f)"], half, "rise"), "detector_fb"),
+        "detector_ref": ("divider", slew(t_divider, edges["v(xdetector.ck_r)"], half, "rise"), "detector_ref"),
+        "vco_clk": ("output", slew(*pair(waves, t, "clk", late), 0.0), "clk"),
+        "first_divide_by_two": ("output", slew(*pair(waves, t, "half", late), 0.0), "divide_by_two"),
+        "first_divide_by_two_clock": ("output", slew(*pair(waves, t, "xhalf.clock", late), 0.0),
+                                      "divide_by_two_clock"),
+        "second_divide_by_two": ("output", slew(*pair(edges, t_output, "quarter"), 0.0), "divide_by_two"),
+        "second_divide_by_two_clock": ("output", slew(*pair(edges, t_output, "xsecond.clock"), 0.0),
+                                       "divide_by_two_clock"),
+        "output_buffer": ("output", slew(t_output, edges["v(clock_out)"], half, "rise"), "output_buffer"),
+    }
+    return frequency, spectra, slews, output_rate, failures
+
+
+# the estimate
+
+@dataclass
+class Estimate:
+    divide: int
+    lock: Lock
+    loop: object
+    frequency: np.ndarray
+    timing: dict
+    details: dict
+
+    @property
+    def carrier(self):
+        return self.divide * FREF
+
+    def partial(self):
+        """Seconds rms of the sources that could be estimated, with no total."""
+        return {source: jitter(self.frequency, self.timing[source]) for source in SOURCES if source in self.timing}
+
+    def jitter(self):
+        absent = [source for source in SOURCES if source not in self.timing]
+        if absent:
+            raise NoiseError(f"no estimate for {', '.join(absent)}; no total is given without every source")
+        figures = {source: jitter(self.frequency, self.timing[source]) for source in SOURCES}
+        missing = [source for source in SOURCES if not np.isfinite(figures[source]) or figures[source] <= 0]
+        if missing:
+            raise NoiseError(f"no estimate for {', '.join(missing)}; no total is given without every source")
+        figures["total"] = float(np.sqrt(sum(figures[source] ** 2 for source in SOURCES)))
+        return figures
+
+
+_STAGES = {}
+_STAGES_LOCK = threading.Lock()
+
+
+def _shared_stages(workspace, sensitivity, carrier):
+    with _STAGES_LOCK:
+        if workspace.directory not in _STAGES:
+            _STAGES[workspace.directory] = divider_stages(workspace, sensitivity, carrier)
+        return _STAGES[workspace.directory]
+
+
+def estimate(workspace, parameters, divide):
+    """Every noise source of the loop at N through the closed loop at the reset pump code."""
+    lock = lock_point(parameters, divide)
+    loop = loop_model.Loop(parameters.pump_current(), lock.kvco, divide, parameters.impedance_near(lock.vtune))
+    frequency = offsets()
+    name = f"noise_n{divide}"
+
+    sensitivity = isf_run(workspace, lock, f"{name}_isf")
+    tank = tank_noise(workspace, lock, sensitivity, f"{name}_tank")
+    vco = oscillator_phase_noise(sensitivity, tank, lock, frequency)
+
+    pump_frequency, pump_density, duty = pump_noise(workspace, parameters, lock, f"{name}_pump")
+    pump_density = np.exp(np.interp(np.log(frequency), np.log(pump_frequency), np.log(pump_density)))
+    filter_frequency, filter_density = filter_noise(workspace, parameters, lock, f"{name}_filter")
+    filter_density = np.exp(np.interp(np.log(frequency), np.log(filter_frequency), np.log(filter_density)))
+
+    stage_frequency, spectra, slews, output_rate, failures = _shared_stages(workspace, sensitivity, divide * FREF)
+    buffers = {"div": tank.outputs["div"], "clk": tank.outputs["clk"]}
+    divider, output, stages, missing = np.zeros(frequency.size), np.zeros(frequency.size), {}, {}
+    for stage, (path, rate_slew, spectrum) in slews.items():
+        if spectrum in failures:
+            missing.setdefault(path, []).append(f"{stage}: {failures[spectrum]}")
+            continue
+        density = buffers[spectrum] if spectrum in buffers else spectra[spectrum]
+        grid = tank.frequency if spectrum in buffers else stage_frequency
+        rate = FREF if path == "divider" else output_rate
+        density = density * np.sqrt(INVERTING_STAGES.get(spectrum, 1))
+        timing = sampled_timing(frequency, grid, density, rate_slew, rate)
+        stages[stage] = (path, rate_slew, float(np.sqrt(integrate(grid, density ** 2, (NOISE_START, NOISE_STOP)))))
+        if path == "divider":
+            divider = divider + reference_timing(frequency, timing, loop)
+        else:
+            output = output + timing
+
+    timing = {
+        "vco": vco_timing(frequency, vco, loop),
+        "pump": pump_timing(frequency, pump_density, loop),
+        "filter": tune_timing(frequency, filter_density, loop),
+        "divider": divider,
+        "output": output,
+    }
+    for path in missing:
+        del timing[path]
+    details = {"sensitivity": sensitivity, "duty": duty, "stages": stages, "vco_free_running": vco,
+               "bandwidth": loop_model.crossover(loop), "missing": missing}
+    return Estimate(divide, lock, loop, frequency, timing, details)
+
+
+def budget(workspace, parameters, divide):
+    """Seconds rms of each source and the total, 10 kHz to 62.5 MHz, at N."""
+    return estimate(workspace, parameters, divide).jitter()
+
+
+def phase_noise(estimate):
+    """(offset, {source and total: dBc/Hz at the oscillator})."""
+    curves = {source: phase_noise_dbc(estimate.timing[source], estimate.carrier) for source in SOURCES}
+    total = sum(estimate.timing[source] for source in SOURCES)
+    curves["total"] = phase_noise_dbc(total, estimate.carrier)
+    return estimate.frequency, curves
+
+
+def worse(budgets):
+    """N of the larger total among {N: budget}."""
+    if not budgets:
+        raise NoiseError("no budget to judge")
+    totals = {}
+    for divide, figures in budgets.items():
+        total = figures.get("total") if isinstance(figures, dict) else None
+        if total is None or not np.isfinite(total) or total <= 0:
+            raise NoiseError(f"the budget at N = {divide} has no total")
+        totals[divide] = total
+    return max(totals, key=totals.get)
+
+
+def plot_curves(path, frequency, curves, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(6.4, 4.2))
+    for source, curve in curves.items():
+        axes.semilogx(frequency, curve, linewidth=1.6 if source == "total" else 0.9,
+                      color="black" if source == "total" else None, label=source)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at the oscillator (dBc/Hz)")
+    axes.set_ylim(max(-180, min(np.min(curve) for curve in curves.values()) - 5), np.max(curves["total"]) + 10)
+    axes.set_title(title, fontsize=7)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    pyplot.close(figure)

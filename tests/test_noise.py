@@ -1,0 +1,331 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from aalis import loop_model, noise
+from aalis.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+FREF = 125e6
+
+
+class Resistor:
+    """A filter of one resistance, which makes the loop first order: G = fc / (j f)."""
+
+    span = (1.0, 1e12)
+
+    def __init__(self, resistance):
+        self.resistance = resistance
+
+    def impedance(self, frequency):
+        return np.full(np.shape(frequency), self.resistance, dtype=complex)
+
+
+def first_order(crossover, divide=32, icp=200e-6, kvco=200e6):
+    resistance = 2 * np.pi * divide * crossover / (icp * kvco)
+    return loop_model.Loop(icp, kvco, divide, Resistor(resistance))
+
+
+def arctangents(crossover, band=noise.BAND):
+    low, high = band
+    return np.arctan(high / crossover) - np.arctan(low / crossover)
+
+
+# integration over the band
+
+def test_integral_of_a_flat_density_is_its_level_times_the_band():
+    frequency = np.geomspace(1e3, 1e9, 601)
+    assert noise.integrate(frequency, np.full(frequency.size, 3e-20)) == pytest.approx(3e-20 * (62.5e6 - 1e4), rel=1e-9)
+
+
+def test_integral_of_a_falling_density_matches_its_closed_form():
+    frequency = np.geomspace(1e3, 1e9, 2001)
+    density = 1e-10 / frequency ** 2
+    expected = 1e-10 * (1 / 1e4 - 1 / 62.5e6)
+    assert noise.integrate(frequency, density) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (np.geomspace(2e4, 1e9, 50), np.ones(50)),
+    (np.geomspace(1e3, 1e7, 50), np.ones(50)),
+    (np.geomspace(1e3, 1e9, 50), -np.ones(50)),
+    (np.geomspace(1e3, 1e9, 50), np.full(50, np.nan)),
+    (np.geomspace(1e3, 1e9, 50)[::-1], np.ones(50)),
+    (np.geomspace(1e3, 1e9, 50), np.ones(49)),
+])
+def test_integral_refuses_garbled_input(frequency, density):
+    with pytest.raises(noise.NoiseError):
+        noise.integrate(frequency, density)
+
+
+# closed-loop weighting against a first-order loop
+
+def test_white_pump_current_through_a_first_order_loop():
+    crossover = 2e6
+    loop = first_order(crossover)
+    frequency = noise.offsets()
+    density = np.full(frequency.size, 4e-23)
+    timing = noise.pump_timing(frequency, density, loop)
+    expected = 4e-23 / (loop.icp * FREF) ** 2 * crossover * arctangents(crossover)
+    assert noise.jitter(frequency, timing) ** 2 == pytest.approx(expected, rel=2e-3)
+
+
+def test_white_phase_noise_at_the_detector_input_is_low_passed():
+    crossover = 1.5e6
+    loop = first_order(crossover)
+    frequency = noise.offsets()
+    timing = noise.reference_timing(frequency, np.full(frequency.size, 1e-30), loop)
+    expected = 1e-30 * crossover * arctangents(crossover)
+    assert noise.jitter(frequency, timing) ** 2 == pytest.approx(expected, rel=2e-3)
+
+
+def test_oscillator_phase_noise_is_high_passed():
+    crossover = 2.5e6
+    loop = first_order(crossover)
+    frequency = noise.offsets()
+    level, corner = 1e-11, 1e6
+    timing = noise.vco_timing(frequency, level * (corner / frequency) ** 2, loop)
+    carrier = 32 * FREF
+    expected = 2 * level * corner ** 2 / crossover * arctangents(crossover) / (2 * np.pi * carrier) ** 2
+    assert noise.jitter(frequency, timing) ** 2 == pytest.approx(expected, rel=2e-3)
+
+
+def test_vtune_noise_is_high_passed_frequency_modulation():
+    crossover = 2e6
+    loop = first_order(crossover)
+    frequency = noise.offsets()
+    timing = noise.tune_timing(frequency, np.full(frequency.size, 2e-16), loop)
+    carrier = 32 * FREF
+    expected = loop.kvco ** 2 * 2e-16 / crossover * arctangents(crossover) / (2 * np.pi * carrier) ** 2
+    assert noise.jitter(frequency, timing) ** 2 == pytest.approx(expected, rel=2e-3)
+
+
+def test_a_real_filter_loop_weights_pump_noise_by_g_over_one_plus_g():
+    divide, icp, kvco = 32, 200e-6, 180e6
+    loop = loop_model.Loop(icp, kvco, divide, loop_model.Filter(45e-12, 11e3, 0.5e-12, 2e3, 0.9e-12))
+    frequency = noise.offsets()
+    gain = loop.open_loop(frequency)
+    timing = noise.pump_timing(frequency, np.full(frequency.size, 1e-23), loop)
+    assert timing == pytest.approx(1e-23 * np.abs(gain / (1 + gain)) ** 2 / (icp * FREF) ** 2, rel=1e-12)
+    wrong = 1e-23 * np.abs(gain / (1 - gain)) ** 2 / (icp * FREF) ** 2
+    assert np.max(np.abs(timing / wrong - 1)) > 0.2
+
+
+# additive edge noise
+
+def test_sampled_node_noise_puts_its_whole_variance_below_half_the_rate():
+    noise_frequency = np.geomspace(1e3, 1e11, 801)
+    corner = 5e9
+    density = np.sqrt(1e-18 / (1 + (noise_frequency / corner) ** 2))
+    rate, edge = 1e9, 20e9
+    variance = 1e-18 * corner * (np.arctan(1e11 / corner) - np.arctan(1e3 / corner))
+    frequency = np.geomspace(1e3, rate / 2, 2001)
+    timing = noise.sampled_timing(frequency, noise_frequency, density, edge, rate)
+    assert noise.integrate(frequency, timing, (1e3, rate / 2)) == pytest.approx(variance / edge ** 2, rel=5e-3)
+
+
+@pytest.mark.parametrize("slew, rate", [(0.0, 1e9), (-1e10, 1e9), (np.nan, 1e9), (1e10, 0.0)])
+def test_sampled_noise_refuses_a_bad_slew_or_rate(slew, rate):
+    grid = np.geomspace(1e3, 1e11, 81)
+    with pytest.raises(noise.NoiseError):
+        noise.sampled_timing(noise.offsets(), grid, np.full(grid.size, 1e-9), slew, rate)
+
+
+def test_pulsed_white_current_scales_with_the_on_time():
+    white = np.full(5, 4e-22)
+    density = noise.pulsed_current(white, np.zeros(5), 0.03, 4e-22, 0.0)
+    assert density == pytest.approx(np.full(5, 0.03 * 4e-22), rel=1e-12)
+    flicker = noise.pulsed_current(np.full(5, 1e-20), np.zeros(5), 0.03, 0.0, 0.0)
+    assert flicker == pytest.approx(np.full(5, 0.03 ** 2 * 1e-20), rel=1e-12)
+
+
+@pytest.mark.parametrize("duty", [0.0, 1.0, -0.1, 1.5])
+def test_pulsed_current_refuses_a_duty_outside_zero_to_one(duty):
+    with pytest.raises(noise.NoiseError):
+        noise.pulsed_current(np.ones(3), np.ones(3), duty, 1.0, 1.0)
+
+
+# impulse sensitivity
+
+def test_the_rms_of_a_fitted_sine_is_its_peak_over_root_two():
+    phase = np.linspace(0, 2 * np.pi, 20, endpoint=False) + 0.1
+    coefficients = noise.fit_isf(phase, 3e12 * np.sin(phase + 0.4))
+    assert noise.isf_rms(coefficients) == pytest.approx(3e12 / np.sqrt(2), rel=1e-9)
+    assert coefficients[0] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_a_sensitivity_with_a_mean_keeps_it():
+    phase = np.linspace(0, 2 * np.pi, 20, endpoint=False)
+    coefficients = noise.fit_isf(phase, 1e12 * np.cos(phase) + 2e11)
+    assert coefficients[0] == pytest.approx(2e11, rel=1e-9)
+    assert noise.isf_rms(coefficients) == pytest.approx(np.sqrt(0.5e24 + 4e22), rel=1e-9)
+
+
+def test_too_few_kicks_cannot_fix_the_series():
+    phase = np.linspace(0, 2 * np.pi, 10, endpoint=False)
+    with pytest.raises(noise.NoiseError):
+        noise.fit_isf(phase, np.sin(phase))
+
+
+def test_white_tank_noise_through_a_sine_sensitivity():
+    phases = 24
+    sensitivity = 1.5e12 * np.sin(2 * np.pi * np.arange(phases) / phases)
+    grid = np.geomspace(1e3, 1e11, 81)
+    spectra = np.full((phases, 1, grid.size), 2e-22)
+    frequency = np.array([1e5, 1e6, 1e7])
+    result = noise.tank_phase_noise(sensitivity, spectra, np.ones((phases, 1)), grid, 4e9, frequency)
+    expected = 1.5e12 ** 2 / 2 * 2e-22 / (2 * (2 * np.pi * frequency) ** 2)
+    assert result == pytest.approx(expected, rel=1e-9)
+
+
+def test_flicker_folds_in_through_the_mean_of_sensitivity_times_amplitude():
+    phases = 24
+    phase = 2 * np.pi * np.arange(phases) / phases
+    sensitivity = 1e12 * np.sin(phase)
+    grid = np.geomspace(1e3, 1e11, 81)
+    amplitude = np.abs(np.sin(phase))
+    flicker = 1e-20 * (1e6 / grid)
+    spectra = (amplitude ** 2)[:, None, None] * flicker[None, None, :]
+    steered = np.where(np.sin(phase) >= 0, 1.0, -1.0)[:, None]
+    frequency = np.array([1e4, 1e5])
+    result = noise.tank_phase_noise(sensitivity, spectra, steered, grid, 4e9, frequency)
+    mean = np.mean(sensitivity * steered[:, 0] * amplitude)
+    baseband = mean ** 2 * 1e-20 * (1e6 / frequency)
+    harmonic = np.mean(sensitivity ** 2 * amplitude ** 2 * 1e-20 * 1e6 / 4e9) - (mean ** 2) * 1e-20 * 1e6 / 4e9
+    expected = (baseband + harmonic) / (2 * (2 * np.pi * frequency) ** 2)
+    assert result == pytest.approx(expected, rel=1e-6)
+
+    # the same noise with its sign left alone cancels over the cycle
+    unsteered = noise.tank_phase_noise(sensitivity, spectra, np.ones((phases, 1)), grid, 4e9, frequency)
+    assert np.all(unsteered < 0.01 * result)
+
+
+def test_tank_noise_refuses_signs_that_are_not_plus_or_minus_one():
+    grid = np.geomspace(1e3, 1e11, 11)
+    with pytest.raises(noise.NoiseError):
+        noise.tank_phase_noise(np.ones(4), np.ones((4, 1, 11)), np.full((4, 1), 0.5), grid, 4e9, np.array([1e6]))
+
+
+def synthetic_tank(kicks, shifts, period=250e-12, drift=2e-6, step=2e-12, stop=None):
+    """A sine whose zero crossings move by shifts at the kick times, on a slowly drifting period."""
+    stop = stop or kicks[-1] + 8 * period
+    t = np.arange(0, stop, step)
+    delay = np.zeros(t.size)
+    for kick, shift in zip(kicks, shifts):
+        delay += np.where(t > kick, shift, 0.0)
+    phase = 2 * np.pi * (t - delay) / period * (1 - drift * t / stop)
+    return t, np.sin(phase)
+
+
+def test_kick_shifts_recover_known_steps_on_a_drifting_run():
+    period = 250e-12
+    kicks = 4e-9 + np.arange(12) * 6.1 * period
+    shifts = 300e-15 * np.sin(np.arange(12))
+    t, v = synthetic_tank(kicks, shifts, period)
+    found, residual = noise.kick_shifts(t, v, kicks, period)
+    assert found == pytest.approx(shifts, abs=3e-15)
+    assert residual < 3e-15
+
+
+def test_a_later_crossing_is_a_positive_shift():
+    period = 250e-12
+    kicks = 4e-9 + np.arange(3) * 6.1 * period
+    t, v = synthetic_tank(kicks, [500e-15, -200e-15, 0.0], period)
+    found, _ = noise.kick_shifts(t, v, kicks, period)
+    assert found[0] > 0 and found[1] < 0
+
+
+def test_kick_phase_counts_from_the_rising_crossing():
+    period = 250e-12
+    t = np.arange(0, 3e-9, 1e-13)
+    v = np.sin(2 * np.pi * t / period)
+    kicks = np.array([2e-9 + period / 12, 2.5e-9 + 3 * period / 4])
+    assert noise.kick_phases(t, v, kicks) == pytest.approx([np.pi / 6, 3 * np.pi / 2], abs=1e-3)
+
+
+def test_a_kick_that_doubles_a_crossing_is_refused():
+    period = 250e-12
+    kicks = np.array([4e-9])
+    t, v = synthetic_tank(kicks, [0.0], period)
+    v[(t > 4.1e-9) & (t < 4.11e-9)] *= -1
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(t, v, kicks, period)
+
+
+def test_a_run_that_ends_at_the_last_kick_is_refused():
+    period = 250e-12
+    kicks = 4e-9 + np.arange(3) * 6.1 * period
+    t, v = synthetic_tank(kicks, [1e-13] * 3, period, stop=kicks[-1] + period)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(t, v, kicks, period)
+
+
+# ngspice files
+
+def test_device_spectra_of_a_noise_raw_file():
+    plot = noise.read_raw(CASES / "noise_small.raw")[0]
+    frequency, totals = noise.device_spectra(plot)
+    assert frequency == pytest.approx([1e3, 1e6])
+    assert sorted(totals) == ["q.xvco.xq1.qnpn13g2_ic", "r.xcoil.r1"]
+    assert totals["r.xcoil.r1"] == pytest.approx([3e-11, 3e-11])
+    assert noise.device_name("q.xvco.xq1.qnpn13g2_ic") == "xvco.xq1"
+
+
+def test_device_spectra_that_do_not_add_up_are_refused(tmp_path):
+    text = (CASES / "noise_small.raw").read_text().replace("5.000000000000000e-11", "9.000000000000000e-11")
+    path = tmp_path / "bad.raw"
+    path.write_text(text)
+    with pytest.raises(SimulationError):
+        noise.device_spectra(noise.read_raw(path)[0])
+
+
+def test_a_truncated_raw_file_is_refused(tmp_path):
+    lines = (CASES / "noise_small.raw").read_text().splitlines()
+    path = tmp_path / "short.raw"
+    path.write_text("\n".join(lines[:-3]))
+    with pytest.raises(SimulationError):
+        noise.read_raw(path)
+
+
+def test_a_missing_raw_file_is_refused(tmp_path):
+    with pytest.raises(SimulationError):
+        noise.read_raw(tmp_path / "absent.raw")
+
+
+# the budget
+
+def estimate_of(levels):
+    frequency = noise.offsets(20)
+    timing = {source: np.full(frequency.size, level) for source, level in levels.items()}
+    return noise.Estimate(32, None, None, frequency, timing, {})
+
+
+def test_budget_total_is_the_root_sum_of_squares():
+    levels = {"vco": 4e-33, "pump": 1e-33, "filter": 2e-34, "divider": 3e-34, "output": 1e-34}
+    figures = estimate_of(levels).jitter()
+    band = noise.BAND[1] - noise.BAND[0]
+    for source, level in levels.items():
+        assert figures[source] == pytest.approx(np.sqrt(level * band), rel=1e-6)
+    assert figures["total"] == pytest.approx(np.sqrt(sum(levels.values()) * band), rel=1e-6)
+
+
+def test_a_budget_with_a_source_missing_gives_no_total():
+    with pytest.raises(noise.NoiseError):
+        estimate_of({"vco": 4e-33, "pump": 1e-33, "filter": 2e-34, "divider": 3e-34}).jitter()
+
+
+def test_a_budget_with_a_zero_source_gives_no_total():
+    with pytest.raises(noise.NoiseError):
+        estimate_of({"vco": 4e-33, "pump": 0.0, "filter": 2e-34, "divider": 3e-34, "output": 1e-34}).jitter()
+
+
+@pytest.mark.parametrize("order", [(31, 32), (32, 31)])
+def test_the_worse_n_is_picked_in_either_order(order):
+    totals = {31: 0.61e-12, 32: 0.58e-12}
+    assert noise.worse({divide: {"total": totals[divide]} for divide in order}) == 31
+
+
+def test_a_budget_without_a_total_cannot_be_judged():
+    with pytest.raises(noise.NoiseError):
+        noise.worse({31: {"vco": 1e-13}, 32: {"total": 1e-13}})
