@@ -709,8 +709,7 @@ def _bias_lines(workspace, cml=0, output=0, levels=None):
         for index in range(count):
             lines += [f"xqload_{net}{index} {net} {net} {net}_e{index} 0 npn13G2 Nx=1",
                       f"xrload_{net}{index} {net}_e{index} 0 0 rppd w=1u l=7.5u"]
-    if not levels or levels.get("seeded", True):
-        lines.append(oscillator.bias_nodeset(workspace))
+    lines.append(oscillator.bias_nodeset(workspace))
     return lines
 
 
@@ -892,7 +891,8 @@ def _buffer_stage(workspace, levels):
 
 
 # deck: (its lines, bias loads on iref_cml and iref_output, noise input, {stage: (output, level)});
-# a level of None marks a differential output that must sit near zero
+# a level of None marks a differential output that must sit near zero, and "static" the clock
+# followers, which are taken at the static clock that holds the latch transparent
 STAGE_DECKS = {
     "cmos": (_cmos_stages, (3, 1), "vconvert", {
         "converter": ("v(convert_out)", "half"),
@@ -902,11 +902,11 @@ STAGE_DECKS = {
     }),
     "prescaler": (_prescaler_stage, (2, 1), "vclock_high", {
         "prescaler": (("pre_p", "pre_n"), None),
-        "prescaler_clock": (("xpre.clock_p", "xpre.clock_n"), None),
+        "prescaler_clock": (("xpre.clock_p", "xpre.clock_n"), "static"),
     }),
     "divide_by_two": (_divider_stage, (2, 1), "vclock_high", {
         "divide_by_two": (("half_p", "half_n"), None),
-        "divide_by_two_clock": (("xhalf.clock_p", "xhalf.clock_n"), None),
+        "divide_by_two_clock": (("xhalf.clock_p", "xhalf.clock_n"), "static"),
     }),
     "output_buffer": (_buffer_stage, (3, 0), "vbuffer_p", {
         "output_buffer": ("v(clock_out)", "half"),
@@ -914,7 +914,19 @@ STAGE_DECKS = {
 }
 
 
-SHARE_SCALES = ((1.0, True), (1.0, False), (1.02, True), (1.02, False), (0.98, True), (0.98, False))
+SHARE_SCALES = (None, 1.0, 1.02, 0.98)
+
+
+def _klu_seed(workspace, lines, name):
+    """A .nodeset of every node from the same deck's operating point under KLU."""
+    body = lines + [".options rshunt=1e12 klu", ".control", "op", "print all", ".endc"]
+    try:
+        figures = workspace.run(name, "\n".join(body))
+    except SimulationError:
+        return ""
+    nodes = {node: value for node, value in figures.items()
+             if "#" not in node and not node.startswith(("v(", "i(")) and not node.endswith("_level")}
+    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodes.items())) if nodes else ""
 
 
 def stage_noise(workspace, levels, name):
@@ -922,17 +934,21 @@ def stage_noise(workspace, levels, name):
     sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}"
     spectra, frequency, failures = {}, None, {}
     for deck, (stage_lines, (cml, output), source, stages) in STAGE_DECKS.items():
-        # the CML decks' operating points converge only with resistive shares on the bias outputs,
-        # and not for every share; the attempts move the shares by 2% and leave the bias cell unseeded
+        # the CML decks' operating points do not converge from scratch with the default solver, which
+        # .noise needs (KLU breaks it), so each is seeded with every node of a KLU operating point;
+        # later attempts draw the bias cell's other shares by rppd and move them by 2%
         def deck_body(attempt, deck=deck, stage_lines=stage_lines, cml=cml, output=output, source=source,
                       stages=stages):
             if attempt >= len(SHARE_SCALES) or (deck == "cmos" and attempt):
                 return None
-            references = None if deck == "cmos" else {
-                "iref_cml": levels["iref_cml"], "iref_output": levels["iref_output"],
-                "scale": SHARE_SCALES[attempt][0], "seeded": SHARE_SCALES[attempt][1]}
+            scale = SHARE_SCALES[attempt]
+            references = None if deck == "cmos" or scale is None else {
+                "iref_cml": levels["iref_cml"], "iref_output": levels["iref_output"], "scale": scale}
             lines = [f".include {STDCELLS}"] + _bias_lines(workspace, cml, output, references)
-            lines += stage_lines(workspace, levels) + [".options rshunt=1e12", ".control", "op"]
+            lines += stage_lines(workspace, levels)
+            if deck != "cmos":
+                lines.append(_klu_seed(workspace, lines, f"{name}_{deck}_seed{attempt}"))
+            lines += [".options rshunt=1e12", ".control", "op"]
             for stage, (node, _) in stages.items():
                 level = f"v({node[0]}) - v({node[1]})" if isinstance(node, tuple) else node
                 lines += [f"let {stage}_level = {level}", f"print {stage}_level"]
@@ -953,7 +969,7 @@ def stage_noise(workspace, levels, name):
         for stage, (node, switching) in stages.items():
             level = 0.0 if switching is None else workspace.vdd / 2
             value = figures.get(f"{stage}_level")
-            if value is None or abs(value - level) > 0.1 * workspace.vdd:
+            if value is None or (switching != "static" and abs(value - level) > 0.1 * workspace.vdd):
                 raise NoiseError(f"{name}: {outputs[stage]} sits at {value} V, not at its switching point {level:.3f} V")
             grid, (density,) = workspace.table(f"{name}_{stage}.dat")
             if frequency is not None and not np.allclose(grid, frequency):
