@@ -787,8 +787,9 @@ CMOS_SWEEPS = {
     "counters": ("vcount", "v(count_fb)"),
     "detector_fb": ("vdetect_fb", "v(xdetect.ck_f)"),
     "detector_ref": ("vdetect_ref", "v(xdetect.ck_r)"),
+    "output_buffer": ("vbuffer", "v(buffer_out)"),
 }
-INVERTING_STAGES = {"converter": 3, "counters": 3, "detector_fb": 2, "detector_ref": 2}
+INVERTING_STAGES = {"converter": 3, "counters": 3, "detector_fb": 2, "detector_ref": 2, "output_buffer": 3}
 SWEEP_STEP = 2e-4
 
 
@@ -813,13 +814,18 @@ def _cmos_stages(workspace, levels):
         f"vdetect_fb xdetect.fb_b 0 dc {level['detector_fb']:.5f}",
         f"vdetect_ref xdetect.ref_b 0 dc {level['detector_ref']:.5f}",
         *(f"xw_detect_{net} detect_{net} 0 cparasitic c=45f" for net in ("up", "up_b", "dn", "dn_b")),
+        "vbuffer_in buffer_in 0 dc {vcc-0.15}",
+        "xbuffer vcc vdd 0 iref_output buffer_in buffer_in buffer_out output_buffer",
+        f"vbuffer xbuffer.second 0 dc {level['output_buffer']:.5f}",
+        "xw_buffer_out buffer_out 0 cparasitic c=50f",
+        "xspine spine buffer_out vdd 0 sg13g2_buf_8",
     ]
 
 
 def stage_thresholds(workspace, name):
     """Input levels that put each CMOS block's last inverter at vdd / 2, by DC sweeps."""
-    low, high = 0.2 * workspace.vdd, 0.8 * workspace.vdd
-    lines = _bias_lines(workspace, cml=3, output=1) + _cmos_stages(workspace, {}) + [
+    low, high = 0.35 * workspace.vdd, 0.65 * workspace.vdd
+    lines = [f".include {STDCELLS}"] + _bias_lines(workspace, cml=3) + _cmos_stages(workspace, {}) + [
         ".options rshunt=1e12",
         ".control",
     ]
@@ -879,26 +885,16 @@ def _divider_stage(workspace, levels):
     ]
 
 
-def _buffer_stage(workspace, levels):
-    """The output buffer on a balanced input; its duty integrator holds the output at its switching point."""
-    return [
-        f"vbuffer_p buffer_p 0 dc {levels['divider_data']:.5f} ac 1",
-        f"vbuffer_n buffer_n 0 dc {levels['divider_data']:.5f}",
-        "xoutput vcc vdd 0 iref_output buffer_p buffer_n clock_out output_buffer",
-        "xw_out clock_out 0 cparasitic c=50f",
-        "xspine spine clock_out vdd 0 sg13g2_buf_8",
-    ]
-
-
 # deck: (its lines, bias loads on iref_cml and iref_output, noise input, {stage: (output, level)});
 # a level of None marks a differential output that must sit near zero, and "static" the clock
 # followers, which are taken at the static clock that holds the latch transparent
 STAGE_DECKS = {
-    "cmos": (_cmos_stages, (3, 1), "vconvert", {
+    "cmos": (_cmos_stages, (3, 0), "vconvert", {
         "converter": ("v(convert_out)", "half"),
         "counters": ("v(count_fb)", "half"),
         "detector_fb": ("v(xdetect.ck_f)", "half"),
         "detector_ref": ("v(xdetect.ck_r)", "half"),
+        "output_buffer": ("v(buffer_out)", "half"),
     }),
     "prescaler": (_prescaler_stage, (2, 1), "vclock_high", {
         "prescaler": (("pre_p", "pre_n"), None),
@@ -908,9 +904,7 @@ STAGE_DECKS = {
         "divide_by_two": (("half_p", "half_n"), None),
         "divide_by_two_clock": (("xhalf.clock_p", "xhalf.clock_n"), "static"),
     }),
-    "output_buffer": (_buffer_stage, (3, 0), "vbuffer_p", {
-        "output_buffer": ("v(clock_out)", "half"),
-    }),
+
 }
 
 
