@@ -26,6 +26,14 @@ xloadhigh load_high tune_high vdd_load 0 sg13g2_inv_1
 .control
 set num_threads=1
 tran 20n 203u 0 20n
+
+set wr_vecnames
+set wr_singlescale
+wrdata stress.txt v(vdd_monitor) v(vtune) v(tune_low) v(tune_high)
++ v(xdut.th_high) v(xdut.th_low) v(xdut.nbias) v(xdut.pbias) v(xdut.shiftin) v(xdut.shiftref)
++ v(xdut.tailh) v(xdut.mirh) v(xdut.outh) v(xdut.decide_high) v(xdut.decide_high_b)
++ v(xdut.taill) v(xdut.mirl) v(xdut.outl) v(xdut.decide_low) v(xdut.decide_low_b)
+
 let half = supply/2
 let tdown = 101.5u
 
