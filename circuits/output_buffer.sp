@@ -5,18 +5,22 @@ xqref iref_output iref_output eref vss npn13G2 Nx=1 $ npn reference device, 100 
 xrref eref vss vss rppd w=1u l=7.5u $ 2 kohm, 0.2 v at 100 ua
 
 * input followers
-* one vbe of shift lets the pair below swing 0.7 v without forward-biasing its collectors
+* one vbe of shift lets the pair below swing 0.6 v without forward-biasing its collectors
 xqfollowp vcc in_p follow_p vss npn13G2 Nx=1 $ 50 ua, drives only the pair's bases
 xqfollown vcc in_n follow_n vss npn13G2 Nx=1 $ 50 ua, drives only the pair's bases
-xqsourcep follow_p iref_output esourcep vss npn13G2 Nx=1 $ half the reference current
+xrdropp follow_p sink_p vss rppd w=1u l=7.5u $ 2 kohm drops 0.1 v, which holds the source's vce under 1.6 v at ff
+xqsourcep sink_p iref_output esourcep vss npn13G2 Nx=1 $ half the reference current
 xrsourcep esourcep vss vss rppd w=0.5u l=8.2u $ 4.4 kohm, 0.2 v plus the 18 mv lower vbe at 50 ua
-xqsourcen follow_n iref_output esourcen vss npn13G2 Nx=1 $ half the reference current
+xrdropn follow_n sink_n vss rppd w=1u l=7.5u $ 2 kohm drops 0.1 v, which holds the source's vce under 1.6 v at ff
+xqsourcen sink_n iref_output esourcen vss npn13G2 Nx=1 $ half the reference current
 xrsourcen esourcen vss vss rppd w=0.5u l=8.2u $ 4.4 kohm, 0.2 v plus the 18 mv lower vbe at 50 ua
 
 * input pair
-xrshared vcc load vss rppd w=1u l=2.35u $ 670 ohm drops 0.2 v, which holds the pair's vce below 1.7 v at ff
-xrloadp load stage_p vss rppd w=1u l=8.75u $ 2.33 kohm, 0.7 v swing at 300 ua
-xrloadn load stage_n vss rppd w=1u l=8.75u $ 2.33 kohm, 0.7 v swing at 300 ua
+* the off side's vce is two vbe less the shared drop, 1.6 v at ff with 0.2 v, so the shared
+* resistor drops 0.3 v and the loads swing 0.6 v, which keeps the on side's collector where it was
+xrshared vcc load vss rppd w=1u l=3.62u $ 1 kohm drops 0.3 v at 300 ua
+xrloadp load stage_p vss rppd w=1u l=7.5u $ 2 kohm, 0.6 v swing at 300 ua
+xrloadn load stage_n vss rppd w=1u l=7.5u $ 2 kohm, 0.6 v swing at 300 ua
 xqpairp stage_n follow_p pair_tail vss npn13G2 Nx=1 $ 300 ua, smallest emitter
 xqpairn stage_p follow_n pair_tail vss npn13G2 Nx=1 $ 300 ua, smallest emitter
 xqtail pair_tail iref_output etail vss npn13G2 Nx=3 $ three times the reference at equal density
