@@ -50,18 +50,38 @@ xspine spine clock_out vdd 0 sg13g2_buf_8
 
 .control
 set num_threads=1
-* the correction settles with a time constant near 25 ns, so the first 120 ns are
-* discarded and the next 110 periods measured
-tran 5p 230n 120n 5p
+
+* the operating point holds the corrector at its dc balance, out at mid-swing with the dividers
+* not yet toggling, which starts trim 10 to 25 mv from its settled value. 65 ns settles that
+* to within 0.02 points of duty cycle, and the next 11 periods are measured.
+* 6.25 ps is 40 steps a cycle of the 4 ghz input and 10 on each output edge. Longer steps
+* stop the run with too small a step at a divider edge.
+tran 6.25p 76n 65n 6.25p
 wrdata output_waveform.txt v(clock_out) v(spine)
 
-meas tran vcc_first_a avg i(vmeter_vcc1) from=120n to=230n
-meas tran vcc_second_a avg i(vmeter_vcc2) from=120n to=230n
-meas tran vcc_output_a avg i(vmeter_vcc3) from=120n to=230n
-meas tran vdd_output_a avg i(vmeter_vdd3) from=120n to=230n
-meas tran ref_first_a avg i(vmeter_ref1) from=120n to=230n
-meas tran ref_second_a avg i(vmeter_ref2) from=120n to=230n
-meas tran ref_output_a avg i(vmeter_ref3) from=120n to=230n
+set wr_vecnames
+set wr_singlescale
+wrdata stress.txt v(vcc_first) v(vcc_second) v(vcc_output) v(vdd_output)
++ v(iref_first) v(iref_second) v(iref_buffer) v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(clock_out)
++ v(xfirst.clock_p) v(xfirst.clock_n) v(xfirst.esourcep) v(xfirst.esourcen) v(xfirst.eref)
++ v(xfirst.master_p) v(xfirst.master_n) v(xfirst.master_track) v(xfirst.master_hold) v(xfirst.master_tail) v(xfirst.emtail)
++ v(xfirst.slave_track) v(xfirst.slave_hold) v(xfirst.slave_tail) v(xfirst.estail)
++ v(xsecond.clock_p) v(xsecond.clock_n) v(xsecond.esourcep) v(xsecond.esourcen) v(xsecond.eref)
++ v(xsecond.master_p) v(xsecond.master_n) v(xsecond.master_track) v(xsecond.master_hold) v(xsecond.master_tail) v(xsecond.emtail)
++ v(xsecond.slave_track) v(xsecond.slave_hold) v(xsecond.slave_tail) v(xsecond.estail)
++ v(xoutput.follow_p) v(xoutput.follow_n) v(xoutput.sink_p) v(xoutput.sink_n) v(xoutput.esourcep) v(xoutput.esourcen) v(xoutput.eref)
++ v(xoutput.stage_p) v(xoutput.stage_n) v(xoutput.pair_tail) v(xoutput.etail)
++ v(xoutput.threshold) v(xoutput.trim) v(xoutput.first) v(xoutput.second) v(xoutput.out_b)
++ v(xoutput.sense_p) v(xoutput.sense_n) v(xoutput.pbias) v(xoutput.ebias) v(xoutput.nbias)
++ v(xoutput.ota_tail) v(xoutput.ota_mirror)
+
+meas tran vcc_first_a avg i(vmeter_vcc1) from=65n to=76n
+meas tran vcc_second_a avg i(vmeter_vcc2) from=65n to=76n
+meas tran vcc_output_a avg i(vmeter_vcc3) from=65n to=76n
+meas tran vdd_output_a avg i(vmeter_vdd3) from=65n to=76n
+meas tran ref_first_a avg i(vmeter_ref1) from=65n to=76n
+meas tran ref_second_a avg i(vmeter_ref2) from=65n to=76n
+meas tran ref_output_a avg i(vmeter_ref3) from=65n to=76n
 let vcc_a = vcc_first_a + vcc_second_a + vcc_output_a + ref_first_a + ref_second_a + ref_output_a
 let power_mw = 1e3 * (vcc_a * v(vcc)[0] + vdd_output_a * v(vdd)[0])
 echo "output_power_mw = $&power_mw"

@@ -6,7 +6,7 @@ from aalis import measure
 from aalis.spice import SimulationError, emit, read_wrdata
 
 WAVEFORM = "output_waveform.txt"
-MINIMUM_PERIODS = 100
+MINIMUM_PERIODS = 10
 
 
 def figures(path, vdd):

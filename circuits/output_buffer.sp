@@ -61,6 +61,8 @@ xmninp ota_mirror sense_p ota_tail vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2
 xmninn trim sense_n ota_tail vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ weak inversion at 1.5 ua, 8 um2 for low offset
 xmpload ota_mirror ota_mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ long for output resistance, 4 um2 for low offset
 xmpout trim ota_mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ long for output resistance, 4 um2 for low offset
-xcint trim vss cap_cmim w=32.7u l=32.7u $ 1.6 pf, correction time constant near 25 ns
+xrzero trim trim_zero vss rppd w=0.5u l=38.3u $ 20 kohm, a zero at 16 ns with xcint damps the loop
+xcint trim_zero vss cap_cmim w=23.1u l=23.1u $ 0.8 pf, settles a 15 mv error in about 60 ns at ss
+xcripple trim vss cap_cmim w=5.77u l=5.77u $ 50 ff holds the ripple fed back through xrtrim near 30 mv
 
 .ends output_buffer

@@ -7,7 +7,7 @@ import pytest
 
 from aalis.measure import MeasurementError
 from aalis.spice import SimulationError
-from benches.output_post import WAVEFORM, figures
+from benches.output_post import MINIMUM_PERIODS, WAVEFORM, figures
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.2
@@ -24,7 +24,7 @@ def square(time, duty, delay=0.0):
     return np.interp(time, corners.ravel(), levels)
 
 
-def write(path, clock_duty, spine_duty, periods=120):
+def write(path, clock_duty, spine_duty, periods=MINIMUM_PERIODS + 3):
     time = np.arange(0, periods * PERIOD, 1e-12)
     clock = square(time, clock_duty, 0.25 * PERIOD)
     spine = square(time, spine_duty, 0.3 * PERIOD)
@@ -47,7 +47,7 @@ def test_signals_keep_their_order(tmp_path):
 
 def test_short_record_fails(tmp_path):
     with pytest.raises(MeasurementError):
-        figures(write(tmp_path / WAVEFORM, 0.5, 0.5, periods=20), VDD)
+        figures(write(tmp_path / WAVEFORM, 0.5, 0.5, periods=MINIMUM_PERIODS // 2), VDD)
 
 
 def test_missing_file_fails(tmp_path):
