@@ -27,6 +27,7 @@ xloadhigh load_high tune_high vdd_load 0 sg13g2_inv_1
 set num_threads=1
 tran 20n 203u 0 20n
 
+* terminals of every lv device, for the ratings
 set wr_vecnames
 set wr_singlescale
 wrdata stress.txt v(vdd_monitor) v(vtune) v(tune_low) v(tune_high)

@@ -52,13 +52,14 @@ xspine spine clock_out vdd 0 sg13g2_buf_8
 set num_threads=1
 
 * the operating point holds the corrector at its dc balance, out at mid-swing with the dividers
-* not yet toggling, which starts trim 10 to 25 mv from its settled value. 65 ns settles that
+* not yet toggling, which starts trim 10 to 25 mv from its settled value. 80 ns settles that
 * to within 0.02 points of duty cycle, and the next 11 periods are measured.
 * 6.25 ps is 40 steps a cycle of the 4 ghz input and 10 on each output edge. Longer steps
 * stop the run with too small a step at a divider edge.
-tran 6.25p 76n 65n 6.25p
+tran 6.25p 91n 80n 6.25p
 wrdata output_waveform.txt v(clock_out) v(spine)
 
+* terminals of every lv and npn device, for the ratings
 set wr_vecnames
 set wr_singlescale
 wrdata stress.txt v(vcc_first) v(vcc_second) v(vcc_output) v(vdd_output)
@@ -75,13 +76,13 @@ wrdata stress.txt v(vcc_first) v(vcc_second) v(vcc_output) v(vdd_output)
 + v(xoutput.sense_p) v(xoutput.sense_n) v(xoutput.pbias) v(xoutput.ebias) v(xoutput.nbias)
 + v(xoutput.ota_tail) v(xoutput.ota_mirror)
 
-meas tran vcc_first_a avg i(vmeter_vcc1) from=65n to=76n
-meas tran vcc_second_a avg i(vmeter_vcc2) from=65n to=76n
-meas tran vcc_output_a avg i(vmeter_vcc3) from=65n to=76n
-meas tran vdd_output_a avg i(vmeter_vdd3) from=65n to=76n
-meas tran ref_first_a avg i(vmeter_ref1) from=65n to=76n
-meas tran ref_second_a avg i(vmeter_ref2) from=65n to=76n
-meas tran ref_output_a avg i(vmeter_ref3) from=65n to=76n
+meas tran vcc_first_a avg i(vmeter_vcc1) from=80n to=91n
+meas tran vcc_second_a avg i(vmeter_vcc2) from=80n to=91n
+meas tran vcc_output_a avg i(vmeter_vcc3) from=80n to=91n
+meas tran vdd_output_a avg i(vmeter_vdd3) from=80n to=91n
+meas tran ref_first_a avg i(vmeter_ref1) from=80n to=91n
+meas tran ref_second_a avg i(vmeter_ref2) from=80n to=91n
+meas tran ref_output_a avg i(vmeter_ref3) from=80n to=91n
 let vcc_a = vcc_first_a + vcc_second_a + vcc_output_a + ref_first_a + ref_second_a + ref_output_a
 let power_mw = 1e3 * (vcc_a * v(vcc)[0] + vdd_output_a * v(vdd)[0])
 echo "output_power_mw = $&power_mw"
