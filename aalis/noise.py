@@ -1,5 +1,9 @@
+import argparse
+import csv
 import os
-import threading
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -7,6 +11,7 @@ import numpy as np
 from scipy.interpolate import BSpline
 
 from aalis import band_search, loop_model, oscillator, pump
+from aalis.characterise import DIVIDES, RESET_CODE
 from aalis.measure import MeasurementError, crossings
 from aalis.spice import SimulationError
 
@@ -37,6 +42,11 @@ HARMONICS = 6
 KNOT = 5e-9
 LINEARITY = 0.05
 PHASES = 24
+
+# lock points in one band within 50 mV share their oscillator runs; the tank amplitude moves by under
+# 0.5% over 50 mV in the tuning runs at tt, while N = 31 and 32 lie 125 MHz apart, so they share only
+# where one band's gain exceeds 2.5 GHz/V
+SHARE_DISTANCE = 0.05
 
 # the transient with the bias cell sometimes stops at its first steps; each retry seeds the bias
 # cell and shortens the first step, as the tuning runs do
@@ -72,8 +82,20 @@ def _grid(frequency, density, what):
     return frequency, density
 
 
+def density_at(target, frequency, density):
+    """A density between its points, as a power law where both neighbours are positive."""
+    target = np.asarray(target, dtype=float)
+    index = np.clip(np.searchsorted(frequency, target), 1, frequency.size - 1)
+    f1, f2, d1, d2 = frequency[index - 1], frequency[index], density[index - 1], density[index]
+    share = np.log(target / f1) / np.log(f2 / f1)
+    positive = (d1 > 0) & (d2 > 0)
+    power = np.exp(np.log(np.where(positive, d1, 1.0)) * (1 - share) + np.log(np.where(positive, d2, 1.0)) * share)
+    return np.where(positive, power, d1 + (d2 - d1) * (target - f1) / (f2 - f1))
+
+
 def integrate(frequency, density, band=BAND):
-    """Integral of a one-sided density over band, trapezoidal in log frequency."""
+    """Integral of a one-sided density over band, each segment a power law (exact for white and
+    1/f^n noise), or a straight line where it touches zero."""
     frequency, density = _grid(frequency, density, "the density")
     low, high = band
     if not 0 < low < high:
@@ -82,9 +104,14 @@ def integrate(frequency, density, band=BAND):
         raise NoiseError(f"the density covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz, "
                          f"not the band {low:.3g} to {high:.3g} Hz")
     inside = (frequency > low) & (frequency < high)
-    x = np.log(np.concatenate([[low], frequency[inside], [high]]))
-    y = np.interp(x, np.log(frequency), density) * np.exp(x)
-    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2))
+    f = np.concatenate([[low], frequency[inside], [high]])
+    d = np.concatenate([density_at([low], frequency, density), density[inside], density_at([high], frequency, density)])
+    f1, f2, d1, d2 = f[:-1], f[1:], d[:-1], d[1:]
+    positive = (d1 > 0) & (d2 > 0)
+    exponent = np.log(np.where(positive, d2 / np.where(positive, d1, 1.0), 1.0)) / np.log(f2 / f1) + 1
+    flat = np.abs(exponent) < 1e-9
+    power = np.where(flat, f1 * d1 * np.log(f2 / f1), (f2 * d2 - f1 * d1) / np.where(flat, 1.0, exponent))
+    return float(np.sum(np.where(positive, power, (f2 - f1) * (d1 + d2) / 2)))
 
 
 def offsets(points_per_decade=PLOT_POINTS, band=BAND):
@@ -431,9 +458,7 @@ def lock_point(parameters, divide):
     if np.any(np.diff(curve) <= 0):
         raise NoiseError(f"band {code} does not rise with vtune")
     lock = float(np.interp(goal, curve, vtune))
-    slopes = np.diff(curve) / np.diff(vtune)
-    segment = int(np.clip(np.searchsorted(vtune, lock) - 1, 0, slopes.size - 1))
-    return Lock(divide, code, lock, float(slopes[segment]))
+    return Lock(divide, code, lock, parameters.kvco(code, lock))
 
 
 # oscillator runs
@@ -472,7 +497,7 @@ def isf_run(workspace, lock, name):
         lines += [
             kick_source(times, charges),
             f".ic v(tank_p)={{vcc+{oscillator.KICK:g}}} v(tank_n)={{vcc-{oscillator.KICK:g}}}",
-            f".options method=trap reltol={reltol:g}",
+            f".options method=trap klu reltol={reltol:g}",
             ".control",
             f"tran {first:g} {stop:.6e} 0 {KICK_STEP:g}",
             f"wrdata {name}.dat " + " ".join(ISF_VECTORS),
@@ -611,9 +636,9 @@ def oscillator_phase_noise(sensitivity, noise, lock, frequency):
 
 # pump and filter
 
-def pump_noise(workspace, parameters, lock, name):
+def pump_noise(workspace, lock, name):
     """Pump output noise current density (A^2/Hz) in lock, weighted by its on-time, and the duty."""
-    fixture = pump.Fixture(vdd=workspace.vdd, vcc=workspace.vcc, code=1, vco_load=False)
+    fixture = pump.Fixture(vdd=workspace.vdd, vcc=workspace.vcc, code=RESET_CODE, vco_load=False)
     run = pump.net_charge(workspace, fixture, lock.vtune, 0.0, f"{name}_charge")
     duty = max(run.up_width, run.dn_width) * FREF
     on, off = f"{fixture.vdd:.4f}", "0"
@@ -688,24 +713,18 @@ def slew(t, v, level, edge="both"):
 
 
 EDGE_OUTPUT = ("v(quarter_p)", "v(quarter_n)", "v(xsecond.clock_p)", "v(xsecond.clock_n)", "v(clock_out)",
-               "v(xsecond.master_p)", "v(xsecond.master_n)")
-EDGE_DIVIDER = ("v(pre_clk)", "v(fb)", "v(xdetector.ck_f)", "v(xdetector.ck_r)", "v(xcounters.count_high)")
+               "v(xoutput.stage_p)", "v(xoutput.stage_n)")
+EDGE_DIVIDER = ("v(pre_clk)", "v(fb)", "v(xdetector.ck_f)", "v(xdetector.ck_r)", "v(xtocmos.amp_p)")
 
 
-def _bias_lines(workspace, cml=0, output=0, levels=None):
-    """The bias cell, with the shares of the blocks a deck leaves out drawn by npn reference devices,
-    or, given the reference levels, by one rppd a net sized to draw them at that level."""
+def _bias_lines(workspace, cml=0, output=0):
+    """The bias cell, with the shares of the blocks a deck leaves out drawn by npn reference devices."""
     lines = [
         "vcc vcc 0 dc {vcc}",
         "vdd vdd 0 dc {vdd}",
         "xbias vcc vdd 0 vdd bias_ok iref_vco iref_cml iref_output iref_pump bias",
     ]
     for net, count in (("iref_vco", 1), ("iref_pump", 1), ("iref_cml", cml), ("iref_output", output)):
-        if count and levels and net in levels:
-            # a reference device drops 0.2 V on 2 kohm (7.5 um) at one share
-            length = 7.5 * levels[net] / (0.2 * count) * levels.get("scale", 1.0)
-            lines.append(f"xrshare_{net} {net} 0 0 rppd w=1u l={length:.2f}u")
-            continue
         for index in range(count):
             lines += [f"xqload_{net}{index} {net} {net} {net}_e{index} 0 npn13G2 Nx=1",
                       f"xrload_{net}{index} {net}_e{index} 0 0 rppd w=1u l=7.5u"]
@@ -733,7 +752,7 @@ def edge_runs(workspace, carrier, name):
         "xoutput vcc vdd 0 iref_output quarter_p quarter_n clock_out output_buffer",
         "xw_out clock_out 0 cparasitic c=50f",
         "xspine spine clock_out vdd 0 sg13g2_buf_8",
-        ".options method=trap",
+        ".options method=trap klu",
         ".control",
         f"tran 1e-13 {6 / quarter:.6e} 0 2e-12",
         f"wrdata {name}_output.dat " + " ".join(EDGE_OUTPUT),
@@ -762,7 +781,7 @@ def edge_runs(workspace, carrier, name):
         "xw_ref ref 0 cparasitic c=20f",
         "xdetector vdd 0 ref fb up up_b dn dn_b pfd",
         *(f"xw_{net} {net} 0 cparasitic c=45f" for net in ("up", "up_b", "dn", "dn_b")),
-        ".options method=trap rshunt=1e12",
+        ".options method=trap klu rshunt=1e12",
         ".control",
         f"tran 1e-13 {stop:.6e} 0 5e-12",
         f"wrdata {name}_divider.dat " + " ".join(EDGE_DIVIDER),
@@ -779,226 +798,352 @@ def edge_runs(workspace, carrier, name):
     return waves
 
 
-# each CMOS block is taken at its last inverter, whose input is held at the level that puts its
-# output at vdd / 2; the block's other inverting stages are counted as equal contributions, because
-# a chain held at its threshold as a whole has a gain no sweep can resolve
-CMOS_SWEEPS = {
-    "converter": ("vconvert", "v(convert_out)"),
-    "counters": ("vcount", "v(count_fb)"),
-    "detector_fb": ("vdetect_fb", "v(xdetect.ck_f)"),
-    "detector_ref": ("vdetect_ref", "v(xdetect.ck_r)"),
-    "output_buffer": ("vbuffer", "v(buffer_out)"),
+# stage decks
+
+def block_devices(netlist_text, block):
+    """(ports, {instance: (model, nodes, parameters)}) of a subcircuit, continuation lines joined
+    and comments dropped."""
+    lines = []
+    for raw in netlist_text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    ports, devices, inside = None, {}, False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1] == block:
+            ports, inside = words[2:], True
+        elif inside and head == ".ends":
+            break
+        elif inside and head.startswith("x"):
+            model = next((word for word in words[1:] if word in oscillator.TERMINALS), None)
+            if model is None:
+                raise NoiseError(f"{block}: {words[0]} is not a kit device")
+            index = words.index(model)
+            devices[words[0]] = (model, words[1:index], words[index + 1:])
+    if ports is None:
+        raise NoiseError(f"subcircuit {block} is missing from the netlist")
+    return ports, devices
+
+
+def part(netlist_text, block, instances, name, rename=None, inner=()):
+    """A bench subcircuit of some of a block's devices as the netlist gives them, and its ports.
+
+    rename maps an instance to {node: new node}, which sets a device of the block apart (a load
+    resistor's supply end moved to a bench source, say). The ports are the block's own ports, the
+    renamed nodes and the inner nodes that the kept devices reach."""
+    block_ports, devices = block_devices(netlist_text, block)
+    missing = [instance for instance in instances if instance not in devices]
+    if missing:
+        raise NoiseError(f"{block} has no {', '.join(missing)}, which its noise stage is built from")
+    rename = rename or {}
+    body, reached = [], set()
+    for instance in instances:
+        model, nodes, parameters = devices[instance]
+        nodes = [rename.get(instance, {}).get(node, node) for node in nodes]
+        reached.update(nodes)
+        body.append(" ".join([instance, *nodes, model, *parameters]))
+    added = sorted({node for change in rename.values() for node in change.values()} & reached)
+    ports = [port for port in block_ports if port in reached] + added
+    ports += [node for node in inner if node in reached and node not in ports]
+    return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}"]), ports
+
+
+def gate_loads(netlist_text, block, node, label):
+    """The MOS gates of a block on node, each a device with drain, source and bulk on its own rail."""
+    _, devices = block_devices(netlist_text, block)
+    lines = []
+    for instance, (model, nodes, parameters) in devices.items():
+        if model.startswith("sg13_lv") and nodes[1] == node:
+            rail = "0" if model.endswith("nmos") else "vdd"
+            lines.append(" ".join([f"{instance}_{label}", rail, label, rail, rail, model, *parameters]))
+    if not lines:
+        raise NoiseError(f"{block} has no gate on {node}")
+    return lines
+
+
+def inverter(netlist_text, block, input_node, output_node, name):
+    """The MOS devices of a block with their gate on input_node and drain on output_node."""
+    _, devices = block_devices(netlist_text, block)
+    chosen = [instance for instance, (model, nodes, _) in devices.items()
+              if model.startswith("sg13_lv") and nodes[1] == input_node and nodes[0] == output_node]
+    kinds = sorted(devices[instance][0] for instance in chosen)
+    if kinds != ["sg13_lv_nmos", "sg13_lv_pmos"]:
+        raise NoiseError(f"{block}: {input_node} to {output_node} is not one inverter ({', '.join(chosen) or 'nothing'})")
+    return part(netlist_text, block, chosen, name, inner=(input_node, output_node))
+
+
+# The CML stages are taken each as its output latch alone, transparent under a static clock, with
+# its data input held balanced by bench sources through the driving latch's own load resistors and
+# its tail mirrored from the bias cell. A whole divider has no well-conditioned DC state with its
+# output at the crossing (the hold pairs' loop gain exceeds one), so it is not simulated whole.
+PRESCALER_LATCH = ("xqref", "xrref", "xqckp", "xqckps", "xrckps", "xqckn", "xqckns", "xrckns",
+                   "xqq2p", "xqq2ps", "xrq2ps", "xqq2n", "xqq2ns", "xrq2ns",
+                   "xrs2p", "xrs2n", "xqs2tp", "xqs2tn", "xqs2hp", "xqs2hn", "xqs2ct", "xqs2ch", "xqs2s", "xrs2s",
+                   "xrm2p", "xrm2n")
+DIVIDER_LATCH = ("xqref", "xrref", "xqfollowp", "xqfollown", "xqsourcep", "xrsourcep", "xqsourcen", "xrsourcen",
+                 "xrslavep", "xrslaven", "xqstrackp", "xqstrackn", "xqsholdp", "xqsholdn", "xqsclockp", "xqsclockn",
+                 "xqstail", "xrstail", "xrmasterp", "xrmastern")
+OUTPUT_FRONT = ("xqref", "xrref", "xqfollowp", "xqfollown", "xqsourcep", "xrsourcep", "xqsourcen", "xrsourcen",
+                "xrshared", "xrloadp", "xrloadn", "xqpairp", "xqpairn", "xqtail", "xrtail")
+
+# each CMOS block is taken at its last inverter, its input held at the level that puts its output at
+# vdd / 2, with its real gate loads; the block's other inverting stages count as equal contributions,
+# because a chain held at its threshold as a whole has a gain no sweep can resolve
+INVERTERS = {
+    "converter": ("cml_to_cmos", "mid", "out", ("counters", "clk"), 10e-15, 2),
+    "counters": ("counters", "count_high_b", "fb", ("pfd", "fb"), 20e-15, 3),
+    "detector_fb": ("pfd", "fb_b", "ck_f", ("pfd", "ck_f"), 0.0, 2),
+    "detector_ref": ("pfd", "ref_b", "ck_r", ("pfd", "ck_r"), 0.0, 2),
+    "output_buffer": ("output_buffer", "second", "out", ("output_buffer", "out"), 50e-15, 3),
 }
-INVERTING_STAGES = {"converter": 3, "counters": 3, "detector_fb": 2, "detector_ref": 2, "output_buffer": 3}
+INVERTING_STAGES = {stage: value[-1] for stage, value in INVERTERS.items()}
 SWEEP_STEP = 2e-4
+BALANCE = 0.01
+
+# what each source and stage covers and leaves out, printed with the budget
+SOURCE_COVERS = {
+    "vco": "tank noise from .noise at 24 frozen points of the cycle with the tank held by sources (the buffers' "
+           "prescaler and divide_by_two left out, their reference devices kept), weighted by the impulse "
+           "sensitivity of one kick transient, and the varactor gates' noise as FM at the whole gain; "
+           "high-passed by the loop",
+    "pump": "the pump's output noise at the lock voltage with both sources on and both off, weighted by the "
+            "on-time of a charge run at zero skew; low-passed by the loop; not the detector's reset timing",
+    "filter": "the filter's resistors at vtune with the pump open and the varactor node as a cap_cmim of the "
+              "measured C3; high-passed by the loop",
+    "divider": "the divider and detector input stages below, sampled at fref and low-passed by the loop",
+    "output": "the output-path stages below, sampled at the output clock rate, outside the loop",
+}
+
+# A stage's node noise is taken whole at a static point, so a high-gain node that the edge crosses
+# faster than its own time constant (the converter's amplifier, the inverters) is overstated.
+COVERS = {
+    "vco_div": "the oscillator's divider buffer output, frozen at the tank's zero crossing",
+    "vco_clk": "the oscillator's output-path buffer, frozen at the tank's zero crossing",
+    "prescaler": "ff2's slave latch (loads, track pair, tail) and its q2 followers; not the master, "
+                 "the gates or ff1 and ff3, which settle before the clock edge",
+    "prescaler_clock": "the clock followers under a static clock, loaded by one latch's clock pair",
+    "converter_amplifier": "the converter's followers, dividers and amplifier at balance",
+    "converter": "its last inverter, twice",
+    "counters": "the fb driver, three times for the register stages ahead of it",
+    "detector_fb": "the fb input inverter pair, as its second inverter twice",
+    "detector_ref": "the ref input inverter pair, as its second inverter twice",
+    "divide_by_two": "the slave latch (loads, track pair, tail); not the master, settled before the clock edge",
+    "divide_by_two_clock": "the clock followers under a static clock, loaded by one latch's clock pair",
+    "output_front": "the buffer's input followers and CML pair at balance; not the coupling capacitor's "
+                    "trim path or the duty integrator",
+    "output_buffer": "its last inverter, three times",
+}
 
 
-def _cmos_stages(workspace, levels):
-    half = workspace.vdd / 2
-    level = {stage: levels.get(stage, half) for stage in CMOS_SWEEPS}
+def instance_line(instance, name, ports, nodes):
+    """An instance of a bench subcircuit with each port named to its deck node."""
+    unknown = [port for port in ports if port not in nodes]
+    if unknown:
+        raise NoiseError(f"{name} has ports {', '.join(unknown)} that its deck does not connect")
+    return f"{instance} {' '.join(nodes[port] for port in ports)} {name}"
+
+
+def _source_pair(netlist_text, block, instances, name, label, level):
+    """Two of a block's load resistors with their supply end on a bench source at level."""
+    text, ports = part(netlist_text, block, instances, name, {instance: {"vcc": "source"} for instance in instances})
+    nodes = {"source": f"{label}_source", "vss": "0", "out_p": f"{label}_p", "out_n": f"{label}_n"}
+    return [text, f"v{label}_source {label}_source 0 dc {level:.5f}", instance_line(f"x{label}_source", name, ports, nodes)]
+
+
+def _clock_lines(label):
+    """A static clock from the oscillator's buffer loads, clock_n high, which holds a slave latch
+    transparent."""
     return [
-        "vconvert_p convert_p 0 dc {vcc-0.15}",
-        "vconvert_n convert_n 0 dc {vcc-0.15}",
-        "xconvert vcc vdd 0 convert_p convert_n convert_out cml_to_cmos",
-        f"vconvert xconvert.mid 0 dc {level['converter']:.5f} ac 1",
-        "xw_convert_out convert_out 0 cparasitic c=40f",
-        "vcount_clk count_clk 0 dc {vdd}",
-        "vcount_p2 count_p2 0 {vdd}", "vcount_p1 count_p1 0 {vdd}", "vcount_p0 count_p0 0 {vdd}",
-        "vcount_s2 count_s2 0 {vdd}", "vcount_s1 count_s1 0 0", "vcount_s0 count_s0 0 0",
-        "xcount vdd 0 count_clk count_p2 count_p1 count_p0 count_s2 count_s1 count_s0 count_mc count_fb counters",
-        f"vcount xcount.count_high_b 0 dc {level['counters']:.5f}",
-        "xw_count_fb count_fb 0 cparasitic c=23f",
-        "xw_count_mc count_mc 0 cparasitic c=20f",
-        "vdetect_inputs detect_in 0 dc 0",
-        "xdetect vdd 0 detect_in detect_in detect_up detect_up_b detect_dn detect_dn_b pfd",
-        f"vdetect_fb xdetect.fb_b 0 dc {level['detector_fb']:.5f}",
-        f"vdetect_ref xdetect.ref_b 0 dc {level['detector_ref']:.5f}",
-        *(f"xw_detect_{net} detect_{net} 0 cparasitic c=45f" for net in ("up", "up_b", "dn", "dn_b")),
-        "vbuffer_in buffer_in 0 dc {vcc-0.15}",
-        "xbuffer vcc vdd 0 iref_output buffer_in buffer_in buffer_out output_buffer",
-        f"vbuffer xbuffer.second 0 dc {level['output_buffer']:.5f}",
-        "xw_buffer_out buffer_out 0 cparasitic c=50f",
-        "xspine spine buffer_out vdd 0 sg13g2_buf_8",
+        f"v{label}_high {label}_high 0 dc {{vcc}}",
+        f"v{label}_low {label}_low 0 dc {{vcc-0.3}}",
+        f"xr{label}_p {label}_low {label}_p 0 rppd w=2u l=2.16u",
+        f"xr{label}_n {label}_high {label}_n 0 rppd w=2u l=2.16u",
+        f"xw_{label}_p {label}_p 0 cparasitic c=15f",
+        f"xw_{label}_n {label}_n 0 cparasitic c=15f",
     ]
 
 
-def stage_thresholds(workspace, name):
-    """Input levels that put each CMOS block's last inverter at vdd / 2, by DC sweeps."""
-    low, high = 0.35 * workspace.vdd, 0.65 * workspace.vdd
-    lines = [f".include {STDCELLS}"] + _bias_lines(workspace, cml=3) + _cmos_stages(workspace, {}) + [
-        ".options rshunt=1e12",
-        ".control",
-    ]
-    for stage, (source, output) in CMOS_SWEEPS.items():
-        lines += [f"dc {source} {low:.4f} {high:.4f} {SWEEP_STEP:g}", f"wrdata {name}_{stage}.dat {output}"]
-    lines.append(".endc")
-    workspace.run(name, "\n".join(lines))
-    levels = {}
-    for stage in CMOS_SWEEPS:
-        x, (y,) = workspace.table(f"{name}_{stage}.dat")
-        found = np.concatenate([crossings(x, y, workspace.vdd / 2, edge) for edge in ("rise", "fall")])
-        if found.size != 1:
-            raise NoiseError(f"{stage}: the output crosses vdd / 2 {found.size} times over the sweep")
-        levels[stage] = float(found[0])
-    return levels
-
-
-def _clock_lines():
-    return [
-        "vclock_high clock_high 0 dc {vcc} ac 1",
-        "vclock_low clock_low 0 dc {vcc-0.3}",
-        "xrclock_p clock_low clock_p 0 rppd w=2u l=2.16u",
-        "xrclock_n clock_high clock_n 0 rppd w=2u l=2.16u",
-    ]
-
-
-def _prescaler_stage(workspace, levels):
-    """The prescaler with ff2's slave transparent and its master's outputs held equal, so that its
-    output sits at the crossing."""
-    return _clock_lines() + [
-        "vmc_high mc_high 0 dc {vcc}",
-        "vmc_low mc_low 0 dc {vcc - 0.3}",
-        "xrmc_p mc_high mc_p 0 rppd w=2u l=2.2u",
-        "xrmc_n mc_low mc_n 0 rppd w=2u l=2.2u",
-        "xpre vcc 0 iref_cml clock_p clock_n mc_p mc_n pre_p pre_n prescaler",
+def cml_deck(netlist_text, levels):
+    """Bias cell, one output latch of the prescaler and of a divide_by_two, the output buffer's
+    front and the whole converter, each at its crossing; {stage: (output, check)}."""
+    prescaler, prescaler_ports = part(netlist_text, "prescaler", PRESCALER_LATCH, "prescaler_latch",
+                                      {"xrm2p": {"vcc": "data"}, "xrm2n": {"vcc": "data"}})
+    divider, divider_ports = part(netlist_text, "divide_by_two", DIVIDER_LATCH, "divider_latch",
+                                  {"xrmasterp": {"vcc": "data"}, "xrmastern": {"vcc": "data"}})
+    front, front_ports = part(netlist_text, "output_buffer", OUTPUT_FRONT, "buffer_front")
+    supplies = {"vcc": "vcc", "vdd": "vdd", "vss": "0", "iref_cml": "iref_cml", "iref_output": "iref_output"}
+    lines = [prescaler, divider, front]
+    lines += _clock_lines("pclock") + [
+        f"vpre_data pre_data 0 dc {levels['prescaler_data']:.5f} ac 1",
+        instance_line("xpre", "prescaler_latch", prescaler_ports,
+                      {**supplies, "in_p": "pclock_p", "in_n": "pclock_n", "out_p": "pre_p", "out_n": "pre_n",
+                       "data": "pre_data"}),
         "xw_pre_p pre_p 0 cparasitic c=8f",
         "xw_pre_n pre_n 0 cparasitic c=8f",
         "* the converter's followers",
         "xw_load_p pre_p 0 cparasitic c=10f",
         "xw_load_n pre_n 0 cparasitic c=10f",
-        f"vpre_m2p xpre.m2_p 0 dc {levels['prescaler_data']:.5f}",
-        f"vpre_m2n xpre.m2_n 0 dc {levels['prescaler_data']:.5f}",
     ]
-
-
-def _divider_stage(workspace, levels):
-    """A divide_by_two with its slave transparent and its master's outputs held equal."""
-    return _clock_lines() + [
-        "xhalf vcc 0 iref_cml clock_p clock_n half_p half_n divide_by_two",
-        f"vhalf_mp xhalf.master_p 0 dc {levels['divider_data']:.5f}",
-        f"vhalf_mn xhalf.master_n 0 dc {levels['divider_data']:.5f}",
-        "xw_half_p half_p 0 cparasitic c=10f",
-        "xw_half_n half_n 0 cparasitic c=10f",
-        "* the next stage's clock followers",
-        "xw_load_p half_p 0 cparasitic c=10f",
-        "xw_load_n half_n 0 cparasitic c=10f",
+    lines += _clock_lines("hclock") + [
+        f"vhalf_data half_data 0 dc {levels['divider_data']:.5f}",
+        instance_line("xhalf", "divider_latch", divider_ports,
+                      {**supplies, "in_p": "hclock_p", "in_n": "hclock_n", "out_p": "half_p", "out_n": "half_n",
+                       "data": "half_data"}),
+        "* wire and the next stage's clock followers",
+        "xw_half_p half_p 0 cparasitic c=20f",
+        "xw_half_n half_n 0 cparasitic c=20f",
     ]
+    lines += _source_pair(netlist_text, "divide_by_two", ("xrslavep", "xrslaven"), "quarter_source", "quarter",
+                          levels["quarter_level"])
+    lines += [
+        instance_line("xfront", "buffer_front", front_ports, {**supplies, "in_p": "quarter_p", "in_n": "quarter_n"}),
+        "xw_quarter_p quarter_p 0 cparasitic c=10f",
+        "xw_quarter_n quarter_n 0 cparasitic c=10f",
+        "* the coupling capacitor in series with the first inverter's gates",
+        "xw_stage_n xfront.stage_n 0 cparasitic c=5f",
+    ]
+    lines += _source_pair(netlist_text, "prescaler", ("xrs2p", "xrs2n"), "converter_source", "convert",
+                          levels["converter_level"])
+    lines += [
+        "xconvert vcc vdd 0 convert_p convert_n convert_out cml_to_cmos",
+        "xw_convert_p convert_p 0 cparasitic c=8f",
+        "xw_convert_n convert_n 0 cparasitic c=8f",
+        "xw_convert_out convert_out 0 cparasitic c=10f",
+    ]
+    stages = {
+        "prescaler": ("v(pre_p,pre_n)", "balanced"),
+        "prescaler_clock": ("v(xpre.clock_p,xpre.clock_n)", "clock"),
+        "divide_by_two": ("v(half_p,half_n)", "balanced"),
+        "divide_by_two_clock": ("v(xhalf.clock_p,xhalf.clock_n)", "clock"),
+        "output_front": ("v(xfront.stage_p,xfront.stage_n)", "balanced"),
+        "converter_amplifier": ("v(xconvert.amp_p)", "level"),
+    }
+    return lines, stages
 
 
-# deck: (its lines, bias loads on iref_cml and iref_output, noise input, {stage: (output, level)});
-# a level of None marks a differential output that must sit near zero, and "static" the clock
-# followers, which are taken at the static clock that holds the latch transparent
-STAGE_DECKS = {
-    "cmos": (_cmos_stages, (3, 0), "vconvert", {
-        "converter": ("v(convert_out)", "half"),
-        "counters": ("v(count_fb)", "half"),
-        "detector_fb": ("v(xdetect.ck_f)", "half"),
-        "detector_ref": ("v(xdetect.ck_r)", "half"),
-        "output_buffer": ("v(buffer_out)", "half"),
-    }),
-    "prescaler": (_prescaler_stage, (2, 1), "vclock_high", {
-        "prescaler": (("pre_p", "pre_n"), None),
-        "prescaler_clock": (("xpre.clock_p", "xpre.clock_n"), "static"),
-    }),
-    "divide_by_two": (_divider_stage, (2, 1), "vclock_high", {
-        "divide_by_two": (("half_p", "half_n"), None),
-        "divide_by_two_clock": (("xhalf.clock_p", "xhalf.clock_n"), "static"),
-    }),
-
-}
+def cmos_deck(netlist_text, levels, vdd):
+    """The last inverter of each CMOS block with its input on a source and its real gate loads."""
+    lines = ["vdd vdd 0 dc {vdd}"]
+    stages = {}
+    for stage, (block, input_node, output_node, (load_block, load_node), wire, _) in INVERTERS.items():
+        text, ports = inverter(netlist_text, block, input_node, output_node, f"{stage}_inverter")
+        nodes = {"vdd": "vdd", "vss": "0", input_node: f"{stage}_in", output_node: f"{stage}_out"}
+        lines += [text, f"v{stage} {stage}_in 0 dc {levels.get(stage, vdd / 2):.5f} ac 1",
+                  instance_line(f"x{stage}", f"{stage}_inverter", ports, nodes)]
+        lines += gate_loads(netlist_text, load_block, load_node, f"{stage}_out")
+        if wire:
+            lines.append(f"xw_{stage} {stage}_out 0 cparasitic c={wire * 1e15:g}f")
+        stages[stage] = (f"v({stage}_out)", "half")
+    lines.append("xspine spine output_buffer_out vdd 0 sg13g2_buf_8")
+    return lines, stages
 
 
-SHARE_SCALES = (None, 1.0, 1.02, 0.98)
+def stage_thresholds(workspace, netlist_text, name):
+    """Input levels that put each CMOS block's last inverter at vdd / 2, by DC sweeps."""
+    vdd = workspace.vdd
+    lines, stages = cmos_deck(netlist_text, {}, vdd)
+    lines += [".control"]
+    for stage, (output, _) in stages.items():
+        lines += [f"dc v{stage} {0.2 * vdd:.4f} {0.8 * vdd:.4f} {SWEEP_STEP:g}", f"wrdata {name}_{stage}.dat {output}"]
+    lines.append(".endc")
+    workspace.run(name, "\n".join(lines), include=[STDCELLS])
+    levels = {}
+    for stage in stages:
+        x, (y,) = workspace.table(f"{name}_{stage}.dat")
+        found = crossings(x, y, vdd / 2, "fall")
+        if found.size != 1 or crossings(x, y, vdd / 2, "rise").size:
+            raise NoiseError(f"{stage}: the inverter's output does not fall once through vdd / 2 over the sweep")
+        levels[stage] = float(found[0])
+    return levels
 
 
-def _klu_seed(workspace, lines, name):
-    """A .nodeset of every node from the same deck's operating point under KLU."""
-    body = lines + [".options rshunt=1e12 klu", ".control", "op", "print all", ".endc"]
-    try:
-        figures = workspace.run(name, "\n".join(body))
-    except SimulationError:
-        return ""
-    nodes = {node: value for node, value in figures.items()
-             if "#" not in node and not node.startswith(("v(", "i(")) and not node.endswith("_level")}
-    return ".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in sorted(nodes.items())) if nodes else ""
+def stage_noise(workspace, netlist_text, levels, name):
+    """Output noise density (V/rtHz) of every stage at its crossing: {stage: density}, the
+    frequencies and the converter amplifier's level.
 
-
-def stage_noise(workspace, levels, name):
-    """Output noise density (V/rtHz) of every divider and output stage at its switching point, one deck a block."""
+    One deck holds the CML stages with the bias cell and one the CMOS inverters, so a stage that
+    fails takes its deck's stages with it and the bench gives no total."""
     sweep = f"dec {NOISE_POINTS} {NOISE_START:g} {NOISE_STOP:g}"
-    spectra, frequency, failures = {}, None, {}
-    for deck, (stage_lines, (cml, output), source, stages) in STAGE_DECKS.items():
-        # the CML decks' operating points do not converge from scratch with the default solver, which
-        # .noise needs (KLU breaks it), so each is seeded with every node of a KLU operating point;
-        # later attempts draw the bias cell's other shares by rppd and move them by 2%
-        def deck_body(attempt, deck=deck, stage_lines=stage_lines, cml=cml, output=output, source=source,
-                      stages=stages):
-            if attempt >= len(SHARE_SCALES) or (deck == "cmos" and attempt):
-                return None
-            scale = SHARE_SCALES[attempt]
-            references = None if deck == "cmos" or scale is None else {
-                "iref_cml": levels["iref_cml"], "iref_output": levels["iref_output"], "scale": scale}
-            lines = [f".include {STDCELLS}"] + _bias_lines(workspace, cml, output, references)
-            lines += stage_lines(workspace, levels)
-            if deck != "cmos":
-                lines.append(_klu_seed(workspace, lines, f"{name}_{deck}_seed{attempt}"))
-            lines += [".options rshunt=1e12", ".control", "op"]
-            for stage, (node, _) in stages.items():
-                level = f"v({node[0]}) - v({node[1]})" if isinstance(node, tuple) else node
-                lines += [f"let {stage}_level = {level}", f"print {stage}_level"]
-            for stage, (node, _) in stages.items():
-                output_node = f"v({node[0]},{node[1]})" if isinstance(node, tuple) else node
-                lines += [f"noise {output_node} {source} {sweep} 0", "setplot noise1",
-                          f"wrdata {name}_{stage}.dat onoise_spectrum", "destroy all"]
-            lines.append(".endc")
-            return "\n".join(lines)
-
-        outputs = {stage: (f"v({node[0]},{node[1]})" if isinstance(node, tuple) else node)
-                   for stage, (node, _) in stages.items()}
-        try:
-            figures, _ = workspace.run_retrying(f"{name}_{deck}", deck_body)
-        except SimulationError as error:
-            failures.update({stage: str(error) for stage in stages})
-            continue
-        for stage, (node, switching) in stages.items():
-            level = 0.0 if switching is None else workspace.vdd / 2
+    cml_lines, cml_stages = cml_deck(netlist_text, levels)
+    cmos_lines, cmos_stages = cmos_deck(netlist_text, levels, workspace.vdd)
+    decks = {
+        "cml": (_bias_lines(workspace, cml=1, output=0) + cml_lines, cml_stages, "vpre_data", []),
+        "cmos": (cmos_lines, cmos_stages, "vcounters", [STDCELLS]),
+    }
+    spectra, frequency, measured = {}, None, {}
+    for deck, (lines, stages, source, include) in decks.items():
+        body = lines + [".control", "op"]
+        for stage, (output, _) in stages.items():
+            body += [f"let {stage}_level = {output}", f"print {stage}_level"]
+        for stage, (output, _) in stages.items():
+            body += [f"noise {output} {source} {sweep} 0", "setplot noise1",
+                     f"wrdata {name}_{stage}.dat onoise_spectrum", "destroy all"]
+        body.append(".endc")
+        figures = workspace.run(f"{name}_{deck}", "\n".join(body), include=include)
+        for stage, (output, check) in stages.items():
             value = figures.get(f"{stage}_level")
-            if value is None or (switching != "static" and abs(value - level) > 0.1 * workspace.vdd):
-                raise NoiseError(f"{name}: {outputs[stage]} sits at {value} V, not at its switching point {level:.3f} V")
+            if value is None or not np.isfinite(value):
+                raise NoiseError(f"{name}: no operating level for {stage}")
+            measured[stage] = value
+            if check == "balanced" and abs(value) > BALANCE:
+                raise NoiseError(f"{name}: {output} sits at {value * 1e3:.1f} mV, not at its crossing")
+            if check == "half" and abs(value - workspace.vdd / 2) > 0.05 * workspace.vdd:
+                raise NoiseError(f"{name}: {output} sits at {value:.3f} V, not at vdd / 2")
+            if check == "clock" and value > -0.2:
+                raise NoiseError(f"{name}: {output} sits at {value:.3f} V; the static clock does not hold the latch open")
             grid, (density,) = workspace.table(f"{name}_{stage}.dat")
             if frequency is not None and not np.allclose(grid, frequency):
                 raise SimulationError(f"{name}: {stage} has other noise frequencies")
             frequency, spectra[stage] = grid, density
-    return frequency, spectra, failures
+    return frequency, spectra, measured
 
 
-def divider_stages(workspace, sensitivity, carrier, name="stages"):
-    """Additive jitter of each divider, detector input and output stage: node noise at its
-    switching point over its edge slew."""
+def _mean_level(waves, keep, *nodes):
+    return float(np.mean(np.mean([waves[node][keep] for node in nodes], axis=0)))
+
+
+def stage_spectra(workspace, sensitivity, name="stages"):
+    """Edge runs and the stage noise decks, which serve every N: (frequency, {stage: density},
+    the levels the decks printed, the edge waveforms)."""
+    netlist_text = Path(workspace.netlist).read_text()
     waves = sensitivity.waves
-    edges = edge_runs(workspace, carrier, f"{name}_edges")
+    edges = edge_runs(workspace, 1 / sensitivity.period, f"{name}_edges")
+    late = waves["t"] >= waves["kick_start"] - 1.5e-9
+    settled = edges["t_output"] >= edges["t_output"][-1] / 2
+    levels = {
+        "prescaler_data": _mean_level(waves, late, "v(xprescaler.m2_p)", "v(xprescaler.m2_n)"),
+        "divider_data": _mean_level(waves, late, "v(xhalf.master_p)", "v(xhalf.master_n)"),
+        "converter_level": _mean_level(waves, late, "v(pre_p)", "v(pre_n)"),
+        "quarter_level": _mean_level(edges, settled, "v(quarter_p)", "v(quarter_n)"),
+    }
+    levels.update(stage_thresholds(workspace, netlist_text, f"{name}_sweeps"))
+    frequency, spectra, measured = stage_noise(workspace, netlist_text, levels, f"{name}_noise")
+    return frequency, spectra, measured, edges
+
+
+def stage_slews(waves, edges, measured, vdd):
+    """{stage: (path, slew at its crossing, spectrum it takes)}, the oscillator and first divider
+    from the impulse sensitivity run, the rest from the edge runs."""
     t, t_output, t_divider = waves["t"], edges["t_output"], edges["t_divider"]
     late = t >= waves["kick_start"] - 1.5e-9
+    settled = t_output >= t_output[-1] / 2
+    half = vdd / 2
 
-    def pair(source, time, prefix, keep=None):
-        keep = np.ones(time.size, dtype=bool) if keep is None else keep
+    def pair(source, time, prefix, keep):
         return time[keep], (source[f"v({prefix}_p)"] - source[f"v({prefix}_n)"])[keep]
 
-    levels = {
-        "prescaler_data": float(np.mean((waves["v(xprescaler.m2_p)"] + waves["v(xprescaler.m2_n)"])[late] / 2)),
-        "divider_data": float(np.mean((waves["v(xhalf.master_p)"] + waves["v(xhalf.master_n)"])[late] / 2)),
-        "iref_cml": float(np.mean(waves["v(iref_cml)"][late])),
-        "iref_output": float(np.mean(waves["v(iref_output)"][late])),
-    }
-    levels.update(stage_thresholds(workspace, f"{name}_sweeps"))
-    frequency, spectra, failures = stage_noise(workspace, levels, f"{name}_noise")
-    output_rate = carrier / OUTPUT_DIVIDE
-    half = workspace.vdd / 2
-
-    slews = {
+    return {
         "vco_div": ("divider", slew(*pair(waves, t, "div", late), 0.0), "div"),
         "prescaler": ("divider", slew(*pair(waves, t, "pre", late), 0.0), "prescaler"),
         "prescaler_clock": ("divider", slew(*pair(waves, t, "xprescaler.clock", late), 0.0), "prescaler_clock"),
+        "converter_amplifier": ("divider", slew(t_divider, edges["v(xtocmos.amp_p)"], measured["converter_amplifier"]),
+                                "converter_amplifier"),
         "converter": ("divider", slew(t_divider, edges["v(pre_clk)"], half, "rise"), "converter"),
         "counters": ("divider", slew(t_divider, edges["v(fb)"], half, "rise"), "counters"),
         "detector_fb": ("divider", slew(t_divider, edges["v(xdetector.ck_f)"], half, "rise"), "detector_fb"),
@@ -1007,12 +1152,12 @@ def divider_stages(workspace, sensitivity, carrier, name="stages"):
         "first_divide_by_two": ("output", slew(*pair(waves, t, "half", late), 0.0), "divide_by_two"),
         "first_divide_by_two_clock": ("output", slew(*pair(waves, t, "xhalf.clock", late), 0.0),
                                       "divide_by_two_clock"),
-        "second_divide_by_two": ("output", slew(*pair(edges, t_output, "quarter"), 0.0), "divide_by_two"),
-        "second_divide_by_two_clock": ("output", slew(*pair(edges, t_output, "xsecond.clock"), 0.0),
+        "second_divide_by_two": ("output", slew(*pair(edges, t_output, "quarter", settled), 0.0), "divide_by_two"),
+        "second_divide_by_two_clock": ("output", slew(*pair(edges, t_output, "xsecond.clock", settled), 0.0),
                                        "divide_by_two_clock"),
+        "output_front": ("output", slew(*pair(edges, t_output, "xoutput.stage", settled), 0.0), "output_front"),
         "output_buffer": ("output", slew(t_output, edges["v(clock_out)"], half, "rise"), "output_buffer"),
     }
-    return frequency, spectra, slews, output_rate, failures
 
 
 # the estimate
@@ -1030,10 +1175,6 @@ class Estimate:
     def carrier(self):
         return self.divide * FREF
 
-    def partial(self):
-        """Seconds rms of the sources that could be estimated, with no total."""
-        return {source: jitter(self.frequency, self.timing[source]) for source in SOURCES if source in self.timing}
-
     def jitter(self):
         absent = [source for source in SOURCES if source not in self.timing]
         if absent:
@@ -1046,68 +1187,84 @@ class Estimate:
         return figures
 
 
-_STAGES = {}
-_STAGES_LOCK = threading.Lock()
+def shared_runs(locks, distance=SHARE_DISTANCE):
+    """{N: the N whose oscillator runs serve it}: lock points in one band within distance of
+    each other share one impulse sensitivity run and its frozen-point noise runs."""
+    owners = {}
+    for divide in sorted(locks):
+        lock = locks[divide]
+        owner = next((other for other in sorted(set(owners.values()))
+                      if locks[other].code == lock.code and abs(locks[other].vtune - lock.vtune) <= distance), divide)
+        owners[divide] = owner
+    return owners
 
 
-def _shared_stages(workspace, sensitivity, carrier):
-    with _STAGES_LOCK:
-        if workspace.directory not in _STAGES:
-            _STAGES[workspace.directory] = divider_stages(workspace, sensitivity, carrier)
-        return _STAGES[workspace.directory]
-
-
-def estimate(workspace, parameters, divide):
-    """Every noise source of the loop at N through the closed loop at the reset pump code."""
-    lock = lock_point(parameters, divide)
-    loop = loop_model.Loop(parameters.pump_current(), lock.kvco, divide, parameters.impedance_near(lock.vtune))
-    frequency = offsets()
-    name = f"noise_n{divide}"
-
+def oscillator_runs(workspace, lock, name):
     sensitivity = isf_run(workspace, lock, f"{name}_isf")
-    tank = tank_noise(workspace, lock, sensitivity, f"{name}_tank")
-    vco = oscillator_phase_noise(sensitivity, tank, lock, frequency)
+    return sensitivity, tank_noise(workspace, lock, sensitivity, f"{name}_tank")
 
-    pump_frequency, pump_density, duty = pump_noise(workspace, parameters, lock, f"{name}_pump")
-    pump_density = np.exp(np.interp(np.log(frequency), np.log(pump_frequency), np.log(pump_density)))
-    filter_frequency, filter_density = filter_noise(workspace, parameters, lock, f"{name}_filter")
-    filter_density = np.exp(np.interp(np.log(frequency), np.log(filter_frequency), np.log(filter_density)))
 
-    stage_frequency, spectra, slews, output_rate, failures = _shared_stages(workspace, sensitivity, divide * FREF)
-    buffers = {"div": tank.outputs["div"], "clk": tank.outputs["clk"]}
-    divider, output, stages, missing = np.zeros(frequency.size), np.zeros(frequency.size), {}, {}
+def stage_timing(frequency, stages, slews, loop, buffers):
+    """Divider and output timing densities from the stage spectra and slews, and each stage's
+    (path, slew, rms node noise)."""
+    stage_frequency, spectra = stages
+    buffer_frequency, buffer_spectra = buffers
+    divider, output, table = np.zeros(frequency.size), np.zeros(frequency.size), {}
     for stage, (path, rate_slew, spectrum) in slews.items():
-        if spectrum in failures:
-            missing.setdefault(path, []).append(f"{stage}: {failures[spectrum]}")
-            continue
-        density = buffers[spectrum] if spectrum in buffers else spectra[spectrum]
-        grid = tank.frequency if spectrum in buffers else stage_frequency
-        rate = FREF if path == "divider" else output_rate
+        if spectrum in buffer_spectra:
+            grid, density = buffer_frequency, buffer_spectra[spectrum]
+        else:
+            grid, density = stage_frequency, spectra[spectrum]
         density = density * np.sqrt(INVERTING_STAGES.get(spectrum, 1))
+        rate = FREF if path == "divider" else loop.divide * FREF / OUTPUT_DIVIDE
         timing = sampled_timing(frequency, grid, density, rate_slew, rate)
-        stages[stage] = (path, rate_slew, float(np.sqrt(integrate(grid, density ** 2, (NOISE_START, NOISE_STOP)))))
+        table[stage] = (path, rate_slew, float(np.sqrt(integrate(grid, density ** 2, (NOISE_START, NOISE_STOP)))))
         if path == "divider":
             divider = divider + reference_timing(frequency, timing, loop)
         else:
             output = output + timing
-
-    timing = {
-        "vco": vco_timing(frequency, vco, loop),
-        "pump": pump_timing(frequency, pump_density, loop),
-        "filter": tune_timing(frequency, filter_density, loop),
-        "divider": divider,
-        "output": output,
-    }
-    for path in missing:
-        del timing[path]
-    details = {"sensitivity": sensitivity, "duty": duty, "stages": stages, "vco_free_running": vco,
-               "bandwidth": loop_model.crossover(loop), "missing": missing}
-    return Estimate(divide, lock, loop, frequency, timing, details)
+    return divider, output, table
 
 
-def budget(workspace, parameters, divide):
-    """Seconds rms of each source and the total, 10 kHz to 62.5 MHz, at N."""
-    return estimate(workspace, parameters, divide).jitter()
+def estimates(workspace, parameters, divides, workers=2):
+    """{N: Estimate} at the reset pump code. Oscillator runs are shared where shared_runs allows,
+    and the stage runs serve every N."""
+    locks = {divide: lock_point(parameters, divide) for divide in divides}
+    owners = shared_runs(locks)
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = {owner: pool.submit(oscillator_runs, workspace, locks[owner], f"noise_n{owner}")
+                   for owner in sorted(set(owners.values()))}
+        oscillators = {owner: future.result() for owner, future in futures.items()}
+
+    first = oscillators[min(oscillators)][0]
+    stage_frequency, spectra, measured, edges = stage_spectra(workspace, first)
+    frequency = offsets()
+    results = {}
+    for divide in divides:
+        lock, (sensitivity, tank) = locks[divide], oscillators[owners[divide]]
+        loop = parameters.loop_for(lock.code, lock.vtune, divide)
+        name = f"noise_n{divide}"
+        vco = oscillator_phase_noise(sensitivity, tank, lock, frequency)
+
+        pump_frequency, pump_density, duty = pump_noise(workspace, lock, f"{name}_pump")
+        pump_density = np.exp(np.interp(np.log(frequency), np.log(pump_frequency), np.log(pump_density)))
+        filter_frequency, filter_density = filter_noise(workspace, parameters, lock, f"{name}_filter")
+        filter_density = np.exp(np.interp(np.log(frequency), np.log(filter_frequency), np.log(filter_density)))
+
+        slews = stage_slews(sensitivity.waves, edges, measured, workspace.vdd)
+        divider, output, stages = stage_timing(frequency, (stage_frequency, spectra), slews, loop,
+                                               (tank.frequency, tank.outputs))
+        timing = {
+            "vco": vco_timing(frequency, vco, loop),
+            "pump": pump_timing(frequency, pump_density, loop),
+            "filter": tune_timing(frequency, filter_density, loop),
+            "divider": divider,
+            "output": output,
+        }
+        details = {"sensitivity": sensitivity, "duty": duty, "stages": stages, "vco_free_running": vco,
+                   "bandwidth": loop_model.crossover(loop), "shared_with": owners[divide]}
+        results[divide] = Estimate(divide, lock, loop, frequency, timing, details)
+    return results
 
 
 def phase_noise(estimate):
@@ -1116,6 +1273,14 @@ def phase_noise(estimate):
     total = sum(estimate.timing[source] for source in SOURCES)
     curves["total"] = phase_noise_dbc(total, estimate.carrier)
     return estimate.frequency, curves
+
+
+def free_running_dbc(estimate, offset):
+    """The free-running oscillator's L(f) in dBc/Hz at one offset."""
+    frequency = estimate.frequency
+    if not frequency[0] <= offset <= frequency[-1]:
+        raise NoiseError(f"{offset:.3g} Hz is outside the offsets {frequency[0]:.3g} to {frequency[-1]:.3g} Hz")
+    return float(10 * np.log10(np.interp(offset, frequency, estimate.details["vco_free_running"])))
 
 
 def worse(budgets):
@@ -1131,21 +1296,83 @@ def worse(budgets):
     return max(totals, key=totals.get)
 
 
-def plot_curves(path, frequency, curves, title):
+SPECTRA_COLUMNS = ("n", "offset_hz", *(f"{name}_dbc_hz" for name in (*SOURCES, "total")))
+
+
+def write_spectra(path, estimates, note):
+    """Phase noise at the oscillator by source and total, a row an offset and N, under a note line."""
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {note}\n")
+        writer = csv.writer(handle)
+        writer.writerow(SPECTRA_COLUMNS)
+        for divide, result in sorted(estimates.items()):
+            frequency, curves = phase_noise(result)
+            for index, offset in enumerate(frequency):
+                writer.writerow([divide, f"{offset:.6g}"] + [f"{curves[name][index]:.3f}" for name in (*SOURCES, "total")])
+
+
+def read_spectra(path):
+    """(note, {N: (offsets, {source and total: dBc/Hz})}) of a file that write_spectra wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    notes = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = list(csv.reader(line for line in lines if line.strip() and not line.startswith("#")))
+    if not notes or not rows or tuple(rows[0]) != SPECTRA_COLUMNS:
+        raise NoiseError(f"{path}: a note line and the header {','.join(SPECTRA_COLUMNS)} are needed")
+    try:
+        table = np.array([[float(value) for value in row] for row in rows[1:]], dtype=float)
+    except ValueError as error:
+        raise NoiseError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(SPECTRA_COLUMNS) or not np.all(np.isfinite(table)):
+        raise NoiseError(f"{path}: every row needs {len(SPECTRA_COLUMNS)} finite values")
+    spectra = {}
+    for divide in np.unique(table[:, 0]):
+        rows = table[table[:, 0] == divide]
+        if rows.shape[0] < 2 or np.any(np.diff(rows[:, 1]) <= 0):
+            raise NoiseError(f"{path}: N = {divide:g} needs two rising offsets at least")
+        spectra[int(divide)] = (rows[:, 1], dict(zip((*SOURCES, "total"), rows[:, 2:].T)))
+    return notes[0], spectra
+
+
+def draw(spectra_path, output, divide=max(DIVIDES)):
+    """Phase noise by source and total at N, from a phase_noise.csv, as a small PNG."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
+    note, spectra = read_spectra(spectra_path)
+    if divide not in spectra:
+        raise NoiseError(f"{spectra_path} holds no N = {divide}")
+    frequency, curves = spectra[divide]
     figure, axes = pyplot.subplots(figsize=(6.4, 4.2))
     for source, curve in curves.items():
         axes.semilogx(frequency, curve, linewidth=1.6 if source == "total" else 0.9,
                       color="black" if source == "total" else None, label=source)
     axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("L(f) at the oscillator (dBc/Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(max(-180, min(np.min(curve) for curve in curves.values()) - 5), np.max(curves["total"]) + 10)
-    axes.set_title(title, fontsize=7)
+    axes.set_title(f"Phase noise by source at {divide * FREF / 1e9:.3f} GHz (N = {divide})\n{note}", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output, dpi=80)
     pyplot.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python3 -m aalis.noise",
+                                     description="draw the phase noise of a model bench run by source")
+    parser.add_argument("--plot", required=True, metavar="CSV", help="the run's phase_noise.csv")
+    parser.add_argument("--output", required=True, metavar="PNG")
+    arguments = parser.parse_args()
+    try:
+        draw(arguments.plot, arguments.output)
+    except NoiseError as error:
+        sys.exit(f"phase noise plot failed: {error}")
+
+
+if __name__ == "__main__":
+    main()
