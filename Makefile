@@ -34,12 +34,16 @@ plots: $(PYTHON)
 crossings: $(PYTHON)
 	signoff run crossings/crossings.toml
 
-# the jitter budget by source, an estimate from simulated sensitivities and device noise;
-# the phase noise plot is redrawn from the same run
+# the model bench at one corner, its jitter budget by source (an estimate from simulated sensitivities
+# and device noise) and the phase noise plot redrawn from the same run; the bench's own exit status is
+# kept, so a missed row still fails the target after the figures are printed
+MODEL_RUN = build/signoff/aalis.sim.model/spec/model/$(CORNER)
 noise: $(PYTHON)
-	signoff sim signoff/aalis.toml noise --corner $(CORNER)
-	$(PYTHON) -m benches.noise --plot build/signoff/aalis.sim.noise/spec/noise/$(CORNER)/phase_noise.csv \
-		--output doc/plots/phase_noise_$(CORNER).png
+	@status=0; signoff sim signoff/aalis.toml model --corner $(CORNER) || status=$$?; \
+	grep -E '^(N = 3[12] \(|note: every jitter|jitter_)' $(MODEL_RUN)/command.log || \
+		{ echo "make noise: the model bench at $(CORNER) printed no jitter budget" >&2; exit 1; }; \
+	$(PYTHON) -m aalis.noise --plot $(MODEL_RUN)/phase_noise.csv --output doc/plots/phase_noise_$(CORNER).png || exit 1; \
+	exit $$status
 
 tables loop-full prescaler-gds datasheet:
 	@echo "make $@ is not built yet; it stands in signoff/pending" >&2

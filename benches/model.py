@@ -1,9 +1,13 @@
 import sys
 
-from aalis import band_search, characterise, cold_start, loop_model, oscillator
+from aalis import band_search, characterise, cold_start, loop_model, noise, oscillator
 from aalis.characterise import DIVIDES, RESET_CODE
 from aalis.measure import MeasurementError
 from aalis.spice import SimulationError, Workspace, emit
+
+SPECTRA = "phase_noise.csv"
+SOURCE_FIGURES = {"vco": "jitter_vco_ps", "pump": "jitter_pump_ps", "filter": "jitter_filter_ps",
+                  "divider": "jitter_divider_ps", "output": "jitter_output_ps"}
 
 def lock_time(parameters, bias_time):
     """Worst cold start over N and count error, as the controller runs it; cal_fail stops the bench."""
@@ -55,19 +59,71 @@ def report(parameters, bias_time):
     emit("lock_time_us", lock_time(parameters, bias_time) * 1e6)
 
 
+def report_jitter(workspace, estimates):
+    """The budget at each N, its stages, the worse N's figures and the spectra file."""
+    budgets = {divide: estimate.jitter() for divide, estimate in estimates.items()}
+    for divide, estimate in sorted(estimates.items()):
+        lock, figures, loop = estimate.lock, budgets[divide], estimate.loop
+        sources = ", ".join(f"{source} {figures[source] * 1e12:.3f}" for source in noise.SOURCES)
+        print(f"N = {divide} (band {lock.code}, vtune {lock.vtune:.3f} V, Kvco {loop.kvco / 1e6:.0f} MHz/V, "
+              f"Icp {loop.icp * 1e6:.1f} uA, bandwidth {estimate.details['bandwidth'] / 1e6:.2f} MHz, "
+              f"pump on {100 * estimate.details['duty']:.2f}% of the cycle): {sources}, "
+              f"total {figures['total'] * 1e12:.3f} ps rms")
+        sensitivity = estimate.details["sensitivity"]
+        shared = estimate.details["shared_with"]
+        print(f"N = {divide} impulse sensitivity{'' if shared == divide else f' (the run of N = {shared})'}: "
+              f"rms {noise.isf_rms(sensitivity.coefficients):.4g} rad/C, mean {sensitivity.coefficients[0]:.3g} rad/C, "
+              f"kicks of twice the charge within {100 * sensitivity.linearity:.1f}% of the peak, "
+              f"crossing fit residual {sensitivity.residual * 1e15:.1f} fs; free-running L(1 MHz) "
+              f"{noise.free_running_dbc(estimate, 1e6):.1f} dBc/Hz")
+        for stage, (path, rate_slew, sigma) in estimate.details["stages"].items():
+            print(f"N = {divide} {path} stage {stage}: {sigma * 1e3:.3f} mV rms at {rate_slew / 1e9:.2f} V/ns, "
+                  f"{sigma / rate_slew * 1e15:.0f} fs an edge")
+    for source, covers in noise.SOURCE_COVERS.items():
+        print(f"source {source} covers {covers}")
+    for stage, covers in noise.COVERS.items():
+        print(f"stage {stage} covers {covers}")
+    print("note: each stage's node noise is taken whole at a static point, which overstates a high-gain node "
+          "that its edge crosses faster than the node's own time constant")
+
+    divide = noise.worse(budgets)
+    figures = budgets[divide]
+    print(f"note: every jitter figure is an estimate from simulated sensitivities and device noise, "
+          f"10 kHz to 62.5 MHz at the reset pump code, the worse of N = {' and '.join(map(str, sorted(budgets)))}; "
+          f"{noise.REFERENCE}")
+    emit("jitter_ps", figures["total"] * 1e12)
+    for source, name in SOURCE_FIGURES.items():
+        emit(name, figures[source] * 1e12)
+    emit("jitter_n", divide)
+    note = f"model bench, corner {workspace.corner}, schematic, estimate, {noise.REFERENCE}"
+    noise.write_spectra(workspace.directory / SPECTRA, estimates, note)
+
+
+def cpu_total(workspace):
+    return sum(workspace.cpu_seconds.values())
+
+
 def main():
     workspace = Workspace()
+    stages = {}
     try:
         parameters = characterise.measure(workspace)
+        stages["parameters"] = cpu_total(workspace)
         bias_time = characterise.bias_startup(workspace)
+        stages["bias start-up"] = cpu_total(workspace) - sum(stages.values())
         report(parameters, bias_time)
+        estimates = noise.estimates(workspace, parameters, DIVIDES)
+        stages["noise"] = cpu_total(workspace) - sum(stages.values())
+        report_jitter(workspace, estimates)
     except (SimulationError, MeasurementError, loop_model.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
     finally:
         for name, seconds in sorted(workspace.cpu_seconds.items()):
             print(f"cpu {name}: {seconds:.1f} s")
-        print(f"cpu seconds: {sum(workspace.cpu_seconds.values()):.0f}")
+        for name, seconds in stages.items():
+            print(f"cpu {name} runs: {seconds:.0f} s")
+        print(f"cpu seconds: {cpu_total(workspace):.0f}")
     return 0
 
 
