@@ -290,6 +290,21 @@ def fit_isf(phase, sensitivity, harmonics=HARMONICS):
     return coefficients
 
 
+def charge_scale(phase, sensitivity, charges, harmonics=HARMONICS):
+    """The series fitted to the kicks of the smallest charge, and the factor by which the larger
+    kicks scale it (least squares).
+
+    The larger kicks are judged as a whole, since each one's own departure from the series is mostly
+    the series' error between the phases it was fitted at."""
+    phase, sensitivity, charges = (np.asarray(value, dtype=float) for value in (phase, sensitivity, charges))
+    first = charges == charges.min()
+    if np.all(first):
+        raise NoiseError("no kick of a larger charge to judge linearity by")
+    coefficients = fit_isf(phase[first], sensitivity[first], harmonics)
+    fitted = isf_at(coefficients, phase[~first])
+    return coefficients, float(np.sum(sensitivity[~first] * fitted) / np.sum(fitted ** 2))
+
+
 def isf_at(coefficients, phase):
     harmonics = (len(coefficients) - 1) // 2
     return fourier_basis(phase, harmonics) @ coefficients
@@ -477,7 +492,7 @@ class Sensitivity:
     values: np.ndarray
     charges: np.ndarray
     residual: float
-    linearity: float
+    charge_scale: float
     period: float
     waves: dict = field(repr=False)
 
@@ -515,16 +530,13 @@ def isf_run(workspace, lock, name):
     phases = kick_phases(t, tank, times)
     measured = float(np.mean(np.diff(crossings(t, tank, 0.0, "rise")[-4:])))
     values = -2 * np.pi * shifts / measured / charges
-    first = charges == charges[0]
-    coefficients = fit_isf(phases[first], values[first])
-    scale = isf_rms(coefficients)
-    linearity = float(np.max(np.abs(values[~first] - isf_at(coefficients, phases[~first]))) / (np.sqrt(2) * scale))
-    if linearity > LINEARITY:
-        raise NoiseError(f"{name}: kicks of {2 * KICK_CHARGE * 1e15:g} fC depart {100 * linearity:.1f}% of the peak "
-                         f"sensitivity from those of {KICK_CHARGE * 1e15:g} fC; the phase shift is not linear")
+    coefficients, scale = charge_scale(phases, values, charges)
+    if abs(scale - 1) > LINEARITY:
+        raise NoiseError(f"{name}: kicks of {2 * KICK_CHARGE * 1e15:g} fC give {scale:.3f} times the sensitivity "
+                         f"of those of {KICK_CHARGE * 1e15:g} fC; the phase shift is not linear")
     if residual > 0.05 * np.median(np.abs(shifts)):
         raise NoiseError(f"{name}: the crossing fit leaves {residual * 1e15:.1f} fs, too much against the kicks' shifts")
-    return Sensitivity(coefficients, phases, values, charges, residual, linearity, measured,
+    return Sensitivity(coefficients, phases, values, charges, residual, scale, measured,
                        {"t": t, **waves, "kick_start": times[0]})
 
 

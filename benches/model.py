@@ -73,7 +73,7 @@ def report_jitter(workspace, estimates):
         shared = estimate.details["shared_with"]
         print(f"N = {divide} impulse sensitivity{'' if shared == divide else f' (the run of N = {shared})'}: "
               f"rms {noise.isf_rms(sensitivity.coefficients):.4g} rad/C, mean {sensitivity.coefficients[0]:.3g} rad/C, "
-              f"kicks of twice the charge within {100 * sensitivity.linearity:.1f}% of the peak, "
+              f"kicks of twice the charge give {sensitivity.charge_scale:.3f} times it, "
               f"crossing fit residual {sensitivity.residual * 1e15:.1f} fs; free-running L(1 MHz) "
               f"{noise.free_running_dbc(estimate, 1e6):.1f} dBc/Hz")
         for stage, (path, rate_slew, sigma) in estimate.details["stages"].items():

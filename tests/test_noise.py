@@ -162,6 +162,23 @@ def test_a_sensitivity_with_a_mean_keeps_it():
     assert noise.isf_rms(coefficients) == pytest.approx(np.sqrt(0.5e24 + 4e22), rel=1e-9, abs=0)
 
 
+@pytest.mark.parametrize("factor", [0.8, 1.0, 1.25])
+def test_larger_kicks_are_judged_by_their_scale_on_the_fitted_series(factor):
+    phase = np.linspace(0, 2 * np.pi, 26, endpoint=False) + 0.1
+    sensitivity = 1e12 * np.cos(phase) + 3e11 * np.sin(2 * phase)
+    charges = np.array([10e-15] * 20 + [20e-15] * 6)
+    sensitivity[20:] *= factor
+    coefficients, scale = noise.charge_scale(phase, sensitivity, charges)
+    assert scale == pytest.approx(factor, rel=1e-9, abs=0)
+    assert noise.isf_rms(coefficients) == pytest.approx(np.sqrt((1e24 + 9e22) / 2), rel=1e-9, abs=0)
+
+
+def test_linearity_needs_larger_kicks():
+    phase = np.linspace(0, 2 * np.pi, 20, endpoint=False)
+    with pytest.raises(noise.NoiseError):
+        noise.charge_scale(phase, np.cos(phase), np.full(20, 10e-15))
+
+
 def test_too_few_kicks_cannot_fix_the_series():
     phase = np.linspace(0, 2 * np.pi, 10, endpoint=False)
     with pytest.raises(noise.NoiseError):
@@ -506,7 +523,7 @@ def test_free_running_level_in_dbc():
 
 def bench_estimates(levels_by_divide):
     frequency = noise.offsets(20)
-    sensitivity = noise.Sensitivity(np.array([1e11, 1e12, 0.0]), None, None, None, 1e-15, 0.01, 250e-12, {})
+    sensitivity = noise.Sensitivity(np.array([1e11, 1e12, 0.0]), None, None, None, 1e-15, 0.99, 250e-12, {})
     results = {}
     for divide, levels in levels_by_divide.items():
         timing = {source: np.full(frequency.size, level) for source, level in zip(noise.SOURCES, levels)}
