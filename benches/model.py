@@ -9,6 +9,7 @@ SPECTRA = "phase_noise.csv"
 SOURCE_FIGURES = {"vco": "jitter_vco_ps", "pump": "jitter_pump_ps", "filter": "jitter_filter_ps",
                   "divider": "jitter_divider_ps", "output": "jitter_output_ps"}
 
+
 def lock_time(parameters, bias_time):
     """Worst cold start over N and count error, as the controller runs it; cal_fail stops the bench."""
     bands = parameters.bands()
@@ -105,15 +106,15 @@ def cpu_total(workspace):
 
 def main():
     workspace = Workspace()
-    stages = {}
+    spent = {}
     try:
         parameters = characterise.measure(workspace)
-        stages["parameters"] = cpu_total(workspace)
+        spent["parameters"] = cpu_total(workspace)
         bias_time = characterise.bias_startup(workspace)
-        stages["bias start-up"] = cpu_total(workspace) - sum(stages.values())
+        spent["bias start-up"] = cpu_total(workspace) - sum(spent.values())
         report(parameters, bias_time)
         estimates = noise.estimates(workspace, parameters, DIVIDES)
-        stages["noise"] = cpu_total(workspace) - sum(stages.values())
+        spent["noise"] = cpu_total(workspace) - sum(spent.values())
         report_jitter(workspace, estimates)
     except (SimulationError, MeasurementError, loop_model.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -121,7 +122,7 @@ def main():
     finally:
         for name, seconds in sorted(workspace.cpu_seconds.items()):
             print(f"cpu {name}: {seconds:.1f} s")
-        for name, seconds in stages.items():
+        for name, seconds in spent.items():
             print(f"cpu {name} runs: {seconds:.0f} s")
         print(f"cpu seconds: {cpu_total(workspace):.0f}")
     return 0
