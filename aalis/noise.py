@@ -1075,6 +1075,22 @@ def stage_thresholds(workspace, netlist_text, name):
     return levels
 
 
+def operating_level(value, check, vdd, what):
+    """A stage's printed operating level, which must sit where its edge is made: a CML output at
+    its crossing, a static clock holding the slave open, a CMOS output at vdd / 2."""
+    if value is None or not np.isfinite(value):
+        raise NoiseError(f"{what} printed no operating level")
+    if check == "balanced" and abs(value) > BALANCE:
+        raise NoiseError(f"{what} sits at {value * 1e3:.1f} mV, not at its crossing")
+    if check == "half" and abs(value - vdd / 2) > 0.05 * vdd:
+        raise NoiseError(f"{what} sits at {value:.3f} V, not at vdd / 2")
+    if check == "clock" and value > -0.2:
+        raise NoiseError(f"{what} sits at {value:.3f} V, so the static clock does not hold the latch open")
+    if check not in ("balanced", "half", "clock", "level"):
+        raise NoiseError(f"{what}: no check is named {check!r}")
+    return float(value)
+
+
 def stage_noise(workspace, netlist_text, levels, name):
     """Output noise density (V/rtHz) of every stage at its crossing: {stage: density}, the
     frequencies and the converter amplifier's level.
@@ -1099,16 +1115,7 @@ def stage_noise(workspace, netlist_text, levels, name):
         body.append(".endc")
         figures = workspace.run(f"{name}_{deck}", "\n".join(body), include=include)
         for stage, (output, check) in stages.items():
-            value = figures.get(f"{stage}_level")
-            if value is None or not np.isfinite(value):
-                raise NoiseError(f"{name}: no operating level for {stage}")
-            measured[stage] = value
-            if check == "balanced" and abs(value) > BALANCE:
-                raise NoiseError(f"{name}: {output} sits at {value * 1e3:.1f} mV, not at its crossing")
-            if check == "half" and abs(value - workspace.vdd / 2) > 0.05 * workspace.vdd:
-                raise NoiseError(f"{name}: {output} sits at {value:.3f} V, not at vdd / 2")
-            if check == "clock" and value > -0.2:
-                raise NoiseError(f"{name}: {output} sits at {value:.3f} V; the static clock does not hold the latch open")
+            measured[stage] = operating_level(figures.get(f"{stage}_level"), check, workspace.vdd, f"{name}: {output}")
             grid, (density,) = workspace.table(f"{name}_{stage}.dat")
             if frequency is not None and not np.allclose(grid, frequency):
                 raise SimulationError(f"{name}: {stage} has other noise frequencies")

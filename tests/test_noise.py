@@ -407,6 +407,20 @@ def test_an_instance_connects_every_port_by_name_or_fails():
         noise.instance_line("xpre", "piece", ["vss", "iref"], {"vss": "0"})
 
 
+@pytest.mark.parametrize("value, check", [
+    (0.004, "balanced"), (-0.004, "balanced"), (-0.3, "clock"), (0.61, "half"), (0.41, "level")])
+def test_an_operating_level_where_the_edge_is_made_passes(value, check):
+    assert noise.operating_level(value, check, 1.2, "stage") == value
+
+
+@pytest.mark.parametrize("value, check", [
+    (0.02, "balanced"), (-0.02, "balanced"), (0.3, "clock"), (-0.1, "clock"), (0.7, "half"), (0.5, "half"),
+    (None, "half"), (float("nan"), "level"), (0.6, "other")])
+def test_an_operating_level_off_its_point_or_missing_fails(value, check):
+    with pytest.raises(noise.NoiseError):
+        noise.operating_level(value, check, 1.2, "stage")
+
+
 # shared oscillator runs
 
 @pytest.mark.parametrize("order", [(31, 32), (32, 31)])
