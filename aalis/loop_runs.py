@@ -8,7 +8,6 @@ from aalis import measure
 from aalis.spice import SimulationError
 
 FREF = 125e6
-REF_BUFFER_DELAY = 40e-12
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -47,6 +46,11 @@ def reference_loads(net, count):
 
 def edge_source(name, rises, period, vdd, edge=50e-12):
     """A clock with rising edges at the given instants, each high for half a period, through a kit buffer."""
+    rises = sorted(rises)
+    if rises and rises[0] <= 0:
+        raise SimulationError(f"{name}: a rising edge at {rises[0]:.4g} s, before the run starts")
+    if np.any(np.diff(rises) < period / 2 + 2 * edge):
+        raise SimulationError(f"{name}: rising edges closer than half a period")
     points = ["0 0"]
     for rise in rises:
         fall = rise + period / 2
@@ -116,6 +120,9 @@ def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, 
     solver, first_share, seed = attempt_setting(attempt, nodeset)
     controls = {"enable": 1, "vco_enable": 0, "hold": 0, "icp1": 0, "icp0": 1}
     controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
+
+    # every deck here sets numdgt, because wrdata's default digits print time points a few fs apart
+    # at a breakpoint as one instant, and a table whose time repeats cannot be read
     return "\n".join([
         ".include " + str(STDCELLS),
         "vvcc vcc 0 {vcc}",
@@ -140,6 +147,7 @@ def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, 
         seed,
         ".control",
         "set num_threads=1",
+        "set numdgt=12",
         "save v(ref) v(fb) v(vtune) v(vctrl)",
         f"tran {5e-12 * first_share:.3e} {duration:.6e} 0 200p",
         "wrdata settling.dat v(ref) v(fb) v(vtune) v(vctrl)",
@@ -218,18 +226,12 @@ def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e
         seed,
         ".control",
         "set num_threads=1",
+        "set numdgt=12",
         f"save {TRANSISTOR_SAVES}",
         f"tran {step * first_share:.3e} {duration:.6e} 0 {step:.3e}",
         f"wrdata {name}.dat {TRANSISTOR_SAVES}",
         ".endc",
     ])
-
-
-def steady_periods(edges, period, tolerance, cycles=3):
-    """True when the last cycles fb periods each lie within tolerance of period."""
-    if edges.size < cycles + 1:
-        return False
-    return bool(np.all(np.abs(np.diff(edges[-cycles - 1:]) - period) <= tolerance))
 
 
 def tank_counts(t, tank, fb_edges):
@@ -248,3 +250,130 @@ def net_charge(t, zero, start, stop, capacitance):
         raise measure.MeasurementError("the charge window is empty")
     change = np.interp(stop, t, zero) - np.interp(start, t, zero)
     return float(capacitance * change)
+
+
+def step_corrected(frequency, step, measured_step):
+    """Tank frequencies read by a trapezoidal run at measured_step, as a run at step would read them.
+
+    The trapezoidal rule turns a tank at f into one at atan(pi f h) / (pi h) for a step h, which is
+    slow by (2 pi f h)^2 / 12 to first order."""
+    frequency = np.asarray(frequency, dtype=float)
+    if step < 0 or measured_step < 0:
+        raise measure.MeasurementError("a time step cannot be negative")
+    true = frequency if measured_step == 0 else np.tan(np.pi * frequency * measured_step) / (np.pi * measured_step)
+    return true if step == 0 else np.arctan(np.pi * true * step) / (np.pi * step)
+
+
+class ParkedBands:
+    """Each band's frequency at vdd / 2, run the first time band search reads it.
+
+    run(code) gives the frequency in Hz. Band search reads the bands only where hold parks vtune."""
+
+    def __init__(self, run, vdd):
+        self.run = run
+        self.vdd = vdd
+        self.frequency = {}
+
+    def at(self, code, vtune):
+        if abs(vtune - self.vdd / 2) > 1e-9:
+            raise measure.MeasurementError(f"only vdd / 2 = {self.vdd / 2:g} V is run, not {vtune:g} V")
+        if code not in self.frequency:
+            self.frequency[code] = float(self.run(code))
+        return self.frequency[code]
+
+
+def reference_delay_deck(vdd, rise, duration, step):
+    """The reference source and its kit buffer into the detector's ref input, as in the loop decks."""
+    controls = {"fb": 0}
+    return "\n".join([
+        ".include " + str(STDCELLS),
+        edge_source("ref", [rise], 1 / FREF, vdd),
+        "vvdd vdd 0 {vdd}",
+        control_lines(controls, vdd),
+        "xpfd vdd 0 ref fb up up_b dn dn_b pfd",
+        "xw_fb fb 0 cparasitic c=20f",
+        "xw_up up 0 cparasitic c=8f",
+        "xw_up_b up_b 0 cparasitic c=8f",
+        "xw_dn dn 0 cparasitic c=8f",
+        "xw_dn_b dn_b 0 cparasitic c=8f",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        f"tran {step:.3e} {duration:.6e} 0 {step:.3e}",
+        "wrdata reference_delay.dat v(ref)",
+        ".endc",
+    ])
+
+
+def reference_delay(t, ref, vdd, rise):
+    """Time from the start of the source's rising edge to the buffered ref crossing vdd / 2."""
+    edges = measure.crossings(t, ref, vdd / 2, "rise")
+    edges = edges[edges >= rise]
+    if edges.size == 0:
+        raise measure.MeasurementError(f"ref does not rise after the source edge at {rise:.4g} s")
+    return float(edges[0] - rise)
+
+
+@dataclass
+class StartUp:
+    """What a start-up run gives the transistor run: its first settled fb edge and the oscillator's
+    free-running frequency before it, or the fb edge that came before the oscillator settled."""
+
+    first: float = None
+    frequency: float = None
+    rise: float = None
+    early: float = None
+
+
+def steady_frequency(t, tank, pump_on, stop, span, tolerance):
+    """Tank frequency over span before stop, or None unless both pump sources stay off there and the
+    two halves of the span agree within tolerance."""
+    start = stop - span
+    inside = (t >= start) & (t <= stop)
+    if start < t[0] or np.any(pump_on[inside]):
+        return None
+    middle = stop - span / 2
+    try:
+        halves = [measure.frequency(t, tank, 0.0, start=start, stop=middle),
+                  measure.frequency(t, tank, 0.0, start=middle, stop=stop)]
+        whole = measure.frequency(t, tank, 0.0, start=start, stop=stop)
+    except measure.MeasurementError:
+        return None
+    return whole if abs(halves[1] - halves[0]) <= tolerance else None
+
+
+def read_start_up(t, fb, tank, up, down, vdd, span, tolerance, cleared=None, repeat=20e-12):
+    """The first fb edge after which the transistor run can place ref, from a start-up run.
+
+    With ref silent the first fb edge sets dn for good, so only the span before it is quiet; when
+    the oscillator has not settled there, the edge is returned as early. cleared is the early edge
+    of a run that met it with a clearing ref edge: it must repeat within repeat, and the next fb
+    edge is the first settled one."""
+    half = vdd / 2
+    if max(up[0], down[0]) > half:
+        raise SimulationError("the detector starts with a pump source on")
+    pump_on = (up > half) | (down > half)
+    edges = measure.crossings(t, fb, half, "rise")
+    if edges.size == 0:
+        raise SimulationError(f"no fb edge in {t[-1] * 1e9:.1f} ns")
+    if cleared is not None:
+        if abs(edges[0] - cleared) > repeat:
+            raise SimulationError(f"the early fb edge came at {edges[0] * 1e9:.3f} ns, not at "
+                                  f"{cleared * 1e9:.3f} ns as in the run before")
+        edges = edges[1:]
+        if edges.size == 0:
+            raise SimulationError("no fb edge after the clearing ref edge")
+    first = float(edges[0])
+    frequency = steady_frequency(t, tank, pump_on, first, span, tolerance)
+    if frequency is None:
+        if cleared is not None:
+            raise SimulationError(f"the oscillator is not steady before the fb edge at {first * 1e9:.3f} ns, "
+                                  "after the clearing ref edge")
+        return StartUp(early=first)
+    low = measure.crossings(t, fb, 0.2 * vdd, "rise")
+    high = measure.crossings(t, fb, 0.8 * vdd, "rise")
+    if not (np.any(low < first) and np.any(high > first)):
+        raise SimulationError(f"the fb edge at {first * 1e9:.3f} ns is not whole in the run")
+    rise = float(high[high > first][0] - low[low < first][-1])
+    return StartUp(first=first, frequency=frequency, rise=rise)

@@ -1,55 +1,83 @@
-"""The loop bench's preset search on start-up runs replaced by a known oscillator."""
+"""The loop bench's start-up runs, transistor run and settling run on waveforms with a known answer."""
 import numpy as np
 import pytest
 
 from benches import loop
-from aalis.spice import SimulationError
+from aalis import loop_runs
+from aalis.spice import SimulationError, read_wrdata
 
 
 class Workspace:
-    vdd = 1.2
+    vdd, vcc = 1.2, 2.5
+
+    def __init__(self, columns=None):
+        self.columns = columns
+        self.stops = {}
+
+    def table(self, name, stop=None):
+        self.stops[name] = stop
+        return self.columns
 
 
-def oscillator(monkeypatch, frequency_at, first_at):
-    seen = []
+# start-up runs
 
-    def start_up(workspace, band, divide, vlock, name):
-        seen.append(vlock)
-        return vlock, None, 1
-
-    def first_fb(vdd, vlock, _columns):
-        return first_at(vlock), frequency_at(vlock), 80e-12, None
-
-    monkeypatch.setattr(loop, "start_up", start_up)
-    monkeypatch.setattr(loop, "first_fb", first_fb)
-    return seen
+BLANK = (np.zeros(2), [np.zeros(2)] * 12)
+FITTED = loop_runs.Oscillator(np.array([0.25, 0.6, 0.95]), np.array([3.93e9, 4.0e9, 4.07e9]), 32)
 
 
-def test_preset_keeps_the_start_up_run_nearest_n_fref_as_it_ran(monkeypatch):
-    # the first edge jumps by two oscillator cycles between neighbouring runs, as the counters' power-up can
-    seen = oscillator(monkeypatch, lambda v: 4.0e9 + 200e6 * (v - 0.53),
-                      lambda v: 7.2e-9 if v < 0.52 else 6.7e-9)
-    vlock, first, rise, clear, attempt = loop.preset(Workspace(), 2, 32, 0.5, 200e6)
-    assert vlock == pytest.approx(0.535)
-    assert first == 6.7e-9
-    assert (rise, clear, attempt) == (80e-12, None, 1)
-    assert len(seen) == 3
+def start_ups(monkeypatch, readings):
+    """Start-up runs that read as the given StartUp values, one a run; the runs' vtune and ref edges."""
+    runs = []
+
+    def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0):
+        runs.append((vtune, list(rises)))
+        return 2
+
+    monkeypatch.setattr(loop, "run_whole_loop", run_whole_loop)
+    monkeypatch.setattr(loop_runs, "read_start_up", lambda *arguments: readings[len(runs) - 1])
+    return runs
 
 
-def test_preset_centres_a_second_round_when_none_is_near(monkeypatch):
-    seen = oscillator(monkeypatch, lambda v: 4.0e9 + 200e6 * (v - 0.8), lambda v: 7e-9)
-    vlock, _first, _rise, _clear, _attempt = loop.preset(Workspace(), 2, 32, 0.5, 200e6)
-    assert vlock == pytest.approx(0.8, abs=0.025)
-    assert len(seen) == 6
+def settled(offset, first=6.7e-9):
+    return loop_runs.StartUp(first=first, frequency=4e9 + offset, rise=80e-12)
 
 
-def test_preset_fails_on_a_falling_curve_or_no_bracket(monkeypatch):
-    oscillator(monkeypatch, lambda v: 4.0e9 - 200e6 * (v - 0.5), lambda v: 7e-9)
+def test_start_up_runs_once_when_in_lock(monkeypatch):
+    runs = start_ups(monkeypatch, [settled(-4.5e6)])
+    vtune, reading, clears, attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    assert runs == [(pytest.approx(0.6), [])]
+    assert (vtune, reading.first, clears, attempt) == (pytest.approx(0.6), 6.7e-9, [], 2)
+
+
+@pytest.mark.parametrize("offset", [8e6, -8e6])
+def test_start_up_runs_again_once_at_a_corrected_vtune(monkeypatch, offset):
+    runs = start_ups(monkeypatch, [settled(offset), settled(0.4e6, first=7.2e-9)])
+    vtune, reading, _clears, _attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    assert len(runs) == 2
+    assert vtune == pytest.approx(0.6 - offset / 200e6)
+    assert reading.first == 7.2e-9
+
+
+def test_start_up_clears_an_early_fb_edge_at_the_detector(monkeypatch):
+    runs = start_ups(monkeypatch, [loop_runs.StartUp(early=3.5e-9), settled(1e6, first=11.5e-9)])
+    _vtune, reading, clears, _attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    assert runs[1] == (pytest.approx(0.6), [pytest.approx(3.41e-9)])
+    assert clears == [pytest.approx(3.41e-9)]
+    assert reading.first == 11.5e-9
+
+
+def test_start_up_clears_and_corrects_in_three_runs_at_most(monkeypatch):
+    runs = start_ups(monkeypatch, [loop_runs.StartUp(early=3.5e-9), settled(-7e6), settled(0.0)])
+    vtune, _reading, clears, _attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    assert len(runs) == 3
+    assert vtune == pytest.approx(0.635)
+    assert runs[2][1] == clears
+
+
+def test_start_up_fails_when_its_repeat_is_still_out_of_lock(monkeypatch):
+    start_ups(monkeypatch, [settled(8e6), settled(-6e6)])
     with pytest.raises(SimulationError):
-        loop.preset(Workspace(), 2, 32, 0.5, 200e6)
-    oscillator(monkeypatch, lambda v: 4.0e9 + 1e6 * (v - 10.0), lambda v: 7e-9)
-    with pytest.raises(SimulationError):
-        loop.preset(Workspace(), 2, 32, 0.5, 200e6)
+        loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
 
 
 # the transistor run's figures from waveforms with a known answer
@@ -62,19 +90,12 @@ class Parameters:
         return 50e-12
 
 
-class RunWorkspace:
-    vdd, vcc = 1.2, 2.5
-
-    def __init__(self, columns):
-        self.columns = columns
-
-    def table(self, _name):
-        return self.columns
+DELAY = 90e-12
 
 
 def waveforms(first, lead, pull, charge_sign, divide=32, skip=None):
     period = 1 / loop.FREF
-    t = np.arange(0, first + (loop.CYCLES + 0.6) * period, 1e-12)
+    t = np.arange(0, first + loop.CYCLES * period + loop.END_MARGIN, 1e-12)
     frequency = np.where(t < lead, divide * loop.FREF, divide * loop.FREF + pull)
     phase = np.cumsum(frequency) * 1e-12
     phase -= np.interp(first, t, phase)          # the tank phase is zero at the first fb edge
@@ -83,8 +104,8 @@ def waveforms(first, lead, pull, charge_sign, divide=32, skip=None):
         count = np.floor(np.where(phase > skip * divide, phase + 1, phase) / divide)
     fb = np.where((phase - count * divide) < divide / 2, 1.2, 0.0)
     fb[t < first - period / 2] = 0.0
-    ref = np.where(((t - lead) % period) < period / 2, 1.2, 0.0)
-    ref[t < lead - 10e-12] = 0.0
+    ref = np.where(((t - lead - DELAY) % period) < period / 2, 1.2, 0.0)
+    ref[t < lead + DELAY - 10e-12] = 0.0
     tank = np.sin(2 * np.pi * (phase + 0.3))         # the divider delays fb from the tank edge
     zero = 0.6 + charge_sign * 1e-3 * np.clip((t - lead) / (10 * period), 0, 1)
     flat = np.ones_like(t)
@@ -92,12 +113,14 @@ def waveforms(first, lead, pull, charge_sign, divide=32, skip=None):
                -0.5e-3 * flat, 0 * flat, 0 * flat)
 
 
-def transistor_figures(monkeypatch, pull, charge_sign, skip=None):
-    first = 7e-9
-    lead = first - loop.PRESET_ERROR - loop.loop_runs.REF_BUFFER_DELAY
+def transistor_figures(monkeypatch, pull, charge_sign, skip=None, first=7e-9, started=None):
+    lead = first - loop.PRESET_ERROR - DELAY
     monkeypatch.setattr(loop, "run_whole_loop", lambda *arguments, **options: 0)
-    workspace = RunWorkspace(waveforms(first, lead, pull, charge_sign, skip=skip))
-    return loop.transistor_run(workspace, Parameters(), 32, 2, 0.6, first, None, 0)
+    workspace = Workspace(waveforms(first, lead, pull, charge_sign, skip=skip))
+    start = loop_runs.StartUp(first=started or first, frequency=4e9, rise=80e-12)
+    figures = loop.transistor_run(workspace, Parameters(), 32, 2, 0.6, start, [], 0, 1e-12, DELAY)
+    assert workspace.stops["transistor.dat"] == pytest.approx(first + loop.CYCLES / loop.FREF + loop.END_MARGIN)
+    return figures
 
 
 def test_transistor_run_reads_a_right_correction_count_and_power(monkeypatch):
@@ -105,7 +128,7 @@ def test_transistor_run_reads_a_right_correction_count_and_power(monkeypatch):
     assert figures["count_error"] == 0
     assert figures["correction"] == 1
     assert figures["charge"] == pytest.approx(50e-15, rel=0.02)
-    assert figures["first"] == pytest.approx(140e-12, abs=2e-12)
+    assert figures["first"] == pytest.approx(100e-12, abs=2e-12)
     assert figures["power"] == pytest.approx(10e-3 * 2.5 + 1.5e-3 * 1.2, rel=1e-3)
 
 
@@ -118,12 +141,57 @@ def test_transistor_run_counts_a_short_cycle(monkeypatch):
     assert transistor_figures(monkeypatch, 2.5e6, +1, skip=4.5)["count_error"] == 1
 
 
+def test_transistor_run_fails_when_it_does_not_repeat_its_start_up_run(monkeypatch):
+    with pytest.raises(SimulationError):
+        transistor_figures(monkeypatch, 2.5e6, +1, started=7.25e-9)
+
+
 def test_transistor_run_refuses_a_start_out_of_lock(monkeypatch):
     first = 7e-9
-    lead = first - loop.PRESET_ERROR - loop.loop_runs.REF_BUFFER_DELAY
+    lead = first - loop.PRESET_ERROR - DELAY
     monkeypatch.setattr(loop, "run_whole_loop", lambda *arguments, **options: 0)
     t, columns = waveforms(first, lead, 0.0, +1)
     slow = np.sin(2 * np.pi * 3.99e9 * t)
     columns = (*columns[:2], slow / 2, -slow / 2, *columns[4:])
+    start = loop_runs.StartUp(first=first, frequency=4e9, rise=80e-12)
     with pytest.raises(SimulationError):
-        loop.transistor_run(RunWorkspace((t, columns)), Parameters(), 32, 2, 0.6, first, None, 0)
+        loop.transistor_run(Workspace((t, columns)), Parameters(), 32, 2, 0.6, start, [], 0, 1e-12, DELAY)
+
+
+# settling run
+
+class Impedance:
+    span = (1e4, 1e10)
+
+    @staticmethod
+    def impedance(frequency):
+        return 1 / (2j * np.pi * frequency * 47e-12)
+
+
+def test_settling_run_fails_a_table_that_ends_before_its_stop_time(monkeypatch, tmp_path):
+    class Settling:
+        vdd, directory = 1.2, tmp_path
+
+        def run_retrying(self, name, decks):
+            t = np.arange(0, 1e-6, 1e-9)
+            np.savetxt(tmp_path / "settling.dat", np.column_stack([t, t * 0, t, t * 0, t, t * 0 + 0.6, t, t]))
+            return {}, 0
+
+        def table(self, name, stop=None):
+            return read_wrdata(tmp_path / name, stop)
+
+    monkeypatch.setattr(loop.oscillator, "bias_nodeset", lambda workspace: ".nodeset v(xbias.a)=1")
+    monkeypatch.setattr(loop, "settling_duration", lambda *arguments: 2e-6)
+    parameters = loop.LoopParameters(1.2, 150e-6, Impedance())
+    with pytest.raises(SimulationError, match="short of"):
+        loop.settling_run(Settling(), parameters, FITTED, 2)
+
+
+def test_total_capacitance_is_read_at_the_lowest_frequency():
+    assert loop.LoopParameters(1.2, 150e-6, Impedance()).total_capacitance() == pytest.approx(47e-12)
+
+
+def test_cpu_groups_keep_retried_attempts_with_their_run():
+    seconds = {"settling": 400.0, "transistor attempt 0": 5.0, "transistor": 900.0, "start_up_0": 100.0,
+               "start_up_1 attempt 0": 3.0, "start_up_1": 110.0, "vco_band4_0600mv": 30.0, "filter_ac": 2.0}
+    assert loop.cpu_groups(seconds) == {"settling": 400.0, "transistor": 905.0, "start_up": 213.0, "blocks": 32.0}

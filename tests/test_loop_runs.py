@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from aalis import loop_runs, measure
+from aalis import band_search, loop_runs, measure
 from aalis.spice import SimulationError
 
 
@@ -41,3 +41,147 @@ def test_net_charge_takes_sign_and_size_from_the_zero_node():
     assert loop_runs.net_charge(t, zero[::-1], 1e-9, 9e-9, 50e-12) == pytest.approx(-50e-15)
     with pytest.raises(measure.MeasurementError):
         loop_runs.net_charge(t, zero, 9e-9, 1e-9, 50e-12)
+
+
+# step correction of the band runs
+
+def test_step_correction_takes_a_4_ps_run_to_the_tank_it_read():
+    free = loop_runs.step_corrected(4.0e9, 0.0, 4e-12)
+    assert free - 4.0e9 == pytest.approx(3.37e6, abs=0.05e6)
+    assert loop_runs.step_corrected(4.0e9, 1e-12, 4e-12) - 4.0e9 == pytest.approx(3.16e6, abs=0.05e6)
+    assert loop_runs.step_corrected(free, 4e-12, 0.0) == pytest.approx(4.0e9, abs=2e3)
+
+
+def test_step_correction_matches_a_1_and_a_2_ps_start_up_run():
+    # tt start-up runs at vtune 0.5214 V read 4000.79 MHz at 1 ps and 4000.15 MHz at 2 ps
+    assert loop_runs.step_corrected(4000.79e6, 2e-12, 1e-12) == pytest.approx(4000.15e6, abs=0.05e6)
+    assert loop_runs.step_corrected(4000.15e6, 1e-12, 2e-12) == pytest.approx(4000.79e6, abs=0.05e6)
+
+
+def test_step_correction_refuses_a_negative_step():
+    with pytest.raises(measure.MeasurementError):
+        loop_runs.step_corrected(4e9, -1e-12, 4e-12)
+
+
+# band search on the bands it reads
+
+def test_parked_bands_run_each_band_once_and_only_at_vdd_half():
+    runs = []
+    bands = loop_runs.ParkedBands(lambda code: runs.append(code) or 3.8e9 + 50e6 * code, 1.2)
+    assert bands.at(3, 0.6) == pytest.approx(3.95e9)
+    assert bands.at(3, 0.6) == pytest.approx(3.95e9)
+    assert runs == [3]
+    with pytest.raises(measure.MeasurementError):
+        bands.at(3, 0.5)
+
+
+@pytest.mark.parametrize("offset", [-3.0e6, 0.0, 41e6, 160e6, -110e6])
+def test_parked_bands_keep_the_band_the_whole_table_keeps(offset):
+    vtune = np.linspace(0.25, 0.95, 5)
+    table = np.array([[4.17e9 + offset - 48e6 * code + 230e6 * (v - 0.6) for v in vtune] for code in range(8)])
+    whole = band_search.search(band_search.Bands(vtune, table), 1.2, 4e9)
+    runs = []
+    parked = loop_runs.ParkedBands(lambda code: runs.append(code) or table[code, 2], 1.2)
+    assert band_search.search(parked, 1.2, 4e9) == whole
+    assert len(runs) < 8
+
+
+# reference buffer delay
+
+def test_reference_delay_reads_the_mid_swing_crossing_after_the_source_edge():
+    t = np.linspace(0, 2e-9, 2001)
+    ref = np.clip((t - 1.05e-9) / 80e-12, 0, 1) * 1.2
+    assert loop_runs.reference_delay(t, ref, 1.2, 1e-9) == pytest.approx(90e-12, abs=0.5e-12)
+    with pytest.raises(measure.MeasurementError):
+        loop_runs.reference_delay(t, np.zeros_like(t), 1.2, 1e-9)
+
+
+def test_reference_delay_deck_drives_the_detector_from_the_kit_buffer():
+    deck = loop_runs.reference_delay_deck(1.2, 1e-9, 2e-9, 1e-12)
+    assert "sg13g2_buf_4" in deck and "xpfd vdd 0 ref fb" in deck
+    assert "wrdata reference_delay.dat v(ref)" in deck
+
+
+def test_edge_source_refuses_edges_it_cannot_draw():
+    with pytest.raises(SimulationError):
+        loop_runs.edge_source("ref", [1e-9, 3e-9], 8e-9, 1.2)
+    with pytest.raises(SimulationError):
+        loop_runs.edge_source("ref", [0.0], 8e-9, 1.2)
+
+
+# start-up runs
+
+def start_up_run(fb_edges, settle=3e-9, stop=15e-9, pulses=(), dn_start=0.0, offset=0.5e6):
+    """Tank settling to 4 GHz plus offset by settle, fb rising over 100 ps at each of fb_edges; dn
+    set 250 ps after the first edge unless a pulse (start, stop) of both sources clears it."""
+    t = np.arange(0, stop, 0.5e-12)
+    goal = 4e9 + offset
+    frequency = np.where(t < settle, goal - 100e6 * (1 - t / settle) ** 2, goal)
+    tank = np.sin(2 * np.pi * np.cumsum(frequency) * 0.5e-12)
+    fb = np.zeros_like(t)
+    for edge in fb_edges:
+        fb = np.maximum(fb, np.clip((t - edge) / 100e-12 + 0.5, 0, 1) * 1.2 * (t < edge + 2e-9))
+    up = np.zeros_like(t)
+    down = np.where(t >= fb_edges[0] + 250e-12, 1.2, dn_start)
+    for start, end in pulses:
+        inside = (t >= start) & (t < end)
+        up[inside] = 1.2
+        down[inside] = 1.2
+        down[t >= end] = 0.0
+        later = [edge for edge in fb_edges if edge > end]
+        if later:
+            down[t >= later[0] + 250e-12] = 1.2
+    return t, fb, tank, up, down
+
+
+def read(run, cleared=None):
+    return loop_runs.read_start_up(*run, 1.2, 2e-9, 1e6, cleared)
+
+
+def test_start_up_reads_the_settled_frequency_before_the_first_fb_edge():
+    reading = read(start_up_run([6.7e-9]))
+    assert reading.early is None
+    assert reading.first == pytest.approx(6.7e-9, abs=1e-12)
+    assert reading.frequency == pytest.approx(4.0005e9, abs=0.05e6)
+    assert reading.rise == pytest.approx(60e-12, abs=1e-12)
+
+
+def test_start_up_returns_an_fb_edge_before_the_oscillator_settled_as_early():
+    reading = read(start_up_run([3.5e-9, 11.5e-9]))
+    assert reading.early == pytest.approx(3.5e-9, abs=1e-12)
+    assert reading.first is None
+
+
+def test_start_up_reads_past_a_cleared_early_edge():
+    run = start_up_run([3.5e-9, 11.5e-9], pulses=[(3.75e-9, 3.95e-9)], offset=-3e6)
+    reading = read(run, cleared=3.5e-9)
+    assert reading.first == pytest.approx(11.5e-9, abs=1e-12)
+    assert reading.frequency == pytest.approx(3.997e9, abs=0.05e6)
+
+
+def test_start_up_fails_when_the_early_edge_does_not_repeat():
+    run = start_up_run([3.5e-9, 11.5e-9], pulses=[(3.75e-9, 3.95e-9)])
+    with pytest.raises(SimulationError):
+        read(run, cleared=3.2e-9)
+
+
+def test_start_up_does_not_read_a_span_with_a_pump_source_on():
+    run = start_up_run([9.5e-9], pulses=[(8.0e-9, 8.2e-9)])
+    assert read(run).early == pytest.approx(9.5e-9, abs=1e-12)
+
+
+def test_start_up_fails_without_an_fb_edge_or_with_the_detector_set():
+    t, fb, tank, up, down = start_up_run([6.7e-9])
+    with pytest.raises(SimulationError):
+        loop_runs.read_start_up(t, np.zeros_like(fb), tank, up, np.zeros_like(down), 1.2, 2e-9, 1e6)
+    with pytest.raises(SimulationError):
+        read(start_up_run([6.7e-9], dn_start=1.2))
+
+
+def test_loop_decks_print_time_to_twelve_digits():
+    oscillator = loop_runs.Oscillator(np.array([0.25, 0.95]), np.array([3.9e9, 4.1e9]), 32)
+    decks = [loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case"),
+             loop_runs.settling_deck(oscillator, 1.2, 0.6, 2),
+             loop_runs.reference_delay_deck(1.2, 1e-9, 2e-9, 1e-12)]
+    for deck in decks:
+        assert deck.index("set numdgt=12") < deck.index("wrdata")
