@@ -112,13 +112,13 @@ class Oscillator:
 
 
 def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, start=2e-9, attempt=0,
-                  nodeset=""):
+                  nodeset="", code=1):
     """Transistor detector, pump, filter and bias around the behavioural oscillator and divider.
 
     The oscillator cell stays in the run with enable low, as the vtune node's capacitance. attempt
     and nodeset (the bias cell's nodes as a .nodeset line) are as for transistor_deck."""
     solver, first_share, seed = attempt_setting(attempt, nodeset)
-    controls = {"enable": 1, "vco_enable": 0, "hold": 0, "icp1": 0, "icp0": 1}
+    controls = {"enable": 1, "vco_enable": 0, "hold": 0, "icp1": bits(code, 2)[0], "icp0": bits(code, 2)[1]}
     controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
 
     # every deck here sets numdgt, because wrdata's default digits print time points a few fs apart
@@ -143,7 +143,8 @@ def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, 
         "xw_fb fb 0 cparasitic c=20f",
         oscillator.netlist(start + phase_step, vdd),
         f".ic v(excess)=0 v(vctrl)={vlock:.5f} v(vtune)={vlock:.5f}",
-        ".options method=trap" + (" klu" if solver == "klu" else ""),
+        "* the detector's registers make the operating point hard to find without more iterations",
+        ".options method=trap itl1=1000 itl2=1000" + (" klu" if solver == "klu" else ""),
         seed,
         ".control",
         "set num_threads=1",
@@ -195,14 +196,14 @@ def attempt_setting(attempt, nodeset):
     return solver, first_share, seed
 
 
-def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e-12, attempt=0, nodeset=""):
+def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e-12, attempt=0, nodeset="", code=1):
     """The whole loop on transistors from preset codes and vtune, with ref rising at ref_rises.
 
     nodeset (a .nodeset line) holds the bias cell's nodes, named as inside the pll instance, for
     the attempts that seed or hold them."""
     solver, first_share, seed = attempt_setting(attempt, nodeset)
     program, swallow = divider_codes(divide)
-    controls = {"enable": 1, "hold": 0, "icp1": 0, "icp0": 1}
+    controls = {"enable": 1, "hold": 0, "icp1": bits(code, 2)[0], "icp0": bits(code, 2)[1]}
     controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
     controls.update({f"p{2 - index}": bit for index, bit in enumerate(bits(program, 3))})
     controls.update({f"s{2 - index}": bit for index, bit in enumerate(bits(swallow, 3))})

@@ -17,8 +17,9 @@ PRESET_ERROR = 100e-12
 FB_EDGE_SPAN = 1.386
 WORKERS = 2
 
-# transistor run and its start-up
-STEP = 1e-12
+# transistor run and its start-up; at tt a 2 ps step gave the same count and sign as 1 ps, and
+# corrections within 3% once the free-running drift was taken off (doc/failures/loop-cpu-time.md)
+STEP = 2e-12
 START_UP = 15e-9
 FREQUENCY_SPAN = 2e-9
 STEADY = 1e6
@@ -105,7 +106,7 @@ def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, 
         if attempt >= len(loop_runs.ATTEMPTS):
             return None
         return loop_runs.transistor_deck(workspace.vdd, vtune, band, divide, rises, duration, name, step=step,
-                                         attempt=attempt, nodeset=nodeset)
+                                         attempt=attempt, nodeset=nodeset, code=characterise.RESET_CODE)
 
     _figures, index = workspace.run_retrying(name, decks)
     return first + index
@@ -209,7 +210,7 @@ def settling_run(workspace, parameters, behavioural, band):
         if attempt >= len(loop_runs.ATTEMPTS):
             return None
         return loop_runs.settling_deck(behavioural, parameters.vdd, vlock, band, PHASE_STEP, duration,
-                                       attempt=attempt, nodeset=nodeset)
+                                       attempt=attempt, nodeset=nodeset, code=characterise.RESET_CODE)
 
     workspace.run_retrying("settling", decks)
     t, (ref, fb, vtune, _vctrl) = workspace.table("settling.dat", stop=duration)

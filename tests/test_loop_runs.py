@@ -185,3 +185,13 @@ def test_loop_decks_print_time_to_twelve_digits():
              loop_runs.reference_delay_deck(1.2, 1e-9, 2e-9, 1e-12)]
     for deck in decks:
         assert deck.index("set numdgt=12") < deck.index("wrdata")
+
+
+@pytest.mark.parametrize("code, levels", [(1, (0.0, 1.2)), (2, (1.2, 0.0))])
+def test_loop_decks_set_the_pump_code_they_are_given(code, levels):
+    oscillator = loop_runs.Oscillator(np.array([0.25, 0.95]), np.array([3.9e9, 4.1e9]), 32)
+    for deck in (loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case", code=code),
+                 loop_runs.settling_deck(oscillator, 1.2, 0.6, 2, code=code)):
+        set_levels = {line.split()[0][len("vset_"):]: float(line.split()[-1])
+                      for line in deck.splitlines() if line.startswith("vset_")}
+        assert (set_levels["icp1"], set_levels["icp0"]) == levels
