@@ -122,7 +122,9 @@ def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, 
     controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
 
     # every deck here sets numdgt, because wrdata's default digits print time points a few fs apart
-    # at a breakpoint as one instant, and a table whose time repeats cannot be read
+    # at a breakpoint as one instant, and a table whose time repeats cannot be read. The step is held
+    # to 100 ps: with 200 ps, four of nine settling decks (tt, ss and ff, first 6 ns) stopped at the
+    # first fb edge with timestep too small, and with 100 ps none did
     return "\n".join([
         ".include " + str(STDCELLS),
         "vvcc vcc 0 {vcc}",
@@ -150,7 +152,7 @@ def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, 
         "set num_threads=1",
         "set numdgt=12",
         "save v(ref) v(fb) v(vtune) v(vctrl)",
-        f"tran {5e-12 * first_share:.3e} {duration:.6e} 0 200p",
+        f"tran {5e-12 * first_share:.3e} {duration:.6e} 0 100p",
         "wrdata settling.dat v(ref) v(fb) v(vtune) v(vctrl)",
         ".endc",
     ])
