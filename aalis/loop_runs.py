@@ -179,13 +179,14 @@ TRANSISTOR_SAVES = ("v(ref) v(fb) v(xpll.tank_p) v(xpll.tank_n) v(vtune) v(xpll.
 
 # KLU found the whole loop's operating point at tt, ss and ff where the default sparse solver was
 # still stepping gmin after four minutes, and steps the transient about 15% faster. Its operating
-# point still fails now and then for one setting and not another (band 5 at ff failed with the
-# bias cell's nodes free and ran with them seeded; at ss only held ones served), so a run that
-# stops is tried again with the next setting: solver, the bias cell's nodes free, held (.ic,
-# released at the first step) or seeded (.nodeset), and first step as a share of the maximum
-# step. Held at ss, the bias nodes moved under 1 mV in the 6 ns after release (base 0.6466 V
-# throughout, iref_vco within 0.7 mV).
-ATTEMPTS = (("klu", "free", 1.0), ("klu", "held", 1.0), ("klu", "seeded", 1.0), ("klu", "seeded", 0.25),
+# point still fails now and then for one setting and not another, so a run that stops is tried
+# again with the next setting: solver, the bias cell's nodes held (.ic, released at the first
+# step), free or seeded (.nodeset), and first step as a share of the maximum step. Held comes
+# first, because with the bias nodes free the start-up run's operating point failed at ss and ff
+# (2 ps) and at tt (1 ps), a minute or more each, and held it ran in all of them; the settling
+# and start-up decks also ran held at tt, ss and ff in short runs. Held at ss, the bias nodes moved
+# under 1 mV in the 6 ns after release (base 0.6466 V throughout, iref_vco within 0.7 mV).
+ATTEMPTS = (("klu", "held", 1.0), ("klu", "free", 1.0), ("klu", "seeded", 1.0), ("klu", "seeded", 0.25),
             ("sparse", "seeded", 1.0))
 
 

@@ -118,13 +118,14 @@ def start_up(workspace, band, divide, fitted, step, delay):
     ref is silent, so the first fb edge sets dn. When that edge comes before the oscillator has
     settled, the run is made again with a ref edge that meets it at the detector and clears it.
     When the free-running frequency is more than IN_LOCK from N fref, the run is made again once
-    at a vtune corrected on the band's gain."""
+    at a vtune corrected on the band's gain, without the clearing edge, because the counters'
+    power-up moves with vtune. A run made again starts from the attempt that served the run before."""
     goal = divide * FREF
     vtune = fitted.lock_voltage()
-    clears, cleared, corrected = [], None, False
-    for run in range(3):
+    clears, cleared, corrected, attempt = [], None, False, 0
+    for run in range(4):
         name = f"start_up_{run}"
-        attempt = run_whole_loop(workspace, name, vtune, band, divide, clears, START_UP, step)
+        attempt = run_whole_loop(workspace, name, vtune, band, divide, clears, START_UP, step, first=attempt)
         t, columns = workspace.table(f"{name}.dat", stop=START_UP)
         reading = loop_runs.read_start_up(t, columns[1], columns[2] - columns[3], columns[-2], columns[-1],
                                           workspace.vdd, FREQUENCY_SPAN, STEADY, cleared, REPEAT)
@@ -141,7 +142,7 @@ def start_up(workspace, band, divide, fitted, step, delay):
         if corrected:
             break
         vtune -= offset / fitted.gain(vtune)
-        corrected = True
+        clears, cleared, corrected = [], None, True
         if not 0 < vtune < workspace.vdd:
             raise SimulationError(f"N fref needs vtune = {vtune:.2f} V in band {band}, outside the rails")
     raise SimulationError(f"no start-up run within {IN_LOCK / 1e6:.0f} MHz of N fref")
@@ -303,6 +304,8 @@ def main():
                    np.column_stack([settling["edges"], settling["errors"]]), delimiter=",",
                    header="fb_edge_s,phase_error_s", comments="")
 
+    for name, seconds in sorted(workspace.cpu_seconds.items()):
+        print(f"cpu {name}: {seconds:.1f} s")
     for group, seconds in cpu_groups(workspace.cpu_seconds).items():
         emit(f"{group}_cpu_s", seconds)
     emit("wall_s", time.monotonic() - began)

@@ -27,11 +27,16 @@ FITTED = loop_runs.Oscillator(np.array([0.25, 0.6, 0.95]), np.array([3.93e9, 4.0
 
 def start_ups(monkeypatch, readings):
     """Start-up runs that read as the given StartUp values, one a run; the runs' vtune and ref edges."""
-    runs = []
+    class Runs(list):
+        firsts = []
+
+    runs = Runs()
+    firsts = runs.firsts = []
 
     def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0):
         runs.append((vtune, list(rises)))
-        return 2
+        firsts.append(first)
+        return first + 1
 
     monkeypatch.setattr(loop, "run_whole_loop", run_whole_loop)
     monkeypatch.setattr(loop_runs, "read_start_up", lambda *arguments: readings[len(runs) - 1])
@@ -46,7 +51,7 @@ def test_start_up_runs_once_when_in_lock(monkeypatch):
     runs = start_ups(monkeypatch, [settled(-4.5e6)])
     vtune, reading, clears, attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
     assert runs == [(pytest.approx(0.6), [])]
-    assert (vtune, reading.first, clears, attempt) == (pytest.approx(0.6), 6.7e-9, [], 2)
+    assert (vtune, reading.first, clears, attempt) == (pytest.approx(0.6), 6.7e-9, [], 1)
 
 
 @pytest.mark.parametrize("offset", [8e6, -8e6])
@@ -66,16 +71,29 @@ def test_start_up_clears_an_early_fb_edge_at_the_detector(monkeypatch):
     assert reading.first == 11.5e-9
 
 
-def test_start_up_clears_and_corrects_in_three_runs_at_most(monkeypatch):
+def test_start_up_corrects_vtune_without_the_clearing_edge(monkeypatch):
     runs = start_ups(monkeypatch, [loop_runs.StartUp(early=3.5e-9), settled(-7e6), settled(0.0)])
     vtune, _reading, clears, _attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
     assert len(runs) == 3
     assert vtune == pytest.approx(0.635)
-    assert runs[2][1] == clears
+    assert runs[2][1] == clears == []
+    assert runs.firsts == [0, 1, 2]
 
 
-def test_start_up_fails_when_its_repeat_is_still_out_of_lock(monkeypatch):
-    start_ups(monkeypatch, [settled(8e6), settled(-6e6)])
+def test_start_up_clears_again_after_a_correction_in_four_runs_at_most(monkeypatch):
+    readings = [loop_runs.StartUp(early=3.5e-9), settled(-7e6), loop_runs.StartUp(early=5.5e-9), settled(0.0)]
+    runs = start_ups(monkeypatch, readings)
+    _vtune, _reading, clears, _attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    assert [rises for _vtune, rises in runs] == [[], [pytest.approx(3.41e-9)], [], [pytest.approx(5.41e-9)]]
+    assert clears == [pytest.approx(5.41e-9)]
+
+
+@pytest.mark.parametrize("readings", [
+    [settled(8e6), settled(-6e6)],
+    [loop_runs.StartUp(early=3.5e-9), settled(8e6), loop_runs.StartUp(early=5.5e-9), settled(-6e6)],
+])
+def test_start_up_fails_when_its_repeat_is_still_out_of_lock(monkeypatch, readings):
+    start_ups(monkeypatch, readings)
     with pytest.raises(SimulationError):
         loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
 

@@ -5,6 +5,8 @@ import pytest
 from aalis import band_search, loop_runs, measure
 from aalis.spice import SimulationError
 
+NODESET = ".nodeset v(xpll.xbias.base)=0.75"
+
 
 @pytest.mark.parametrize("divide, codes", [(28, (7, 0)), (31, (7, 3)), (32, (7, 4))])
 def test_divider_codes_keep_program_at_seven(divide, codes):
@@ -20,7 +22,7 @@ def test_divider_codes_refuse_a_swallow_count_the_counters_lack(divide):
 
 
 def test_transistor_deck_sets_p_seven_and_s_four_for_32():
-    deck = loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case")
+    deck = loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case", nodeset=NODESET)
     levels = {line.split()[0][len("vset_"):]: float(line.split()[-1])
               for line in deck.splitlines() if line.startswith("vset_")}
     assert [levels[name] for name in ("p2", "p1", "p0")] == [1.2, 1.2, 1.2]
@@ -180,8 +182,8 @@ def test_start_up_fails_without_an_fb_edge_or_with_the_detector_set():
 
 def test_loop_decks_print_time_to_twelve_digits():
     oscillator = loop_runs.Oscillator(np.array([0.25, 0.95]), np.array([3.9e9, 4.1e9]), 32)
-    decks = [loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case"),
-             loop_runs.settling_deck(oscillator, 1.2, 0.6, 2),
+    decks = [loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case", nodeset=NODESET),
+             loop_runs.settling_deck(oscillator, 1.2, 0.6, 2, nodeset=NODESET),
              loop_runs.reference_delay_deck(1.2, 1e-9, 2e-9, 1e-12)]
     for deck in decks:
         assert deck.index("set numdgt=12") < deck.index("wrdata")
@@ -190,8 +192,17 @@ def test_loop_decks_print_time_to_twelve_digits():
 @pytest.mark.parametrize("code, levels", [(1, (0.0, 1.2)), (2, (1.2, 0.0))])
 def test_loop_decks_set_the_pump_code_they_are_given(code, levels):
     oscillator = loop_runs.Oscillator(np.array([0.25, 0.95]), np.array([3.9e9, 4.1e9]), 32)
-    for deck in (loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case", code=code),
-                 loop_runs.settling_deck(oscillator, 1.2, 0.6, 2, code=code)):
+    for deck in (loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case", nodeset=NODESET, code=code),
+                 loop_runs.settling_deck(oscillator, 1.2, 0.6, 2, nodeset=NODESET, code=code)):
         set_levels = {line.split()[0][len("vset_"):]: float(line.split()[-1])
                       for line in deck.splitlines() if line.startswith("vset_")}
         assert (set_levels["icp1"], set_levels["icp0"]) == levels
+
+
+def test_loop_decks_hold_the_bias_cell_first_and_refuse_a_missing_seed():
+    deck = loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case", nodeset=NODESET)
+    assert ".ic v(xpll.xbias.base)=0.75" in deck.splitlines()
+    with pytest.raises(SimulationError):
+        loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case")
+    free = loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case", attempt=1)
+    assert "xbias" not in "".join(line for line in free.splitlines() if line.startswith((".ic", ".nodeset")))
