@@ -18,7 +18,8 @@ FB_EDGE_SPAN = 1.386
 WORKERS = 2
 
 # transistor run and its start-up; at tt a 2 ps step gave the same count and sign as 1 ps, and
-# corrections within 3% once the free-running drift was taken off (doc/failures/loop-cpu-time.md)
+# corrections within 3% once the free-running drift was taken off (failure note on the loop
+# bench's CPU time)
 STEP = 2e-12
 START_UP = 15e-9
 FREQUENCY_SPAN = 2e-9
