@@ -471,7 +471,8 @@ def measure_point(workspace, name, vcc, mos, npn, nodes):
                 lv_voltage=lv, vce=vce)
 
 
-def _points(workspace, jobs, use_blocks, workers):
+def run_points(workspace, jobs, use_blocks=True, workers=WORKERS):
+    """Measured figures of each (band code, vtune) job, one oscillator run a job."""
     text = Path(workspace.netlist).read_text()
     connections = {port: port for port in PORTS}
     connections["vcc"] = "vcc_vco"
@@ -500,7 +501,7 @@ def tuning_table(workspace, codes=range(CODES), voltages=None, use_blocks=True, 
     codes = list(codes)
     voltages = window(workspace.vdd) if voltages is None else np.asarray(voltages, dtype=float)
     jobs = [(code, float(vtune)) for code in codes for vtune in voltages]
-    results = _points(workspace, jobs, use_blocks, workers)
+    results = run_points(workspace, jobs, use_blocks, workers)
     shape = (len(codes), len(voltages))
     pick = {key: np.array([result[key] for result in results]).reshape(shape) for key in results[0]}
     return Tuning(codes=codes, vtune=voltages, **pick)

@@ -46,16 +46,7 @@ class LoopParameters:
 
 def band_frequency(workspace, code, vtune):
     """One oscillator run as the oscillator bench makes it, its frequency in Hz."""
-    name = f"vco_band{code}_{vtune * 1000:04.0f}mv"
-    nodeset = oscillator.bias_nodeset(workspace)
-
-    def decks(attempt):
-        if attempt >= len(oscillator.ATTEMPTS):
-            return None
-        return oscillator.point_body(workspace, name, code, vtune, True, (), nodeset if attempt else "", attempt)
-
-    workspace.run_retrying(name, decks, oscillator.RETRY_ON)
-    return oscillator.measure_point(workspace, name, workspace.vcc, [], [], [])["frequency"]
+    return oscillator.run_points(workspace, [(code, vtune)], workers=1)[0]["frequency"]
 
 
 def chosen_band(workspace, divide):
