@@ -1,15 +1,19 @@
 .subckt cml_to_cmos vcc vdd vss in_p in_n out
 
-* level shift
-* vcc less one vbe holds near 1.6 v at every corner, so a divider of it sets the amplifier's common mode
-xqfp vcc in_p shift_p vss npn13G2 Nx=1 $ follower, about 0.1 ma into the divider
-xqfn vcc in_n shift_n vss npn13G2 Nx=1 $ follower
-xrtp shift_p gate_p vss rppd w=0.5u l=12u $ 6.4 kohm upper leg
-xrbp gate_p vss vss rppd w=0.5u l=18u $ 9.5 kohm lower leg, 0.93 v at tt
-xrtn shift_n gate_n vss rppd w=0.5u l=12u $ 6.4 kohm upper leg
-xrbn gate_n vss vss rppd w=0.5u l=18u $ 9.5 kohm lower leg
-xctp shift_p gate_p cap_cmim w=4u l=4u $ 24 ff across the upper leg passes the whole swing
-xctn shift_n gate_n cap_cmim w=4u l=4u $ 24 ff across the upper leg
+* input followers
+xqfp vcc in_p shift_p vss npn13G2 Nx=1 $ keeps the coupling load off the prescaler's latch
+xqfn vcc in_n shift_n vss npn13G2 Nx=1 $ as xqfp
+xrfp shift_p vss vss rppd w=0.5u l=16u b=1 $ 16 kohm, about 0.1 ma
+xrfn shift_n vss vss rppd w=0.5u l=16u b=1 $ 16 kohm
+
+* ac coupling
+* the pair's common mode is a fraction of vdd, so its headroom and its loads follow the one supply
+xccp shift_p gate_p cap_cmim w=5.8u l=5.8u $ 50 ff, 0.9 of the swing reaches the gate
+xccn shift_n gate_n cap_cmim w=5.8u l=5.8u $ 50 ff
+xrgp gate_p level vss rppd w=0.5u l=10u b=3 $ 20 kohm, 1 ns against 50 ff
+xrgn gate_n level vss rppd w=0.5u l=10u b=3 $ 20 kohm
+xrlt vdd level vss rppd w=0.5u l=17.5u b=3 $ 35 kohm
+xrlb level vss vss rppd w=0.5u l=16.2u b=7 $ 65 kohm, level at 0.65 vdd
 
 * tail bias
 xrbias vdd nbias vss rppd w=0.5u l=26u $ 13.6 kohm, 50 ua from vdd less one vgs

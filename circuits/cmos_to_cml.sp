@@ -8,10 +8,10 @@ xqbias nbias nbias ebias vss npn13G2 Nx=1 $ reference device, as the cml blocks 
 xrbias ebias vss vss rppd w=1u l=7.5u $ 2 kohm
 
 * cascode bias
-* the cascodes see up to 2.1 v collector to emitter, so a follower and a capacitor hold their bases
-xqfol vcc tap cascode vss npn13G2 Nx=1 $ tap less one vbe, near 1.4 v
-xqsink cascode nbias esink vss npn13G2 Nx=2 $ 100 ua keeps the follower's output at 260 ohm
-xrsink esink vss vss rppd w=2u l=7.5u $ 2 kohm / 2
+* two vbe above vss, so an off switch's drain sits one small vbe below them whatever vcc does
+xrstack vcc cascode vss rppd w=0.5u l=15.6u $ 8 kohm, 70 to 180 ua over the corners
+xqstack1 cascode cascode stack vss npn13G2 Nx=1 $ diode
+xqstack2 stack stack vss vss npn13G2 Nx=1 $ diode, about 0.5 kohm for the two
 xcbypass cascode vss cap_cmim w=8u l=8u $ 96 ff
 
 * input inverter
@@ -23,9 +23,12 @@ xqtail tail nbias etail vss npn13G2 Nx=6 $ 280 ua, six reference units
 xrtail etail vss vss rppd w=6u l=7.5u $ 2 kohm / 6
 xmsp drain_p in tail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide, so the tail keeps 0.3 v across it
 xmsn drain_n in_b tail vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xmsp
+* the bleed keeps an off cascode conducting, so its switch's drain cannot float up to the cascode bias
+xrbleedp drain_p vss vss rppd w=0.5u l=30u b=3 $ 60 kohm, 10 to 20 ua
+xrbleedn drain_n vss vss rppd w=0.5u l=30u b=3 $ 60 kohm
 
 * cascodes and loads
-* the cascodes keep the switches' drains under 1.2 v
+* vce reaches about 2 v at high vcc, with the base held at about 0.5 kohm by the diode stack
 xqcp out_n cascode drain_p vss npn13G2 Nx=1 $ in high pulls out_n down
 xqcn out_p cascode drain_n vss npn13G2 Nx=1 $ as xqcp
 xrlp vcc out_p vss rppd w=1u l=3.2u $ 900 ohm, about 0.3 v swing
