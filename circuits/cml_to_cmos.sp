@@ -10,10 +10,14 @@ xrfn shift_n vss vss rppd w=0.5u l=16u b=1 $ 16 kohm
 * the pair's common mode is a fraction of vdd, so its headroom and its loads follow the one supply
 xccp shift_p gate_p cap_cmim w=5.8u l=5.8u $ 50 ff, 0.9 of the swing reaches the gate
 xccn shift_n gate_n cap_cmim w=5.8u l=5.8u $ 50 ff
-xrgp gate_p level vss rppd w=0.5u l=10u b=3 $ 20 kohm, 1 ns against 50 ff
-xrgn gate_n level vss rppd w=0.5u l=10u b=3 $ 20 kohm
-xrlt vdd level vss rppd w=0.5u l=17.5u b=3 $ 35 kohm
-xrlb level vss vss rppd w=0.5u l=16.2u b=7 $ 65 kohm, level at 0.65 vdd
+
+* gate bias
+* gate_n sits 20 mv above gate_p, so out rests low while the prescaler is still
+xrgp gate_p level_p vss rppd w=0.5u l=10u b=3 $ 20 kohm, 1 ns against 50 ff
+xrgn gate_n level_n vss rppd w=0.5u l=10u b=3 $ 20 kohm
+xrlt vdd level_n vss rppd w=0.5u l=17u b=3 $ 34 kohm
+xrlm level_n level_p vss rppd w=0.5u l=3.2u $ 1.7 kohm
+xrlb level_p vss vss rppd w=0.5u l=16u b=7 $ 64 kohm, level at 0.65 vdd
 
 * tail bias
 xrbias vdd nbias vss rppd w=0.5u l=26u $ 13.6 kohm, 50 ua from vdd less one vgs
