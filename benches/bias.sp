@@ -99,6 +99,7 @@ foreach case 1 2 3 4 5 6 7
     alter @venable[pwl] = [ 0 0 1u 0 1.1u $supply_dd ]
     tran 2n 8u 0 2n
   end
+  write bias_case{$case}.raw
 
   * reference moment, the later supply within 1% or the enable edge
   let last = length(time) - 1

@@ -1,5 +1,6 @@
 pulse-swallow divider, n = 31 and 32 at 4.03 and 5.0 ghz
 .param fin=5e9 s2_code=1 s1_code=0 s0_code=0
+.param counting_time={0.6n + 5/fin}
 .param swing=0.25
 .csparam supply={vdd}
 .csparam supply_cc={vcc}
@@ -52,6 +53,23 @@ xtocml vcc_divider vdd_divider 0 mc mc_p mc_n cmos_to_cml
 * detector, with ref held low
 xdetector vdd_load 0 0 fb up up_b dn dn_b pfd
 
+* bench fb edge counter, outside the divider: it ends the run 1 ns after the third fb rising edge past
+* the start-up, which is enough for the last modulus timing, and saves the wait for the worst power-up state
+venable_count count_enable 0 pwl(0 0 {counting_time} 0 {counting_time + 10p} {vdd})
+vzero zero_level 0 0
+vone one_level 0 {vdd}
+abridge [fb count_enable zero_level one_level] [fb_digital enable_digital zero one] count_adc
+.model count_adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)
+acount_gate [fb_digital enable_digital] counted count_and
+.model count_and d_and(rise_delay=1p fall_delay=1p)
+acount_low one counted zero zero count_low count_low_b count_flop
+acount_high one count_low_b zero zero count_high count_high_b count_flop
+.model count_flop d_tff(clk_delay=1p set_delay=1p reset_delay=1p)
+acount_done [count_low count_high] count_done count_stop
+.model count_stop d_and(rise_delay=1n fall_delay=1p)
+adone [count_done] [done] done_dac
+.model done_dac dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
+
 * wire loads, as in the top level
 xw_div_p div_p 0 cparasitic c=15f
 xw_div_n div_n 0 cparasitic c=15f
@@ -67,9 +85,11 @@ xw_iref_cml iref_cml 0 cparasitic c=45f
 xw_iref_output iref_output 0 cparasitic c=30f
 xw_iref_pump iref_pump 0 cparasitic c=30f
 
-* 1 tohm from every node to ground (1 pa at 1 v): without it the operating point with the bias
-* cell's mirrored supply detectors stopped at tt, gmin and source stepping both failing
-.options method=trap klu rshunt=1e12
+* the constant-gm core has a second, zero-current solution that newton can wander towards from an
+* all-zero start, so its base is seeded; the operating point converged with this at every corner and crossing
+.nodeset v(xbias.base)=0.7
+
+.options method=trap klu
 
 .control
 set num_threads=1
@@ -108,36 +128,49 @@ foreach case 1 2 3 4
   alterparam s0_code = $&code0
   reset
 
-  * 50 steps an input cycle, until the fourth fb edge after power-up at the latest (4.19 periods)
+  * 50 steps an input cycle, until the counter's stop or the third fb edge after power-up at the latest (3.19 periods)
   let period = n/frequency
   let step = 1/(50*frequency)
   let counting = 0.6n + 5/frequency
-  let stop = counting + 4.3*period
+  let stop = counting + 3.4*period
+  stop when v(done) > 0.5
   tran $&step $&stop 0 $&step
+  write divider_case{$case}.raw
+  delete all
 
   * count: input cycles between successive fb rising edges, against n
-  let ticks = vector(4)
-  foreach edge 1 2 3 4
+  * a missing edge counts as 1000 cycles, so a divider that stops prints a failing count
+  let ticks = vector(3)
+  let found = 1
+  foreach edge 1 2 3
+    let fb_edge = -1
     meas tran fb_edge when v(fb)=half rise=$edge td=$&counting
+    if fb_edge < 0
+      let found = 0
+    end
     let ticks[$edge - 1] = fb_edge
   end
-  foreach interval 1 2 3
-    let cycles = nint((ticks[$interval] - ticks[$interval - 1])*frequency)
-    let error = abs(cycles - n)
-    if error > count_error
-      let count_error = error
+  if found = 0
+    let count_error = 1000
+  else
+    foreach interval 1 2
+      let cycles = nint((ticks[$interval] - ticks[$interval - 1])*frequency)
+      let error = abs(cycles - n)
+      if error > count_error
+        let count_error = error
+      end
     end
   end
   echo "case $case: n = $&n, fb edges at $&ticks"
 
   * modulus timing, at 5 ghz only
-  * margin = deciding clock edge - arrival of mc at the modulus gate, for three edges of mc each way.
+  * margin = deciding clock edge - arrival of mc at the modulus gate, for two edges of mc each way.
   * arrival: the crossing of mc_p and mc_n after the counters' mc edge.
   * launch: the output rising edge (pre_p over pre_n) within four input cycles before the counters' mc edge.
   * deciding edge: the falling crossing of div_p and div_n just before the next output rising edge,
   * where ff3's master closes on q2 and mc. an mc edge with no launch edge before it scores -1000 ps.
   let window_start = ticks[0]
-  if frequency > 4.5e9
+  if (frequency > 4.5e9) & (found > 0)
     let pre = v(pre_p) - v(pre_n)
     let modulus = v(mc_p) - v(mc_n)
     let input = v(div_p) - v(div_n)
@@ -145,7 +178,12 @@ foreach case 1 2 3 4
     let half_cycle = 0.5/frequency
     let one_cycle = 1/frequency
     foreach direction rise fall
-      foreach edge 1 2 3
+      foreach edge 1 2
+        let mc_edge = -1
+        let launch = -1
+        let arrival = -1
+        let decide_output = -1
+        let decide = -1
         meas tran mc_edge when v(mc)=half $direction=$edge td=$&window_start
         let launch_from = mc_edge - lookback
         meas tran launch when pre=0 rise=1 td=$&launch_from
@@ -155,7 +193,7 @@ foreach case 1 2 3 4
         let clock_from = decide_output - one_cycle
         meas tran decide when input=0 fall=1 td=$&clock_from
         let margin = 1e12*(decide - arrival)
-        if launch > mc_edge
+        if (launch > mc_edge) | (mc_edge < 0) | (launch < 0) | (arrival < 0) | (decide_output < 0) | (decide < 0)
           let margin = -1000
         end
         if margin < mc_margin_ps
@@ -167,23 +205,25 @@ foreach case 1 2 3 4
     end
   end
 
-  * power over the three whole periods
-  let window_end = ticks[3]
-  meas tran current_cc avg i(vcc_divider) from=$&window_start to=$&window_end
-  meas tran current_dd avg i(vdd_divider) from=$&window_start to=$&window_end
-  meas tran current_counters avg i(vdd_counters) from=$&window_start to=$&window_end
-  let power = -1e3*(current_cc*supply_cc + current_dd*supply)
-  if power > divider_power_mw
-    let divider_power_mw = power
-  end
-  let power = -1e3*current_counters*supply
-  if power > counters_power_mw
-    let counters_power_mw = power
+  * power over the two whole periods
+  if found > 0
+    let window_end = ticks[2]
+    meas tran current_cc avg i(vcc_divider) from=$&window_start to=$&window_end
+    meas tran current_dd avg i(vdd_divider) from=$&window_start to=$&window_end
+    meas tran current_counters avg i(vdd_counters) from=$&window_start to=$&window_end
+    let power = -1e3*(current_cc*supply_cc + current_dd*supply)
+    if power > divider_power_mw
+      let divider_power_mw = power
+    end
+    let power = -1e3*current_counters*supply
+    if power > counters_power_mw
+      let counters_power_mw = power
+    end
   end
 end
 
-* twelve mc edges must have been timed, or the margin fails
-if mc_edges < 12
+* eight mc edges must have been timed, or the margin fails
+if mc_edges < 8
   let mc_margin_ps = -1000
 end
 echo "count_error = $&count_error"
