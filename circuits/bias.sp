@@ -5,7 +5,7 @@ xq1 base base vss vss npn13G2 Nx=1 $ unit emitter at 20 ua, vbe 0.75 v
 xq4 stack stack base vss npn13G2 Nx=1 $ second vbe for the ctat follower's base
 xq2 ptat_collector base ptat_emitter vss npn13G2 Nx=8 $ eight emitters, 55 mv delta vbe at equal current
 xrptat ptat_emitter vss vss rppd w=1u l=10.4u $ 2.75 kohm, 55 mv / 20 ua
-xq2c ptat_diode tap60 ptat_collector vss npn13G2 Nx=1 $ holds q2 at vcb near 0 and q2c under 1.7 v
+xq2c ptat_diode tap60 ptat_collector vss npn13G2 Nx=1 $ holds q2 at vcb near 0
 xmpa ptat_mid ptat_diode vcc vcc sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 20 ua, two 5 um units of 10 ua, vsg 0.66 v
 xmca ptat_diode tap50 ptat_mid ptat_mid sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ output cascode density, so mpa sees the outputs' vsd
 xmpb stack_top ptat_diode vcc vcc sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 1:1 copy into the diode stack
@@ -16,7 +16,7 @@ xcstack stack vss cap_cmim w=12u l=12u $ 0.2 pf, without it a slow ramp fails wi
 * ctat current
 xq5 ctat_collector stack ctat_emitter vss npn13G2 Nx=1 $ follower, emitter one vbe above vss
 xrctat ctat_emitter vss vss rppd w=1u l=23u b=5 $ 37 kohm, 0.75 v / 20 ua
-xq5c ctat_diode tap75 ctat_collector vss npn13G2 Nx=1 $ keeps q5 out of saturation and under 1.7 v
+xq5c ctat_diode tap75 ctat_collector vss npn13G2 Nx=1 $ keeps q5 out of saturation
 xmpc ctat_mid ctat_diode vcc vcc sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 20 ua, same unit as the ptat side
 xmcc ctat_diode tap50 ctat_mid ctat_mid sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ output cascode density, as mca
 
@@ -55,7 +55,7 @@ xcdiv3 tap50 tap25 cap_cmim w=16.3u l=16.3u $ 0.4 pf
 xcdiv4 tap25 vss cap_cmim w=16.3u l=16.3u $ 0.4 pf
 
 * lower cascode bias
-xrcascode0 vcc cascode_collector vss rppd w=0.5u l=28.7u b=1 $ 30 kohm, keeps the follower's vce under 1.7 v
+xrcascode0 vcc cascode_collector vss rppd w=0.5u l=22.5u b=3 $ 45 kohm, keeps the follower's vce under 1.6 v
 xqcascode cascode_collector tap60 cascode vss npn13G2 Nx=1 $ tap60 less one vbe, 0.79 v at every corner
 xrcascode1 cascode vss vss rppd w=0.5u l=21.6u b=6 $ 79 kohm, 10 ua
 xccascode cascode vss cap_cmim w=18.3u l=18.3u $ 0.5 pf against the output cascodes' gate kicks
