@@ -69,7 +69,7 @@ def test_loop_for_between_segments():
     loop = parameters((STEEP, MILD)).loop_for(0, 0.6, 32)
     assert loop.kvco == pytest.approx((180e6 + 342e6) / 2)
     assert loop.icp == pytest.approx(300e-6)
-    assert loop.filter.c3 == pytest.approx(1.0e-12)
+    assert loop.filter.c3 == pytest.approx(1.0e-12, rel=1e-6, abs=0)
     assert parameters((STEEP, MILD)).loop_for(1, 0.25, 31).kvco == pytest.approx(200e6)
 
 
@@ -201,4 +201,4 @@ def test_startup_deck_ramps_supplies_and_enables_later():
 
 def test_total_capacitance_of_the_filter():
     measured = parameters((STEEP, MILD))
-    assert measured.total_capacitance() == pytest.approx(C1 + C2 + 1.0e-12, rel=1e-6)
+    assert measured.total_capacitance() == pytest.approx(C1 + C2 + 1.0e-12, rel=1e-6, abs=0)

@@ -145,7 +145,9 @@ def test_transistor_run_reads_a_right_correction_count_and_power(monkeypatch):
     figures = transistor_figures(monkeypatch, 2.5e6, +1)
     assert figures["count_error"] == 0
     assert figures["correction"] == 1
-    assert figures["charge"] == pytest.approx(50e-15, rel=0.02)
+    # the charge is read from 2 ns before the first fb edge, 190 ps after the ramp on C1's node starts
+    ramp = 10 / loop.FREF
+    assert figures["charge"] == pytest.approx(50e-15 * (ramp - 2e-9 + 190e-12) / ramp, rel=1e-3, abs=0)
     assert figures["first"] == pytest.approx(100e-12, abs=2e-12)
     assert figures["power"] == pytest.approx(10e-3 * 2.5 + 1.5e-3 * 1.2, rel=1e-3)
 
@@ -206,7 +208,7 @@ def test_settling_run_fails_a_table_that_ends_before_its_stop_time(monkeypatch, 
 
 
 def test_total_capacitance_is_read_at_the_lowest_frequency():
-    assert loop.LoopParameters(1.2, 150e-6, Impedance()).total_capacitance() == pytest.approx(47e-12)
+    assert loop.LoopParameters(1.2, 150e-6, Impedance()).total_capacitance() == pytest.approx(47e-12, rel=1e-6, abs=0)
 
 
 def test_cpu_groups_keep_retried_attempts_with_their_run():

@@ -39,8 +39,8 @@ def test_tank_counts_count_cycles_between_fb_edges():
 def test_net_charge_takes_sign_and_size_from_the_zero_node():
     t = np.linspace(0, 10e-9, 101)
     zero = 0.6 + 1e-3 * (t > 5e-9)
-    assert loop_runs.net_charge(t, zero, 1e-9, 9e-9, 50e-12) == pytest.approx(50e-15)
-    assert loop_runs.net_charge(t, zero[::-1], 1e-9, 9e-9, 50e-12) == pytest.approx(-50e-15)
+    assert loop_runs.net_charge(t, zero, 1e-9, 9e-9, 50e-12) == pytest.approx(50e-15, rel=1e-6, abs=0)
+    assert loop_runs.net_charge(t, zero[::-1], 1e-9, 9e-9, 50e-12) == pytest.approx(-50e-15, rel=1e-6, abs=0)
     with pytest.raises(measure.MeasurementError):
         loop_runs.net_charge(t, zero, 9e-9, 1e-9, 50e-12)
 

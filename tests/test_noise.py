@@ -285,7 +285,7 @@ def test_device_spectra_of_a_noise_raw_file():
     frequency, totals = noise.device_spectra(plot)
     assert frequency == pytest.approx([1e3, 1e6])
     assert sorted(totals) == ["q.xvco.xq1.qnpn13g2_ic", "r.xcoil.r1"]
-    assert totals["r.xcoil.r1"] == pytest.approx([3e-11, 3e-11])
+    assert totals["r.xcoil.r1"] == pytest.approx([3e-11, 3e-11], rel=1e-6, abs=0)
     assert noise.device_name("q.xvco.xq1.qnpn13g2_ic") == "xvco.xq1"
 
 

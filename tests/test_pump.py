@@ -26,16 +26,16 @@ def run(skew, charge):
 
 def test_charge_of_a_constant_current():
     t = np.linspace(0, 10e-9, 1001)
-    assert pump.charge_over(t, np.full(t.size, 2e-6), 1e-9, 2e-9) == pytest.approx(2e-15, rel=1e-9)
+    assert pump.charge_over(t, np.full(t.size, 2e-6), 1e-9, 2e-9) == pytest.approx(2e-15, rel=1e-9, abs=0)
 
 
 def test_charge_keeps_the_sign_and_interpolates_the_ends():
     t, v = square(2e-9, 300e-12)
     current = -200e-6 * v
     charge = pump.charge_over(t, current, 1.0005e-9, 5.0005e-9)
-    assert charge == pytest.approx(-200e-6 * 300e-12, rel=1e-3)
+    assert charge == pytest.approx(-200e-6 * 300e-12, rel=1e-3, abs=0)
     half = pump.charge_over(t, np.full(t.size, 1e-6), 1.0005e-9, 1.5005e-9)
-    assert half == pytest.approx(0.5e-15, rel=1e-9)
+    assert half == pytest.approx(0.5e-15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("t, current, start, stop", [
@@ -86,7 +86,7 @@ def test_charge_run_from_waveforms():
     columns = [current, up_b, vdd * dn, 0 * t, 0 * t, np.full(t.size, -300e-6), np.full(t.size, 100e-6),
                np.full(t.size, 0.6), np.full(t.size, 0.6)]
     result = pump.read_charge_run((t, columns), fixture, 10e-12)
-    assert result.charge == pytest.approx(200e-6 * 10e-12, rel=0.02)
+    assert result.charge == pytest.approx(200e-6 * 10e-12, rel=0.02, abs=0)
     assert result.up_width == pytest.approx(210e-12, abs=1e-12)
     assert result.dn_width == pytest.approx(200e-12, abs=1e-12)
     assert result.power == pytest.approx(300e-6 * vdd, rel=1e-6)
@@ -192,7 +192,7 @@ def test_first_slope_refuses_garbled_currents(currents):
 @pytest.mark.parametrize("skews", [(-12e-12, 5e-12), (5e-12, -12e-12)])
 def test_static_phase_error_takes_the_larger_magnitude(skews):
     searches = [pump.Search(0.25, skew, []) for skew in skews]
-    assert pump.static_phase_error(searches) == pytest.approx(12e-12)
+    assert pump.static_phase_error(searches) == pytest.approx(12e-12, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("skews", [(), (np.nan, 1e-12)])
@@ -301,7 +301,7 @@ def test_fixture_window_and_codes():
 def test_positive_skew_makes_fb_late():
     deck = pump.charge_deck(pump.Fixture(vdd=1.2, vcc=2.5), 0.25, 30e-12, "out.txt")
     delays = dict(re.findall(r"^vsrc_(ref|fb) \S+ 0 pulse\(0 \S+ (\S+) ", deck, re.M))
-    assert float(delays["fb"]) - float(delays["ref"]) == pytest.approx(30e-12)
+    assert float(delays["fb"]) - float(delays["ref"]) == pytest.approx(30e-12, rel=1e-6, abs=0)
     assert ".ic v(vctrl)=0.2500" in deck
 
 

@@ -48,7 +48,7 @@ def nodes(first_out, second_out, first_tail=steady(0.3), second_tail=steady(0.3)
 
 
 def test_numbers_and_stop_time():
-    assert seconds("6.25p") == pytest.approx(6.25e-12)
+    assert seconds("6.25p") == pytest.approx(6.25e-12, rel=1e-6, abs=0)
     assert seconds("203u") == pytest.approx(203e-6)
     assert seconds("1meg") == pytest.approx(1e6)
     assert stop_time(DECK) == pytest.approx(2e-9)
