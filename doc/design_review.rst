@@ -24,7 +24,7 @@ Plan review
      - A loop railed 5 MHz short slips one cycle in 800, so equal 64-cycle windows read locked at the wrong frequency.
      - serious
      - The fb-minus-ref count accumulates from hold release, and tune_monitor's window comparators block lock and start a band step.
-     - Row tune_monitor (monitor bench, every corner, five mismatch samples). The logic bench case with the loop railed is pending.
+     - Row tune_monitor (monitor bench, every corner, five mismatch samples), and the logic bench's cases out_of_reach_below and out_of_reach_above, where the loop rails.
    * - 3
      - Kvco of 180 MHz/V needs a varactor pair that loads vtune with 0.6 to 1.2 pF, not 0.5 pF, and with R3 = 10 kOhm the phase margin falls to 49 to 54 degrees.
      - serious
@@ -34,7 +34,7 @@ Plan review
      - A fixed 2 us wait from reset with a 100 us vcc ramp counts a dead prescaler, sets cal_fail and never retries.
      - moderate
      - bias_ok gates the sequencer, and a failed search is repeated once.
-     - Bias bench (100 us ramps, enable after the supplies, bias_ok checked). The logic bench's vcc-late case is pending.
+     - Bias bench (100 us ramps, enable after the supplies, bias_ok checked), and the logic bench's case vcc_late.
    * - 5
      - At 100 uA the loop crosses at 0.75 to 1.35 MHz and at 250 uA up to 3.13 MHz.
      - moderate
@@ -44,12 +44,12 @@ Plan review
      - With the count gated in the fb domain, a stalled prescaler keeps its last Gray value and locked stays high.
      - moderate
      - A free-running Gray counter in the fb domain, differenced in the ref domain.
-     - Logic bench cases with fb stopped and at 161 MHz, pending.
+     - Logic bench cases fb_stopped and fb_161mhz.
    * - 7
      - In lock the Gray count changes within 40 ps of the ref edge that samples it.
      - moderate
      - Sample on the falling edge of ref, 4 ns clear of fb.
-     - Flow timing and the logic bench, pending.
+     - The logic bench (every cold-start case locks with fb edges within 40 ps of ref's rising edge). The flow's timing of that path is pending.
    * - 8
      - A 5 ps trapezoidal step drifts fb by 105 ps over ten cycles, more than the 65 ps correction it judges.
      - moderate
@@ -59,7 +59,7 @@ Plan review
      - Writing n = 33 while locked dropped clk_valid for 13 us and changed nothing.
      - minor
      - Only an accepted write that changes n or band restarts the sequence.
-     - Logic bench case, pending.
+     - Logic bench case refused_write, and the logic fault, which makes a refused write restart the sequence.
    * - 10
      - f_max was judged inside the window, but acquisition drives vtune up to the rails.
      - minor
@@ -102,12 +102,12 @@ Second review of the plan
      - At a slow corner where only the fastest band reaches 4.03 GHz, the binary search ends on code 0 without counting it, and the fourth step counts code 1 again.
      - serious
      - A search that ends on code 0 counts code 0 in its fourth step, and one that ends on code 7 skips it.
-     - tests/test_band_search.py end-band cases, and row band_search. The logic bench's end-band cases are pending.
+     - tests/test_band_search.py end-band cases, row band_search, and the logic bench's cases end_band_fast and end_band_slow.
    * - 16
      - At tt with N = 31 the search keeps the second-slowest band 57 MHz above the target, the loop rails low, and a step toward the middle selects a faster band.
      - serious
      - tune_low selects the next slower band and tune_high the next faster one, at any code.
-     - tests/test_band_search.py retry cases in both halves of the bank. The logic bench's cases are pending.
+     - tests/test_band_search.py retry cases in both halves of the bank, and the logic bench's cases retry_fast_half and retry_slow_half.
    * - 17
      - CI judges count_error and mc_margin_ps on the schematic prescaler only, so a layout that swaps a modulus connection or uses up the modulus margin would be released.
      - moderate
@@ -142,7 +142,7 @@ The change under review fixed the band search's end codes, the retry direction, 
      - A single lv PMOS output on vcc would see 1.45 V (iref_cml) to 2.2 V (iref_pump) from source to drain.
      - moderate
      - Every bias output is a cascoded pair of lv PMOS, each in its own n-well, with its cascode gate from a tap of vcc.
-     - circuits/bias.sp, where every stack from vcc has three lv devices. No bench yet prints the largest voltage across each lv device of the bias cell; that check stands in signoff/pending (lv_overstress).
+     - circuits/bias.sp, where every stack from vcc has three lv devices, and row lv_max_bias (bias bench, largest lv voltage over its supply ramps).
    * - 21
      - The shared 300 uA iref_cml gives the prescaler 300 uA in a bench without the dividers, so the divider bench would judge a prescaler three times faster.
      - moderate
@@ -172,7 +172,7 @@ The change under review fixed the band search's end codes, the retry direction, 
      - After lock a 100 K warm-up drives vtune out of the window, and both the loss-of-lock restart and the retry rule act on it.
      - minor
      - vtune leaving the window is handled by the retry alone and sets lost_lock, a full restart follows only a count difference of 2 or more, and no retry is made while the band override is set.
-     - Controller description and logic bench, pending.
+     - doc/controller.rst, and the logic bench's cases window_loss_while_locked and band_override.
    * - 27
      - The settling run's wording left out the 1/N of the behavioural divider, the state of the vco instance and the divider fit.
      - minor
