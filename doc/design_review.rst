@@ -49,7 +49,7 @@ Plan review
      - In lock the Gray count changes within 40 ps of the ref edge that samples it.
      - moderate
      - Sample on the falling edge of ref, 4 ns clear of fb.
-     - The logic bench (every cold-start case locks with fb edges within 40 ps of ref's rising edge). The flow's timing of that path is pending.
+     - The logic bench's cold-start cases, whose plant places fb edges at ref's rising edges in lock, and the falling-edge sampler of rtl/fb_sampler.sv. The flow's timing of the half-cycle path is pending.
    * - 8
      - A 5 ps trapezoidal step drifts fb by 105 ps over ten cycles, more than the 65 ps correction it judges.
      - moderate
