@@ -10,9 +10,10 @@ vcc_bias vcc_bias 0 {vcc}
 vcc_divider vcc_divider 0 {vcc}
 vdd_bias vdd_bias 0 {vdd}
 vdd_divider vdd_divider 0 {vdd}
-* the counters power up after the operating point, because their tspc registers have no dc state
+* the counters and the detector power up after the operating point, because their tspc registers
+* have no dc state
 vdd_counters vdd_counters 0 pwl(0 0 0.1n 0 0.6n {vdd})
-vdd_load vdd_load 0 {vdd}
+vdd_load vdd_load 0 pwl(0 0 0.1n 0 0.6n {vdd})
 
 * bias cell, enabled, with every reference it feeds
 xrenable vdd_bias enable 0 rppd w=1u l=3.5u

@@ -82,6 +82,45 @@ def read_table(path, stop):
     return time, waves
 
 
+def read_raw(path):
+    """Time and {node: waveform} of an ngspice binary raw file holding one real analysis.
+
+    Node names are in lower case and without v( ); branch currents and inner model nodes are kept
+    under their own names."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not an ngspice binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {}
+    for line in header:
+        key, _, value = line.partition(":")
+        fields.setdefault(key.strip(), value.strip())
+    if fields.get("Flags") != "real":
+        raise SimulationError(f"{path} holds {fields.get('Flags')!r} data, not one real analysis")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = header.index("Variables:") + 1
+        names = [header[start + index].split()[1].lower() for index in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise SimulationError(f"{path} has a garbled header") from None
+    body = data[marker + len(b"Binary:\n"):]
+    if points < 2 or len(body) != 8 * count * points:
+        raise SimulationError(f"{path} holds {len(body)} bytes, not {points} points of {count} variables")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if names[0] != "time" or np.any(np.diff(values[:, 0]) < 0):
+        raise SimulationError(f"{path} has no rising time axis")
+    waves = {}
+    for index, name in enumerate(names[1:], start=1):
+        match = re.fullmatch(r"v\((.*)\)", name)
+        waves[match.group(1) if match else name] = values[:, index]
+    return values[:, 0], waves
+
+
 def npn_vce(time, waves, npn):
     """Largest collector-emitter voltage of each npn, largest first."""
     zero = np.zeros(time.size)
@@ -95,30 +134,52 @@ def npn_vce(time, waves, npn):
     return sorted(peaks, reverse=True)
 
 
-def figures(table, netlist, deck, blocks):
+def figures(tables, netlist, deck, blocks):
     """lv_max_v over the lv devices of blocks and npn_vce_max_v over their npn devices, each where there are any.
 
-    Also returns the device that sets lv_max_v and every npn above its rating."""
+    tables are wrdata text tables of one transient, each checked to the deck's stop time, or ngspice
+    binary raw files of several. Also returns the device that sets lv_max_v and every npn above its
+    rating."""
     mos, npn = devices(netlist, deck, blocks)
-    time, waves = read_table(table, stop_time(deck))
+    if not mos and not npn:
+        raise SimulationError(f"{', '.join(blocks)} hold no lv or npn device")
+    lv, lv_where, peaks = -np.inf, "", []
+    for table in tables:
+        if Path(table).suffix == ".raw":
+            time, waves = read_raw(table)
+        else:
+            time, waves = read_table(table, stop_time(deck))
+        if mos:
+            value, where, _ = over_limit(time, waves, mos, time[0], time[-1])
+            if value > lv:
+                lv, lv_where = value, f"{where} in {Path(table).name}"
+        if npn:
+            peaks += [(vce, f"{device} in {Path(table).name}") for vce, device in npn_vce(time, waves, npn)]
     result, notes = {}, []
     if mos:
-        lv, where, _ = over_limit(time, waves, mos, time[0], time[-1])
         result["lv_max_v"] = lv
-        notes.append(f"largest lv voltage {lv:.3f} V at {where}")
+        notes.append(f"largest lv voltage {lv:.3f} V at {lv_where}")
     if npn:
-        peaks = npn_vce(time, waves, npn)
+        peaks.sort(reverse=True)
         result["npn_vce_max_v"] = peaks[0][0]
         notes += [f"npn above {NPN_RATING} V: {device} at {vce:.3f} V" for vce, device in peaks if vce > NPN_RATING]
-    if not result:
-        raise SimulationError(f"{', '.join(blocks)} hold no lv or npn device")
     return result, notes
+
+
+def tables(directory, pattern, count):
+    """The run's tables that match pattern, which must number count."""
+    found = sorted(Path(directory).glob(pattern))
+    if len(found) != count:
+        raise SimulationError(f"{len(found)} tables match {pattern} in {directory}, {count} expected")
+    return found
 
 
 def main():
     parser = argparse.ArgumentParser(description="largest lv device voltage and npn vce of a deck bench's blocks")
     parser.add_argument("deck")
     parser.add_argument("blocks", nargs="+")
+    parser.add_argument("--tables", default=TABLE, help="the run's tables, a glob pattern")
+    parser.add_argument("--count", type=int, default=1, help="how many tables the pattern must match")
     arguments = parser.parse_args()
     try:
         directory = Path(os.environ["SIGNOFF_DIR"])
@@ -128,7 +189,8 @@ def main():
     try:
         netlist = netlist_path.read_text()
         deck = Path(arguments.deck).read_text()
-        result, notes = figures(directory / TABLE, netlist, deck, arguments.blocks)
+        found = tables(directory, arguments.tables, arguments.count)
+        result, notes = figures(found, netlist, deck, arguments.blocks)
         for note in notes:
             print(note, file=sys.stderr)
         for name, value in result.items():

@@ -69,7 +69,7 @@ def test_devices_named_as_the_deck_names_them():
 def test_known_stress(tmp_path):
     # the drive reaches 1.2 V and -0.0 V, so with out held at -0.15 V the nmos sees 1.35 V gate to drain
     table = write(tmp_path / TABLE, nodes(steady(-0.15), steady(0.6)))
-    result, notes = figures(table, NETLIST, DECK, ["cell"])
+    result, notes = figures([table], NETLIST, DECK, ["cell"])
     assert result["lv_max_v"] == pytest.approx(1.35, abs=2e-3)
     assert result["npn_vce_max_v"] == pytest.approx(0.9, abs=1e-9)
     assert any("xfirst.xmn" in note for note in notes)
@@ -79,13 +79,13 @@ def test_known_stress(tmp_path):
 def test_worst_in_either_order(tmp_path, first, second):
     """The worst device is found whichever instance holds it, and every npn over its rating is named."""
     table = write(tmp_path / TABLE, nodes(steady(0.6), steady(0.6), steady(1.2 - first), steady(1.2 - second)))
-    result, notes = figures(table, NETLIST, DECK, ["cell"])
+    result, notes = figures([table], NETLIST, DECK, ["cell"])
     assert result["npn_vce_max_v"] == pytest.approx(max(first, second))
     assert result["lv_max_v"] == pytest.approx(1.2, abs=2e-3)
     over = [note for note in notes if note.startswith("npn above")]
     assert over == []
     table = write(tmp_path / TABLE, nodes(steady(0.6), steady(0.6), steady(0.85 - first), steady(0.85 - second)))
-    result, notes = figures(table, NETLIST, DECK, ["cell"])
+    result, notes = figures([table], NETLIST, DECK, ["cell"])
     worst = "xfirst.xq" if first > second else "xsecond.xq"
     over = [note for note in notes if note.startswith("npn above")]
     assert len(over) == 2 and worst in over[0]
@@ -95,13 +95,13 @@ def test_missing_node_fails(tmp_path):
     columns = nodes(steady(0.6), steady(0.6))
     del columns["xsecond.tail"]
     with pytest.raises(MeasurementError):
-        figures(write(tmp_path / TABLE, columns), NETLIST, DECK, ["cell"])
+        figures([write(tmp_path / TABLE, columns)], NETLIST, DECK, ["cell"])
 
 
 def test_short_table_fails(tmp_path):
     table = write(tmp_path / TABLE, nodes(steady(0.6), steady(0.6)), stop=1e-9)
     with pytest.raises(SimulationError):
-        figures(table, NETLIST, DECK, ["cell"])
+        figures([table], NETLIST, DECK, ["cell"])
 
 
 def test_missing_or_garbled_table_fails(tmp_path):

@@ -7,7 +7,7 @@ import pytest
 
 from aalis.measure import MeasurementError
 from aalis.spice import SimulationError
-from benches.divider_post import devices, read_raw, stress
+from benches.stress import devices, figures, read_raw, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -39,6 +39,11 @@ def write_raw(path, time, waves, flags="real"):
     data = np.column_stack([time, *waves.values()]).astype("<f8")
     path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data.tobytes())
     return path
+
+
+def stress(folder, pattern, count, blocks):
+    found = tables(folder, pattern, count)
+    return figures(found, (folder / "cells.spice").read_text(), (folder / "run.sp").read_text(), blocks)
 
 
 def pulse(time, low, high, start, stop):
@@ -89,17 +94,16 @@ def test_missing_raw_fails(tmp_path):
 
 
 def test_devices_take_the_deck_names():
-    lv = devices(NETLIST, DECK, ("shifter", "keeper"), "lv")
-    assert ("shifter", "xmn", ["node", "xshift.tap", "0", "0"]) in lv
-    assert ("shifter", "xmp", ["node", "xshift.tap", "rail", "rail"]) in lv
-    assert ("keeper", "xmk", ["node", "node", "0", "0"]) in lv
-    npn = devices(NETLIST, DECK, ("shifter",), "npn")
-    assert npn == [("shifter", "xq", ["supply", "drive", "xshift.tap", "0"])]
+    lv, npn = devices(NETLIST, DECK, ("shifter", "keeper"))
+    assert ("xshift", "xmn", ["node", "xshift.tap", "0", "0"]) in lv
+    assert ("xshift", "xmp", ["node", "xshift.tap", "rail", "rail"]) in lv
+    assert ("xkeep", "xmk", ["node", "node", "0", "0"]) in lv
+    assert npn == [("xshift", "xq", ["supply", "drive", "xshift.tap", "0"])]
 
 
 def test_cell_without_instance_fails():
     with pytest.raises(SimulationError):
-        devices(NETLIST, DECK.replace("xkeep rail 0 node keeper", ""), ("shifter", "keeper"), "lv")
+        devices(NETLIST, DECK.replace("xkeep rail 0 node keeper", ""), ("shifter", "keeper"))
 
 
 @pytest.mark.parametrize("peaks, lv, vce", [
@@ -108,15 +112,16 @@ def test_cell_without_instance_fails():
     (((0.7, 0.7, 2.2), (0.6, 0.35, 2.1)), 0.7, 1.6),
 ])
 def test_stress_known_answer(tmp_path, peaks, lv, vce):
-    result = stress(run_folder(tmp_path, peaks), "divider_case*.raw", 2, ("shifter", "keeper"), ("shifter",))
-    assert result["lv_max_v"][0] == pytest.approx(lv, abs=1e-9)
-    assert result["npn_vce_max_v"][0] == pytest.approx(vce, abs=1e-9)
+    result, _ = stress(run_folder(tmp_path, peaks), "divider_case*.raw", 2, ("shifter", "keeper"))
+    assert result["lv_max_v"] == pytest.approx(lv, abs=1e-9)
+    assert result["npn_vce_max_v"] == pytest.approx(vce, abs=1e-9)
 
 
 def test_stress_names_the_worst_device(tmp_path):
-    result = stress(run_folder(tmp_path, ((0.6, 1.45, 2.5), (0.6, 0.2, 2.5))), "divider_case*.raw", 2, ("shifter", "keeper"), ("shifter",))
-    assert result["lv_max_v"][0] == pytest.approx(1.45)
-    assert result["lv_max_v"][1] == "shifter.xmn in divider_case1.raw"
+    result, notes = stress(run_folder(tmp_path, ((0.6, 1.45, 2.5), (0.6, 0.2, 2.5))), "divider_case*.raw", 2,
+                           ("shifter", "keeper"))
+    assert result["lv_max_v"] == pytest.approx(1.45)
+    assert "largest lv voltage 1.450 V at" in notes[0] and "in divider_case1.raw" in notes[0]
 
 
 def test_vce_keeps_its_sign(tmp_path):
@@ -126,14 +131,14 @@ def test_vce_keeps_its_sign(tmp_path):
         write_raw(folder / f"divider_case{case}.raw", time, {
             "v(supply)": np.full(time.size, 0.2), "v(rail)": np.full(time.size, 1.2), "v(drive)": np.full(time.size, 2.4),
             "v(xshift.tap)": np.full(time.size, 2.2), "v(node)": np.zeros(time.size)})
-    result = stress(folder, "divider_case*.raw", 2, ("shifter",), ("shifter",))
-    assert result["npn_vce_max_v"][0] == pytest.approx(-2.0)
+    result, _ = stress(folder, "divider_case*.raw", 2, ("shifter",))
+    assert result["npn_vce_max_v"] == pytest.approx(-2.0)
 
 
 def test_missing_table_fails(tmp_path):
     folder = run_folder(tmp_path, ((0.6, 1.0, 2.5),))
     with pytest.raises(SimulationError):
-        stress(folder, "divider_case*.raw", 2, ("shifter", "keeper"), ("shifter",))
+        stress(folder, "divider_case*.raw", 2, ("shifter", "keeper"))
 
 
 def test_unsaved_node_fails(tmp_path):
@@ -141,32 +146,25 @@ def test_unsaved_node_fails(tmp_path):
     time = np.linspace(0, 1e-9, 101)
     write_raw(folder / "divider_case2.raw", time, {"v(supply)": np.full(time.size, 2.5), "v(rail)": np.full(time.size, 1.2)})
     with pytest.raises(MeasurementError):
-        stress(folder, "divider_case*.raw", 2, ("shifter", "keeper"), ("shifter",))
+        stress(folder, "divider_case*.raw", 2, ("shifter", "keeper"))
 
 
-def test_script_exits_non_zero_without_tables(tmp_path):
-    (tmp_path / "cells.spice").write_text(NETLIST)
-    (tmp_path / "run.sp").write_text(DECK)
-    env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, "-m", "benches.divider_post"], cwd=ROOT, env=env, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "lv_max_v" not in result.stdout
+def script(folder, *arguments):
+    env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_NETLIST": str(folder / "cells.spice"), "PATH": "/usr/bin:/bin"}
+    return subprocess.run([sys.executable, "-m", "benches.stress", str(folder / "run.sp"), *arguments], cwd=ROOT,
+                          env=env, capture_output=True, text=True)
 
 
-def test_bias_script_reads_its_own_tables(tmp_path):
-    (tmp_path / "cells.spice").write_text(NETLIST.replace("shifter", "bias"))
-    (tmp_path / "run.sp").write_text(DECK.replace("shifter", "bias").replace("xkeep rail 0 node keeper\n", ""))
-    time = np.linspace(0, 1e-9, 101)
-    for case in range(1, 8):
-        write_raw(tmp_path / f"bias_case{case}.raw", time, {
-            "v(supply)": np.full(time.size, 2.5), "v(rail)": np.full(time.size, 0.4), "v(drive)": np.full(time.size, 2.4),
-            "v(xshift.tap)": np.full(time.size, 0.6), "v(node)": pulse(time, 0.0, 1.1 if case == 5 else 0.9, 4e-10, 5e-10)})
-    env = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
-    result = subprocess.run([sys.executable, "-m", "benches.bias_post"], cwd=ROOT, env=env, capture_output=True, text=True)
+def test_script_reads_every_table_of_a_run(tmp_path):
+    folder = run_folder(tmp_path, ((0.6, 1.1, 2.5), (0.6, 0.9, 2.5), (0.6, 0.8, 2.5)))
+    result = script(folder, "shifter", "keeper", "--tables", "divider_case*.raw", "--count", "3")
     assert result.returncode == 0, result.stderr
     assert "lv_max_v = 1.1\n" in result.stdout
     assert "npn_vce_max_v = 1.9\n" in result.stdout
-    (tmp_path / "bias_case7.raw").unlink()
-    result = subprocess.run([sys.executable, "-m", "benches.bias_post"], cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def test_script_exits_non_zero_without_every_table(tmp_path):
+    folder = run_folder(tmp_path, ((0.6, 1.1, 2.5), (0.6, 0.9, 2.5)))
+    result = script(folder, "shifter", "keeper", "--tables", "divider_case*.raw", "--count", "3")
     assert result.returncode != 0
     assert "lv_max_v" not in result.stdout
