@@ -61,7 +61,11 @@ vzero zero_level 0 0
 vone one_level 0 {vdd}
 abridge [fb count_enable zero_level one_level] [fb_digital enable_digital zero one] count_adc
 .model count_adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)
-acount_gate [fb_digital enable_digital] counted count_and
+* fb may still be high from its power-up pulse when the count is enabled, so the count is armed by
+* the first fb rising edge after that, never by the enable edge itself
+acount_arm enable_digital fb_digital zero zero armed armed_b count_arm
+.model count_arm d_dff(clk_delay=1p set_delay=1p reset_delay=1p)
+acount_gate [fb_digital armed] counted count_and
 .model count_and d_and(rise_delay=1p fall_delay=1p)
 acount_low one counted zero zero count_low count_low_b count_flop
 acount_high one count_low_b zero zero count_high count_high_b count_flop
