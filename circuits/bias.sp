@@ -90,6 +90,7 @@ xmvcccopy vcc_ok vcc_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34
 xmvccsink vcc_ok sink_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 ua ptat reference, wins below the threshold
 xmvcclowp vcc_low vcc_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
 xmvcclown vcc_low vcc_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
+xrvccfeedback vcc_ok vcc_low vss rppd w=0.5u l=25u b=39 $ 500 kohm dc path, carries nothing at the inverter's trip point
 xrvdd0 vdd vdd_tap vss rppd w=0.5u l=19.6u b=4 $ 50 kohm, 5 ua
 xrvdd1 vdd_tap vss vss rppd w=0.5u l=23.8u b=15 $ 190 kohm, vdd above 1.0 v at 25 c
 xqvdd vdd_mirror vdd_tap vdd_emitter vss npn13G2 Nx=1 $ draws more than the 2 ua reference above the threshold
@@ -99,6 +100,7 @@ xmvddcopy vdd_ok vdd_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34
 xmvddsink vdd_ok sink_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as on the vcc side
 xmvddlowp vdd_low vdd_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
 xmvddlown vdd_low vdd_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
+xrvddfeedback vdd_ok vdd_low vss rppd w=0.5u l=25u b=39 $ as on the vcc side
 xmsinkfeed sink_ref sense vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 ua ptat from the core sense
 xmsinkdiode sink_ref sink_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ turns it into the detectors' sink reference
 
