@@ -28,52 +28,57 @@ xpsrc sp vbp ps vdd sg13_lv_pmos w=160u l=1u ng=16 ad=30.4p as=33.4p pd=166.1u p
 xpup vctrl up_b sp vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 14 mv at 170 ua for vctrl vdd - 0.25 v
 xpud dummy up sp vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ same as the output switch
 
-* half-size replica
-xnrb rsd nbias rns vss sg13_lv_nmos w=70u l=1u ng=14 ad=13.3p as=14.8p pd=75.32u ps=85.92u $ half of the down source, same 5 um fingers
-xnr0 rsd g0 rns vss sg13_lv_nmos w=5u l=1u ad=1.7p as=1.7p pd=10.68u ps=10.68u $ half of the icp0 leg
-xnr1 rsd g1 rns vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ half of the icp1 leg
-xnrhold rns vdd vss vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ copies the hold switch drop
-xnrsw rep vdd rsd vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u $ copies the output switch drop
-xprhold rps vss vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ copies the hold switch drop
-xprsrc rsp vbp rps vdd sg13_lv_pmos w=80u l=1u ng=8 ad=15.2p as=18.2p pd=83.04u ps=103.6u $ half of the up source
-xprsw rep vss rsp vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ copies the output switch drop
+* full-size replica
+xnrb rsd nbias rns vss sg13_lv_nmos w=140u l=1u ng=28 ad=26.6p as=28.1p pd=150.6u ps=161.2u $ same as the down source, so the match is not limited by a smaller copy
+xnr0 rsd g0 rns vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ same as its icp0 leg
+xnr1 rsd g1 rns vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ same as its icp1 leg
+xnrhold rns vdd vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ copies the hold switch drop
+xnrsw rep vdd rsd vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u $ copies the output switch drop
+xprhold rps vss vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ copies the hold switch drop
+xprsrc rsp vbp rps vdd sg13_lv_pmos w=160u l=1u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u $ same as the up source
+xprsw rep vss rsp vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ copies the output switch drop
 
 * amplifier bias
 xnpb pb nbias vss vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 10 ua
 xppb pb pb vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ 10 ua diode for the pmos tails
 
 * matching amplifier, sets vbp so that the replica node sits at vctrl
-xnmt mt_n nbias vss vss sg13_lv_nmos w=1.6u l=1u ad=0.544p as=0.544p pd=3.88u ps=3.88u $ 1.6 ua tail, low gm keeps the matching loop near 10 mhz
-xnm1 m_pa rep mt_n vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ nmos pair in strong inversion for low gm, works above 0.5 v
-xnm2 m_pb vctrl mt_n vss sg13_lv_nmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ nmos pair
-xpma m_pa m_pa vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ diode load
-xpmb m_pb m_pb vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ diode load
-xpmt mt_p pb vdd vdd sg13_lv_pmos w=1.3u l=1u ad=0.442p as=0.442p pd=3.28u ps=3.28u $ 1.6 ua tail
-xpm5 m_nc rep mt_p vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pmos pair, works below 0.7 v
-xpm6 m_nd vctrl mt_p vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ pmos pair
-xnmc m_nc m_nc vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ diode load
-xnmd m_nd m_nd vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ diode load
-xpmo1 vbp m_pa vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ output mirrors keep the swing clear of the input levels
-xnmo1 vbp m_nc vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ output mirror
-xpmx m_ne m_pb vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ turns the nmos pair's other half downward
-xnme m_ne m_ne vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ diode
-xnmo2 vbp m_ne vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ output mirror
-xnmx m_pf m_nd vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ turns the pmos pair's other half upward
-xpmf m_pf m_pf vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ diode
-xpmo2 vbp m_pf vdd vdd sg13_lv_pmos w=2u l=1u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ output mirror
-xcm vbp vdd cap_cmim w=80u l=80u $ 9.6 pf, dominant pole, 67 degrees with both pairs on
+* folded cascode with both pairs summed in one mirror, so no input device reaches triode at
+* either end of the window and the offset stays under 0.2 mv at tt, ss and ff
+xnat nt nbias vss vss sg13_lv_nmos w=0.7u l=1u ad=0.238p as=0.238p pd=2.08u ps=2.08u $ 0.7 ua tail, crossing at 13 mhz at most
+xnar a1 rep nt vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ nmos pair, weak inversion, carries the top of the window
+xnav a2 vctrl nt vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ nmos pair
+xpat pt pb vdd vdd sg13_lv_pmos w=0.56u l=1u ad=0.1904p as=0.1904p pd=1.8u ps=1.8u $ 0.7 ua tail
+xpar b1 rep pt vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ pmos pair, weak inversion, carries the bottom of the window
+xpav b2 vctrl pt vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ pmos pair
+xpm1 a1 o1 vdd vdd sg13_lv_pmos w=1.5u l=1.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ mirror, small so that its pole stays near 50 mhz
+xpm2 a2 o1 vdd vdd sg13_lv_pmos w=1.5u l=1.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ mirror
+xpsn sn pb vdd vdd sg13_lv_pmos w=0.8u l=1u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 1 ua for the sinks
+xnsd sn sn vss vss sg13_lv_nmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sink diode, strong inversion so that the sinks match
+xnk1 b1 sn vss vss sg13_lv_nmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sink, takes the pmos pair's current
+xnk2 b2 sn vss vss sg13_lv_nmos w=2u l=16u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ sink
+xnpc vcp nbias vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1 ua
+xpcb vcp vcp vdd vdd sg13_lv_pmos w=1u l=3u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sets the pmos cascodes so that the folds sit 0.15 v below vdd
+xpc1 o1 vcp a1 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode, keeps the mirror's drains equal
+xpc2 vbp vcp a2 vdd sg13_lv_pmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode
+xpnc vcn pb vdd vdd sg13_lv_pmos w=0.8u l=1u ad=0.272p as=0.272p pd=2.28u ps=2.28u $ 1 ua
+xncb vcn vcn vss vss sg13_lv_nmos w=0.5u l=5u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ sets the nmos cascodes so that the sinks sit near 0.25 v
+xnc1 o1 vcn b1 vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode
+xnc2 vbp vcn b2 vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode
+xcma vbp vdd cap_cmim w=80u l=80u $ 9.6 pf, half of the dominant pole, 52 degrees at the worst point
+xcmb vbp vdd cap_cmim w=80u l=80u $ second half
 
 * unity-gain buffer for the off currents
 xnbt bt_n nbias vss vss sg13_lv_nmos w=15u l=1u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u $ 15 ua tail, slews the dummy node at 16 mv/ns
-xnb1 b_a vctrl bt_n vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ nmos pair
-xnb2 dummy dummy bt_n vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u $ nmos pair
-xpb3 b_a b_a vdd vdd sg13_lv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ mirror load
-xpb4 dummy b_a vdd vdd sg13_lv_pmos w=6u l=1u ad=2.04p as=2.04p pd=12.68u ps=12.68u $ mirror load
+xnb1 b_a vctrl bt_n vss sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ nmos pair, 1 um long for gain
+xnb2 dummy dummy bt_n vss sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ nmos pair
+xpb3 b_a b_a vdd vdd sg13_lv_pmos w=48u l=2u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ mirror load, weak inversion so that the pair's drain clears its source at vdd - 0.25 v
+xpb4 dummy b_a vdd vdd sg13_lv_pmos w=48u l=2u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ mirror load
 xpbt bt_p pb vdd vdd sg13_lv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 20 ua tail
-xpb5 b_c vctrl bt_p vdd sg13_lv_pmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ pmos pair
-xpb6 dummy dummy bt_p vdd sg13_lv_pmos w=16u l=0.5u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ pmos pair
-xnb7 b_c b_c vss vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ mirror load
-xnb8 dummy b_c vss vss sg13_lv_nmos w=3u l=1u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ mirror load
+xpb5 b_c vctrl bt_p vdd sg13_lv_pmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ pmos pair, 1 um long for gain
+xpb6 dummy dummy bt_p vdd sg13_lv_pmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ pmos pair
+xnb7 b_c b_c vss vss sg13_lv_nmos w=24u l=2u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ mirror load, weak inversion so that the output device works at 0.25 v
+xnb8 dummy b_c vss vss sg13_lv_nmos w=24u l=2u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ mirror load
 xcb dummy vss cap_cmim w=25u l=25u $ 0.94 pf, takes the steering kicks and sets the buffer's pole
 
 * hold divider
