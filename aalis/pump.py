@@ -32,12 +32,15 @@ OPTIONS = "method=trap trtol=1 reltol=1e-4 chgtol=1e-16"
 # a tran step of 0.5 ps stopped every ss run at the low end of the window at its first time
 # point, in the bias cell's saturated vcc detector, and 1 to 5 ps started at every corner,
 # sample and end; the operating point itself can fail in the bias core (tt, vtune at vdd/2),
-# which a 1 Tohm shunt on every node mends, so a run that stops is tried again with the shunt,
-# then seeded from the bias cell's own operating point
+# which a 1 Tohm shunt on every node or a gentler gmin ramp (gminfactor 2, the OP search
+# alone, not the solution) mends, so a run that stops is tried again with those, then seeded
+# from the bias cell's own operating point
 ATTEMPTS = (
     (False, 2e-12, ""),
+    (False, 2e-12, "gminfactor=2"),
     (False, 2e-12, "rshunt=1e12"),
     (True, 2e-12, ""),
+    (True, 2e-12, "gminfactor=2"),
     (True, 1e-12, "rshunt=1e12"),
 )
 
