@@ -359,20 +359,33 @@ def window_searches(workspace, fixture, currents=None, stress=((), ()), max_runs
 
 
 def current_deck(fixture, vctrl_values, path_stem):
-    """The pump with up or dn held on and vctrl forced, swept over vctrl."""
+    """The pump with up or dn held on and vctrl forced, swept over vctrl.
+
+    A mismatch sample draws its values device by device in netlist order, so every kit device
+    ahead of the pump stands here as in charge_deck: the same bias line, controls, clock
+    resistors and detector (its outputs left open). The oscillator's reference load, which the
+    charge runs' oscillator replaces, comes after the pump."""
     low, high = min(vctrl_values), max(vctrl_values)
     step = 0.01
     on, off = f"{fixture.vdd:.4f}", "0"
-    return "\n".join([
+    lines = [
         fixture.supplies(),
-        fixture.bias(vco_present=False),
+        fixture.bias(),
         fixture.controls(),
+        clock("ref", FIRST_EDGE, fixture.vdd),
+        clock("fb", FIRST_EDGE, fixture.vdd),
+        "xpfd vddp 0 ref fb open_up open_up_b open_dn open_dn_b pfd",
         f"vup up 0 {off}",
         f"vup_b up_b 0 {on}",
         f"vdn dn 0 {off}",
         f"vdn_b dn_b 0 {on}",
         "xpump vddp 0 iref_pump up up_b dn dn_b icp1 icp0 hold vctrl charge_pump",
         "vforce vctrl 0 0.6",
+    ]
+    if fixture.vco_load:
+        lines.append("xqref_iref_vco0 iref_vco iref_vco iref_vco_e0 0 npn13G2 Nx=1")
+        lines.append("xrref_iref_vco0 iref_vco_e0 0 0 rppd w=1u l=7.5u")
+    lines += [
         ".control",
         f"alter vup dc={on}",
         "alter vup_b dc=0",
@@ -385,7 +398,8 @@ def current_deck(fixture, vctrl_values, path_stem):
         f"dc vforce {low - step:.3f} {high + step:.3f} {step}",
         f"wrdata {path_stem}_dn.txt i(vforce) i(vmeter_iref)",
         ".endc",
-    ])
+    ]
+    return "\n".join(lines)
 
 
 def pump_currents(workspace, fixture, vctrl_values, name="pump_current"):

@@ -378,3 +378,46 @@ def test_stress_names_detector_and_pump_nodes(tmp_path):
     devices = pump.lv_devices(netlist)
     assert devices == [("pfd", "xn1", ["xpfd.x", "ref", "0", "0"]),
                        ("charge_pump", "xp1", ["vctrl_pump", "up_b", "xpump.sp", "vddp"])]
+
+
+def _devices_ahead_of_pump(deck):
+    names = []
+    for line in deck.splitlines():
+        if line.startswith("xpump "):
+            return names
+        if line.startswith("x"):
+            names.append(line.split()[0])
+    raise AssertionError("the deck holds no pump")
+
+
+@pytest.mark.parametrize("vco_load", [True, False])
+def test_current_deck_draws_mismatch_as_the_charge_deck(vco_load):
+    fixture = pump.Fixture(vdd=1.2, vcc=2.5, vco_load=vco_load)
+    charge = pump.charge_deck(fixture, 0.25, 0.0, "out.txt")
+    current = pump.current_deck(fixture, [0.25, 0.6, 0.95], "stem")
+    assert "xpfd" in _devices_ahead_of_pump(current)
+    assert _devices_ahead_of_pump(current) == _devices_ahead_of_pump(charge)
+
+
+def test_current_deck_loads_the_oscillator_reference_after_the_pump():
+    current = pump.current_deck(pump.Fixture(vdd=1.2, vcc=2.5, vco_load=True), [0.25, 0.95], "stem")
+    lines = current.splitlines()
+    load = next(index for index, line in enumerate(lines) if line.startswith("xqref_iref_vco"))
+    assert load > next(index for index, line in enumerate(lines) if line.startswith("xpump "))
+    assert "xvco" not in current
+
+
+def test_detector_outputs_stay_off_the_pump_in_the_current_deck():
+    current = pump.current_deck(pump.Fixture(vdd=1.2, vcc=2.5, vco_load=True), [0.25, 0.95], "stem")
+    detector = next(line for line in current.splitlines() if line.startswith("xpfd "))
+    assert detector.split()[5:9] == ["open_up", "open_up_b", "open_dn", "open_dn_b"]
+
+
+def test_gentler_gmin_ramp_is_tried_before_the_bias_cell_is_seeded():
+    options = [extra for _, _, extra in pump.ATTEMPTS]
+    seeded = [seed for seed, _, _ in pump.ATTEMPTS]
+    ramp = options.index("gminfactor=2")
+    assert not seeded[ramp] and ramp < seeded.index(True)
+    deck = pump.charge_deck(pump.Fixture(vdd=1.2, vcc=2.5), 0.25, 0.0, "out.txt", attempt=ramp)
+    assert re.search(r"^\.options .*gminfactor=2$", deck, re.M)
+    assert ".nodeset" not in deck
