@@ -85,8 +85,8 @@ xrvcc0 vcc vcc_tap vss rppd w=0.5u l=22.4u b=12 $ 154 kohm, 10 ua
 xrvcc1 vcc_tap vss vss rppd w=0.5u l=22.7u b=7 $ 96 kohm, vcc above 2.05 v at 25 c
 xqvcc vcc_mirror vcc_tap vcc_emitter vss npn13G2 Nx=1 $ draws more than the 2 ua reference above the threshold
 xrvccemitter vcc_emitter vss vss rppd w=0.5u l=18.8u b=4 $ 50 kohm, 0.1 v ptat flattens the vbe threshold
-xmvccdiode vcc_mirror vcc_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the collector 0.6 v below vdd, so xqvcc never saturates
-xmvcccopy vcc_ok vcc_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1:1 copy of the npn current
+xmvccdiode vcc_mirror vcc_mirror vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ wide for weak inversion, so the collector stays within 0.3 v of the base up to vcc 2.625 v
+xmvcccopy vcc_ok vcc_mirror vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 1:1 copy of the npn current
 xmvccsink vcc_ok sink_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 ua ptat reference, wins below the threshold
 xmvcclowp vcc_low vcc_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
 xmvcclown vcc_low vcc_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
@@ -95,8 +95,8 @@ xrvdd0 vdd vdd_tap vss rppd w=0.5u l=19.6u b=4 $ 50 kohm, 5 ua
 xrvdd1 vdd_tap vss vss rppd w=0.5u l=23.8u b=15 $ 190 kohm, vdd above 1.0 v at 25 c
 xqvdd vdd_mirror vdd_tap vdd_emitter vss npn13G2 Nx=1 $ draws more than the 2 ua reference above the threshold
 xrvddemitter vdd_emitter vss vss rppd w=0.5u l=18.8u b=4 $ 50 kohm, as the vcc detector
-xmvdddiode vdd_mirror vdd_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as on the vcc side
-xmvddcopy vdd_ok vdd_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as on the vcc side
+xmvdddiode vdd_mirror vdd_mirror vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ as on the vcc side
+xmvddcopy vdd_ok vdd_mirror vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ as on the vcc side
 xmvddsink vdd_ok sink_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as on the vcc side
 xmvddlowp vdd_low vdd_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
 xmvddlown vdd_low vdd_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
