@@ -6,6 +6,7 @@ xq4 stack stack base vss npn13G2 Nx=1 $ second vbe for the ctat follower's base
 xq2 ptat_collector base ptat_emitter vss npn13G2 Nx=8 $ eight emitters, 55 mv delta vbe at equal current
 xrptat ptat_emitter vss vss rppd w=1u l=10.4u $ 2.75 kohm, 55 mv / 20 ua
 xq2c ptat_diode tap60 ptat_collector vss npn13G2 Nx=1 $ holds q2 at vcb near 0
+xcptatkick clamp ptat_diode cap_cmim w=11.5u l=11.5u $ 0.2 pf, pulls the diode node down as enable rises, before q2 turns on and drops xq2c's emitter; keeps xq2c under 1.6 v
 xmpa ptat_mid ptat_diode vcc vcc sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 20 ua, two 5 um units of 10 ua, vsg 0.66 v
 xmca ptat_diode tap50 ptat_mid ptat_mid sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ output cascode density, so mpa sees the outputs' vsd
 xmpb stack_top ptat_diode vcc vcc sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 1:1 copy into the diode stack
@@ -17,6 +18,8 @@ xcstack stack vss cap_cmim w=12u l=12u $ 0.2 pf, without it a slow ramp fails wi
 xq5 ctat_collector stack ctat_emitter vss npn13G2 Nx=1 $ follower, emitter one vbe above vss
 xrctat ctat_emitter vss vss rppd w=1u l=23u b=5 $ 37 kohm, 0.75 v / 20 ua
 xq5c ctat_diode tap75 ctat_collector vss npn13G2 Nx=1 $ keeps q5 out of saturation
+xq5hold cascode cascode ctat_emitter vss npn13G2 Nx=8 $ lifts q5's emitter while the core is off, so q5 stays under 1.6 v; reverse biased once q5 runs
+xcctatcollector ctat_collector vss cap_cmim w=12u l=12u $ 0.2 pf, keeps q5's collector from following tap75's kick at the start; also slows it as q5 turns on into the hold
 xmpc ctat_mid ctat_diode vcc vcc sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 20 ua, same unit as the ptat side
 xmcc ctat_diode tap50 ctat_mid ctat_mid sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ output cascode density, as mca
 
