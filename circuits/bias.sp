@@ -6,6 +6,7 @@ xq4 stack stack base vss npn13G2 Nx=1 $ second vbe for the ctat follower's base
 xq2 ptat_collector base ptat_emitter vss npn13G2 Nx=8 $ eight emitters, 55 mv delta vbe at equal current
 xrptat ptat_emitter vss vss rppd w=1u l=10.4u $ 2.75 kohm, 55 mv / 20 ua
 xq2c ptat_diode tap60 ptat_collector vss npn13G2 Nx=1 $ holds q2 at vcb near 0
+xcptatkick clamp ptat_diode cap_cmim w=11.5u l=11.5u $ 0.2 pf, pulls the diode node down as enable rises, before q2 turns on and drops xq2c's emitter; keeps xq2c under 1.6 v
 xmpa ptat_mid ptat_diode vcc vcc sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 20 ua, two 5 um units of 10 ua, vsg 0.66 v
 xmca ptat_diode tap50 ptat_mid ptat_mid sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ output cascode density, so mpa sees the outputs' vsd
 xmpb stack_top ptat_diode vcc vcc sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 1:1 copy into the diode stack
@@ -17,6 +18,8 @@ xcstack stack vss cap_cmim w=12u l=12u $ 0.2 pf, without it a slow ramp fails wi
 xq5 ctat_collector stack ctat_emitter vss npn13G2 Nx=1 $ follower, emitter one vbe above vss
 xrctat ctat_emitter vss vss rppd w=1u l=23u b=5 $ 37 kohm, 0.75 v / 20 ua
 xq5c ctat_diode tap75 ctat_collector vss npn13G2 Nx=1 $ keeps q5 out of saturation
+xq5hold cascode cascode ctat_emitter vss npn13G2 Nx=8 $ lifts q5's emitter while the core is off, so q5 stays under 1.6 v; reverse biased once q5 runs
+xcctatcollector ctat_collector vss cap_cmim w=12u l=12u $ 0.2 pf, keeps q5's collector from following tap75's kick at the start; also slows it as q5 turns on into the hold
 xmpc ctat_mid ctat_diode vcc vcc sg13_lv_pmos w=10u l=2u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 20 ua, same unit as the ptat side
 xmcc ctat_diode tap50 ctat_mid ctat_mid sg13_lv_pmos w=8u l=0.5u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u $ output cascode density, as mca
 
@@ -85,8 +88,8 @@ xrvcc0 vcc vcc_tap vss rppd w=0.5u l=22.4u b=12 $ 154 kohm, 10 ua
 xrvcc1 vcc_tap vss vss rppd w=0.5u l=22.7u b=7 $ 96 kohm, vcc above 2.05 v at 25 c
 xqvcc vcc_mirror vcc_tap vcc_emitter vss npn13G2 Nx=1 $ draws more than the 2 ua reference above the threshold
 xrvccemitter vcc_emitter vss vss rppd w=0.5u l=18.8u b=4 $ 50 kohm, 0.1 v ptat flattens the vbe threshold
-xmvccdiode vcc_mirror vcc_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds the collector 0.6 v below vdd, so xqvcc never saturates
-xmvcccopy vcc_ok vcc_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 1:1 copy of the npn current
+xmvccdiode vcc_mirror vcc_mirror vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ wide for weak inversion, so the collector stays within 0.3 v of the base up to vcc 2.625 v
+xmvcccopy vcc_ok vcc_mirror vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 1:1 copy of the npn current
 xmvccsink vcc_ok sink_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 2 ua ptat reference, wins below the threshold
 xmvcclowp vcc_low vcc_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
 xmvcclown vcc_low vcc_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
@@ -95,8 +98,8 @@ xrvdd0 vdd vdd_tap vss rppd w=0.5u l=19.6u b=4 $ 50 kohm, 5 ua
 xrvdd1 vdd_tap vss vss rppd w=0.5u l=23.8u b=15 $ 190 kohm, vdd above 1.0 v at 25 c
 xqvdd vdd_mirror vdd_tap vdd_emitter vss npn13G2 Nx=1 $ draws more than the 2 ua reference above the threshold
 xrvddemitter vdd_emitter vss vss rppd w=0.5u l=18.8u b=4 $ 50 kohm, as the vcc detector
-xmvdddiode vdd_mirror vdd_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as on the vcc side
-xmvddcopy vdd_ok vdd_mirror vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as on the vcc side
+xmvdddiode vdd_mirror vdd_mirror vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ as on the vcc side
+xmvddcopy vdd_ok vdd_mirror vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ as on the vcc side
 xmvddsink vdd_ok sink_ref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as on the vcc side
 xmvddlowp vdd_low vdd_ok vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum inverter
 xmvddlown vdd_low vdd_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum inverter
