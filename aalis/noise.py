@@ -793,7 +793,7 @@ def edge_runs(workspace, carrier, name):
         "xw_ref ref 0 cparasitic c=20f",
         "xdetector vdd 0 ref fb up up_b dn dn_b pfd",
         *(f"xw_{net} {net} 0 cparasitic c=45f" for net in ("up", "up_b", "dn", "dn_b")),
-        ".options method=trap klu rshunt=1e12",
+        ".options method=trap klu",
         ".control",
         f"tran 1e-13 {stop:.6e} 0 5e-12",
         f"wrdata {name}_divider.dat " + " ".join(EDGE_DIVIDER),
