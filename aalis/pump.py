@@ -34,7 +34,7 @@ OPTIONS = "method=trap trtol=1 reltol=1e-4 chgtol=1e-16"
 # sample and end; the operating point itself can fail in the bias core (tt, vtune at vdd/2),
 # which a 1 Tohm shunt on every node or a gentler gmin ramp (gminfactor 2, the OP search
 # alone, not the solution) mends, so a run that stops is tried again with those, then seeded
-# from the bias cell's own operating point
+# from the bias cell's own operating point; the current decks' dc sweeps take the same ladder
 ATTEMPTS = (
     (False, 2e-12, ""),
     (False, 2e-12, "gminfactor=2"),
@@ -358,17 +358,19 @@ def window_searches(workspace, fixture, currents=None, stress=((), ()), max_runs
         return [future.result() for future in futures]
 
 
-def current_deck(fixture, vctrl_values, path_stem):
+def current_deck(fixture, vctrl_values, path_stem, attempt=0, nodeset=""):
     """The pump with up or dn held on and vctrl forced, swept over vctrl.
 
     A mismatch sample draws its values device by device in netlist order, so every kit device
     ahead of the pump stands here as in charge_deck: the same bias line, controls, clock
     resistors and detector (its outputs left open). The oscillator's reference load, which the
     charge runs' oscillator replaces, comes after the pump."""
+    seeded, _, options = ATTEMPTS[attempt]
     low, high = min(vctrl_values), max(vctrl_values)
     step = 0.01
     on, off = f"{fixture.vdd:.4f}", "0"
-    lines = [
+    lines = [f".options {options}"] if options else []
+    lines += [
         fixture.supplies(),
         fixture.bias(),
         fixture.controls(),
@@ -385,6 +387,8 @@ def current_deck(fixture, vctrl_values, path_stem):
     if fixture.vco_load:
         lines.append("xqref_iref_vco0 iref_vco iref_vco iref_vco_e0 0 npn13G2 Nx=1")
         lines.append("xrref_iref_vco0 iref_vco_e0 0 0 rppd w=1u l=7.5u")
+    if seeded:
+        lines.append(nodeset)
     lines += [
         ".control",
         f"alter vup dc={on}",
@@ -408,7 +412,14 @@ def pump_currents(workspace, fixture, vctrl_values, name="pump_current"):
     if vctrl_values.size == 0 or not np.all(np.isfinite(vctrl_values)):
         raise MeasurementError("no vctrl values to measure at")
     stem = f"{name}_code{fixture.code}"
-    workspace.run(stem, current_deck(fixture, vctrl_values, stem))
+
+    def deck(attempt):
+        if attempt >= len(ATTEMPTS):
+            return None
+        nodeset = oscillator.bias_nodeset(workspace) if ATTEMPTS[attempt][0] else ""
+        return current_deck(fixture, vctrl_values, stem, attempt, nodeset)
+
+    workspace.run_retrying(stem, deck)
     results = []
     for side, sign in (("up", 1.0), ("dn", -1.0)):
         v, (current, reference) = workspace.table(f"{stem}_{side}.txt")
