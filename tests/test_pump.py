@@ -255,6 +255,9 @@ class FakeWorkspace:
         assert "charge_pump" in body
         return {}
 
+    def run_retrying(self, name, decks):
+        return self.run(name, decks(0)), 0
+
     def table(self, name):
         v = np.linspace(0.2, 1.0, 81)
         side = "up" if name.endswith("_up.txt") else "dn"
