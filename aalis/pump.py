@@ -34,11 +34,13 @@ OPTIONS = "method=trap trtol=1 reltol=1e-4 chgtol=1e-16"
 # sample and end; the operating point itself can fail in the bias core (tt, vtune at vdd/2),
 # which a 1 Tohm shunt on every node or a gentler gmin ramp (gminfactor 2, the OP search
 # alone, not the solution) mends, so a run that stops is tried again with those, then seeded
-# from the bias cell's own operating point; the current decks' dc sweeps take the same ladder
+# from the bias cell's own operating point; at ss and -40 c only the shunt and the gentler ramp
+# together found it. The current decks' dc sweeps take the same ladder
 ATTEMPTS = (
     (False, 2e-12, ""),
     (False, 2e-12, "gminfactor=2"),
     (False, 2e-12, "rshunt=1e12"),
+    (False, 2e-12, "rshunt=1e12 gminfactor=2"),
     (True, 2e-12, ""),
     (True, 2e-12, "gminfactor=2"),
     (True, 1e-12, "rshunt=1e12"),
