@@ -19,6 +19,10 @@ ENABLE_AT = 400e-9
 ENABLE_EDGE = 100e-12
 BIAS_RUN = 3e-6
 BIAS_STEP = 2e-9
+
+# the core's regenerative start at the enable edge can stop a 2 ns trapezoidal run with a step too
+# small (ss, held ctat follower); a quarter of the step, or gear at the same step, then runs
+BIAS_ATTEMPTS = ((BIAS_STEP, "trap"), (BIAS_STEP / 4, "trap"), (BIAS_STEP, "gear"))
 BIAS_OUTPUTS = ("vco", "cml", "output", "pump")
 STARTUP_TOLERANCE = 0.05
 SETTLED_TOLERANCE = 0.005
@@ -205,7 +209,7 @@ def loop_figures(parameters, code=RESET_CODE, divides=DIVIDES):
                    Worst(*where[worst], bandwidths[worst]))
 
 
-def bias_startup_deck(path):
+def bias_startup_deck(path, step=BIAS_STEP, method="trap"):
     """The bias cell with its receivers' reference devices and wire loads, supplies ramped in
     100 ns and enable raised once both have settled."""
     edge = ENABLE_AT + ENABLE_EDGE
@@ -236,9 +240,9 @@ def bias_startup_deck(path):
             f"xrcml{index} emitter_cml{index} 0 0 rppd w=1u l=7.5u")),
         "vsense_pump iref_pump load_pump 0",
         "xmpump load_pump load_pump 0 0 sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u",
-        ".options method=trap",
+        f".options method={method}",
         ".control",
-        f"tran {BIAS_STEP:g} {ENABLE_AT + BIAS_RUN:g} 0 {BIAS_STEP:g}",
+        f"tran {step:g} {ENABLE_AT + BIAS_RUN:g} 0 {step:g}",
         f"wrdata {path} v(enable) v(bias_ok) {senses}",
         ".endc",
     ])
@@ -293,7 +297,13 @@ def startup_time(t, enable, bias_ok, currents, vdd):
 def bias_startup(workspace):
     """Start-up time of the bias cell in seconds from its enable edge."""
     data = "bias_startup.dat"
-    workspace.run("bias_startup", bias_startup_deck(data))
+
+    def deck(attempt):
+        if attempt >= len(BIAS_ATTEMPTS):
+            return None
+        return bias_startup_deck(data, *BIAS_ATTEMPTS[attempt])
+
+    workspace.run_retrying("bias_startup", deck)
     t, columns = workspace.table(data, stop=ENABLE_AT + BIAS_RUN)
     if len(columns) != 2 + len(BIAS_OUTPUTS):
         raise SimulationError(f"the bias start-up run wrote {len(columns)} vectors, not {2 + len(BIAS_OUTPUTS)}")

@@ -202,3 +202,12 @@ def test_startup_deck_ramps_supplies_and_enables_later():
 def test_total_capacitance_of_the_filter():
     measured = parameters((STEEP, MILD))
     assert measured.total_capacitance() == pytest.approx(C1 + C2 + 1.0e-12, rel=1e-6, abs=0)
+
+
+def test_startup_retries_at_a_shorter_step_then_with_gear():
+    first, *later = characterise.BIAS_ATTEMPTS
+    assert first == (characterise.BIAS_STEP, "trap")
+    assert later[0][0] < first[0] and later[-1][1] == "gear"
+    deck = characterise.bias_startup_deck("bias.dat", *later[0])
+    assert f"tran {later[0][0]:g} " in deck and ".options method=trap" in deck
+    assert ".options method=gear" in characterise.bias_startup_deck("bias.dat", *later[-1])
