@@ -18,11 +18,10 @@ SUPPLY_RAMP = 100e-9
 ENABLE_AT = 400e-9
 ENABLE_EDGE = 100e-12
 BIAS_RUN = 3e-6
-BIAS_STEP = 2e-9
-
-# the core's regenerative start at the enable edge can stop a 2 ns trapezoidal run with a step too
-# small (ss, held ctat follower); a quarter of the step, or gear at the same step, then runs
-BIAS_ATTEMPTS = ((BIAS_STEP, "trap"), (BIAS_STEP / 4, "trap"), (BIAS_STEP, "gear"))
+# the core's regenerative start at the enable edge stopped a 2 ns trapezoidal run with a step too
+# small (ss, held ctat follower), and 0.5 ns ran at tt, ss and ff; gear is the fallback
+BIAS_STEP = 0.5e-9
+BIAS_ATTEMPTS = ((BIAS_STEP, "trap"), (BIAS_STEP, "gear"))
 BIAS_OUTPUTS = ("vco", "cml", "output", "pump")
 STARTUP_TOLERANCE = 0.05
 SETTLED_TOLERANCE = 0.005

@@ -204,10 +204,8 @@ def test_total_capacitance_of_the_filter():
     assert measured.total_capacitance() == pytest.approx(C1 + C2 + 1.0e-12, rel=1e-6, abs=0)
 
 
-def test_startup_retries_at_a_shorter_step_then_with_gear():
-    first, *later = characterise.BIAS_ATTEMPTS
-    assert first == (characterise.BIAS_STEP, "trap")
-    assert later[0][0] < first[0] and later[-1][1] == "gear"
-    deck = characterise.bias_startup_deck("bias.dat", *later[0])
-    assert f"tran {later[0][0]:g} " in deck and ".options method=trap" in deck
-    assert ".options method=gear" in characterise.bias_startup_deck("bias.dat", *later[-1])
+def test_startup_retries_with_gear():
+    assert characterise.BIAS_ATTEMPTS == ((characterise.BIAS_STEP, "trap"), (characterise.BIAS_STEP, "gear"))
+    assert characterise.BIAS_STEP <= 0.5e-9
+    assert f"tran {characterise.BIAS_STEP:g} " in characterise.bias_startup_deck("bias.dat")
+    assert ".options method=gear" in characterise.bias_startup_deck("bias.dat", *characterise.BIAS_ATTEMPTS[1])
