@@ -9,6 +9,7 @@ from aalis.spice import SimulationError
 
 FREF = 125e6
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PLL = Path(__file__).resolve().parent.parent / "circuits" / "pll.sp"
 
 
 PROGRAM = 7
@@ -180,13 +181,14 @@ TRANSISTOR_SAVES = ("v(ref) v(fb) v(xpll.tank_p) v(xpll.tank_n) v(vtune) v(xpll.
 # KLU found the whole loop's operating point at tt, ss and ff where the default sparse solver was
 # still stepping gmin after four minutes, and steps the transient about 15% faster. Its operating
 # point still fails now and then for one setting and not another, so a run that stops is tried
-# again with the next setting: solver, the bias cell's nodes held (.ic, released at the first
-# step), free or seeded (.nodeset), and first step as a share of the maximum step. Held comes
-# first, because with the bias nodes free the start-up run's operating point failed at ss and ff
-# (2 ps) and at tt (1 ps), a minute or more each, and held it ran in all of them; the settling
-# and start-up decks also ran held at tt, ss and ff in short runs. Held at ss, the bias nodes moved
-# under 1 mV in the 6 ns after release (base 0.6466 V throughout, iref_vco within 0.7 mV).
-ATTEMPTS = (("klu", "held", 1.0), ("klu", "free", 1.0), ("klu", "seeded", 1.0), ("klu", "seeded", 0.25),
+# again with the next setting: solver, the bias cell's nodes seeded (.nodeset), held (.ic,
+# released at the first step) or free, and first step as a share of the maximum step. Seeded
+# comes first: since the bias cell holds its ctat follower while the core is off, the held start-up
+# run failed at ss and the held settling run at tt, the free start-up run at ss and the free
+# settling run at ss, each after a minute or more, and seeded both ran at tt, ss and ff, and
+# sooner than held where both ran (short runs of the decks of a CI run, schematic). Held came first
+# before that change, because free the start-up run failed at ss and ff and held it ran.
+ATTEMPTS = (("klu", "seeded", 1.0), ("klu", "held", 1.0), ("klu", "free", 1.0), ("klu", "seeded", 0.25),
             ("sparse", "seeded", 1.0))
 
 
@@ -213,7 +215,7 @@ def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e
     ref = edge_source("ref", ref_rises, 1 / FREF, vdd)
     return "\n".join([
         ".include " + str(STDCELLS),
-        ".include " + str(Path(__file__).resolve().parent.parent / "circuits" / "pll.sp"),
+        ".include " + str(PLL),
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
         "vvdd_div vdd_div 0 pwl(0 0 0.1n 0 0.6n {vdd})",
@@ -381,3 +383,97 @@ def read_start_up(t, fb, tank, up, down, vdd, span, tolerance, cleared=None, rep
         raise SimulationError(f"the fb edge at {first * 1e9:.3f} ns is not whole in the run")
     rise = float(high[high > first][0] - low[low < first][-1])
     return StartUp(first=first, frequency=frequency, rise=rise)
+
+
+# a .nodeset on a node that reaches only kit resistors stops a KLU run before its operating point
+# ("the needed element doesn't exist in the matrix"), so the whole-circuit seed names only nodes
+# that reach a transistor terminal
+TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2")
+
+
+def netlist_lines(text):
+    """Lines of a netlist with continuations joined, comments dropped, lower case."""
+    lines = []
+    for raw in text.lower().splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance(line):
+    """(name, nodes, target) of an x line: the target is the last word before the first parameter."""
+    words = line.split()
+    end = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    return words[0], words[1:end - 1], words[end - 1]
+
+
+def transistor_nodes(netlists, top):
+    """Flattened names of the nodes of the top level's lines that reach a transistor terminal.
+
+    netlists: texts holding the .subckt blocks; top: the top level's text. A name is the chain of
+    instance names and the local node, joined by dots, as ngspice prints it."""
+    subcircuits, current = {}, None
+    for text in netlists:
+        for line in netlist_lines(text):
+            words = line.split()
+            if words[0] == ".subckt":
+                current = subcircuits[words[1]] = (words[2:], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None and words[0].startswith("x"):
+                current[1].append(instance(line))
+    found = set()
+
+    def walk(instances, names, prefix, depth):
+        if depth > 20:
+            raise SimulationError("subcircuits nest more than 20 deep")
+        for name, nodes, target in instances:
+            flat = [names.get(node, prefix + node) if node != "0" else "0" for node in nodes]
+            if target in TRANSISTORS:
+                found.update(node for node in flat if node != "0")
+            elif target in subcircuits:
+                ports, inner = subcircuits[target]
+                walk(inner, dict(zip(ports, flat)), f"{prefix}{name}.", depth + 1)
+
+    top_instances = [instance(line) for line in netlist_lines(top) if line.startswith("x")]
+    walk(top_instances, {}, "", 0)
+    return found
+
+
+def operating_point(log_text):
+    """{node: voltage} of the 'Initial Transient Solution' table of an ngspice log, branches left out."""
+    lines = log_text.splitlines()
+    start = next((index for index, line in enumerate(lines) if "Initial Transient Solution" in line), None)
+    if start is None:
+        raise SimulationError("the log holds no initial transient solution")
+    voltages = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if len(words) != 2 or words[0] in ("Node", "----"):
+            if voltages and not line.strip():
+                break
+            continue
+        try:
+            value = float(words[1])
+        except ValueError:
+            continue
+        if not words[0].endswith("#branch"):
+            voltages[words[0].lower()] = value
+    if not voltages:
+        raise SimulationError("the initial transient solution lists no node")
+    return voltages
+
+
+def whole_nodeset(log_text, netlists, top):
+    """A .nodeset line of a run's operating point on the nodes that reach a transistor, which lets a
+    later run of the same circuit start from it in a few iterations."""
+    voltages = operating_point(log_text)
+    kept = sorted(node for node in transistor_nodes(netlists, top) if node in voltages)
+    if not kept:
+        raise SimulationError("no node of the operating point reaches a transistor")
+    return ".nodeset " + " ".join(f"v({node})={voltages[node]:.6g}" for node in kept)

@@ -340,8 +340,10 @@ def tank_phase_noise(sensitivity, spectra, signs, noise_frequency, carrier, freq
     if not noise_frequency[0] <= frequency[0] and frequency[-1] <= noise_frequency[-1] and carrier <= noise_frequency[-1]:
         raise NoiseError("the noise analyses do not cover the offsets and the carrier")
 
+    logs = np.log(np.maximum(spectra, 1e-300))
+
     def at(target):
-        logs = np.log(np.maximum(spectra, 1e-300))
+        """Densities by phase and source at target (a number, or an array as the last axis), log-log."""
         index = np.searchsorted(noise_frequency, target)
         index = np.clip(index, 1, noise_frequency.size - 1)
         weight = (np.log(target) - np.log(noise_frequency[index - 1])) / (
@@ -352,7 +354,7 @@ def tank_phase_noise(sensitivity, spectra, signs, noise_frequency, carrier, freq
     white = at(carrier)
     amplitude = signs * np.sqrt(white)
     harmonic = np.sum(np.mean(weight ** 2 * white, axis=0) - np.mean(weight * amplitude, axis=0) ** 2)
-    low = np.stack([at(value) for value in frequency], axis=-1)
+    low = at(frequency)
     direct = signs[:, :, None] * np.sqrt(low)
     baseband = np.sum(np.mean(weight[:, :, None] * direct, axis=0) ** 2, axis=0)
     return (harmonic + baseband) / (2 * (2 * np.pi * frequency) ** 2)

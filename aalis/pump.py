@@ -35,7 +35,7 @@ OPTIONS = "method=trap trtol=1 reltol=1e-4 chgtol=1e-16"
 # which a 1 Tohm shunt on every node or a gentler gmin ramp (gminfactor 2, the OP search
 # alone, not the solution) mends, so a run that stops is tried again with those, then seeded
 # from the bias cell's own operating point; at ss and -40 c only the shunt and the gentler ramp
-# together found it. The current decks' dc sweeps take the same ladder
+# together found it
 ATTEMPTS = (
     (False, 2e-12, ""),
     (False, 2e-12, "gminfactor=2"),
@@ -45,6 +45,12 @@ ATTEMPTS = (
     (True, 2e-12, "gminfactor=2"),
     (True, 1e-12, "rshunt=1e12"),
 )
+
+# the current decks' dc sweeps take the same rungs with the gentler ramp first: at tt the plain
+# sweep of codes 0 and 3 stepped gmin at every point for about 100 CPU-seconds before it failed,
+# and the gentler ramp swept all four codes at tt, ss and ff in 2 to 7 CPU-seconds, its currents
+# within 2 pA of the plain sweep's where that one ran (schematic, model bench decks)
+CURRENT_ATTEMPTS = (ATTEMPTS[1], ATTEMPTS[0]) + ATTEMPTS[2:]
 
 # wire loads of the top level, in farads
 WIRES = {"up": 8e-15, "up_b": 8e-15, "dn": 8e-15, "dn_b": 8e-15, "vctrl": 15e-15, "vtune": 30e-15,
@@ -367,7 +373,7 @@ def current_deck(fixture, vctrl_values, path_stem, attempt=0, nodeset=""):
     ahead of the pump stands here as in charge_deck: the same bias line, controls, clock
     resistors and detector (its outputs left open). The oscillator's reference load, which the
     charge runs' oscillator replaces, comes after the pump."""
-    seeded, _, options = ATTEMPTS[attempt]
+    seeded, _, options = CURRENT_ATTEMPTS[attempt]
     low, high = min(vctrl_values), max(vctrl_values)
     step = 0.01
     on, off = f"{fixture.vdd:.4f}", "0"
@@ -416,9 +422,9 @@ def pump_currents(workspace, fixture, vctrl_values, name="pump_current"):
     stem = f"{name}_code{fixture.code}"
 
     def deck(attempt):
-        if attempt >= len(ATTEMPTS):
+        if attempt >= len(CURRENT_ATTEMPTS):
             return None
-        nodeset = oscillator.bias_nodeset(workspace) if ATTEMPTS[attempt][0] else ""
+        nodeset = oscillator.bias_nodeset(workspace) if CURRENT_ATTEMPTS[attempt][0] else ""
         return current_deck(fixture, vctrl_values, stem, attempt, nodeset)
 
     workspace.run_retrying(stem, deck)

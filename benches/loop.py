@@ -89,23 +89,34 @@ def loop_parameters(workspace, vlock):
     return LoopParameters(workspace.vdd, float(up[0] + down[0]) / 2, impedance)
 
 
-def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0):
-    """The whole loop on transistors, from attempt first of the attempt ladder on; the attempt that ran."""
+def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0, seed=""):
+    """The whole loop on transistors, from attempt first of the attempt ladder on; the attempt that ran.
+
+    With seed, a .nodeset line of the same circuit's operating point, the run first tries the ladder's
+    first setting with that line in place of the bias cell's, and returns None when that served."""
     nodeset = oscillator.bias_nodeset(workspace).replace("v(xbias.", "v(xpll.xbias.")
+    ladder = ([(0, seed)] if seed else []) + [(attempt, nodeset) for attempt in range(first, len(loop_runs.ATTEMPTS))]
 
     def decks(index):
-        attempt = first + index
-        if attempt >= len(loop_runs.ATTEMPTS):
+        if index >= len(ladder):
             return None
+        attempt, line = ladder[index]
         return loop_runs.transistor_deck(workspace.vdd, vtune, band, divide, rises, duration, name, step=step,
-                                         attempt=attempt, nodeset=nodeset, code=characterise.RESET_CODE)
+                                         attempt=attempt, nodeset=line, code=characterise.RESET_CODE)
 
     _figures, index = workspace.run_retrying(name, decks)
-    return first + index
+    return None if seed and index == 0 else ladder[index][0]
+
+
+def start_up_seed(workspace, name):
+    """The start-up run's operating point as a .nodeset line for the transistor run, which repeats it."""
+    netlists = [workspace.netlist.read_text(), loop_runs.PLL.read_text()]
+    return loop_runs.whole_nodeset((workspace.directory / f"{name}.log").read_text(errors="replace"), netlists,
+                                   (workspace.directory / f"{name}.sp").read_text())
 
 
 def start_up(workspace, band, divide, fitted, step, delay):
-    """vtune, reading, clearing ref edges and attempt of the start-up run that the transistor run repeats.
+    """vtune, reading, clearing ref edges, attempt and name of the start-up run that the transistor run repeats.
 
     ref is silent, so the first fb edge sets dn. When that edge comes before the oscillator has
     settled, the run is made again with a ref edge that meets it at the detector and clears it.
@@ -130,7 +141,7 @@ def start_up(workspace, band, divide, fitted, step, delay):
         print(f"{name} at vtune {vtune:.4f} V: {reading.frequency / 1e6:.2f} MHz over the "
               f"{FREQUENCY_SPAN * 1e9:.0f} ns before the first settled fb edge at {reading.first * 1e9:.3f} ns")
         if abs(offset) <= IN_LOCK:
-            return vtune, reading, clears, attempt
+            return vtune, reading, clears, attempt, name
         if corrected:
             break
         vtune -= offset / fitted.gain(vtune)
@@ -140,15 +151,16 @@ def start_up(workspace, band, divide, fitted, step, delay):
     raise SimulationError(f"no start-up run within {IN_LOCK / 1e6:.0f} MHz of N fref")
 
 
-def transistor_run(workspace, parameters, divide, band, vtune, start, clears, attempt, step, delay):
+def transistor_run(workspace, parameters, divide, band, vtune, start, clears, attempt, step, delay, seed=""):
     # ref's source edge leads the first settled fb edge by the preset error and the buffer's delay
     lead = start.first - PRESET_ERROR - delay
     rises = clears + [lead + cycle * PERIOD for cycle in range(CYCLES + 1)]
     duration = start.first + CYCLES * PERIOD + END_MARGIN
-    ran = run_whole_loop(workspace, "transistor", vtune, band, divide, rises, duration, step, first=attempt)
-    if ran != attempt:
-        print(f"transistor run: its operating point needed attempt {ran}, the start-up run's was {attempt}",
-              file=sys.stderr)
+    ran = run_whole_loop(workspace, "transistor", vtune, band, divide, rises, duration, step, first=attempt,
+                         seed=seed)
+    if ran is not None:
+        print(f"transistor run: the start-up run's operating point did not serve; attempt {ran} ran, "
+              f"the start-up run's was {attempt}", file=sys.stderr)
     t, (ref, fb, tank_p, tank_n, vtune_wave, vctrl, zero, current_vcc, current_vdd, current_div, up, down) = \
         workspace.table("transistor.dat", stop=duration)
     if max(up[0], down[0]) > parameters.vdd / 2:
@@ -252,8 +264,9 @@ def main():
 
     with ThreadPoolExecutor(max_workers=1) as pool:
         parameters_job = pool.submit(loop_parameters, workspace, vlock)
-        vstart, start, clears, attempt = start_up(workspace, band, divide, at_step, step, delay)
+        vstart, start, clears, attempt, started = start_up(workspace, band, divide, at_step, step, delay)
         parameters = parameters_job.result()
+    seed = start_up_seed(workspace, started)
     behavioural = loop_runs.Oscillator(voltages, free, divide, edge=start.rise / FB_EDGE_SPAN)
     print(f"start: band {band}, vtune {vstart:.4f} V, first fb edge at {start.first * 1e9:.3f} ns, "
           f"fb rise {start.rise * 1e12:.0f} ps, attempt {attempt}, step {step * 1e12:g} ps; "
@@ -262,7 +275,7 @@ def main():
     # the two runs share nothing, so they run side by side; each reports what it can
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {"transistor": pool.submit(transistor_run, workspace, parameters, divide, band, vstart, start,
-                                          clears, attempt, step, delay),
+                                          clears, attempt, step, delay, seed),
                 "settling": pool.submit(settling_run, workspace, parameters, behavioural, band)}
         failures = {}
         for key, job in jobs.items():

@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from benches import loop
-from aalis import loop_runs
+from aalis import loop_runs, oscillator
 from aalis.spice import SimulationError, read_wrdata
 
 
@@ -49,23 +49,23 @@ def settled(offset, first=6.7e-9):
 
 def test_start_up_runs_once_when_in_lock(monkeypatch):
     runs = start_ups(monkeypatch, [settled(-4.5e6)])
-    vtune, reading, clears, attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    vtune, reading, clears, attempt, name = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
     assert runs == [(pytest.approx(0.6), [])]
-    assert (vtune, reading.first, clears, attempt) == (pytest.approx(0.6), 6.7e-9, [], 1)
+    assert (vtune, reading.first, clears, attempt, name) == (pytest.approx(0.6), 6.7e-9, [], 1, "start_up_0")
 
 
 @pytest.mark.parametrize("offset", [8e6, -8e6])
 def test_start_up_runs_again_once_at_a_corrected_vtune(monkeypatch, offset):
     runs = start_ups(monkeypatch, [settled(offset), settled(0.4e6, first=7.2e-9)])
-    vtune, reading, _clears, _attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
-    assert len(runs) == 2
+    vtune, reading, _clears, _attempt, name = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    assert len(runs) == 2 and name == "start_up_1"
     assert vtune == pytest.approx(0.6 - offset / 200e6)
     assert reading.first == 7.2e-9
 
 
 def test_start_up_clears_an_early_fb_edge_at_the_detector(monkeypatch):
     runs = start_ups(monkeypatch, [loop_runs.StartUp(early=3.5e-9), settled(1e6, first=11.5e-9)])
-    _vtune, reading, clears, _attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    _vtune, reading, clears, _attempt, _name = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
     assert runs[1] == (pytest.approx(0.6), [pytest.approx(3.41e-9)])
     assert clears == [pytest.approx(3.41e-9)]
     assert reading.first == 11.5e-9
@@ -73,7 +73,7 @@ def test_start_up_clears_an_early_fb_edge_at_the_detector(monkeypatch):
 
 def test_start_up_corrects_vtune_without_the_clearing_edge(monkeypatch):
     runs = start_ups(monkeypatch, [loop_runs.StartUp(early=3.5e-9), settled(-7e6), settled(0.0)])
-    vtune, _reading, clears, _attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    vtune, _reading, clears, _attempt, _name = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
     assert len(runs) == 3
     assert vtune == pytest.approx(0.635)
     assert runs[2][1] == clears == []
@@ -83,7 +83,7 @@ def test_start_up_corrects_vtune_without_the_clearing_edge(monkeypatch):
 def test_start_up_clears_again_after_a_correction_in_four_runs_at_most(monkeypatch):
     readings = [loop_runs.StartUp(early=3.5e-9), settled(-7e6), loop_runs.StartUp(early=5.5e-9), settled(0.0)]
     runs = start_ups(monkeypatch, readings)
-    _vtune, _reading, clears, _attempt = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    _vtune, _reading, clears, _attempt, _name = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
     assert [rises for _vtune, rises in runs] == [[], [pytest.approx(3.41e-9)], [], [pytest.approx(5.41e-9)]]
     assert clears == [pytest.approx(5.41e-9)]
 
@@ -215,3 +215,40 @@ def test_cpu_groups_keep_retried_attempts_with_their_run():
     seconds = {"settling": 400.0, "transistor attempt 0": 5.0, "transistor": 900.0, "start_up_0": 100.0,
                "start_up_1 attempt 0": 3.0, "start_up_1": 110.0, "vco_band4_0600mv": 30.0, "filter_ac": 2.0}
     assert loop.cpu_groups(seconds) == {"settling": 400.0, "transistor": 905.0, "start_up": 213.0, "blocks": 32.0}
+
+
+def test_whole_loop_tries_the_seed_first_then_the_ladder_from_the_start_up_attempt(monkeypatch):
+    decks = []
+
+    def transistor_deck(*arguments, attempt=0, nodeset="", **options):
+        decks.append((attempt, nodeset))
+        return f"deck {attempt}"
+
+    class Seeded:
+        vdd = 1.2
+
+        def run_retrying(self, name, make):
+            for index in range(3):
+                make(index)
+            return {}, 2
+
+    monkeypatch.setattr(loop_runs, "transistor_deck", transistor_deck)
+    monkeypatch.setattr(oscillator, "bias_nodeset", lambda workspace: ".nodeset v(xbias.base)=0.75")
+    ran = loop.run_whole_loop(Seeded(), "transistor", 0.6, 2, 32, [], 1e-9, 2e-12, first=1, seed=".nodeset v(a)=1")
+    assert decks == [(0, ".nodeset v(a)=1"), (1, ".nodeset v(xpll.xbias.base)=0.75"),
+                     (2, ".nodeset v(xpll.xbias.base)=0.75")]
+    assert ran == 2
+
+
+def test_whole_loop_reports_none_when_the_seed_served(monkeypatch):
+    class First:
+        vdd = 1.2
+
+        def run_retrying(self, name, make):
+            make(0)
+            return {}, 0
+
+    monkeypatch.setattr(loop_runs, "transistor_deck", lambda *arguments, **options: "deck")
+    monkeypatch.setattr(oscillator, "bias_nodeset", lambda workspace: ".nodeset v(xbias.base)=0.75")
+    assert loop.run_whole_loop(First(), "transistor", 0.6, 2, 32, [], 1e-9, 2e-12, seed=".nodeset v(a)=1") is None
+    assert loop.run_whole_loop(First(), "transistor", 0.6, 2, 32, [], 1e-9, 2e-12, first=1) == 1

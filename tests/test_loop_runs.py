@@ -199,10 +199,76 @@ def test_loop_decks_set_the_pump_code_they_are_given(code, levels):
         assert (set_levels["icp1"], set_levels["icp0"]) == levels
 
 
-def test_loop_decks_hold_the_bias_cell_first_and_refuse_a_missing_seed():
+def test_loop_decks_seed_the_bias_cell_first_and_refuse_a_missing_seed():
     deck = loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case", nodeset=NODESET)
-    assert ".ic v(xpll.xbias.base)=0.75" in deck.splitlines()
+    assert NODESET in deck.splitlines()
     with pytest.raises(SimulationError):
         loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case")
-    free = loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case", attempt=1)
+    held = loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case", attempt=1, nodeset=NODESET)
+    assert ".ic v(xpll.xbias.base)=0.75" in held.splitlines()
+    free = loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 1e-9, "case", attempt=2)
     assert "xbias" not in "".join(line for line in free.splitlines() if line.startswith((".ic", ".nodeset")))
+
+
+# the start-up run's operating point as the transistor run's seed
+
+SEED_CELLS = """
+.subckt stage vdd vss in out
+xmn out in vss vss sg13_lv_nmos w=1u l=0.13u
+xrload vdd out vss rppd w=1u l=2u
+xrtop vdd tap vss rppd w=1u l=2u
+xrbottom tap vss vss rppd w=1u l=2u
+.ends
+.subckt chain vdd vss in out
+xfirst vdd vss in middle stage
+xsecond vdd vss middle out stage
+xq out middle
++ emitter vss npn13G2 nx=1
+.ends
+"""
+
+SEED_TOP = """* case
+vvdd vdd 0 1.2
+xrin src in 0 rppd w=1u l=2u
+xchain vdd 0 in out chain
+"""
+
+SEED_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.2
+src                                        0.6
+in                                         0.6
+xchain.middle                         0.412345678
+xchain.xfirst.tap                          0.6
+xchain.xsecond.tap                         0.6
+xchain.emitter                            0.01
+out                                        0.3
+vvdd#branch                          -0.000123
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_operating_point_reads_node_voltages_and_leaves_out_branches():
+    voltages = loop_runs.operating_point(SEED_LOG)
+    assert voltages["xchain.middle"] == pytest.approx(0.412345678)
+    assert "vvdd#branch" not in voltages and len(voltages) == 8
+
+
+def test_operating_point_fails_without_its_table():
+    with pytest.raises(SimulationError):
+        loop_runs.operating_point("Circuit: * case\nno table here\n")
+
+
+def test_transistor_nodes_follow_ports_through_two_levels():
+    nodes = loop_runs.transistor_nodes([SEED_CELLS], SEED_TOP)
+    assert nodes == {"in", "xchain.middle", "out", "xchain.emitter"}
+
+
+def test_whole_nodeset_leaves_out_nodes_that_reach_only_resistors():
+    line = loop_runs.whole_nodeset(SEED_LOG, [SEED_CELLS], SEED_TOP)
+    assert line == ".nodeset v(in)=0.6 v(out)=0.3 v(xchain.emitter)=0.01 v(xchain.middle)=0.412346"
+    assert "tap" not in line and "src" not in line and "v(vdd)" not in line

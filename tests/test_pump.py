@@ -428,11 +428,12 @@ def test_gentler_gmin_ramp_is_tried_before_the_bias_cell_is_seeded():
 
 def test_current_deck_follows_the_retry_ladder():
     fixture = pump.Fixture(vdd=1.2, vcc=2.5)
-    plain = pump.current_deck(fixture, [0.25, 0.95], "stem")
+    ramp = pump.current_deck(fixture, [0.25, 0.95], "stem")
+    assert ramp.splitlines()[0] == ".options gminfactor=2" and ".nodeset" not in ramp
+    plain = pump.current_deck(fixture, [0.25, 0.95], "stem", attempt=1)
     assert ".options" not in plain and ".nodeset" not in plain
-    ramp = pump.current_deck(fixture, [0.25, 0.95], "stem", attempt=1)
-    assert ramp.splitlines()[0] == ".options gminfactor=2"
-    seeded = next(index for index, (seed, _, _) in enumerate(pump.ATTEMPTS) if seed)
+    assert sorted(pump.CURRENT_ATTEMPTS) == sorted(pump.ATTEMPTS)
+    seeded = next(index for index, (seed, _, _) in enumerate(pump.CURRENT_ATTEMPTS) if seed)
     deck = pump.current_deck(fixture, [0.25, 0.95], "stem", attempt=seeded, nodeset=".nodeset v(xbias.base)=0.75")
     lines = deck.splitlines()
     assert lines.index(".nodeset v(xbias.base)=0.75") < lines.index(".control")
