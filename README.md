@@ -1,6 +1,6 @@
 # AALIS
 
-AALIS is a 4 GHz integer-N charge-pump PLL for IHP SG13G2, the general clock generator of a system on chip. A cross-coupled npn13G2 LC oscillator is locked to a 125 MHz reference through a pulse-swallow divider, and two CML /2 stages and a duty-cycle-corrected output stage deliver a 1 GHz CMOS clock (968.75 MHz at N = 31) to the clock spine. The HBT blocks run from vcc = 2.5 V and the CMOS blocks from vdd = 1.2 V.
+AALIS is a 4 GHz integer-N charge-pump PLL for IHP SG13G2, the general clock generator of a system on chip. A cross-coupled npn13G2 LC oscillator is locked to a 125 MHz reference through a pulse-swallow divider, and two CML /2 stages and a duty-cycle-corrected output stage deliver a 1 GHz CMOS clock (968.75 MHz at N = 31) to the clock spine. The HBT blocks run from vcc = 2.5 V and the CMOS blocks from vdd = 1.2 V. A controller on the reference clock starts the bias and the oscillator, calibrates the band, detects lock and its loss, and holds the registers.
 
 ```
 ref 125 MHz --> pfd --up/dn--> charge_pump --> loop_filter --vtune--> vco <--> coil
@@ -12,72 +12,159 @@ ref 125 MHz --> pfd --up/dn--> charge_pump --> loop_filter --vtune--> vco <--> c
                  +-- mc --> cmos_to_cml ----+
 bias (constant gm, start-up leg, bias_ok) --> every analog block
 tune_monitor (vtune window) --> tune_low, tune_high
+controller (ref domain; fb counted by a Gray counter) <--> bias_enable, vco_enable, hold, band, s, icp, locked, registers
 ```
 
-The prescaler divides by 5 while the swallow counter runs and by 4 after it, so N = 4P + S with P = 7 and S = 3 or 4. Each block is one subcircuit in circuits/, and circuits/pll.sp connects them with estimated wire loads. The controller (sequencer, band search, lock detection and registers) is not built yet. Its band search is modelled in aalis/band_search.py, which the model bench runs on the bands measured at each corner.
+The prescaler divides by 5 while the swallow counter runs and by 4 after it, so N = 4P + S with P = 7 and S = 3 or 4. Each analog block is one subcircuit in circuits/, and circuits/pll.sp connects them with estimated wire loads. The controller is synthesisable SystemVerilog in rtl/, one module a file (sequencer, band search, lock and loss-of-lock detection, register block; doc/controller.rst describes it). Yosys maps it to the kit's sg13g2 standard cells with no latch; its OpenROAD flow is not built yet. The same band search is modelled in aalis/band_search.py, which the model bench runs on the bands measured at each corner.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` (which calls `make test`, and so `signoff run signoff/aalis.toml`) on a clean clone on 2026-12-20, on the schematic netlists: every block as transistors with junction areas and estimated wire loads, nothing drawn or extracted. Its last line was SIGNOFF OPEN: everything that failed stands in signoff/pending. Only SIGNOFF PASS is signed off. "Model" marks a figure of the phase-domain model whose parameters (oscillator bands and gains, vtune capacitance, pump current, filter impedance) were measured by transistor runs in the same bench run at that corner. Where a row has mismatch samples, the range over its five samples is given.
+Every figure below comes from one run of `.ci/run` on a clean clone of main on 2026-12-21 (commit 5fa244b; the commit that wrote this README after it changes no bench, circuit or check), which calls `make test` and so `signoff run signoff/aalis.toml`. Every block is simulated from its schematic netlist: transistors with junction areas and estimated wire loads, nothing drawn or extracted. Its last line was SIGNOFF OPEN: everything that failed stands in signoff/pending. Only SIGNOFF PASS is signed off. Where a row has mismatch samples, the range over its five samples is given. The bench of each row:
 
-| Row | Limit | tt | ss | ff | Bench, netlist |
-|---|---|---|---|---|---|
-| vco_low | ≤ 3.85 GHz | 3.655 met | 3.500 met | 3.828 met | vco, schematic |
-| vco_high | ≥ 4.03 GHz | 4.248 met | 4.059 met | 4.453 met | vco, schematic |
-| vco_overlap | ≥ 40 MHz | 88.7 met | 69.9 met | 107.8 met | vco, schematic |
-| vco_max | ≤ 5.0 GHz | 4.261 met | 4.072 met | 4.472 met | vco, schematic |
-| divider_count | 0 cycles | 0 met | 0 met | 0 met | divider, schematic |
-| modulus_timing | ≥ 0 ps | 394 met | 224 met | 501 met | divider, schematic |
-| bias_startup | ≤ 2 µs | 0.592 met | 0.569 met | 0.568 met | bias, schematic |
-| tune_monitor | ≤ 50 mV | 2.9 to 5.2 met | 12.4 to 17.9 met | 13.8 to 15.8 met | monitor, schematic |
-| static_phase_error | ≤ 40 ps | 7.1 to 13.1 met | 8.5 to 24.2 met | 3.8 to 7.9 met | pump, schematic |
-| spur | ≤ −40 dBc | −89.1 met | −85.9 met | −92.9 met | spur, schematic |
-| duty_cycle | 48 to 52% | 49.71 to 50.03 met | 49.77 to 50.25 met | 49.70 to 49.97 met | output, schematic |
-| bandwidth_low | ≥ 1.2 MHz | 1.83 met | 1.76 met | 1.78 met | model, on the schematic block runs |
-| bandwidth_high | ≤ 3.0 MHz | 3.17 missed | 2.79 met | 3.35 missed | model, on the schematic block runs |
-| phase_margin | ≥ 55° | 63.0 met | 63.1 met | 62.9 met | model, on the schematic block runs |
-| band_search | ≥ 0 MHz | 62.5 met | 41.8 met | 42.7 met | model, on the schematic block runs |
-| lock_time | ≤ 20 µs | 13.3 met | 13.3 met | 13.3 met | model, on the schematic block runs |
-| jitter | ≤ 1.5 ps | not estimated | not estimated | not estimated | model; the noise runs are not built |
-| lock_tt | ≤ 40 ps | 18.3 met | | | loop, settling run, schematic |
-| lock | ≤ 40 ps | 18.3 met | 21.9 met | no value | loop, settling run, schematic |
-| transistor_count | 0 cycles | 0 met | 0 met | no value | loop, transistor run, schematic |
-| transistor_correction | 1 | 1 met | 1 met | no value | loop, transistor run, schematic |
-| model_agreement | ≤ 20% | 2.3 met | 6.1 met | no value | loop, settling run against the model |
-| power | ≤ 60 mW | 35.2 met | | | loop, transistor run, schematic |
+- vco, divider, bias, monitor, output, pump and spur: transistor runs of those blocks with their loads (`pump` holds the detector, pump, filter and oscillator; `spur` the pump's ripple on the oscillator's gain). The lv_max rows are the largest voltage between two terminals of any sg13_lv device of the bench's blocks over its runs.
+- model: the phase-domain model, whose parameters (oscillator bands and gains, vtune capacitance, pump current at each tuning voltage, filter impedance, bias start-up) come from transistor runs made by the same bench at that corner. jitter is an estimate from simulated sensitivities and device noise (see below); lock_time is the controller's cold start in the model.
+- loop: the settling run (lock, model_agreement) and the transistor run (transistor_count, transistor_correction, power), described below.
+- logic: the controller's self-checking bench and its reset test in Icarus, with no corner.
 
-The settling run holds the transistor detector, pump, filter, tuning monitor and bias cell around a behavioural oscillator and divider fitted to the same bench run's oscillator runs at that corner; the transistor run is the whole IP on transistors (oscillator, coil, dividers, counters, detector, pump, filter, monitor, bias, output path and a clock-spine buffer) for ten reference cycles at a 1 ps step, and reads its count from the tank cycles between fb edges, its correction from the pump's net charge and the phase change less the free-running drift, and its power from both supplies. At tt it started 49 ps from lock (errors 49.0 to 28.4 ps over ten cycles, 32 tank cycles in each), at ss 26 ps (26.3 to −52.5 ps, a free-running drift of −5.9 ps a cycle taken off), not the 100 ps aimed at: the reference buffer's delay is about 90 ps from the start of the source edge to its mid-swing, against the 40 ps the bench assumes (see doc/failures/loop-reference-delay.md). At ff the loop bench stopped in its preset search (doc/failures/loop-preset-ff.md), so the loop rows have no ff value; they stand in signoff/pending. bandwidth_high is missed at tt and ff (see signoff/pending); random jitter is not estimated yet, and when it is, it will be an estimate from simulated sensitivities and device noise.
+| Row | Limit | Unit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|---|
+| lock_tt | ≤ 40 | ps | 33.25 met |  |  | loop |
+| lock | ≤ 40 | ps | 33.25 met | 14.13 met | 21.12 met | loop |
+| transistor_count | ≤ 0 | cycles | 0 met | 0 met | 0 met | loop |
+| transistor_correction | ≥ 1 |  | 1 met | 1 met | 1 met | loop |
+| model_agreement | ≤ 20 | % | 1.644 met | 3.809 met | 5.267 met | loop |
+| power | ≤ 60 | mW | 35.21 met |  |  | loop |
+| static_phase_error | ≤ 40 | ps | 5.463 to 19.95 met | 10.39 to 31.69 met | 1.270 to 14.11 met | pump |
+| spur | ≤ −40 | dBc | −85.50 met | −79.94 met | −89.94 met | spur |
+| spur_stretch | ≤ −45 | dBc | −85.50 met | −79.94 met | −89.94 met | spur |
+| vco_low | ≤ 3.85 | GHz | 3.655 met | 3.500 met | 3.828 met | vco |
+| vco_high | ≥ 4.03 | GHz | 4.248 met | 4.059 met | 4.453 met | vco |
+| vco_overlap | ≥ 40 | MHz | 88.63 met | 69.82 met | 107.8 met | vco |
+| vco_max | ≤ 5.0 | GHz | 4.261 met | 4.072 met | 4.472 met | vco |
+| jitter | ≤ 1.5 | ps | 0.475 met | 0.696 met | 0.353 met | model |
+| jitter_stretch | ≤ 1.0 | ps | 0.475 met | 0.696 met | 0.353 met | model |
+| bandwidth_low | ≥ 1.2 | MHz | 1.348 met | 1.319 met | 1.304 met | model |
+| bandwidth_high | ≤ 3.0 | MHz | 2.678 met | 2.331 met | 2.873 met | model |
+| phase_margin | ≥ 55 | deg | 66.13 met | 66.63 met | 63.59 met | model |
+| band_search | ≥ 0 | MHz | 62.42 met | 41.81 met | 42.74 met | model |
+| lock_time | ≤ 20 | us | 13.65 met | 14.11 met | 13.47 met | model |
+| duty_cycle | 48 to 52 | % | 49.83 to 50.05 met | 49.88 to 50.18 met | 49.79 to 49.97 met | output |
+| divider_count | ≤ 0 | cycles | 0 met | 0 met | 0 met | divider |
+| modulus_timing | ≥ 0 | ps | 401.0 met | 235.1 met | 508.6 met | divider |
+| divider_count_hot (125 °C, vcc 2.625 V, vdd 1.14 V) | ≤ 0 | cycles |  | 0 met |  | divider |
+| divider_count_cold (−40 °C, vcc 2.375 V, vdd 1.26 V) | ≤ 0 | cycles |  |  | 0 met | divider |
+| bias_startup | ≤ 2 | us | 0.584 met | 0.563 met | 0.561 met | bias |
+| tune_monitor | ≤ 50 | mV | 2.922 to 5.221 met | 12.44 to 17.92 met | 13.82 to 15.84 met | monitor |
+| logic_bench | ≤ 0 |  | 0 met |  |  | logic |
+| logic_reset | ≤ 0 |  | 0 met |  |  | logic |
+| lv_max_vco | ≤ 1.32 | V | 1.217 met | 1.148 met | 1.282 met | vco |
+| lv_max_divider | ≤ 1.32 | V | 1.596 missed | 1.503 missed | 1.651 missed | divider |
+| lv_max_divider_hot (125 °C, vcc 2.625 V, vdd 1.14 V) | ≤ 1.32 | V |  | 1.504 missed |  | divider |
+| lv_max_pump | ≤ 1.32 | V | 1.252 met | 1.189 met | 1.312 met | pump |
+| lv_max_bias | ≤ 1.32 | V | 1.232 met | 1.173 met | 1.292 met | bias |
+| lv_max_output | ≤ 1.32 | V | 1.229 met | 1.168 met | 1.288 met | output |
+| lv_max_monitor | ≤ 1.32 | V | 1.205 met | 1.146 met | 1.263 met | monitor |
 
-CPU time of the loop bench's runs, in seconds, from the same CI run (8 cores shared with the other benches):
+lv_max_divider and lv_max_divider_hot are missed: the TSPC counters' floating nodes are kicked past the rails for a few picoseconds by their clock. They stand in signoff/pending with their best figures (doc/failures/divider-counter-overshoot.md). flow_setup_slack, flow_hold_slack and flow_violations have no bench yet, because the controller's OpenROAD flow is not built; they stand there too, with the other parts not built yet: the drawn prescaler and its layout fault, the make targets tables, loop-full, prescaler-gds and datasheet, and the detector's 1.343 V at ss, −40 °C, vdd 1.26 V and vcc 2.375 V, a combination outside the runs of `make crossings`. Beyond the three corners, `make crossings` runs every block's shortest bench at the cold and hot, passive-skewed and supply-crossed corners that the ranges allow; doc/crossings.rst tables that run.
 
-| Corner | Settling run | Transistor run | Start-up runs (three at the transistor run's step) | Block runs (oscillator, pump, filter) | Bench wall time |
-|---|---|---|---|---|---|
-| tt | 454 | 1905 | 1270 | 615 | about 53 min |
-| ss | 497 | 1941 | 1548 | 1301 | about 60 min |
-| ff | no value | no value | stopped in the preset search | | |
+### Jitter by source
 
-The whole of .ci/run took 93 minutes on 8 cores, over the 30 minutes aimed at; the loop bench's three corners run last and take most of it.
+Random jitter is an estimate from simulated sensitivities and device noise, not a transient measurement: the oscillator's impulse sensitivity from charge kicks in one transient of the oscillator with its loads and .noise of the tank at the cycle's bias points; the pump and detector from .noise in the locked state, weighted by their on-time; the filter's resistors from .noise; the dividers and the output path from .noise at each stage's switching point divided by its slew. Each source goes through the closed loop at the reset pump code and is integrated from 10 kHz to 62.5 MHz. The reference source is excluded. At tt (model bench of the CI run above, schematic), in ps rms:
+
+| Source | N = 31 | N = 32 |
+|---|---|---|
+| oscillator (tank devices through the impulse sensitivity) | 0.150 | 0.145 |
+| detector and pump | 0.177 | 0.182 |
+| filter resistors | 0.126 | 0.130 |
+| dividers to the detector (prescaler, converter, counters, detector inputs) | 0.352 | 0.356 |
+| output path (two /2 stages, output buffer) | 0.170 | 0.168 |
+| total, root sum of squares | 0.471 | 0.475 |
+
+At N = 32 the loop sat in band 2 at vtune 0.540 V, with Kvco 264 MHz/V, a pump current of 157.1 µA and a loop bandwidth of 2.13 MHz. The jitter row takes the worse N at each corner: 0.475 ps at tt, 0.696 ps at ss and 0.353 ps at ff, each from the model bench's own runs at that corner. The divider chain is the largest source at every corner, and within it the converter's amplifier and the counters give the most timing noise an edge (the model bench's stage lines at tt, ss and ff).
+
+doc/plots/phase_noise_tt.png shows the phase noise at the oscillator by source from the same run (drawn by `python3 -m aalis.noise --plot`). `make noise CORNER=ss` runs the model bench at one corner and prints the same budget.
+
+### Loop bench
+
+The settling run holds the transistor detector, pump, filter, tuning monitor and bias cell around a behavioural oscillator and divider fitted to the same bench run's oscillator runs at that corner, starts from the preset codes with a 1 ns phase error, and runs until the error has settled. The transistor run is the whole IP on transistors (oscillator, coil, dividers, counters, detector, pump, filter, monitor, bias, output path and a clock-spine buffer) for ten reference cycles at a 2 ps step; it reads its count from the tank cycles between fb edges, its correction from the pump's net charge and from the phase change less the free-running drift, and its power from both supplies.
+
+It starts from one start-up run at the same step, which it repeats exactly up to its first reference edge: the band is the one that band search chooses, its vtune comes from the chosen band's curve, measured at the band runs' 4 ps step and corrected to the transistor run's step by the trapezoidal rule's frequency error, and the start-up run is made again once at a corrected vtune only if its free-running frequency is more than 5 MHz from N·fref. The transistor run seeds its operating point with the start-up run's. Its first reference edge is placed 100 ps from lock, with the reference buffer's delay measured at the corner.
+
+The 2 ps step was taken after two loop bench runs at tt (band 2, schematic) from start-up runs within 2.7 MHz of N·fref, one at 1 ps and one at 2 ps: the counts were 32 in each of ten cycles in both, the corrections had the right sign in both, the correction charge was 135.6 and 132.0 fC (2.7% apart), the phase change less the free-running drift −58.0 and −56.7 ps (2.2% apart), the drift −5.42 and −5.24 ps a cycle, the power 35.26 and 35.25 mW, and the transistor run took 1,009 and 656 CPU-seconds (doc/failures/loop-cpu-time.md).
+
+The transistor and settling runs of the CI run above, schematic; errors are ref against fb at the detector, the correction's phase change has the free-running drift taken off, and the CPU time is that of each ngspice run the bench waited for, with the other benches sharing the 8 cores:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band, start-up vtune | 2, 0.5307 V | 0, 0.6479 V | 5, 0.5526 V |
+| reference buffer delay | 89.2 ps | 111.3 ps | 75.5 ps |
+| start-up run from N·fref | +2.46 MHz | −0.19 MHz | +2.36 MHz |
+| counts over ten cycles | 32 each | 32 each | 32 each |
+| error, first and last cycle | 100.0 to −0.4 ps | 100.0 to 20.9 ps | 100.0 to 14.3 ps |
+| free-running drift a cycle | −4.70 ps | +0.39 ps | −4.78 ps |
+| pump's net charge, phase change | 115.4 fC, −53.3 ps | 127.7 fC, −83.0 ps | 130.8 fC, −37.8 ps |
+| power, both supplies | 35.21 mW | 27.70 mW | 42.77 mW |
+| settled error (settling run) | 33.25 ps | 14.13 ps | 21.12 ps |
+| CPU: settling, transistor, start-up, block runs | 385, 637, 143, 59 s | 431, 718, 162, 80 s | 322, 710, 301, 75 s |
+| bench wall time | 21.3 min | 23.5 min | 25.9 min |
+
+Alone on the machine (`signoff sim signoff/aalis.toml loop --corner tt` on the same code, schematic) the bench took 12.0 minutes at tt, with 315, 554, 121 and 67 CPU-seconds in the same four groups, and the same figures: lock 33.25 ps, count 0, correction 1, model agreement 1.64%, power 35.21 mW. Only the power at tt is a row (the specification sets power at the typical corner).
+
+### Controller bench
+
+The controller's bench (`make logic`, or the logic bench in CI) runs the synthesisable RTL in Icarus under cocotb and closes its loops around the project's own Python model: the oscillator, the divider and the tuning monitor are the phase-domain model fed with band tables in tests/cases/, typed in from vco bench runs at tt, ss and ff. In the CI run above all 21 cases passed (failures = 0): cold start for N = 31 and 32 on each corner's table, a target above and below every band (cal_fail with hold left on), both end bands, the retry in both halves of the bank, vcc late, fb stopped while locked, fb at 161 MHz, a refused write, a change of N while locked, a band override, the registers, an overshoot before lock and a window loss while locked. From cold start the controller declared lock after 1,442 to 1,737 reference cycles (11.5 to 13.9 µs) on the six tables, and the model's lock_time for the same case, the later of that declaration and the phase error staying within 40 ps for 256 cycles, was 12.9 to 15.2 µs. The reset test drives X on every input until reset and found no unknown output bit after it (unknown_outputs = 0). Yosys mapped the controller to 1,080 sg13g2 standard cells with no latch.
+
+## CI time
+
+The CI run above took 35.8 minutes of wall time and 234.8 CPU-minutes on 8 cores, as GNU time measured `make test` (user and system time of every process it waited for): 26.0 minutes in the rows (1,559 s), 9.5 minutes in the three faults (572 s), and the rest in the Python tests. .ci/run prints both figures at its end. At the same CPU time a 2-core machine would need about 117 minutes, inside the 120 after which CI is refused but with little to spare. Before the work recorded in doc/failures/loop-cpu-time.md and doc/failures/ci-wall-time.md, .ci/run took 93 minutes.
+
+CPU time of each bench in that run. For the command benches it is the CPU time of the ngspice runs the bench waited for, as each bench prints it (the benches' own Python is not counted); for the deck benches (output, divider, bias, monitor) it is the wall time of each single-threaded ngspice run, from its files' times. Busy cores inflate these figures: the loop bench's four groups of runs at tt took 1,057 CPU-seconds alone and 1,224 in CI.
+
+| Bench | Runs | CPU-minutes in the rows | CPU-minutes in the faults |
+|---|---|---|---|
+| loop | 3 corners | 67.0 | |
+| model | 3 corners | 35.3 | 29.9 (phase_margin fault, tt, ss and ff) |
+| pump | 3 corners and 15 mismatch samples | 24.5 | |
+| output | 3 corners and 15 mismatch samples | 22.9 | |
+| vco | 3 corners | 19.9 | |
+| divider | 3 corners and 2 supply crossings | 15.6 | 3.3 (divider_count_hot fault, hot crossing) |
+| spur | 3 corners | 10.8 | |
+| bias | 3 corners | 4.3 | |
+| monitor | 3 corners and 15 mismatch samples | 1.8 | |
+| logic | 1, no corner | 0.8 | 0.7 (controller fault) |
+| total | | 203.1 | 33.9 |
 
 ## Tools and set-up
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with venv (the Makefile installs numpy, scipy, matplotlib and pytest into build/venv on first use), and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/aalis.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with venv (numpy, scipy, matplotlib, pytest and cocotb, which the Makefile installs into build/venv on first use), Icarus Verilog (iverilog and vvp) and Yosys for the controller, GNU time (/usr/bin/time) for CI's timing, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/aalis.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. `.ci/run` installs make, python3-venv and time with apt where it can, checks the other tools, builds the venv, times `make test` and prints the pending list and the time at the end.
 
 On a fresh machine two commands do all the set-up and the main work:
 
 | Command | Does |
 |---|---|
-| `make loop` | the loop bench at one corner (CORNER=tt N=32 by default): block measurements, the settling run and the transistor run; about an hour on a busy 8-core machine |
+| `make loop` | the loop bench at one corner (CORNER=tt N=32 by default): the chosen band, the pump and filter at the lock voltage, the settling run and the transistor run; about 12 minutes at tt on an idle 8-core machine |
 | `make test` | the Python tests, then `signoff run` on every configuration in signoff/ |
 
-`make plots` redraws the lock transient (doc/plots/lock_tt.png, from the tt settling run of the CI run above) from the last loop bench run, and `python3 -m benches.vco --plot FILE` the tuning curves from a vco bench run's tuning.csv. The make targets tables, noise, loop-full, prescaler-gds and datasheet are not built yet and fail with a message.
+Other targets:
+
+| Command | Does |
+|---|---|
+| `make logic` | the controller's bench, reset test and synthesis |
+| `make noise CORNER=ss` | the model bench at one corner, its jitter budget by source and doc/plots/phase_noise_CORNER.png |
+| `make crossings` | every block's shortest bench at the corners beyond tt, ss and ff (doc/crossings.rst); outside CI |
+| `make plots` | the lock transient (doc/plots/lock_tt.png) from the last loop bench run in build/signoff |
+
+`python3 -m benches.vco --plot FILE` draws the tuning curves from a vco bench run's tuning.csv. The targets tables, loop-full, prescaler-gds and datasheet are not built yet; they fail with a message and stand in signoff/pending.
 
 ## Layout
 
 | Folder | Holds |
 |---|---|
 | circuits/ | one subcircuit a block, and the top level pll.sp |
+| rtl/ | the controller, one SystemVerilog module a file |
 | benches/ | ngspice decks and Python command benches, one a bench name |
-| aalis/ | measurement code, the phase-domain loop model, the band search and the loop runs |
-| tests/ | pytest tests; tests/cases/ holds inputs the project wrote |
+| aalis/ | measurement code, the phase-domain loop model, the band search, cold start, noise estimates and the loop runs |
+| tests/ | pytest tests; tests/cases/ holds inputs the project wrote (band tables typed in from vco runs, short decks and logs), tests/logic/ the controller's cocotb cases and reset test, tests/faults/ the planted faults |
 | signoff/ | the configuration, the specification's limits and the pending list |
-| doc/ | the design review, design failure notes and plots |
+| crossings/ | the configuration of `make crossings` |
+| doc/ | the controller, the crossings, the design review, design failure notes and plots |
