@@ -116,7 +116,7 @@ The controller's bench (`make logic`, or the logic bench in CI) runs the synthes
 
 ## CI time
 
-The CI run above took 35.8 minutes of wall time and 234.8 CPU-minutes on 8 cores, as GNU time measured `make test` (user and system time of every process it waited for): 26.0 minutes in the rows (1,559 s), 9.5 minutes in the three faults (572 s), and the rest in the Python tests. .ci/run prints both figures at its end. At the same CPU time a 2-core machine would need about 117 minutes, inside the 120 after which CI is refused but with little to spare. Before the work recorded in doc/failures/loop-cpu-time.md and doc/failures/ci-wall-time.md, .ci/run took 93 minutes.
+The CI run above took 35.8 minutes of wall time and 234.8 CPU-minutes on 8 cores, as GNU time measured `make test` (user and system time of every process it waited for): 26.0 minutes in the rows (1,559 s), 9.5 minutes in the three faults (572 s), and the rest in the Python tests. .ci/run prints both figures at its end. A second run on a clean clone of the commit that wrote this README gave the same figures in every row to every printed digit, in 31.1 minutes and 198.9 CPU-minutes (1,297 s of rows, 547 s of faults): the CPU time of the same runs moves with how busy the cores are. At 234.8 CPU-minutes a 2-core machine would need about 117 minutes, inside the 120 after which CI is refused but with little to spare; at 198.9, about 100. Before the work recorded in doc/failures/loop-cpu-time.md and doc/failures/ci-wall-time.md, .ci/run took 93 minutes.
 
 CPU time of each bench in that run. For the command benches it is the CPU time of the ngspice runs the bench waited for, as each bench prints it (the benches' own Python is not counted); for the deck benches (output, divider, bias, monitor) it is the wall time of each single-threaded ngspice run, from its files' times. Busy cores inflate these figures: the loop bench's four groups of runs at tt took 1,057 CPU-seconds alone and 1,224 in CI.
 
