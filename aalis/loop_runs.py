@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from aalis import measure
-from aalis.spice import SimulationError
+from aalis.spice import SimulationError, netlist_lines
 
 FREF = 125e6
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -391,20 +391,6 @@ def read_start_up(t, fb, tank, up, down, vdd, span, tolerance, cleared=None, rep
 TRANSISTORS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos", "npn13g2")
 
 
-def netlist_lines(text):
-    """Lines of a netlist with continuations joined, comments dropped, lower case."""
-    lines = []
-    for raw in text.lower().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def instance(line):
     """(name, nodes, target) of an x line: the target is the last word before the first parameter."""
     words = line.split()
@@ -419,8 +405,10 @@ def transistor_nodes(netlists, top):
     instance names and the local node, joined by dots, as ngspice prints it."""
     subcircuits, current = {}, None
     for text in netlists:
-        for line in netlist_lines(text):
+        for line in netlist_lines(text.lower()):
             words = line.split()
+            if not words:
+                continue
             if words[0] == ".subckt":
                 current = subcircuits[words[1]] = (words[2:], [])
             elif words[0] == ".ends":
@@ -440,7 +428,7 @@ def transistor_nodes(netlists, top):
                 ports, inner = subcircuits[target]
                 walk(inner, dict(zip(ports, flat)), f"{prefix}{name}.", depth + 1)
 
-    top_instances = [instance(line) for line in netlist_lines(top) if line.startswith("x")]
+    top_instances = [instance(line) for line in netlist_lines(top.lower()) if line.startswith("x")]
     walk(top_instances, {}, "", 0)
     return found
 

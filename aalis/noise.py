@@ -1,7 +1,6 @@
 import argparse
 import csv
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -13,7 +12,7 @@ from scipy.interpolate import BSpline
 from aalis import band_search, loop_model, oscillator, pump
 from aalis.characterise import DIVIDES, RESET_CODE
 from aalis.measure import MeasurementError, crossings
-from aalis.spice import SimulationError
+from aalis.spice import SimulationError, netlist_lines
 
 FREF = 125e6
 BAND = (1e4, 62.5e6)
@@ -817,13 +816,7 @@ def edge_runs(workspace, carrier, name):
 def block_devices(netlist_text, block):
     """(ports, {instance: (model, nodes, parameters)}) of a subcircuit, continuation lines joined
     and comments dropped."""
-    lines = []
-    for raw in netlist_text.splitlines():
-        line = re.split(r"\s[$;]", raw)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = netlist_lines(netlist_text)
     ports, devices, inside = None, {}, False
     for line in lines:
         words = line.split()

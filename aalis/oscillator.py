@@ -1,5 +1,4 @@
 import csv
-import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from aalis.measure import MeasurementError, crossings
-from aalis.spice import SimulationError
+from aalis.spice import SimulationError, netlist_lines
 
 CODES = 8
 WINDOW_MARGIN = 0.25
@@ -259,13 +258,7 @@ def plot(path, vtune, frequency, title, targets=(3.85e9, 4.03e9)):
 
 def subckt_devices(text, name):
     """(instance, model, nodes) of every kit device in subcircuit name, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s[$;]", raw)[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = netlist_lines(text)
     inside, ports, devices = False, None, []
     for line in lines:
         words = line.split()

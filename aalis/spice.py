@@ -25,6 +25,21 @@ class SimulationError(RuntimeError):
     pass
 
 
+def netlist_lines(text):
+    """Lines of a netlist as ngspice reads them: inline comments ($ or ;) cut, comment lines
+    dropped and continuation lines (+) joined to the line before, case kept."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s[$;]", raw)[0].rstrip()
+        if line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 class Workspace:
     """One run folder with the corner's header and the listed cells, as signoff gives them."""
 

@@ -159,3 +159,10 @@ def test_retry_fails_when_the_last_attempt_stops(signoff_env, monkeypatch):
 
 def test_retry_signs_include_the_abort_lines():
     assert all(sign in spice.RETRY_ON for sign in ("timestep too small", "gmin stepping failed"))
+
+
+def test_netlist_lines_join_continuations_past_comments_and_cut_inline_comments():
+    text = "xq c b\n* a comment between\n+ e vss npn13G2 nx=1 $ the tail\n\nxr a b vss rppd w=1u ; load\n"
+    lines = spice.netlist_lines(text)
+    assert [line.split() for line in lines] == [["xq", "c", "b", "e", "vss", "npn13G2", "nx=1"], [],
+                                                ["xr", "a", "b", "vss", "rppd", "w=1u"]]
