@@ -7,6 +7,39 @@ from aalis import loop_model, noise
 from aalis.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
+
+
+# a noise plot in the form ngspice writes with set filetype=ascii: two points, and the output total
+# (5e-11) equal to the sum of the two devices' totals (4e-11 and 3e-11, the _ic part repeating its
+# device's total); written by the tests, because the project commits no simulator output files
+SMALL_RAW_VALUES = (1.0e-09, 4.0e-11, 4.0e-11, 3.0e-11, 5.0e-11)
+
+
+def small_raw(directory, values=SMALL_RAW_VALUES):
+    """Write the two-point noise plot to directory and return its path."""
+    lines = [
+        "Title: * a hand-written noise plot in the form ngspice writes with set filetype=ascii",
+        "Date: none",
+        "Plotname: Noise Spectral Density Curves",
+        "Flags: real",
+        "No. Variables: 6",
+        "No. Points: 2",
+        "Variables:",
+        "\t0\tfrequency\tfrequency grid=3",
+        "\t1\tinoise_spectrum\tvoltage-density",
+        "\t2\tonoise_q.xvco.xq1.qnpn13g2\tvoltage-density",
+        "\t3\tonoise_q.xvco.xq1.qnpn13g2_ic\tvoltage-density",
+        "\t4\tonoise_r.xcoil.r1\tvoltage-density",
+        "\t5\tonoise_spectrum\tvoltage-density",
+        "Values:",
+    ]
+    for index, frequency in enumerate((1e3, 1e6)):
+        lines += [""] if index else []
+        lines.append(f" {index}\t{frequency:.15e}")
+        lines += [f"\t{value:.15e}" for value in values]
+    path = Path(directory) / "noise_small.raw"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 FREF = 125e6
 
 
@@ -280,8 +313,8 @@ def test_a_run_that_ends_at_the_last_kick_is_refused():
 
 # ngspice files
 
-def test_device_spectra_of_a_noise_raw_file():
-    plot = noise.read_raw(CASES / "noise_small.raw")[0]
+def test_device_spectra_of_a_noise_raw_file(tmp_path):
+    plot = noise.read_raw(small_raw(tmp_path))[0]
     frequency, totals = noise.device_spectra(plot)
     assert frequency == pytest.approx([1e3, 1e6])
     assert sorted(totals) == ["q.xvco.xq1.qnpn13g2_ic", "r.xcoil.r1"]
@@ -290,7 +323,7 @@ def test_device_spectra_of_a_noise_raw_file():
 
 
 def test_device_spectra_that_do_not_add_up_are_refused(tmp_path):
-    text = (CASES / "noise_small.raw").read_text().replace("5.000000000000000e-11", "9.000000000000000e-11")
+    text = small_raw(tmp_path).read_text().replace("5.000000000000000e-11", "9.000000000000000e-11")
     path = tmp_path / "bad.raw"
     path.write_text(text)
     with pytest.raises(SimulationError):
@@ -298,7 +331,7 @@ def test_device_spectra_that_do_not_add_up_are_refused(tmp_path):
 
 
 def test_a_truncated_raw_file_is_refused(tmp_path):
-    lines = (CASES / "noise_small.raw").read_text().splitlines()
+    lines = small_raw(tmp_path).read_text().splitlines()
     path = tmp_path / "short.raw"
     path.write_text("\n".join(lines[:-3]))
     with pytest.raises(SimulationError):
