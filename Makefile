@@ -7,16 +7,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the benches' commands (python3 -m benches....) run with the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop logic test pytest signoff plots crossings tables noise loop-full prescaler-gds datasheet
+.PHONY: loop logic test pytest signoff plots crossings tables noise loop-full prescaler-gds prescaler-plot datasheet
 
 $(PYTHON):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q numpy scipy matplotlib pytest cocotb
 
-loop: $(PYTHON)
+loop: $(PYTHON) prescaler-gds
 	AALIS_N=$(N) signoff sim signoff/aalis.toml loop --corner $(CORNER)
 
-logic: $(PYTHON)
+logic: $(PYTHON) prescaler-gds
 	signoff sim signoff/aalis.toml logic --corner tt
 
 test: pytest signoff
@@ -24,27 +24,37 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) prescaler-gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the prescaler's layout, drawn by its own KLayout script with the kit's PCells; the python that
+# holds the klayout module is the machine's $(PYTHON_EXE)
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+prescaler-gds:
+	@test -n "$(PYTHON_EXE)" || { echo "make prescaler-gds: PYTHON_EXE, a python with the klayout module, is not set" >&2; exit 1; }
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(PYTHON_EXE) layout/prescaler.py build/prescaler.gds
+
+prescaler-plot: prescaler-gds
+	$(PYTHON_EXE) layout/plot.py build/prescaler.gds doc/plots/prescaler_layout.png
 
 plots: $(PYTHON)
 	$(PYTHON) -m aalis.plots
 
 # every block's shortest bench beyond the three corners, outside CI
-crossings: $(PYTHON)
+crossings: $(PYTHON) prescaler-gds
 	signoff run crossings/crossings.toml
 
 # the model bench at one corner, its jitter budget by source (an estimate from simulated sensitivities
 # and device noise) and the phase noise plot redrawn from the same run; the bench's own exit status is
 # kept, so a missed row still fails the target after the figures are printed
 MODEL_RUN = build/signoff/aalis.sim.model/spec/model/$(CORNER)
-noise: $(PYTHON)
+noise: $(PYTHON) prescaler-gds
 	@status=0; signoff sim signoff/aalis.toml model --corner $(CORNER) || status=$$?; \
 	grep -E '^(N = 3[12] \(|note: every jitter|jitter_)' $(MODEL_RUN)/command.log || \
 		{ echo "make noise: the model bench at $(CORNER) printed no jitter budget" >&2; exit 1; }; \
 	$(PYTHON) -m aalis.noise --plot $(MODEL_RUN)/phase_noise.csv --output doc/plots/phase_noise_$(CORNER).png || exit 1; \
 	exit $$status
 
-tables loop-full prescaler-gds datasheet:
+tables loop-full datasheet:
 	@echo "make $@ is not built yet; it stands in signoff/pending" >&2
 	@exit 1

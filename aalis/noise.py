@@ -828,14 +828,50 @@ def block_devices(netlist_text, block):
         elif inside and head == ".ends":
             break
         elif inside and head.startswith("x"):
-            model = next((word for word in words[1:] if word in oscillator.TERMINALS), None)
+            index, model = oscillator.device_model(words)
             if model is None:
                 raise NoiseError(f"{block}: {words[0]} is not a kit device")
-            index = words.index(model)
             devices[words[0]] = (model, words[1:index], words[index + 1:])
     if ports is None:
         raise NoiseError(f"subcircuit {block} is missing from the netlist")
     return ports, devices
+
+
+def named_devices(netlist_text, block, instances, schematic=None):
+    """{instance: (model, nodes, parameters)} of the named devices of a block.
+
+    An extracted block renumbers its resistors and writes device names in another case, so a
+    name that the netlist lacks is found as the one device of the same model on the same nodes
+    that the schematic gives it (a resistor's two ends either way round)."""
+    _, devices = block_devices(netlist_text, block)
+    by_name = {instance.lower(): device for instance, device in devices.items()}
+    found, wanted = {}, []
+    for instance in instances:
+        if instance.lower() in by_name:
+            found[instance] = by_name[instance.lower()]
+        else:
+            wanted.append(instance)
+    if not wanted:
+        return found
+    path = Path(schematic or Path("circuits") / f"{block}.sp")
+    if not path.is_file():
+        raise NoiseError(f"{block} has no {', '.join(wanted)}, and {path} is not there to find them by their nodes")
+    _, drawn = block_devices(path.read_text(), block)
+    drawn = {instance.lower(): device for instance, device in drawn.items()}
+
+    def key(model, nodes):
+        ends = tuple(sorted(nodes[:2])) if model == "rppd" else tuple(nodes[:2])
+        return model, ends, tuple(nodes[2:])
+
+    for instance in wanted:
+        if instance.lower() not in drawn:
+            raise NoiseError(f"{block} has no {instance}, which its noise stage is built from")
+        model, nodes, _ = drawn[instance.lower()]
+        matches = [device for device in devices.values() if key(device[0], device[1]) == key(model, nodes)]
+        if len(matches) != 1:
+            raise NoiseError(f"{block}: {len(matches)} devices match {instance} of the schematic by model and nodes")
+        found[instance] = matches[0]
+    return found
 
 
 def part(netlist_text, block, instances, name, rename=None, inner=()):
@@ -844,10 +880,8 @@ def part(netlist_text, block, instances, name, rename=None, inner=()):
     rename maps an instance to {node: new node}, which sets a device of the block apart (a load
     resistor's supply end moved to a bench source, say). The ports are the block's own ports, the
     renamed nodes and the inner nodes that the kept devices reach."""
-    block_ports, devices = block_devices(netlist_text, block)
-    missing = [instance for instance in instances if instance not in devices]
-    if missing:
-        raise NoiseError(f"{block} has no {', '.join(missing)}, which its noise stage is built from")
+    block_ports, _ = block_devices(netlist_text, block)
+    devices = named_devices(netlist_text, block, instances)
     rename = rename or {}
     body, reached = [], set()
     for instance in instances:

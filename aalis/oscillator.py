@@ -36,6 +36,17 @@ WIRES = {"tank_p": 15e-15, "tank_n": 15e-15, "div_p": 15e-15, "div_n": 15e-15, "
 PORTS = "vcc vss vtune band2 band1 band0 enable iref_vco tank_p tank_n div_p div_n clk_p clk_n".split()
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "npn13G2": 4, "rppd": 3, "cap_cmim": 2, "cparasitic": 2}
 
+# an extracted netlist writes the kit's model names in lower case
+MODELS = {model.lower(): model for model in TERMINALS}
+
+
+def device_model(words):
+    """Index and kit model name of the first word of an instance line that names a kit device."""
+    for index, word in enumerate(words[1:], start=1):
+        if word.lower() in MODELS:
+            return index, MODELS[word.lower()]
+    return None, None
+
 # cml input stage standing in for a next block that has no devices yet: a follower into a
 # 200 ua sink, as the divide_by_two's clock input, with its own reference device
 STAND_IN = """.subckt vco_load vcc vss iref in_p in_n
@@ -271,10 +282,10 @@ def subckt_devices(text, name):
         if inside and head == ".ends":
             break
         if inside and head.startswith("x"):
-            model = next((word for word in words[1:] if word in TERMINALS), None)
+            index, model = device_model(words)
             if model is None:
                 raise SimulationError(f"{name}: {words[0]} is not a kit device")
-            nodes = words[1:words.index(model)]
+            nodes = words[1:index]
             if len(nodes) != TERMINALS[model]:
                 raise SimulationError(f"{name}: {words[0]} has {len(nodes)} terminals, {model} has {TERMINALS[model]}")
             devices.append((words[0], model, nodes))

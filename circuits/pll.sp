@@ -27,7 +27,8 @@ xhalf vcc vss iref_cml clk_p clk_n half_p half_n divide_by_two
 xquarter vcc vss iref_cml half_p half_n quarter_p quarter_n divide_by_two
 xoutput vcc vdd vss iref_output quarter_p quarter_n clk_out output_buffer
 
-* wire loads, 0.15 ff/um on the estimated route lengths
+* wire loads, 0.15 ff/um on the estimated route lengths between blocks
+* the prescaler's own wiring, from its pins inward, is in its extraction
 xw_tank_p tank_p vss cparasitic c=15f
 xw_tank_n tank_n vss cparasitic c=15f
 xw_div_p div_p vss cparasitic c=15f

@@ -610,3 +610,36 @@ def test_the_bench_gives_no_jitter_without_every_source(tmp_path, capsys):
         model.report_jitter(SimpleNamespace(corner="tt", directory=tmp_path), results)
     assert "jitter_ps" not in capsys.readouterr().out
     assert not (tmp_path / model.SPECTRA).exists()
+
+
+# the latch of noise_stages.sp as an extraction writes it: resistors renumbered, names and models
+# in another case, one resistor's ends swapped, and wiring capacitors
+EXTRACTED = """.subckt latch vcc vss iref in_p in_n out_p out_n
+X0 iref iref eref vss npn13g2 nx=1
+X1 eref vss vss rppd l=7.5u w=1u b=0
+X2 master_p vcc vss rppd l=3.6u w=1u b=0
+X3 vcc master_n vss rppd l=3.6u w=1u b=0
+Xqtp out_n master_p track vss npn13g2 nx=1
+Xqtail track iref etail vss npn13g2 nx=3
+X4 etail vss vss rppd l=7.5u w=3u b=0
+Cw0 master_p vss 2.1e-15
+.ends latch
+"""
+
+
+def test_an_extracted_block_is_matched_to_the_schematic_by_nodes(tmp_path):
+    schematic = tmp_path / "latch.sp"
+    schematic.write_text(STAGES)
+    found = noise.named_devices(EXTRACTED, "latch", ("xrmp", "xqtp", "xrtail"), schematic)
+    assert found["xrmp"] == ("rppd", ["master_p", "vcc", "vss"], ["l=3.6u", "w=1u", "b=0"])
+    assert found["xqtp"] == ("npn13G2", ["out_n", "master_p", "track", "vss"], ["nx=1"])
+    assert found["xrtail"][1] == ["etail", "vss", "vss"]
+
+
+def test_a_device_that_neither_netlist_holds_is_refused(tmp_path):
+    schematic = tmp_path / "latch.sp"
+    schematic.write_text(STAGES)
+    with pytest.raises(noise.NoiseError):
+        noise.named_devices(EXTRACTED, "latch", ("xrsp",), schematic)
+    with pytest.raises(noise.NoiseError):
+        noise.named_devices(EXTRACTED, "latch", ("xrmp",), tmp_path / "absent.sp")

@@ -269,3 +269,9 @@ def test_stress_needs_every_node():
     mos, npn = oscillator.stress_nodes(NETLIST, "xvco", "vco")
     with pytest.raises(MeasurementError):
         oscillator.stress({"tank_p": np.zeros(2)}, mos, npn)
+
+
+def test_subckt_devices_reads_an_extraction_in_lower_case():
+    text = ".subckt vco a b e\nXq1 a b e vss npn13g2 nx=4\nX0 e vss vss rppd l=1u w=1u b=0\nCw0 a vss 1e-15\n.ends vco\n"
+    _, devices = oscillator.subckt_devices(text, "vco")
+    assert devices == [("Xq1", "npn13G2", ["a", "b", "e", "vss"]), ("X0", "rppd", ["e", "vss", "vss"])]
