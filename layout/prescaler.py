@@ -26,6 +26,7 @@ Y_TAIL = 15.0
 Y_CLOCK = Y_TAIL + ROW
 Y_TRACK = Y_CLOCK + ROW
 Y_HOLD = Y_TRACK + ROW
+# resistor bodies start where their implant clears the transistors' by 0.5 um
 Y_TAIL_RES = Y_TAIL - 11.94
 Y_LOAD_RES = Y_HOLD + 4.89
 Y_BUS = [Y_LOAD_RES + 0.6 * (index + 1) for index in range(4)]
@@ -41,6 +42,7 @@ LOWER_INPUT = Y_CLOCK - 1.9
 CLOCK_DROP = Y_CLOCK - 1.9
 TRUNK = {"clock_p": Y_CLOCK - 2.6, "clock_n": Y_CLOCK - 3.3}
 IREF = Y_TAIL - 1.9
+
 
 def nm(value):
     return int(round(value * 200)) * 5
@@ -107,8 +109,7 @@ class Pins:
     def middle(box):
         return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
-
-class Npn(Pins):
+    # an npn13G2 has its collector bar above the emitter and its base bar below
     @property
     def collector(self):
         return self.high
@@ -121,9 +122,7 @@ class Npn(Pins):
 def npn(drawing, x, y, fingers=1):
     """An npn13G2 whose emitter fingers are centred on x."""
     origin = x - 0.925 * (fingers - 1)
-    pins = drawing.place("npn13G2", origin, y, Nx=fingers)
-    pins.__class__ = Npn
-    return pins
+    return drawing.place("npn13G2", origin, y, Nx=fingers)
 
 
 def resistor(drawing, x, y, width, length):
@@ -153,13 +152,16 @@ def emitter_via(drawing, device, x, high=3):
     return y
 
 
-def tail(drawing, centre, current_fingers=3, resistor_width=3.0):
-    """Current sink, its degeneration resistor and its reference stub; returns the sink."""
-    sink = npn(drawing, centre, Y_TAIL, current_fingers)
-    bottom, top = resistor(drawing, centre, Y_TAIL_RES, resistor_width, 7.5)
+def tail(drawing, centre):
+    """Tail sink under the clock or lower pair, its collector up to that pair's emitters."""
+    sink = npn(drawing, centre, Y_TAIL, 3)
+    bottom, top = resistor(drawing, centre, Y_TAIL_RES, 3.0, 7.5)
     degenerate(drawing, sink, centre, top, bottom)
-    base_down(drawing, sink, centre - 2.5 if current_fingers == 3 else centre - 1.6, IREF, 5)
-    return sink
+    base_down(drawing, sink, centre - 2.5, IREF, 5)
+    drawing.via(centre, Y_CLOCK, 2, 3)
+    y = (sink.collector[1] + sink.collector[3]) / 2
+    drawing.via(centre, y, 1, 3)
+    drawing.vline(3, centre, Y_CLOCK, y)
 
 
 def degenerate(drawing, sink, x, top, bottom):
@@ -184,6 +186,16 @@ def pair_strip(drawing, left, right, y):
     drawing.box(METAL[2], left.emitter[0], y - WIRE, right.emitter[2], y + WIRE)
 
 
+def output_pair(drawing, x_left, x_right, y, out_left, out_right, strip_x):
+    """A pair with its collectors on the output lines and its joined emitters taken up at strip_x."""
+    left, right = npn(drawing, x_left, y), npn(drawing, x_right, y)
+    collector_to(drawing, left, out_left)
+    collector_to(drawing, right, out_right)
+    pair_strip(drawing, left, right, y)
+    drawing.via(strip_x, y, 2, 3)
+    return left, right
+
+
 def clock_drop(drawing, device, x, net):
     base_down(drawing, device, x, CLOCK_DROP, 3)
     drawing.vline(3, x, CLOCK_DROP, TRUNK[net])
@@ -202,24 +214,15 @@ def latch(drawing, x0, clock_left, clock_right, long_out):
     top_right = load(drawing, x_right, out_right)
 
     # hold pair, cross-coupled through the channel below it
-    hold_left, hold_right = npn(drawing, x_left, Y_HOLD), npn(drawing, x_right, Y_HOLD)
-    collector_to(drawing, hold_left, out_left)
-    collector_to(drawing, hold_right, out_right)
+    hold_left, hold_right = output_pair(drawing, x_left, x_right, Y_HOLD, out_left, out_right, hold_x)
     base_down(drawing, hold_right, x_right, CROSS_LEFT)
     drawing.hline(2, out_left, x_right, CROSS_LEFT)
     drawing.via(out_left, CROSS_LEFT, 2, 3)
     base_down(drawing, hold_left, x_left, CROSS_RIGHT)
     drawing.hline(2, x_left, out_right, CROSS_RIGHT)
     drawing.via(out_right, CROSS_RIGHT, 2, 3)
-    pair_strip(drawing, hold_left, hold_right, Y_HOLD)
-    drawing.via(hold_x, Y_HOLD, 2, 3)
 
-    # track pair
-    track_left, track_right = npn(drawing, x_left, Y_TRACK), npn(drawing, x_right, Y_TRACK)
-    collector_to(drawing, track_left, out_left)
-    collector_to(drawing, track_right, out_right)
-    pair_strip(drawing, track_left, track_right, Y_TRACK)
-    drawing.via(track_x, Y_TRACK, 2, 3)
+    track_left, track_right = output_pair(drawing, x_left, x_right, Y_TRACK, out_left, out_right, track_x)
 
     # output lines run from the loads down to the channel below the track pair
     drawing.vline(3, out_left, top_left, long_out)
@@ -237,12 +240,7 @@ def latch(drawing, x0, clock_left, clock_right, long_out):
     clock_drop(drawing, clock_hold, x_right, clock_right)
     pair_strip(drawing, clock_track, clock_hold, Y_CLOCK)
 
-    # tail
-    sink = tail(drawing, centre)
-    drawing.via(centre, Y_CLOCK, 2, 3)
-    y = (sink.collector[1] + sink.collector[3]) / 2
-    drawing.via(centre, y, 1, 3)
-    drawing.vline(3, centre, Y_CLOCK, y)
+    tail(drawing, centre)
     return track_left, track_right, out_left, out_right
 
 
@@ -256,11 +254,7 @@ def gate(drawing, x0, long_out, upper_from_bus):
     top_left = load(drawing, x_left, out_left)
     top_right = load(drawing, x_right, out_right)
 
-    upper_left, upper_right = npn(drawing, x_left, Y_TRACK), npn(drawing, x_right, Y_TRACK)
-    collector_to(drawing, upper_left, out_left)
-    collector_to(drawing, upper_right, out_right)
-    pair_strip(drawing, upper_left, upper_right, Y_TRACK)
-    drawing.via(upper_x, Y_TRACK, 2, 3)
+    upper_left, upper_right = output_pair(drawing, x_left, x_right, Y_TRACK, out_left, out_right, upper_x)
 
     lower_left, lower_right = npn(drawing, x_left, Y_CLOCK), npn(drawing, x_right, Y_CLOCK)
     y = collector_to(drawing, lower_left, upper_x)
@@ -286,16 +280,12 @@ def gate(drawing, x0, long_out, upper_from_bus):
         drawing.via(x, y_stub, 2, 3)
         inputs[name] = (x, y_stub)
 
-    sink = tail(drawing, centre)
-    drawing.via(centre, Y_CLOCK, 2, 3)
-    y = (sink.collector[1] + sink.collector[3]) / 2
-    drawing.via(centre, y, 1, 3)
-    drawing.vline(3, centre, Y_CLOCK, y)
+    tail(drawing, centre)
     return upper_left, upper_right, inputs, out_left, out_right
 
 
 def bus(drawing, x_from, x_to, track, metal=2):
-    """A line of the bus above the loads and the via from its vertical at x_from."""
+    """A line of the bus above the loads."""
     y = Y_BUS[track]
     drawing.hline(metal, x_from, x_to, y)
 
@@ -310,6 +300,32 @@ def connect(drawing, source_x, sink, sink_x, y):
     """A channel line from an output line at source_x to a base stub at sink_x."""
     base_down(drawing, sink, sink_x, y)
     drawing.hline(2, source_x, sink_x, y)
+
+
+def sink_resistors(drawing, upper, lower, centre, width):
+    """Degeneration and reference stubs of two stacked follower sinks, their resistors side by side."""
+    offset = width / 2 + 0.5
+    bottom_upper, top_upper = resistor(drawing, centre - offset, Y_TAIL_RES, width, 7.5)
+    bottom_lower, top_lower = resistor(drawing, centre + offset, Y_TAIL_RES, width, 7.5)
+
+    # the upper sink's emitter passes over the lower sink on metal3
+    y_emitter = emitter_via(drawing, upper, centre - 0.8)
+    y_top = (top_upper[1] + top_upper[3]) / 2
+    drawing.vline(3, centre - 0.8, y_emitter, y_top)
+    drawing.via(centre - 0.8, y_top, 1, 3)
+    drawing.box(METAL[1], bottom_upper[0], RAIL, bottom_upper[2], bottom_upper[3])
+    degenerate(drawing, lower, centre + offset, top_lower, bottom_lower)
+
+    base_down(drawing, upper, centre + 1.2, CLOCK_DROP, 3)
+    drawing.vline(3, centre + 1.2, CLOCK_DROP, IREF)
+    drawing.via(centre + 1.2, IREF, 3, 5)
+    base_down(drawing, lower, centre - 1.6, IREF, 5)
+
+
+def collectors_to_vcc(drawing, left, right, x_left, x_right):
+    for device, x in ((left, x_left - 1.5), (right, x_right + 1.5)):
+        y = collector_to(drawing, device, x)
+        drawing.vline(3, x, y, Y_VCC + RAIL / 2)
 
 
 def build():
@@ -331,9 +347,7 @@ def build():
     # clock followers, where the input enters
     x_left, x_right, centre = x + COLUMN / 2, x + 3 * COLUMN / 2, x + COLUMN
     follower_p, follower_n = npn(drawing, x_left, Y_TRACK), npn(drawing, x_right, Y_TRACK)
-    for device, vcc_x in ((follower_p, x_left - 1.5), (follower_n, x_right + 1.5)):
-        y = collector_to(drawing, device, vcc_x)
-        drawing.vline(3, vcc_x, y, Y_VCC + RAIL / 2)
+    collectors_to_vcc(drawing, follower_p, follower_n, x_left, x_right)
     base_down(drawing, follower_p, x_left, SHORT)
     drawing.hline(2, WIRE / 2, x_left, SHORT)
     drawing.label(2, "in_p", 0.0, SHORT - WIRE / 2, WIRE, SHORT + WIRE / 2)
@@ -352,19 +366,7 @@ def build():
     drawing.vline(3, x_right, y_n, min(TRUNK["clock_n"], y_sink))
     drawing.via(x_right, TRUNK["clock_n"], 3, 4)
 
-    bottom_p, top_p = resistor(drawing, centre - 2.0, Y_TAIL_RES, 3.0, 7.5)
-    bottom_n, top_n = resistor(drawing, centre + 2.0, Y_TAIL_RES, 3.0, 7.5)
-    # the upper sink's emitter passes over the lower sink on metal3
-    y_e = emitter_via(drawing, sink_p, centre - 1.2)
-    y_top = (top_p[1] + top_p[3]) / 2
-    drawing.vline(3, centre - 1.2, y_e, y_top)
-    drawing.via(centre - 1.2, y_top, 1, 3)
-    drawing.box(METAL[1], bottom_p[0], RAIL, bottom_p[2], bottom_p[3])
-    degenerate(drawing, sink_n, centre + 2.0, top_n, bottom_n)
-    base_down(drawing, sink_p, centre + 1.2, CLOCK_DROP, 3)
-    drawing.vline(3, centre + 1.2, CLOCK_DROP, IREF)
-    drawing.via(centre + 1.2, IREF, 3, 5)
-    base_down(drawing, sink_n, centre - 2.5, IREF, 5)
+    sink_resistors(drawing, sink_p, sink_n, centre, 3.0)
     x += TILE
 
     # g3, m3, s3, g1 and the four latches up to the output, each feeding the next through the channel
@@ -394,9 +396,7 @@ def build():
     q2_p, q2_n = npn(drawing, x_left, Y_TRACK), npn(drawing, x_right, Y_TRACK)
     connect(drawing, sources[1], q2_p, x_left, SHORT)
     connect(drawing, sources[0], q2_n, x_right, long_in)
-    for device, vcc_x in ((q2_p, x_left - 1.5), (q2_n, x_right + 1.5)):
-        y = collector_to(drawing, device, vcc_x)
-        drawing.vline(3, vcc_x, y, Y_VCC + RAIL / 2)
+    collectors_to_vcc(drawing, q2_p, q2_n, x_left, x_right)
     q2_sink_p = npn(drawing, centre, Y_CLOCK, 2)
     q2_sink_n = npn(drawing, centre, Y_TAIL, 2)
     emitter_via(drawing, q2_p, x_left)
@@ -407,18 +407,7 @@ def build():
     y_sink = collector_to(drawing, q2_sink_n, x_right)
     drawing.vline(3, x_right, y_sink, Y_BUS[3])
     drawing.via(x_right, Y_BUS[3], 2, 3)
-    bottom_p, top_p = resistor(drawing, centre - 1.6, Y_TAIL_RES, 2.0, 7.5)
-    bottom_n, top_n = resistor(drawing, centre + 1.6, Y_TAIL_RES, 2.0, 7.5)
-    y_e = emitter_via(drawing, q2_sink_p, centre - 0.9)
-    y_top = (top_p[1] + top_p[3]) / 2
-    drawing.vline(3, centre - 0.9, y_e, y_top)
-    drawing.via(centre - 0.9, y_top, 1, 3)
-    drawing.box(METAL[1], bottom_p[0], RAIL, bottom_p[2], bottom_p[3])
-    degenerate(drawing, q2_sink_n, centre + 1.6, top_n, bottom_n)
-    base_down(drawing, q2_sink_p, centre + 1.2, CLOCK_DROP, 3)
-    drawing.vline(3, centre + 1.2, CLOCK_DROP, IREF)
-    drawing.via(centre + 1.2, IREF, 3, 5)
-    base_down(drawing, q2_sink_n, centre - 1.7, IREF, 5)
+    sink_resistors(drawing, q2_sink_p, q2_sink_n, centre, 2.0)
     x += TILE
     width = x
 
