@@ -24,8 +24,16 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into its own log, printed in turn once both end
 signoff: $(PYTHON) prescaler-gds
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@jobs=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff-$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	status=0; for job in $$jobs; do \
+		wait $${job%%:*} || status=1; cat build/signoff-$${job#*:}.log; \
+	done; \
+	exit $$status
 
 # the prescaler's layout, drawn by its own KLayout script with the kit's PCells; the python that
 # holds the klayout module is the machine's $(PYTHON_EXE)

@@ -188,6 +188,9 @@ TRANSISTOR_SAVES = ("v(ref) v(fb) v(xpll.tank_p) v(xpll.tank_n) v(vtune) v(xpll.
 # settling run at ss, each after a minute or more, and seeded both ran at tt, ss and ff, and
 # sooner than held where both ran (short runs of the decks of a CI run, schematic). Held came first
 # before that change, because free the start-up run failed at ss and ff and held it ran.
+# a start-up run pauses once its fb edge is past this share of vdd, which keeps the edge's 80% point
+PAUSE_LEVEL = 0.9
+
 ATTEMPTS = (("klu", "seeded", 1.0), ("klu", "held", 1.0), ("klu", "free", 1.0), ("klu", "seeded", 0.25),
             ("sparse", "seeded", 1.0))
 
@@ -201,12 +204,19 @@ def attempt_setting(attempt, nodeset):
     return solver, first_share, seed
 
 
-def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e-12, attempt=0, nodeset="", code=1):
+def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e-12, attempt=0, nodeset="", code=1,
+                    pause_after=None, whole=""):
     """The whole loop on transistors from preset codes and vtune, with ref rising at ref_rises.
 
     nodeset (a .nodeset line) holds the bias cell's nodes, named as inside the pll instance, for
-    the attempts that seed or hold them."""
+    the attempts that seed or hold them. whole, a .nodeset line of the same circuit's operating
+    point, seeds every other node it names. With pause_after, the run pauses at the first fb edge
+    after that instant, once fb is past 90% of vdd, or else runs to duration."""
     solver, first_share, seed = attempt_setting(attempt, nodeset)
+    if whole:
+        bias = {entry.split("=")[0] for entry in nodeset.split()[1:]}
+        rest = [entry for entry in whole.split()[1:] if entry.split("=")[0] not in bias]
+        seed += "\n.nodeset " + " ".join(rest) if rest else ""
     program, swallow = divider_codes(divide)
     controls = {"enable": 1, "hold": 0, "icp1": bits(code, 2)[0], "icp0": bits(code, 2)[1]}
     controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
@@ -234,10 +244,21 @@ def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e
         "set num_threads=1",
         "set numdgt=12",
         f"save {TRANSISTOR_SAVES}",
+        *([f"stop when time gt {pause_after:.6e} when v(fb) gt {PAUSE_LEVEL * vdd:.4f}"]
+          if pause_after is not None else []),
         f"tran {step * first_share:.3e} {duration:.6e} 0 {step:.3e}",
         f"wrdata {name}.dat {TRANSISTOR_SAVES}",
         ".endc",
     ])
+
+
+def paused_at_fb(t, fb, vdd, duration):
+    """Check that a run that ends short of duration ended on an fb edge, as its pause asks."""
+    if t[-1] >= duration * (1 - 1e-6):
+        return
+    if fb[-1] < PAUSE_LEVEL * vdd * (1 - 1e-3):
+        raise SimulationError(f"the run ends at {t[-1] * 1e9:.3f} ns, short of {duration * 1e9:.3f} ns, "
+                              "and not on an fb edge")
 
 
 def tank_counts(t, tank, fb_edges):

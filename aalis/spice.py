@@ -75,8 +75,10 @@ class Workspace:
         parts += [body.strip(), ".end", ""]
         return "\n".join(parts)
 
-    def run(self, name, body, include=(), title=None):
-        """Run one deck; return the figures it printed as 'name = value'."""
+    def run(self, name, body, include=(), title=None, pause=False):
+        """Run one deck; return the figures it printed as 'name = value'.
+
+        With pause, a transient that its own stop command paused is not taken for an aborted one."""
         path = self.directory / f"{name}.sp"
         path.write_text(self.deck(title or name, body, include))
         log = self.directory / f"{name}.log"
@@ -88,12 +90,12 @@ class Workspace:
             process.returncode = os.waitstatus_to_exitcode(status)
         self.cpu_seconds[name] = usage.ru_utime + usage.ru_stime
         text = log.read_text(errors="replace")
-        problem = check_log(text)
+        problem = check_log(text, pause)
         if process.returncode != 0 or problem:
             raise SimulationError(f"{name}: {problem or f'ngspice exit {process.returncode}'} (see {log})")
         return parse_figures(text)
 
-    def run_retrying(self, name, decks, retry_on=RETRY_ON):
+    def run_retrying(self, name, decks, retry_on=RETRY_ON, pause=False):
         """Run the decks of decks(attempt) for attempt 0, 1, ... until one runs; (figures, attempt).
 
         decks(attempt) gives the body for that attempt, or None when no setting is left. A run that
@@ -105,7 +107,7 @@ class Workspace:
             if body is None:
                 raise SimulationError(f"{name}: no attempt ran")
             try:
-                return self.run(name, body), attempt
+                return self.run(name, body, pause=pause), attempt
             except SimulationError as error:
                 log = self.directory / f"{name}.log"
                 text = log.read_text(errors="replace").lower() if log.is_file() else ""
@@ -136,10 +138,19 @@ def _supply(name):
         raise SimulationError(f"{name} is not a number: {os.environ[name]!r}") from None
 
 
-def check_log(text):
-    """The first line of an ngspice log that shows a failed or aborted run, or an empty string."""
-    for line in text.splitlines():
+def check_log(text, pause=False):
+    """The first line of an ngspice log that shows a failed or aborted run, or an empty string.
+
+    With pause, the lines with which ngspice ends a transient after its stop condition is met are
+    allowed: the doAnalyses line (which may read 'pause requested' or, on a large circuit, 'Too many
+    iterations without convergence') and 'simulation interrupted'."""
+    lines = text.splitlines()
+    met = next((index for index, line in enumerate(lines) if "condition met: stop" in line.lower()), None)
+    for index, line in enumerate(lines):
         low = line.strip().lower()
+        if pause and met is not None and index > met and (low.startswith("doanalyses:")
+                                                          or "simulation interrupted" in low):
+            continue
         if any(sign in low for sign in ABORTS):
             return line.strip()
         if low.startswith("warning") or low.startswith("note"):

@@ -26,6 +26,15 @@ FREQUENCY_SPAN = 2e-9
 STEADY = 1e6
 IN_LOCK = 5e6
 REPEAT = 20e-12
+CLEARED_MARGIN = 1e-9
+# fb is high for 2 to 5 ns of each period, so an fb edge a period after another is waited for
+# from 1.5 ns before it, when fb is low again
+FB_HIGH_MAX = 1.5e-9
+
+# the whole loop's runs hold the bias cell first: with the extracted prescaler at ss its seeded
+# operating point failed (about 120 CPU-seconds) where the held one served
+HELD = 1
+WHOLE_ORDER = (HELD, 0, 2, 3, 4)
 END_MARGIN = 0.5e-9
 REFERENCE_RISE = 1e-9
 
@@ -89,23 +98,27 @@ def loop_parameters(workspace, vlock):
     return LoopParameters(workspace.vdd, float(up[0] + down[0]) / 2, impedance)
 
 
-def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0, seed=""):
-    """The whole loop on transistors, from attempt first of the attempt ladder on; the attempt that ran.
+def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0, seed="", pause_after=None):
+    """The whole loop on transistors, from place first of WHOLE_ORDER on; the place that ran.
 
-    With seed, a .nodeset line of the same circuit's operating point, the run first tries the ladder's
-    first setting with that line in place of the bias cell's, and returns None when that served."""
+    With seed, a .nodeset line of the same circuit's operating point, the run first tries place
+    first with every other node seeded from that line, and returns None when that served."""
     nodeset = oscillator.bias_nodeset(workspace).replace("v(xbias.", "v(xpll.xbias.")
-    ladder = ([(0, seed)] if seed else []) + [(attempt, nodeset) for attempt in range(first, len(loop_runs.ATTEMPTS))]
+    ladder = ([(WHOLE_ORDER[first], seed)] if seed else []) + [(WHOLE_ORDER[place], "")
+                                                                for place in range(first, len(WHOLE_ORDER))]
 
     def decks(index):
         if index >= len(ladder):
             return None
-        attempt, line = ladder[index]
+        attempt, whole = ladder[index]
         return loop_runs.transistor_deck(workspace.vdd, vtune, band, divide, rises, duration, name, step=step,
-                                         attempt=attempt, nodeset=line, code=characterise.RESET_CODE)
+                                         attempt=attempt, nodeset=nodeset, code=characterise.RESET_CODE,
+                                         pause_after=pause_after, whole=whole)
 
-    _figures, index = workspace.run_retrying(name, decks)
-    return None if seed and index == 0 else ladder[index][0]
+    _figures, index = workspace.run_retrying(name, decks, pause=pause_after is not None)
+    if seed and index == 0:
+        return None
+    return first + index - (1 if seed else 0)
 
 
 def start_up_seed(workspace, name):
@@ -128,8 +141,17 @@ def start_up(workspace, band, divide, fitted, step, delay):
     clears, cleared, corrected, attempt = [], None, False, 0
     for run in range(4):
         name = f"start_up_{run}"
-        attempt = run_whole_loop(workspace, name, vtune, band, divide, clears, START_UP, step, first=attempt)
-        t, columns = workspace.table(f"{name}.dat", stop=START_UP)
+        # the run pauses at the fb edge it needs: the first, or the one after an early edge, which
+        # comes a reference period on and may fall past START_UP
+        if cleared is None:
+            duration, pause_after = START_UP, 0.0
+        else:
+            duration = max(START_UP, cleared + PERIOD + CLEARED_MARGIN)
+            pause_after = cleared + PERIOD - FB_HIGH_MAX
+        attempt = run_whole_loop(workspace, name, vtune, band, divide, clears, duration, step, first=attempt,
+                                 pause_after=pause_after)
+        t, columns = workspace.table(f"{name}.dat")
+        loop_runs.paused_at_fb(t, columns[1], workspace.vdd, duration)
         reading = loop_runs.read_start_up(t, columns[1], columns[2] - columns[3], columns[-2], columns[-1],
                                           workspace.vdd, FREQUENCY_SPAN, STEADY, cleared, REPEAT)
         if reading.early is not None:
@@ -159,8 +181,8 @@ def transistor_run(workspace, parameters, divide, band, vtune, start, clears, at
     ran = run_whole_loop(workspace, "transistor", vtune, band, divide, rises, duration, step, first=attempt,
                          seed=seed)
     if ran is not None:
-        print(f"transistor run: the start-up run's operating point did not serve; attempt {ran} ran, "
-              f"the start-up run's was {attempt}", file=sys.stderr)
+        print(f"transistor run: the start-up run's operating point did not serve; attempt {WHOLE_ORDER[ran]} ran, "
+              f"the start-up run's was {WHOLE_ORDER[attempt]}", file=sys.stderr)
     t, (ref, fb, tank_p, tank_n, vtune_wave, vctrl, zero, current_vcc, current_vdd, current_div, up, down) = \
         workspace.table("transistor.dat", stop=duration)
     if max(up[0], down[0]) > parameters.vdd / 2:
@@ -269,7 +291,7 @@ def main():
     seed = start_up_seed(workspace, started)
     behavioural = loop_runs.Oscillator(voltages, free, divide, edge=start.rise / FB_EDGE_SPAN)
     print(f"start: band {band}, vtune {vstart:.4f} V, first fb edge at {start.first * 1e9:.3f} ns, "
-          f"fb rise {start.rise * 1e12:.0f} ps, attempt {attempt}, step {step * 1e12:g} ps; "
+          f"fb rise {start.rise * 1e12:.0f} ps, attempt {WHOLE_ORDER[attempt]}, step {step * 1e12:g} ps; "
           f"pump {parameters.icp * 1e6:.1f} uA at {vlock:.4f} V")
 
     # the two runs share nothing, so they run side by side; each reports what it can

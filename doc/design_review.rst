@@ -112,7 +112,7 @@ Second review of the plan
      - CI judges count_error and mc_margin_ps on the schematic prescaler only, so a layout that swaps a modulus connection or uses up the modulus margin would be released.
      - moderate
      - The drawn prescaler gets a configuration of kind analog with the divider bench on its extracted netlist, and make test runs every configuration in signoff/.
-     - make test already runs every configuration in signoff/. The prescaler layout and its configuration are pending.
+     - signoff/prescaler.toml (DRC, LVS, and row prescaler_modulus on the extraction at tt, ss and ff), run by make test, with its LVS-caught layout fault.
 
 Review of the first transistor cut
 ----------------------------------
@@ -152,7 +152,7 @@ The change under review fixed the band search's end codes, the retry direction, 
      - The prescaler's extraction is never put back into the loop runs.
      - moderate
      - Once drawn, the loop configuration takes the extracted prescaler and its figures are marked extracted.
-     - Pending with the prescaler layout.
+     - The prescaler's layout key in signoff/aalis.toml, so that the vco, divider, spur, model and loop benches simulate its extraction at every corner.
    * - 23
      - The rule for a search that ends on code 0 did not say that code 0 is compared with code 1, nor how a tie is broken.
      - moderate

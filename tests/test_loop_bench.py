@@ -32,13 +32,16 @@ def start_ups(monkeypatch, readings):
 
     runs = Runs()
     firsts = runs.firsts = []
+    runs.pauses = []
 
-    def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0):
+    def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0, pause_after=None):
         runs.append((vtune, list(rises)))
         firsts.append(first)
+        runs.pauses.append((pause_after, duration))
         return first + 1
 
     monkeypatch.setattr(loop, "run_whole_loop", run_whole_loop)
+    monkeypatch.setattr(loop_runs, "paused_at_fb", lambda *arguments: None)
     monkeypatch.setattr(loop_runs, "read_start_up", lambda *arguments: readings[len(runs) - 1])
     return runs
 
@@ -69,6 +72,13 @@ def test_start_up_clears_an_early_fb_edge_at_the_detector(monkeypatch):
     assert runs[1] == (pytest.approx(0.6), [pytest.approx(3.41e-9)])
     assert clears == [pytest.approx(3.41e-9)]
     assert reading.first == 11.5e-9
+    assert runs.pauses == [(0.0, loop.START_UP), (pytest.approx(10e-9), loop.START_UP)]
+
+
+def test_start_up_runs_past_its_length_for_the_edge_after_a_late_early_one(monkeypatch):
+    runs = start_ups(monkeypatch, [loop_runs.StartUp(early=7.15e-9), settled(0.3e6, first=15.15e-9)])
+    loop.start_up(Workspace(BLANK), 0, 32, FITTED, 1e-12, 90e-12)
+    assert runs.pauses[1] == (pytest.approx(13.65e-9), pytest.approx(16.15e-9))
 
 
 def test_start_up_corrects_vtune_without_the_clearing_edge(monkeypatch):
@@ -220,14 +230,14 @@ def test_cpu_groups_keep_retried_attempts_with_their_run():
 def test_whole_loop_tries_the_seed_first_then_the_ladder_from_the_start_up_attempt(monkeypatch):
     decks = []
 
-    def transistor_deck(*arguments, attempt=0, nodeset="", **options):
-        decks.append((attempt, nodeset))
+    def transistor_deck(*arguments, attempt=0, nodeset="", whole="", **options):
+        decks.append((attempt, nodeset, whole))
         return f"deck {attempt}"
 
     class Seeded:
         vdd = 1.2
 
-        def run_retrying(self, name, make):
+        def run_retrying(self, name, make, pause=False):
             for index in range(3):
                 make(index)
             return {}, 2
@@ -235,16 +245,23 @@ def test_whole_loop_tries_the_seed_first_then_the_ladder_from_the_start_up_attem
     monkeypatch.setattr(loop_runs, "transistor_deck", transistor_deck)
     monkeypatch.setattr(oscillator, "bias_nodeset", lambda workspace: ".nodeset v(xbias.base)=0.75")
     ran = loop.run_whole_loop(Seeded(), "transistor", 0.6, 2, 32, [], 1e-9, 2e-12, first=1, seed=".nodeset v(a)=1")
-    assert decks == [(0, ".nodeset v(a)=1"), (1, ".nodeset v(xpll.xbias.base)=0.75"),
-                     (2, ".nodeset v(xpll.xbias.base)=0.75")]
+    bias = ".nodeset v(xpll.xbias.base)=0.75"
+    assert decks == [(loop.WHOLE_ORDER[1], bias, ".nodeset v(a)=1"), (loop.WHOLE_ORDER[1], bias, ""),
+                     (loop.WHOLE_ORDER[2], bias, "")]
     assert ran == 2
+
+
+def test_whole_loop_holds_the_bias_cell_first():
+    assert loop.WHOLE_ORDER[0] == loop.HELD
+    assert loop_runs.ATTEMPTS[loop.HELD][1] == "held"
+    assert sorted(loop.WHOLE_ORDER) == list(range(len(loop_runs.ATTEMPTS)))
 
 
 def test_whole_loop_reports_none_when_the_seed_served(monkeypatch):
     class First:
         vdd = 1.2
 
-        def run_retrying(self, name, make):
+        def run_retrying(self, name, make, pause=False):
             make(0)
             return {}, 0
 

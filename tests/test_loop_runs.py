@@ -272,3 +272,30 @@ def test_whole_nodeset_leaves_out_nodes_that_reach_only_resistors():
     line = loop_runs.whole_nodeset(SEED_LOG, [SEED_CELLS], SEED_TOP)
     assert line == ".nodeset v(in)=0.6 v(out)=0.3 v(xchain.emitter)=0.01 v(xchain.middle)=0.412346"
     assert "tap" not in line and "src" not in line and "v(vdd)" not in line
+
+
+def test_a_start_up_deck_pauses_at_the_fb_edge_it_waits_for():
+    deck = loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 15e-9, "start_up_0", pause_after=0.0,
+                                     nodeset=".nodeset v(xpll.xbias.base)=0.75")
+    lines = deck.splitlines()
+    stop = lines.index("stop when time gt 0.000000e+00 when v(fb) gt 1.0800")
+    assert lines[stop + 1].startswith("tran ")
+    assert not any(line.startswith("stop") for line in loop_runs.transistor_deck(
+        1.2, 0.6, 2, 32, [], 15e-9, "transistor", nodeset=".nodeset v(xpll.xbias.base)=0.75").splitlines())
+
+
+def test_a_paused_run_must_end_on_an_fb_edge():
+    t = np.array([0.0, 7e-9, 7.2e-9])
+    loop_runs.paused_at_fb(t, np.array([0.0, 0.5, 1.09]), 1.2, 15e-9)
+    loop_runs.paused_at_fb(np.array([0.0, 15e-9]), np.array([0.0, 0.0]), 1.2, 15e-9)
+    with pytest.raises(SimulationError):
+        loop_runs.paused_at_fb(t, np.array([0.0, 0.5, 0.3]), 1.2, 15e-9)
+
+
+def test_the_whole_seed_leaves_the_bias_nodes_to_their_attempt():
+    bias = ".nodeset v(xpll.xbias.base)=0.75 v(xpll.xbias.tap)=1.1"
+    deck = loop_runs.transistor_deck(1.2, 0.6, 2, 32, [], 15e-9, "transistor", attempt=1, nodeset=bias,
+                                     whole=".nodeset v(xpll.xbias.base)=0.76 v(xpll.fb)=0 v(xpll.vctrl)=0.6")
+    lines = deck.splitlines()
+    assert ".ic v(xpll.xbias.base)=0.75 v(xpll.xbias.tap)=1.1" in lines
+    assert ".nodeset v(xpll.fb)=0 v(xpll.vctrl)=0.6" in lines

@@ -113,7 +113,7 @@ class Script:
         self.logs = logs
         self.bodies = []
 
-    def __call__(self, name, body):
+    def __call__(self, name, body, pause=False):
         self.bodies.append(body)
         log = self.workspace.directory / f"{name}.log"
         text = self.logs[len(self.bodies) - 1]
@@ -166,3 +166,19 @@ def test_netlist_lines_join_continuations_past_comments_and_cut_inline_comments(
     lines = spice.netlist_lines(text)
     assert [line.split() for line in lines] == [["xq", "c", "b", "e", "vss", "npn13G2", "nx=1"], [],
                                                 ["xr", "a", "b", "vss", "rppd", "w=1u"]]
+
+
+@pytest.mark.parametrize("reason", ["pause requested", "Too many iterations without convergence"])
+def test_a_paused_run_is_allowed_only_where_pause_was_asked(reason):
+    text = (" Reference value :  7.78e-09\r13: condition met: stop  when time > 0 when v(fb) > 1.08\n"
+            f"doAnalyses: {reason}\n\ntran simulation interrupted\n")
+    assert check_log(text, pause=True) == ""
+    assert check_log(text) != ""
+
+
+def test_a_pause_does_not_hide_an_abort():
+    text = "doAnalyses: TRAN:  Timestep too small; time = 1e-9\ntran simulation interrupted\n"
+    assert "Timestep too small" in check_log(text, pause=True)
+    before = ("doAnalyses: Too many iterations without convergence\ntran simulation interrupted\n"
+              "13: condition met: stop  when time > 0 when v(fb) > 1.08\n")
+    assert check_log(before, pause=True) == "tran simulation interrupted"

@@ -136,7 +136,7 @@ CPU time of each bench in that run. For the command benches it is the CPU time o
 
 ## Tools and set-up
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with venv (numpy, scipy, matplotlib, pytest and cocotb, which the Makefile installs into build/venv on first use), Icarus Verilog (iverilog and vvp) and Yosys for the controller, GNU time (/usr/bin/time) for CI's timing, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/aalis.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. `.ci/run` installs make, python3-venv and time with apt where it can, checks the other tools, builds the venv, times `make test` and prints the pending list and the time at the end.
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with venv (numpy, scipy, matplotlib, pytest and cocotb, which the Makefile installs into build/venv on first use), Icarus Verilog (iverilog and vvp) and Yosys for the controller, KLayout with its Python module in the machine's `$PYTHON_EXE` for the prescaler's layout, Magic and Netgen for signoff's extraction and LVS, GNU time (/usr/bin/time) for CI's timing, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/aalis.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. `.ci/run` installs make, python3-venv and time with apt where it can, checks the other tools and the klayout module in `$PYTHON_EXE`, builds the venv, times `make test` and prints the pending list and the time at the end.
 
 On a fresh machine two commands do all the set-up and the main work:
 
@@ -153,8 +153,10 @@ Other targets:
 | `make noise CORNER=ss` | the model bench at one corner, its jitter budget by source and doc/plots/phase_noise_CORNER.png |
 | `make crossings` | every block's shortest bench at the corners beyond tt, ss and ff (doc/crossings.rst); outside CI |
 | `make plots` | the lock transient (doc/plots/lock_tt.png) from the last loop bench run in build/signoff |
+| `make prescaler-gds` | the prescaler's layout, build/prescaler.gds, from layout/prescaler.py (`make test` runs it first) |
+| `make prescaler-plot` | doc/plots/prescaler_layout.png, drawn from that GDS by KLayout in batch (layout/plot.py) |
 
-`python3 -m benches.vco --plot FILE` draws the tuning curves from a vco bench run's tuning.csv. The targets tables, loop-full, prescaler-gds and datasheet are not built yet; they fail with a message and stand in signoff/pending.
+`python3 -m benches.vco --plot FILE` draws the tuning curves from a vco bench run's tuning.csv. The targets tables, loop-full and datasheet are not built yet; they fail with a message and stand in signoff/pending.
 
 ## Layout
 
@@ -162,9 +164,10 @@ Other targets:
 |---|---|
 | circuits/ | one subcircuit a block, and the top level pll.sp |
 | rtl/ | the controller, one SystemVerilog module a file |
+| layout/ | the prescaler's layout script and the script that draws its plot |
 | benches/ | ngspice decks and Python command benches, one a bench name |
 | aalis/ | measurement code, the phase-domain loop model, the band search, cold start, noise estimates and the loop runs |
 | tests/ | pytest tests; tests/cases/ holds inputs the project wrote (band tables typed in from vco runs, short decks and logs), tests/logic/ the controller's cocotb cases and reset test, tests/faults/ the planted faults |
-| signoff/ | the configuration, the specification's limits and the pending list |
+| signoff/ | the configurations (aalis.toml for the whole IP, prescaler.toml for the drawn prescaler), the specification's limits and the pending list |
 | crossings/ | the configuration of `make crossings` |
 | doc/ | the controller, the crossings, the design review, design failure notes and plots |
