@@ -2,6 +2,7 @@ import argparse
 import csv
 import os
 import sys
+import textwrap
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -1401,7 +1402,8 @@ def draw(spectra_path, output, divide=max(DIVIDES)):
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_ylim(max(-180, min(np.min(curve) for curve in curves.values()) - 5), np.max(curves["total"]) + 10)
-    axes.set_title(f"Phase noise by source at {divide * FREF / 1e9:.3f} GHz (N = {divide})\n{note}", fontsize=8)
+    wrapped = "\n".join(textwrap.wrap(note, 90))
+    axes.set_title(f"Phase noise by source at {divide * FREF / 1e9:.3f} GHz (N = {divide})\n{wrapped}", fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()

@@ -162,6 +162,11 @@ def check_log(text, pause=False):
     return ""
 
 
+def extracted_blocks(netlist_text):
+    """Blocks that a signoff netlist gives as the extraction of their layout, in its order."""
+    return re.findall(r"^\*\s*(\S+), extracted by", netlist_text, re.M)
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():

@@ -3,7 +3,7 @@ import sys
 from aalis import band_search, characterise, cold_start, loop_model, noise, oscillator
 from aalis.characterise import DIVIDES, RESET_CODE
 from aalis.measure import MeasurementError
-from aalis.spice import SimulationError, Workspace, emit
+from aalis.spice import SimulationError, Workspace, emit, extracted_blocks
 
 SPECTRA = "phase_noise.csv"
 # the 40 oscillator runs of the tuning table and the four pump codes, four at a time: in a CI run
@@ -100,7 +100,9 @@ def report_jitter(workspace, estimates):
     for source, name in SOURCE_FIGURES.items():
         emit(name, figures[source] * 1e12)
     emit("jitter_n", divide)
-    note = f"model bench, corner {workspace.corner}, schematic, estimate, {noise.REFERENCE}"
+    drawn = extracted_blocks(workspace.netlist.read_text())
+    netlist = f"schematic with the extracted {', '.join(drawn)}" if drawn else "schematic"
+    note = f"model bench, corner {workspace.corner}, {netlist}, estimate, {noise.REFERENCE}"
     noise.write_spectra(workspace.directory / SPECTRA, estimates, note)
 
 

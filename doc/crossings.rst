@@ -61,7 +61,7 @@ The tuning monitor runs from vdd alone, so at the supply crossings it sees the s
 Results
 -------
 
-The figures below come from one run of ``make crossings`` on the schematic netlists on 2026-12-21 (every block as transistors with junction areas and estimated wire loads). Static phase error, threshold error and duty cycle are for nominal devices, without mismatch samples.
+The figures below come from one run of ``make crossings`` on the schematic netlists on 2026-12-21 (every block as transistors with junction areas and estimated wire loads). That run came before the prescaler was drawn. The configuration now simulates the prescaler's extraction, as the main one does, and the run has not been repeated on it. Static phase error, threshold error and duty cycle are for nominal devices, without mismatch samples.
 
 .. list-table::
    :header-rows: 1

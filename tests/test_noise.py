@@ -587,7 +587,9 @@ def test_the_bench_prints_the_worse_n_with_its_own_sources(tmp_path, capsys, ord
     from benches import model
 
     levels = {31: (4e-33, 1e-33, 2e-34, 3e-34, 1e-34), 32: (1e-33, 3e-33, 2e-34, 3e-34, 1e-34)}
-    workspace = SimpleNamespace(corner="tt", directory=tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* prescaler, extracted by Magic\n.subckt prescaler a b\n.ends prescaler\n")
+    workspace = SimpleNamespace(corner="tt", directory=tmp_path, netlist=netlist)
     model.report_jitter(workspace, bench_estimates({divide: levels[divide] for divide in order}))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
                    and not line.startswith("N = "))
@@ -598,6 +600,7 @@ def test_the_bench_prints_the_worse_n_with_its_own_sources(tmp_path, capsys, ord
     assert float(printed["jitter_pump_ps"]) == pytest.approx(np.sqrt(1e-33 * band) * 1e12, rel=1e-5, abs=0)
     note, spectra = noise.read_spectra(tmp_path / model.SPECTRA)
     assert sorted(spectra) == [31, 32] and "estimate" in note and "tt" in note
+    assert "extracted prescaler" in note
 
 
 def test_the_bench_gives_no_jitter_without_every_source(tmp_path, capsys):
@@ -607,7 +610,7 @@ def test_the_bench_gives_no_jitter_without_every_source(tmp_path, capsys):
     results = bench_estimates({31: (4e-33, 1e-33, 2e-34, 3e-34, 1e-34), 32: (1e-33, 3e-33, 2e-34, 3e-34, 1e-34)})
     del results[32].timing["divider"]
     with pytest.raises(noise.NoiseError):
-        model.report_jitter(SimpleNamespace(corner="tt", directory=tmp_path), results)
+        model.report_jitter(SimpleNamespace(corner="tt", directory=tmp_path, netlist=tmp_path / "absent.spice"), results)
     assert "jitter_ps" not in capsys.readouterr().out
     assert not (tmp_path / model.SPECTRA).exists()
 

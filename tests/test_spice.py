@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from aalis import spice
-from aalis.spice import SimulationError, Workspace, check_log, read_wrdata
+from aalis.spice import SimulationError, Workspace, check_log, extracted_blocks, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -182,3 +182,9 @@ def test_a_pause_does_not_hide_an_abort():
     before = ("doAnalyses: Too many iterations without convergence\ntran simulation interrupted\n"
               "13: condition met: stop  when time > 0 when v(fb) > 1.08\n")
     assert check_log(before, pause=True) == "tran simulation interrupted"
+
+
+def test_the_extracted_blocks_of_a_netlist_are_named():
+    text = "* The cells of bench model\n* prescaler, extracted by Magic\n.subckt prescaler a b\n.ends prescaler\n"
+    assert extracted_blocks(text) == ["prescaler"]
+    assert extracted_blocks(".subckt vco a b\n.ends vco\n") == []

@@ -15,11 +15,11 @@ tune_monitor (vtune window) --> tune_low, tune_high
 controller (ref domain; fb counted by a Gray counter) <--> bias_enable, vco_enable, hold, band, s, icp, locked, registers
 ```
 
-The prescaler divides by 5 while the swallow counter runs and by 4 after it, so N = 4P + S with P = 7 and S = 3 or 4. Each analog block is one subcircuit in circuits/, and circuits/pll.sp connects them with estimated wire loads. The controller is synthesisable SystemVerilog in rtl/, one module a file (sequencer, band search, lock and loss-of-lock detection, register block; doc/controller.rst describes it). Yosys maps it to the kit's sg13g2 standard cells with no latch; its OpenROAD flow is not built yet. The same band search is modelled in aalis/band_search.py, which the model bench runs on the bands measured at each corner.
+The prescaler divides by 5 while the swallow counter runs and by 4 after it, so N = 4P + S with P = 7 and S = 3 or 4. Each analog block is one subcircuit in circuits/, and circuits/pll.sp connects them with estimated wire loads. The prescaler is also drawn (layout/prescaler.py, below), and every bench that holds it simulates the capacitance-only extraction of its layout. The controller is synthesisable SystemVerilog in rtl/, one module a file (sequencer, band search, lock and loss-of-lock detection, register block; doc/controller.rst describes it). Yosys maps it to the kit's sg13g2 standard cells with no latch; its OpenROAD flow is not built yet. The same band search is modelled in aalis/band_search.py, which the model bench runs on the bands measured at each corner.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of main on 2026-12-21 (commit 5fa244b; the commit that wrote this README after it changes no bench, circuit or check), which calls `make test` and so `signoff run signoff/aalis.toml`. Every block is simulated from its schematic netlist: transistors with junction areas and estimated wire loads, nothing drawn or extracted. Its last line was SIGNOFF OPEN: everything that failed stands in signoff/pending. Only SIGNOFF PASS is signed off. Where a row has mismatch samples, the range over its five samples is given. The bench of each row:
+Every figure below comes from one run of `.ci/run` on a clean clone of main on 2026-12-21 (commit d99a33d; the commit after it changes no figure, since it only names the extracted prescaler in the model bench's phase noise note, wraps that plot's title and writes this README), which calls `make test` and so `signoff run` on signoff/aalis.toml and signoff/prescaler.toml. The prescaler is simulated from the capacitance-only extraction of its layout in every bench that holds it (vco, divider, spur, model and loop), and every other block from its schematic netlist: transistors with junction areas and estimated wire loads. signoff's own tables call such a mixed run schematic. The last line for aalis was SIGNOFF OPEN, since everything that failed stands in signoff/pending, and for the prescaler SIGNOFF PASS. Only SIGNOFF PASS is signed off. Where a row has mismatch samples, the range over its five samples is given. The bench of each row:
 
 - vco, divider, bias, monitor, output, pump and spur: transistor runs of those blocks with their loads (`pump` holds the detector, pump, filter and oscillator; `spur` the pump's ripple on the oscillator's gain). The lv_max rows are the largest voltage between two terminals of any sg13_lv device of the bench's blocks over its runs.
 - model: the phase-domain model, whose parameters (oscillator bands and gains, vtune capacitance, pump current at each tuning voltage, filter impedance, bias start-up) come from transistor runs made by the same bench at that corner. jitter is an estimate from simulated sensitivities and device noise (see below); lock_time is the controller's cold start in the model.
@@ -28,12 +28,12 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main on 2
 
 | Row | Limit | Unit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|---|
-| lock_tt | ≤ 40 | ps | 33.25 met |  |  | loop |
-| lock | ≤ 40 | ps | 33.25 met | 14.13 met | 21.12 met | loop |
+| lock_tt | ≤ 40 | ps | 33.27 met |  |  | loop |
+| lock | ≤ 40 | ps | 33.27 met | 14.09 met | 21.11 met | loop |
 | transistor_count | ≤ 0 | cycles | 0 met | 0 met | 0 met | loop |
 | transistor_correction | ≥ 1 |  | 1 met | 1 met | 1 met | loop |
-| model_agreement | ≤ 20 | % | 1.644 met | 3.809 met | 5.267 met | loop |
-| power | ≤ 60 | mW | 35.21 met |  |  | loop |
+| model_agreement | ≤ 20 | % | 1.655 met | 3.815 met | 5.298 met | loop |
+| power | ≤ 60 | mW | 35.22 met |  |  | loop |
 | static_phase_error | ≤ 40 | ps | 5.463 to 19.95 met | 10.39 to 31.69 met | 1.270 to 14.11 met | pump |
 | spur | ≤ −40 | dBc | −85.50 met | −79.94 met | −89.94 met | spur |
 | spur_stretch | ≤ −45 | dBc | −85.50 met | −79.94 met | −89.94 met | spur |
@@ -41,16 +41,16 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main on 2
 | vco_high | ≥ 4.03 | GHz | 4.248 met | 4.059 met | 4.453 met | vco |
 | vco_overlap | ≥ 40 | MHz | 88.63 met | 69.82 met | 107.8 met | vco |
 | vco_max | ≤ 5.0 | GHz | 4.261 met | 4.072 met | 4.472 met | vco |
-| jitter | ≤ 1.5 | ps | 0.475 met | 0.696 met | 0.353 met | model |
-| jitter_stretch | ≤ 1.0 | ps | 0.475 met | 0.696 met | 0.353 met | model |
+| jitter | ≤ 1.5 | ps | 0.479 met | 0.699 met | 0.357 met | model |
+| jitter_stretch | ≤ 1.0 | ps | 0.479 met | 0.699 met | 0.357 met | model |
 | bandwidth_low | ≥ 1.2 | MHz | 1.348 met | 1.319 met | 1.304 met | model |
-| bandwidth_high | ≤ 3.0 | MHz | 2.678 met | 2.331 met | 2.873 met | model |
+| bandwidth_high | ≤ 3.0 | MHz | 2.678 met | 2.331 met | 2.872 met | model |
 | phase_margin | ≥ 55 | deg | 66.13 met | 66.63 met | 63.59 met | model |
 | band_search | ≥ 0 | MHz | 62.42 met | 41.81 met | 42.74 met | model |
 | lock_time | ≤ 20 | us | 13.65 met | 14.11 met | 13.47 met | model |
 | duty_cycle | 48 to 52 | % | 49.83 to 50.05 met | 49.88 to 50.18 met | 49.79 to 49.97 met | output |
 | divider_count | ≤ 0 | cycles | 0 met | 0 met | 0 met | divider |
-| modulus_timing | ≥ 0 | ps | 401.0 met | 235.1 met | 508.6 met | divider |
+| modulus_timing | ≥ 0 | ps | 369.8 met | 197.7 met | 482.9 met | divider |
 | divider_count_hot (125 °C, vcc 2.625 V, vdd 1.14 V) | ≤ 0 | cycles |  | 0 met |  | divider |
 | divider_count_cold (−40 °C, vcc 2.375 V, vdd 1.26 V) | ≤ 0 | cycles |  |  | 0 met | divider |
 | bias_startup | ≤ 2 | us | 0.584 met | 0.563 met | 0.561 met | bias |
@@ -58,81 +58,116 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main on 2
 | logic_bench | ≤ 0 |  | 0 met |  |  | logic |
 | logic_reset | ≤ 0 |  | 0 met |  |  | logic |
 | lv_max_vco | ≤ 1.32 | V | 1.217 met | 1.148 met | 1.282 met | vco |
-| lv_max_divider | ≤ 1.32 | V | 1.596 missed | 1.503 missed | 1.651 missed | divider |
+| lv_max_divider | ≤ 1.32 | V | 1.596 missed | 1.504 missed | 1.652 missed | divider |
 | lv_max_divider_hot (125 °C, vcc 2.625 V, vdd 1.14 V) | ≤ 1.32 | V |  | 1.504 missed |  | divider |
 | lv_max_pump | ≤ 1.32 | V | 1.252 met | 1.189 met | 1.312 met | pump |
 | lv_max_bias | ≤ 1.32 | V | 1.232 met | 1.173 met | 1.292 met | bias |
 | lv_max_output | ≤ 1.32 | V | 1.229 met | 1.168 met | 1.288 met | output |
 | lv_max_monitor | ≤ 1.32 | V | 1.205 met | 1.146 met | 1.263 met | monitor |
 
-lv_max_divider and lv_max_divider_hot are missed: the TSPC counters' floating nodes are kicked past the rails for a few picoseconds by their clock. They stand in signoff/pending with their best figures (doc/failures/divider-counter-overshoot.md). flow_setup_slack, flow_hold_slack and flow_violations have no bench yet, because the controller's OpenROAD flow is not built; they stand there too, with the other parts not built yet: the drawn prescaler and its layout fault, the make targets tables, loop-full, prescaler-gds and datasheet, and the detector's 1.343 V at ss, −40 °C, vdd 1.26 V and vcc 2.375 V, a combination outside the runs of `make crossings`. Beyond the three corners, `make crossings` runs every block's shortest bench at the cold and hot, passive-skewed and supply-crossed corners that the ranges allow; doc/crossings.rst tables that run.
+lv_max_divider and lv_max_divider_hot are missed: the TSPC counters' floating nodes are kicked past the rails for a few picoseconds by their clock. They stand in signoff/pending with their best figures (doc/failures/divider-counter-overshoot.md). flow_setup_slack, flow_hold_slack and flow_violations have no bench yet, because the controller's OpenROAD flow is not built; they stand there too, with the other parts not built yet: the make targets tables, loop-full and datasheet, and the detector's 1.343 V at ss, −40 °C, vdd 1.26 V and vcc 2.375 V, a combination outside the runs of `make crossings`. Beyond the three corners, `make crossings` runs every block's shortest bench at the cold and hot, passive-skewed and supply-crossed corners that the ranges allow; doc/crossings.rst tables that run.
+
+### Schematic and extracted prescaler
+
+The rows whose benches hold the prescaler, where a figure moved between the CI run on the schematic prescaler (commit 5fa244b) and the CI run above on its extraction. Every other row of those benches (the oscillator's range, spur, bandwidth, phase margin, band search, lock time, counts and ratings) agrees within 0.1%.
+
+| Row | Netlist | tt | ss | ff |
+|---|---|---|---|---|
+| modulus_timing (ps) | schematic | 401.0 | 235.1 | 508.6 |
+| | extracted | 369.8 | 197.7 | 482.9 |
+| jitter (ps, estimate) | schematic | 0.475 | 0.696 | 0.353 |
+| | extracted | 0.479 | 0.699 | 0.357 |
+| lock (ps) | schematic | 33.25 | 14.13 | 21.12 |
+| | extracted | 33.27 | 14.09 | 21.11 |
+| model_agreement (%) | schematic | 1.644 | 3.809 | 5.267 |
+| | extracted | 1.655 | 3.815 | 5.298 |
+| power (mW) | schematic | 35.21 | | |
+| | extracted | 35.22 | | |
+
+The prescaler's own wiring, 4 to 9 fF on each latch output and 25 fF on each clock trunk, costs 26 to 38 ps of the modulus margin. It also halves the slews at the prescaler's output and clock (8.4 against 14.1 V/ns and 7.5 against 15.8 V/ns in the model bench's stage lines at tt, N = 32), which raises their timing noise from 153 to 258 fs and from 64 to 135 fs an edge. The total jitter rises by only 4 fs at tt, because the converter's amplifier and the counters give most of the divider chain's noise.
 
 ### Jitter by source
 
-Random jitter is an estimate from simulated sensitivities and device noise, not a transient measurement: the oscillator's impulse sensitivity from charge kicks in one transient of the oscillator with its loads and .noise of the tank at the cycle's bias points; the pump and detector from .noise in the locked state, weighted by their on-time; the filter's resistors from .noise; the dividers and the output path from .noise at each stage's switching point divided by its slew. Each source goes through the closed loop at the reset pump code and is integrated from 10 kHz to 62.5 MHz. The reference source is excluded. At tt (model bench of the CI run above, schematic), in ps rms:
+Random jitter is an estimate from simulated sensitivities and device noise, not a transient measurement: the oscillator's impulse sensitivity from charge kicks in one transient of the oscillator with its loads and .noise of the tank at the cycle's bias points; the pump and detector from .noise in the locked state, weighted by their on-time; the filter's resistors from .noise; the dividers and the output path from .noise at each stage's switching point divided by its slew. Each source goes through the closed loop at the reset pump code and is integrated from 10 kHz to 62.5 MHz. The reference source is excluded. At tt (model bench of the CI run above, extracted prescaler), in ps rms:
 
 | Source | N = 31 | N = 32 |
 |---|---|---|
 | oscillator (tank devices through the impulse sensitivity) | 0.150 | 0.145 |
 | detector and pump | 0.177 | 0.182 |
 | filter resistors | 0.126 | 0.130 |
-| dividers to the detector (prescaler, converter, counters, detector inputs) | 0.352 | 0.356 |
+| dividers to the detector (prescaler, converter, counters, detector inputs) | 0.356 | 0.361 |
 | output path (two /2 stages, output buffer) | 0.170 | 0.168 |
-| total, root sum of squares | 0.471 | 0.475 |
+| total, root sum of squares | 0.475 | 0.479 |
 
-At N = 32 the loop sat in band 2 at vtune 0.540 V, with Kvco 264 MHz/V, a pump current of 157.1 µA and a loop bandwidth of 2.13 MHz. The jitter row takes the worse N at each corner: 0.475 ps at tt, 0.696 ps at ss and 0.353 ps at ff, each from the model bench's own runs at that corner. The divider chain is the largest source at every corner, and within it the converter's amplifier and the counters give the most timing noise an edge (the model bench's stage lines at tt, ss and ff).
+At N = 32 the loop sat in band 2 at vtune 0.540 V, with Kvco 264 MHz/V, a pump current of 157.1 µA and a loop bandwidth of 2.13 MHz. The jitter row takes the worse N at each corner: 0.479 ps at tt, 0.699 ps at ss and 0.357 ps at ff, each from the model bench's own runs at that corner. The divider chain is the largest source at every corner, and within it the converter's amplifier and the counters give the most timing noise an edge (the model bench's stage lines at tt, ss and ff).
 
-doc/plots/phase_noise_tt.png shows the phase noise at the oscillator by source from the same run (drawn by `python3 -m aalis.noise --plot`). `make noise CORNER=ss` runs the model bench at one corner and prints the same budget.
+doc/plots/phase_noise_tt.png shows the phase noise at the oscillator by source, from `make noise CORNER=tt` on the code of this README, whose model bench gave the same jitter figures as the CI run (drawn by `python3 -m aalis.noise --plot`). doc/plots/lock_tt.png is the CI run's settling run at tt. `make noise CORNER=ss` runs the model bench at one corner and prints the same budget.
 
 ### Loop bench
 
 The settling run holds the transistor detector, pump, filter, tuning monitor and bias cell around a behavioural oscillator and divider fitted to the same bench run's oscillator runs at that corner, starts from the preset codes with a 1 ns phase error, and runs until the error has settled. The transistor run is the whole IP on transistors (oscillator, coil, dividers, counters, detector, pump, filter, monitor, bias, output path and a clock-spine buffer) for ten reference cycles at a 2 ps step; it reads its count from the tank cycles between fb edges, its correction from the pump's net charge and from the phase change less the free-running drift, and its power from both supplies.
 
-It starts from one start-up run at the same step, which it repeats exactly up to its first reference edge: the band is the one that band search chooses, its vtune comes from the chosen band's curve, measured at the band runs' 4 ps step and corrected to the transistor run's step by the trapezoidal rule's frequency error, and the start-up run is made again once at a corrected vtune only if its free-running frequency is more than 5 MHz from N·fref. The transistor run seeds its operating point with the start-up run's. Its first reference edge is placed 100 ps from lock, with the reference buffer's delay measured at the corner.
+It starts from one start-up run at the same step, which it repeats exactly up to its first reference edge: the band is the one that band search chooses, its vtune comes from the chosen band's curve, measured at the band runs' 4 ps step and corrected to the transistor run's step by the trapezoidal rule's frequency error, and the start-up run is made again once at a corrected vtune only if its free-running frequency is more than 5 MHz from N·fref. A start-up run pauses at the fb edge that it waits for. When its first fb edge comes before the oscillator has settled, it is made again with a ref edge that clears the detector at that edge, and waits for the next one (doc/failures/loop-start-up-late-clear.md). The transistor run takes its start-up run's attempt and seeds its operating point with the start-up run's. Its first reference edge is placed 100 ps from lock, with the reference buffer's delay measured at the corner.
 
 The 2 ps step was taken after two loop bench runs at tt (band 2, schematic) from start-up runs within 2.7 MHz of N·fref, one at 1 ps and one at 2 ps: the counts were 32 in each of ten cycles in both, the corrections had the right sign in both, the correction charge was 135.6 and 132.0 fC (2.7% apart), the phase change less the free-running drift −58.0 and −56.7 ps (2.2% apart), the drift −5.42 and −5.24 ps a cycle, the power 35.26 and 35.25 mW, and the transistor run took 1,009 and 656 CPU-seconds (doc/failures/loop-cpu-time.md).
 
-The transistor and settling runs of the CI run above, schematic; errors are ref against fb at the detector, the correction's phase change has the free-running drift taken off, and the CPU time is that of each ngspice run the bench waited for, with the other benches sharing the 8 cores:
+The transistor and settling runs of the CI run above. The transistor run holds the extracted prescaler, and the settling run holds no prescaler. Errors are ref against fb at the detector, the correction's phase change has the free-running drift taken off, and the CPU time is that of each ngspice run the bench waited for, with the other benches sharing the 8 cores:
 
 | | tt | ss | ff |
 |---|---|---|---|
 | band, start-up vtune | 2, 0.5307 V | 0, 0.6479 V | 5, 0.5526 V |
 | reference buffer delay | 89.2 ps | 111.3 ps | 75.5 ps |
-| start-up run from N·fref | +2.46 MHz | −0.19 MHz | +2.36 MHz |
+| start-up runs, first settled fb edge | 1, 7.744 ns | 2 (an early edge at 7.150 ns cleared), 15.151 ns | 1, 7.653 ns |
+| start-up run from N·fref | +2.62 MHz | +0.33 MHz | +2.53 MHz |
 | counts over ten cycles | 32 each | 32 each | 32 each |
-| error, first and last cycle | 100.0 to −0.4 ps | 100.0 to 20.9 ps | 100.0 to 14.3 ps |
-| free-running drift a cycle | −4.70 ps | +0.39 ps | −4.78 ps |
-| pump's net charge, phase change | 115.4 fC, −53.3 ps | 127.7 fC, −83.0 ps | 130.8 fC, −37.8 ps |
-| power, both supplies | 35.21 mW | 27.70 mW | 42.77 mW |
-| settled error (settling run) | 33.25 ps | 14.13 ps | 21.12 ps |
-| CPU: settling, transistor, start-up, block runs | 385, 637, 143, 59 s | 431, 718, 162, 80 s | 322, 710, 301, 75 s |
-| bench wall time | 21.3 min | 23.5 min | 25.9 min |
+| error, first and last cycle | 100.0 to −3.3 ps | 100.0 to 16.6 ps | 100.0 to 7.7 ps |
+| free-running drift a cycle | −5.26 ps | −0.69 ps | −5.07 ps |
+| pump's net charge, phase change | 126.1 fC, −50.7 ps | 128.6 fC, −76.5 ps | 141.2 fC, −41.6 ps |
+| power, both supplies | 35.22 mW | 27.70 mW | 42.78 mW |
+| settled error (settling run) | 33.27 ps | 14.09 ps | 21.11 ps |
+| CPU: settling, transistor, start-up, block runs | 311, 494, 118, 68 s | 264, 461, 381, 91 s | 223, 478, 344, 86 s |
+| bench wall time | 18.3 min | 22.7 min | 22.1 min |
 
-Alone on the machine (`signoff sim signoff/aalis.toml loop --corner tt` on the same code, schematic) the bench took 12.0 minutes at tt, with 315, 554, 121 and 67 CPU-seconds in the same four groups, and the same figures: lock 33.25 ps, count 0, correction 1, model agreement 1.64%, power 35.21 mW. Only the power at tt is a row (the specification sets power at the typical corner).
+Alone on the machine (`signoff sim signoff/aalis.toml loop --corner tt` on the same code, extracted prescaler) the bench took 12.0 minutes at tt, with 311, 586, 92 and 58 CPU-seconds in the same four groups, and the same figures: lock 33.27 ps, count 0, correction 1, model agreement 1.66%, power 35.22 mW. Only the power at tt is a row (the specification sets power at the typical corner).
 
 ### Controller bench
 
 The controller's bench (`make logic`, or the logic bench in CI) runs the synthesisable RTL in Icarus under cocotb and closes its loops around the project's own Python model: the oscillator, the divider and the tuning monitor are the phase-domain model fed with band tables in tests/cases/, typed in from vco bench runs at tt, ss and ff. In the CI run above all 21 cases passed (failures = 0): cold start for N = 31 and 32 on each corner's table, a target above and below every band (cal_fail with hold left on), both end bands, the retry in both halves of the bank, vcc late, fb stopped while locked, fb at 161 MHz, a refused write, a change of N while locked, a band override, the registers, an overshoot before lock and a window loss while locked. From cold start the controller declared lock after 1,442 to 1,737 reference cycles (11.5 to 13.9 µs) on the six tables, and the model's lock_time for the same case, the later of that declaration and the phase error staying within 40 ps for 256 cycles, was 12.9 to 15.2 µs. The reset test drives X on every input until reset and found no unknown output bit after it (unknown_outputs = 0). Yosys mapped the controller to 1,080 sg13g2 standard cells with no latch.
 
+### Prescaler layout
+
+The prescaler is the one drawn block. `make prescaler-gds` runs layout/prescaler.py in the machine's KLayout Python (`$PYTHON_EXE`), which places the kit's npn13G2 and rppd PCells at the sizes of circuits/prescaler.sp and draws every wire by coordinates into build/prescaler.gds. The cell is a row of tiles 12.6 µm wide between a vcc rail at the top and a vss rail with substrate ties at the bottom, each 2 µm of Metal1, Metal2 and Metal3. Each gate and latch tile holds its load resistors, its pairs in two columns mirrored about the tile's axis (hold, track and clock pairs in a latch, upper and lower pairs in a gate), its tail transistor and its tail resistor, all in the same places, and the substrate rings of neighbouring transistors abut. From the input end the row holds the reference diode, the clock followers, then g3, m3, s3, g1, m1, s1, m2, s2 and the q2 followers, so that each gate and latch drives its neighbour through a channel under the track pairs. Only the followers' outputs and the ports run along the row, on a bus over the load resistors: q2_low_p and q2_low_n on Metal2, mc_p and mc_n (in at the left end) and out_p and out_n (out at the right end) on Metal4. clock_p and clock_n are two Metal4 trunks under the clock pairs, with the same drop to every clock pair, and iref_cml has Metal5 to itself. Every port is labelled on its metal in the top cell. The schematic prescaler had no estimated wire loads inside it, so the extraction adds its wiring to what the benches simulated. The estimated loads of circuits/pll.sp and the benches on div_p, div_n, mc_p, mc_n, pre_p and pre_n stay, because they stand for the routes between blocks, outside the cell's pins.
+
+![prescaler layout](doc/plots/prescaler_layout.png)
+
+signoff/prescaler.toml judges the drawn cell alone: no error in the kit's KLayout deck, an LVS match of its 90 devices and 9 ports, and the row prescaler_modulus on its capacitance-only extraction in the divider bench, with the converters, counters, bias cell and detector from their schematics. In the CI run above it ended SIGNOFF PASS:
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| prescaler_modulus, extracted | ≥ 0 ps | 369.8 met | 197.7 met | 482.9 met |
+
+The cell measures 132.3 by 46.6 µm, and signoff gives its area (prescaler.area_um2) as 6,186.5 µm² and its wiring capacitance (prescaler.wiring_fF) as 326.6 fF. Of that, 201 fF lies between vss and the other nets and 47 fF between vcc and the rest. Each q2_low line carries 28 to 29 fF, each clock trunk 25 fF and iref_cml 23 fF, all of them driven by followers or a reference. A gate or latch output carries 4 to 9 fF. Each stage's crossed output runs a tile further than its straight one, so that side carries about 3.5 fF more. The planted layout fault (tests/faults/layout-slave-clock-swapped.patch) lands ff1's slave clock drops on the master's trunks, and LVS catches it.
+
 ## CI time
 
-The CI run above took 35.8 minutes of wall time and 234.8 CPU-minutes on 8 cores, as GNU time measured `make test` (user and system time of every process it waited for): 26.0 minutes in the rows (1,559 s), 9.5 minutes in the three faults (572 s), and the rest in the Python tests. .ci/run prints both figures at its end. A second run on a clean clone of the commit that wrote this README gave the same figures in every row to every printed digit, in 31.1 minutes and 198.9 CPU-minutes (1,297 s of rows, 547 s of faults): the CPU time of the same runs moves with how busy the cores are. At 234.8 CPU-minutes a 2-core machine would need about 117 minutes, inside the 120 after which CI is refused but with little to spare; at 198.9, about 100. Before the work recorded in doc/failures/loop-cpu-time.md and doc/failures/ci-wall-time.md, .ci/run took 93 minutes.
+The CI run above took 29.3 minutes of wall time and 194.4 CPU-minutes on 8 cores, as GNU time measured `make test` (user and system time of every process it waited for). `make signoff` runs the two configurations side by side: aalis spent 22.8 minutes in its rows (1,368 s) and 6.2 minutes in its three faults (369 s), while the prescaler's DRC, LVS, extraction and three divider runs took 6.6 minutes beside the first of them, and its layout fault, which reruns only the layout script and LVS, 5 seconds. .ci/run prints both figures at its end. At 194.4 CPU-minutes a 2-core machine would need about 97 minutes, inside the 120 after which CI is refused. Before the work recorded in doc/failures/loop-cpu-time.md, doc/failures/ci-wall-time.md and doc/failures/loop-start-up-late-clear.md, .ci/run took 93 minutes, and the first CI run on the extracted prescaler would have taken over 40.
 
-CPU time of each bench in that run. For the command benches it is the CPU time of the ngspice runs the bench waited for, as each bench prints it (the benches' own Python is not counted); for the deck benches (output, divider, bias, monitor) it is the wall time of each single-threaded ngspice run, from its files' times. Busy cores inflate these figures: the loop bench's four groups of runs at tt took 1,057 CPU-seconds alone and 1,224 in CI.
+CPU time of each bench in that run. For the command benches it is the CPU time of the ngspice runs the bench waited for, as each bench prints it (the benches' own Python is not counted), and for the deck benches (output, divider, bias, monitor) it is the wall time of each single-threaded ngspice run, from its files' times. CPU time moves with how busy the cores are: the loop bench's four groups of runs at tt took 1,047 CPU-seconds alone and 991 in CI, and the prescaler configuration's divider runs, which start together with the whole of aalis, took 297 to 360 s each against about 115 s for the same deck in aalis.
 
 | Bench | Runs | CPU-minutes in the rows | CPU-minutes in the faults |
 |---|---|---|---|
-| loop | 3 corners | 67.0 | |
-| model | 3 corners | 35.3 | 29.9 (phase_margin fault, tt, ss and ff) |
-| pump | 3 corners and 15 mismatch samples | 24.5 | |
-| output | 3 corners and 15 mismatch samples | 22.9 | |
-| vco | 3 corners | 19.9 | |
-| divider | 3 corners and 2 supply crossings | 15.6 | 3.3 (divider_count_hot fault, hot crossing) |
-| spur | 3 corners | 10.8 | |
-| bias | 3 corners | 4.3 | |
-| monitor | 3 corners and 15 mismatch samples | 1.8 | |
-| logic | 1, no corner | 0.8 | 0.7 (controller fault) |
-| total | | 203.1 | 33.9 |
+| loop | 3 corners | 55.3 | |
+| model | 3 corners | 28.1 | 19.7 (phase_margin fault, tt, ss and ff) |
+| pump | 3 corners and 15 mismatch samples | 22.9 | |
+| output | 3 corners and 15 mismatch samples | 17.2 | |
+| vco | 3 corners | 17.2 | |
+| divider (prescaler.toml) | 3 corners | 16.1 | |
+| spur | 3 corners | 10.3 | |
+| divider | 3 corners and 2 supply crossings | 9.6 | 2.0 (divider_count_hot fault, hot crossing) |
+| bias | 3 corners | 3.0 | |
+| monitor | 3 corners and 15 mismatch samples | 1.3 | |
+| logic | 1, no corner | 0.5 | 0.5 (controller fault) |
+| total | | 181.5 | 22.2 |
 
 ## Tools and set-up
 

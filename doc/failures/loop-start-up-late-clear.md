@@ -8,4 +8,6 @@ That run took 26.6 minutes alone, too long for CI. Its CPU time, from the bench'
 - the early start-up run simulated 15 ns although only its first 7.2 ns were read, 234 CPU-seconds, and the second 16.15 ns, 246 CPU-seconds;
 - the transistor run, 824 CPU-seconds, against 718 in the CI run on the schematic prescaler at ss (that run's first settled fb edge came 7.5 ns earlier).
 
-Fixes: a start-up run now pauses at the fb edge that it waits for (ngspice's stop command, once fb is past 90% of vdd), the first edge or the one a reference period after an early edge, and the bench checks that a run that ended short ended on an fb edge. The whole loop's runs hold the bias cell first (attempt 1), which served at ss where the seeded one failed, and the transistor run holds every node of its seed at the start-up run's operating point instead of setting it as a nodeset.
+Fixes: a start-up run now pauses at the fb edge that it waits for (ngspice's stop command, once fb is past 90% of vdd), the first edge or the one a reference period after an early edge, and the bench checks that a run that ended short ended on an fb edge. On the whole IP, ngspice ends such a run with 'Too many iterations without convergence' after the line that says the stop condition was met, so only the lines after that one are allowed. The whole loop's runs hold the bias cell first (attempt 1), which served at ss where the seeded one failed. A first try held every node of the transistor run's seed with .ic, and its first fb edge came 244 ps (one tank cycle) early at ss, because a held operating point does not repeat the start-up run's. The transistor run now takes its start-up run's own attempt, with the bias cell held as there and every other node seeded from the start-up run's operating point.
+
+The loop bench then ran at tt, ss and ff side by side (the same commands, schematic except for the extracted prescaler) and met every loop row. Its transistor runs repeated their start-up runs' first fb edges within 0.05 ps (first errors 99.997, 99.951 and 99.962 ps against 100 ps), and none needed a second attempt. The ss bench's CPU-seconds fell to 382 in its two start-up runs and 651 in its transistor run, and its wall time to 18.1 minutes with the other two corners running beside it.
