@@ -177,6 +177,9 @@ def settled_error(edges, errors, cycles=32):
 TRANSISTOR_SAVES = ("v(ref) v(fb) v(xpll.tank_p) v(xpll.tank_n) v(vtune) v(xpll.vctrl) v(xpll.xfilter.zero)"
                     " i(vvcc) i(vvdd) i(vvdd_div) v(xpll.up) v(xpll.dn)")
 
+# a start-up run pauses once its fb edge is past this share of vdd, which keeps the edge's 80% point
+PAUSE_LEVEL = 0.9
+
 
 # KLU found the whole loop's operating point at tt, ss and ff where the default sparse solver was
 # still stepping gmin after four minutes, and steps the transient about 15% faster. Its operating
@@ -188,9 +191,6 @@ TRANSISTOR_SAVES = ("v(ref) v(fb) v(xpll.tank_p) v(xpll.tank_n) v(vtune) v(xpll.
 # settling run at ss, each after a minute or more, and seeded both ran at tt, ss and ff, and
 # sooner than held where both ran (short runs of the decks of a CI run, schematic). Held came first
 # before that change, because free the start-up run failed at ss and ff and held it ran.
-# a start-up run pauses once its fb edge is past this share of vdd, which keeps the edge's 80% point
-PAUSE_LEVEL = 0.9
-
 ATTEMPTS = (("klu", "seeded", 1.0), ("klu", "held", 1.0), ("klu", "free", 1.0), ("klu", "seeded", 0.25),
             ("sparse", "seeded", 1.0))
 

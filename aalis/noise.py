@@ -839,12 +839,12 @@ def block_devices(netlist_text, block):
 
 
 def named_devices(netlist_text, block, instances, schematic=None):
-    """{instance: (model, nodes, parameters)} of the named devices of a block.
+    """The block's ports and {instance: (model, nodes, parameters)} of its named devices.
 
     An extracted block renumbers its resistors and writes device names in another case, so a
     name that the netlist lacks is found as the one device of the same model on the same nodes
     that the schematic gives it (a resistor's two ends either way round)."""
-    _, devices = block_devices(netlist_text, block)
+    ports, devices = block_devices(netlist_text, block)
     by_name = {instance.lower(): device for instance, device in devices.items()}
     found, wanted = {}, []
     for instance in instances:
@@ -853,7 +853,7 @@ def named_devices(netlist_text, block, instances, schematic=None):
         else:
             wanted.append(instance)
     if not wanted:
-        return found
+        return ports, found
     path = Path(schematic or Path("circuits") / f"{block}.sp")
     if not path.is_file():
         raise NoiseError(f"{block} has no {', '.join(wanted)}, and {path} is not there to find them by their nodes")
@@ -872,7 +872,7 @@ def named_devices(netlist_text, block, instances, schematic=None):
         if len(matches) != 1:
             raise NoiseError(f"{block}: {len(matches)} devices match {instance} of the schematic by model and nodes")
         found[instance] = matches[0]
-    return found
+    return ports, found
 
 
 def part(netlist_text, block, instances, name, rename=None, inner=()):
@@ -881,8 +881,7 @@ def part(netlist_text, block, instances, name, rename=None, inner=()):
     rename maps an instance to {node: new node}, which sets a device of the block apart (a load
     resistor's supply end moved to a bench source, say). The ports are the block's own ports, the
     renamed nodes and the inner nodes that the kept devices reach."""
-    block_ports, _ = block_devices(netlist_text, block)
-    devices = named_devices(netlist_text, block, instances)
+    block_ports, devices = named_devices(netlist_text, block, instances)
     rename = rename or {}
     body, reached = [], set()
     for instance in instances:

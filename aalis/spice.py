@@ -145,11 +145,11 @@ def check_log(text, pause=False):
     allowed: the doAnalyses line (which may read 'pause requested' or, on a large circuit, 'Too many
     iterations without convergence') and 'simulation interrupted'."""
     lines = text.splitlines()
-    met = next((index for index, line in enumerate(lines) if "condition met: stop" in line.lower()), None)
+    met = next((index for index, line in enumerate(lines) if "condition met: stop" in line.lower()), None) \
+        if pause else None
     for index, line in enumerate(lines):
         low = line.strip().lower()
-        if pause and met is not None and index > met and (low.startswith("doanalyses:")
-                                                          or "simulation interrupted" in low):
+        if met is not None and index > met and (low.startswith("doanalyses:") or "simulation interrupted" in low):
             continue
         if any(sign in low for sign in ABORTS):
             return line.strip()

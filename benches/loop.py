@@ -34,7 +34,7 @@ FB_HIGH_MAX = 1.5e-9
 # the whole loop's runs hold the bias cell first: with the extracted prescaler at ss its seeded
 # operating point failed (about 120 CPU-seconds) where the held one served
 HELD = 1
-WHOLE_ORDER = (HELD, 0, 2, 3, 4)
+WHOLE_ORDER = (HELD, *(attempt for attempt in range(len(loop_runs.ATTEMPTS)) if attempt != HELD))
 END_MARGIN = 0.5e-9
 REFERENCE_RISE = 1e-9
 

@@ -146,9 +146,9 @@ def base_down(drawing, device, x, y, metal=2):
     drawing.via(x, y, 1, metal)
 
 
-def emitter_via(drawing, device, x, high=3):
+def emitter_via(drawing, device, x):
     y = Pins.middle(device.emitter)[1]
-    drawing.via(x, y, 2, high)
+    drawing.via(x, y, 2, 3)
     return y
 
 
@@ -293,7 +293,7 @@ def bus(drawing, x_from, x_to, track, metal=2):
 def drop_to_bus(drawing, x, y_low, track, metal):
     y = Y_BUS[track]
     drawing.vline(3, x, y_low, y)
-    drawing.via(x, y, 3, metal) if metal > 3 else drawing.via(x, y, metal, 3)
+    drawing.via(x, y, min(metal, 3), max(metal, 3))
 
 
 def connect(drawing, source_x, sink, sink_x, y):

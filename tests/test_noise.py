@@ -633,10 +633,11 @@ Cw0 master_p vss 2.1e-15
 def test_an_extracted_block_is_matched_to_the_schematic_by_nodes(tmp_path):
     schematic = tmp_path / "latch.sp"
     schematic.write_text(STAGES)
-    found = noise.named_devices(EXTRACTED, "latch", ("xrmp", "xqtp", "xrtail"), schematic)
+    ports, found = noise.named_devices(EXTRACTED, "latch", ("xrmp", "xqtp", "xrtail"), schematic)
     assert found["xrmp"] == ("rppd", ["master_p", "vcc", "vss"], ["l=3.6u", "w=1u", "b=0"])
     assert found["xqtp"] == ("npn13G2", ["out_n", "master_p", "track", "vss"], ["nx=1"])
     assert found["xrtail"][1] == ["etail", "vss", "vss"]
+    assert ports == ["vcc", "vss", "iref", "in_p", "in_n", "out_p", "out_n"]
 
 
 def test_a_device_that_neither_netlist_holds_is_refused(tmp_path):
