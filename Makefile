@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the benches' commands (python3 -m benches....) run with the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop logic test pytest signoff plots crossings tables noise loop-full prescaler-gds prescaler-plot datasheet
+.PHONY: loop logic test pytest signoff plots crossings tables noise loop-full prescaler-gds prescaler-plot datasheet flow
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -63,6 +63,23 @@ noise: $(PYTHON) prescaler-gds
 	$(PYTHON) -m aalis.noise --plot $(MODEL_RUN)/phase_noise.csv --output doc/plots/phase_noise_$(CORNER).png || exit 1; \
 	exit $$status
 
-tables loop-full datasheet:
-	@echo "make $@ is not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# the controller through the kit's stock OpenROAD flow
+flow:
+	flow/run.sh
+
+# gm/ID and delay tables of sg13_lv and npn13G2 at tt, ss and ff into build/tables
+tables: $(PYTHON)
+	$(PYTHON) -m aalis.tables
+
+# the reference manual, from the last signoff run of each configuration
+datasheet: $(PYTHON)
+	$(PYTHON) -m aalis.datasheet
+
+# the closed loop wholly on transistors at one corner for CYCLES reference cycles, timed; outside CI.
+# Its record goes to doc/loop_full/CORNER.json with the date and commit, and doc/loop_full.rst is redrawn.
+CYCLES ?= 40
+LOOP_FULL_RUN = build/signoff/loop-full-$(CORNER)
+loop-full: $(PYTHON) prescaler-gds
+	AALIS_N=$(N) AALIS_CYCLES=$(CYCLES) signoff sim loop_full/loop_full.toml loop_full --corner $(CORNER) \
+		--out $(LOOP_FULL_RUN)
+	$(PYTHON) -m benches.loop_full --keep $(LOOP_FULL_RUN)/spec/loop_full/$(CORNER)/loop_full.json
