@@ -69,11 +69,12 @@ flow:
 
 # gm/ID and delay tables of sg13_lv and npn13G2 at tt, ss and ff into build/tables
 tables: $(PYTHON)
-	$(PYTHON) -m aalis.tables
+	printf '%s\n' tt ss ff | xargs -P 2 -I{} signoff sim tables/tables.toml tables --schematic --corner {} --out build/signoff/tables-{}
+	$(PYTHON) -m aalis.tables plot
 
 # the reference manual, from the last signoff run of each configuration
 datasheet: $(PYTHON)
-	$(PYTHON) -m aalis.datasheet
+	$(PYTHON) -m aalis.datasheet $(if $(RUNS),--runs $(RUNS))
 
 # the closed loop wholly on transistors at one corner for CYCLES reference cycles, timed; outside CI.
 # Its record goes to doc/loop_full/CORNER.json with the date and commit, and doc/loop_full.rst is redrawn.

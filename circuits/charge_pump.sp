@@ -2,7 +2,7 @@
 
 * reference and code legs
 xnlift iref_pump iref_pump nbias vss sg13_lv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.68u ps=20.68u $ lifts the bias input above 0.3 v at every corner
-xnref nbias nbias vss vss sg13_lv_nmos w=100u l=1u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u $ 100 ua from the bias, 5 ua a finger
+xnref nbias nbias vss vss sg13_lv_nmos w=100u l=1u ng=20 ad=19p as=20.5p pd=107.6u ps=118.2u $ 100 ua from the bias, 5 ua a finger (tables: sg13_lv_nmos_tt.csv, l 1 um, id/w 0.98 ua/um, gm/id 18.3 /v, vov 0.04 v)
 xninv0 icp0_b icp0 vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd=1.52u ps=1.52u $ static control
 xpinv0 icp0_b icp0 vdd vdd sg13_lv_pmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u $ static control
 xnpass0 g0 icp0 nbias vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ passes the mirror gate, static
@@ -15,7 +15,7 @@ xninvh hold_b hold vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd
 xpinvh hold_b hold vdd vdd sg13_lv_pmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u $ static control
 
 * down source
-xnsb sd nbias ns vss sg13_lv_nmos w=140u l=1u ng=28 ad=26.6p as=28.1p pd=150.6u ps=161.2u $ 140 ua, vdsat under 0.15 v
+xnsb sd nbias ns vss sg13_lv_nmos w=140u l=1u ng=28 ad=26.6p as=28.1p pd=150.6u ps=161.2u $ 140 ua, vdsat under 0.15 v (tables: sg13_lv_nmos_tt.csv, l 1 um, id/w 0.98 ua/um, gm/id 18.3 /v, vov 0.04 v)
 xns0 sd g0 ns vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 10 ua with icp0
 xns1 sd g1 ns vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 20 ua with icp1
 xnhold ns hold_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 4 mv at 170 ua, opens in hold
@@ -24,7 +24,7 @@ xndd dummy dn_b sd vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04
 
 * up source
 xphold ps hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 4 mv at 170 ua, opens in hold
-xpsrc sp vbp ps vdd sg13_lv_pmos w=160u l=1u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u $ saturated with 0.2 v at 170 ua
+xpsrc sp vbp ps vdd sg13_lv_pmos w=160u l=1u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u $ saturated with 0.2 v at 170 ua (tables: sg13_lv_pmos_tt.csv, l 1 um, id/w 1.05 ua/um, gm/id 11.2 /v, vov 0.15 v)
 xpup vctrl up_b sp vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 14 mv at 170 ua for vctrl vdd - 0.25 v
 xpud dummy up sp vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ same as the output switch
 
@@ -46,10 +46,10 @@ xppb pb pb vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u 
 * folded cascode with both pairs summed in one mirror, so no input device reaches triode at
 * either end of the window and the offset stays under 0.2 mv at tt, ss and ff
 xnat nt nbias vss vss sg13_lv_nmos w=0.7u l=1u ad=0.238p as=0.238p pd=2.08u ps=2.08u $ 0.7 ua tail, crossing at 13 mhz at most
-xnar a1 rep nt vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ nmos pair, weak inversion, carries the top of the window
+xnar a1 rep nt vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ nmos pair, weak inversion, carries the top of the window (tables: sg13_lv_nmos_tt.csv, l 1 um, id/w 0.036 ua/um, gm/id 30.7 /v)
 xnav a2 vctrl nt vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ nmos pair
 xpat pt pb vdd vdd sg13_lv_pmos w=0.56u l=1u ad=0.1904p as=0.1904p pd=1.8u ps=1.8u $ 0.7 ua tail
-xpar b1 rep pt vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ pmos pair, weak inversion, carries the bottom of the window
+xpar b1 rep pt vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ pmos pair, weak inversion, carries the bottom of the window (tables: sg13_lv_pmos_tt.csv, l 1 um, id/w 0.037 ua/um, gm/id 28.1 /v)
 xpav b2 vctrl pt vdd sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ pmos pair
 xpm1 a1 o1 vdd vdd sg13_lv_pmos w=1.5u l=1.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ mirror, small so that its pole stays near 50 mhz
 xpm2 a2 o1 vdd vdd sg13_lv_pmos w=1.5u l=1.5u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ mirror
@@ -70,14 +70,14 @@ xcmb vbp vdd cap_cmim w=80u l=80u $ second half
 
 * unity-gain buffer for the off currents
 xnbt bt_n nbias vss vss sg13_lv_nmos w=15u l=1u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u $ 15 ua tail, slews the dummy node at 16 mv/ns
-xnb1 b_a vctrl bt_n vss sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ nmos pair, 1 um long for gain
+xnb1 b_a vctrl bt_n vss sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ nmos pair, 1 um long for gain (tables: sg13_lv_nmos_tt.csv, l 1 um, id/w 0.43 ua/um, gm/gds 35)
 xnb2 dummy dummy bt_n vss sg13_lv_nmos w=16u l=1u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u $ nmos pair
-xpb3 b_a b_a vdd vdd sg13_lv_pmos w=48u l=2u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ mirror load, weak inversion so that the pair's drain clears its source at vdd - 0.25 v
+xpb3 b_a b_a vdd vdd sg13_lv_pmos w=48u l=2u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ mirror load, weak inversion so that the pair's drain clears its source at vdd - 0.25 v (tables: sg13_lv_pmos_tt.csv, l 2 um, id/w 0.16 ua/um, vgs 0.41 v, gm/id 17.3 /v)
 xpb4 dummy b_a vdd vdd sg13_lv_pmos w=48u l=2u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u $ mirror load
 xpbt bt_p pb vdd vdd sg13_lv_pmos w=16u l=1u ad=5.44p as=5.44p pd=32.68u ps=32.68u $ 20 ua tail
-xpb5 b_c vctrl bt_p vdd sg13_lv_pmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ pmos pair, 1 um long for gain
+xpb5 b_c vctrl bt_p vdd sg13_lv_pmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ pmos pair, 1 um long for gain (tables: sg13_lv_pmos_tt.csv, l 1 um, id/w 0.30 ua/um, gm/gds 238)
 xpb6 dummy dummy bt_p vdd sg13_lv_pmos w=32u l=1u ng=4 ad=6.08p as=8.48p pd=33.52u ps=50.12u $ pmos pair
-xnb7 b_c b_c vss vss sg13_lv_nmos w=24u l=2u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ mirror load, weak inversion so that the output device works at 0.25 v
+xnb7 b_c b_c vss vss sg13_lv_nmos w=24u l=2u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ mirror load, weak inversion so that the output device works at 0.25 v (tables: sg13_lv_nmos_tt.csv, l 2 um, id/w 0.41 ua/um, vgs 0.25 v, gm/id 19.6 /v)
 xnb8 dummy b_c vss vss sg13_lv_nmos w=24u l=2u ng=4 ad=4.56p as=6.36p pd=25.52u ps=38.12u $ mirror load
 xcb dummy vss cap_cmim w=25u l=25u $ 0.94 pf, takes the steering kicks and sets the buffer's pole
 

@@ -1,10 +1,10 @@
 .subckt pfd vdd vss ref fb up up_b dn dn_b
 
 * input buffers
-xnri ref_b ref vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slow fall, so the kick through the next inverter keeps ck above -50 mv at ff
-xpri ref_b ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slow rise, so ck stays under vdd + 50 mv; not smaller, its delay mismatch adds to the static phase error
-xnrc ck_r ref_b vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 ad=0.5328p as=0.5328p pd=4.4u ps=4.4u $ holds ck low while ref_b falls
-xprc ck_r ref_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ holds ck high against y's reset edge through xnre
+xnri ref_b ref vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slow fall, so the kick through the next inverter keeps ck above -50 mv at ff (tables: sg13_lv_nmos_tt.csv, l 0.13 um, vgs 1.2 v, id/w 406 ua/um, 0.2 ma)
+xpri ref_b ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ slow rise, so ck stays under vdd + 50 mv; not smaller, its delay mismatch adds to the static phase error (tables: sg13_lv_pmos_tt.csv, l 0.13 um, vgs 1.2 v, id/w 167 ua/um, 84 ua)
+xnrc ck_r ref_b vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 ad=0.5328p as=0.5328p pd=4.4u ps=4.4u $ holds ck low while ref_b falls (tables: sg13_lv_nmos_tt.csv, l 0.13 um, vgs 1.2 v, id/w 406 ua/um, 0.9 ma)
+xprc ck_r ref_b vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ holds ck high against y's reset edge through xnre (tables: sg13_lv_pmos_tt.csv, l 0.13 um, vgs 1.2 v, id/w 167 ua/um, 0.37 ma)
 xnfi fb_b fb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as the ref side
 xpfi fb_b fb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ same as the ref side
 xnfc ck_f fb_b vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 ad=0.5328p as=0.5328p pd=4.4u ps=4.4u $ same as the ref side
@@ -19,7 +19,7 @@ xnre y_r ck_r m_r vss sg13_lv_nmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=
 xnrx m_r x_r vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ evaluate stack, y must settle low before the reset arrives or mismatch moves the pulses
 xpryk y_r q_r vdd vdd sg13_lv_pmos w=0.2u l=0.5u ad=0.068p as=0.068p pd=1.08u ps=1.08u $ weak keeper, y floats high while the clock is low
 xnrq q_r y_r vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ the and, the keeper and both output paths, edges slow enough for q_fb
-xprq q_r y_r vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ 1.5 mobility ratio
+xprq q_r y_r vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ 1.5 times the nmos width, so q_r rises slower than it falls (tables: on-current 2.4 to 1 at tt)
 
 * fb register
 xpfa x_f ck_f vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ same as the ref register
@@ -44,8 +44,8 @@ xnaz rst q_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=
 * up outputs
 xnua ua q_r vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ taper toward the pump's switch gates
 xpua ua q_r vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ taper
-xnuo up ua vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=0.5624p as=0.7844p pd=4.48u ps=6.56u $ 45 ff of switch gates and wire, fast fall
-xpuo up ua vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ weak rise, so the pump's pmos switches make before they break
+xnuo up ua vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=0.5624p as=0.7844p pd=4.48u ps=6.56u $ 45 ff of switch gates and wire, fast fall (tables: sg13_lv_nmos_tt.csv, l 0.13 um, vgs 1.2 v, id/w 406 ua/um, 1.2 ma, 22 ps to vdd/2)
+xpuo up ua vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ weak rise, so the pump's pmos switches make before they break (tables: sg13_lv_pmos_tt.csv, l 0.13 um, vgs 1.2 v, id/w 167 ua/um, 0.37 ma, 72 ps to vdd/2)
 xnut ub vdd q_r vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ always-on pass gate in place of an inversion, keeps the pair aligned
 xput ub vss q_r vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ pass gate, pmos half
 xnubo up_b ub vss vss sg13_lv_nmos w=2.96u l=0.13u ng=4 ad=0.5624p as=0.7844p pd=4.48u ps=6.56u $ fast fall, same as up
@@ -54,8 +54,8 @@ xpubo up_b ub vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd
 * dn outputs
 xnda da q_f vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ taper toward the pump's switch gates
 xpda da q_f vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ taper
-xndo dn da vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ weak fall, so the pump's nmos switches make before they break
-xpdo dn da vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=0.8512p as=1.187p pd=6u ps=8.84u $ 45 ff of switch gates and wire, fast rise
+xndo dn da vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ weak fall, so the pump's nmos switches make before they break (tables: sg13_lv_nmos_tt.csv, l 0.13 um, vgs 1.2 v, id/w 406 ua/um, 0.6 ma, 45 ps to vdd/2)
+xpdo dn da vdd vdd sg13_lv_pmos w=4.48u l=0.13u ng=4 ad=0.8512p as=1.187p pd=6u ps=8.84u $ 45 ff of switch gates and wire, fast rise (tables: sg13_lv_pmos_tt.csv, l 0.13 um, vgs 1.2 v, id/w 167 ua/um, 0.75 ma, 36 ps to vdd/2)
 xndt db vdd q_f vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ always-on pass gate in place of an inversion, keeps the pair aligned
 xpdt db vss q_f vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=3u ps=5.84u $ pass gate, pmos half
 xndbo dn_b db vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ weak fall, same as dn

@@ -5,7 +5,7 @@ xqref iref_cml iref_cml ref_e vss npn13G2 Nx=1 $ shared cml reference device, 10
 xrref ref_e vss vss rppd w=1u l=7.5u $ 2 kohm, 0.2 v of degeneration
 
 * clock followers
-xqckp vcc in_p clock_p vss npn13G2 Nx=1 $ one vbe down, drives six clock pairs
+xqckp vcc in_p clock_p vss npn13G2 Nx=1 $ one vbe down, drives six clock pairs (tables: npn13g2_tt.csv, vce 0.9 v, jc 4.85 ma/um2, ft 196 ghz)
 xqckps clock_p iref_cml ckp_e vss npn13G2 Nx=3 $ 300 ua, slews 80 ff at 4 v/ns
 xrckps ckp_e vss vss rppd w=3u l=7.5u $ 2 kohm / 3
 xqckn vcc in_n clock_n vss npn13G2 Nx=1 $ one vbe down, drives six clock pairs
@@ -43,15 +43,15 @@ xqg3s g3_tail iref_cml g3_e vss npn13G2 Nx=3 $ 300 ua
 xrg3s g3_e vss vss rppd w=3u l=7.5u $ 2 kohm / 3
 
 * ff1 master, transparent while clock_p is high
-xrm1p vcc m1_p vss rppd w=1u l=3.6u $ 1 kohm, 0.3 v swing at 300 ua
+xrm1p vcc m1_p vss rppd w=1u l=3.6u $ 1 kohm, 0.3 v swing at 300 ua (tables: cml_tt.csv, tail 300 ua, load l 3.6 um, swing 0.298 v)
 xrm1n vcc m1_n vss rppd w=1u l=3.6u $ 1 kohm, 0.3 v swing at 300 ua
-xqm1tp m1_n d1_p m1_track vss npn13G2 Nx=1 $ ft near 250 ghz at 300 ua
+xqm1tp m1_n d1_p m1_track vss npn13G2 Nx=1 $ smallest emitter, well under its ft peak at 300 ua (tables: npn13g2_tt.csv, vce 0.9 v, jc 4.85 ma/um2, ft 196 ghz, peak 347 ghz at 40 ma/um2)
 xqm1tn m1_p d1_n m1_track vss npn13G2 Nx=1 $ track pair
 xqm1hp m1_n m1_p m1_hold vss npn13G2 Nx=1 $ hold pair, loop gain about 5
 xqm1hn m1_p m1_n m1_hold vss npn13G2 Nx=1 $ hold pair
 xqm1ct m1_track clock_p m1_tail vss npn13G2 Nx=1 $ clock pair, one vbe below the data
 xqm1ch m1_hold clock_n m1_tail vss npn13G2 Nx=1 $ clock pair
-xqm1s m1_tail iref_cml m1_e vss npn13G2 Nx=3 $ 300 ua, three reference units
+xqm1s m1_tail iref_cml m1_e vss npn13G2 Nx=3 $ 300 ua, three reference units (tables: cml_tt.csv and cml_ss.csv, tail 300 ua, delay 14.9 and 19.7 ps)
 xrm1s m1_e vss vss rppd w=3u l=7.5u $ 2 kohm / 3
 
 * ff1 slave
