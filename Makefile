@@ -19,7 +19,9 @@ loop: $(PYTHON) prescaler-gds
 logic: $(PYTHON) prescaler-gds
 	signoff sim signoff/aalis.toml logic --corner tt
 
-test: pytest signoff
+# the datasheet is written from the runs that make test has just made
+test: pytest tables signoff
+	$(MAKE) --no-print-directory datasheet
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests

@@ -340,3 +340,134 @@ The bench holds the controller's lock to within 24 cycles of the model's declara
 The reset test (tests/logic/reset_test.sv) drives X on every input, applies reset with the other inputs still X, then starts the clocks and runs 30 µs. No output bit was unknown at any check. Yosys maps the design to sg13g2_stdcell (typ_1p20V_25C Liberty) in 1080 cells with no latch and no logic loop.
 
 The fault tests/faults/logic-refused-write-restart.patch lets a refused write of n restart the sequence. On a patched copy the bench printed failures = 3, all in refused_write (lock dropped, hold rose and a search ran).
+
+Implementation
+--------------
+
+The controller is placed and routed by the stock OpenROAD flow scripts (ORFS) on their ihp-sg13g2 platform, which flow/run.sh runs from the flow's own Makefile under $FLOW_HOME with the project's flow/config.mk and flow/constraint.sdc. Yosys reads every file in rtl/ with its built-in read_slang front end and controller as the top. The run uses two cores and works in build/flow, or in $SIGNOFF_DIR/flow when signoff runs it, and flow/report.py then reads the figures from the flow's reports. `make flow` and the flow bench (`signoff sim signoff/aalis.toml flow`, no corners) both run the script. The flow's `make lvs` fails as installed and is not run, nor is a KLayout DRC of the GDS. The controller has no signoff configuration of kind block, so signoff's own timing check does not read its layout, and the figures below are those of the flow.
+
+Flow settings
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Setting
+     - Value
+     - Reason
+   * - CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES
+     - slow (slow_1p08V_125C), fast (fast_1p32V_m40C)
+     - The flow repairs and reports both corners in one session, not the typical corner alone.
+   * - HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN
+     - 0.1 ns
+     - Repair aims past zero, so that the routed design keeps its slack.
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 40%, 0.60
+     -
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 µm
+     - The Liberty fanout limit of 8 binds clock nets too, at the leaves and at the root.
+   * - MAKE_TRACKS
+     - flow/make_tracks.tcl
+     - Tracks at 0.48 µm across and 0.42 µm up on Metal1 to Metal5, from the core's corner, because the platform's tracks miss the cells' grid.
+   * - FASTROUTE_TCL
+     - flow/fastroute.tcl
+     - Layer adjustment 0.3 on Metal2 to Metal5.
+   * - SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL
+     - 1, flow/post_cts.tcl
+     - The port delays count from the mean clock arrival at the registers, which exists only on a built tree. post_cts.tcl sets ::clock_tree_built, reads the SDC again from CONTROLLER_SDC (the flow has unset SDC_FILE by then), repairs timing and legalises.
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - No decap cells.
+   * - POST_FINAL_REPORT_TCL
+     - flow/final_report.tcl
+     - Writes 6_corners.rpt with the worst setup and hold slack of each corner and the number of nets left without a wire.
+
+Constraints
+~~~~~~~~~~~
+
+Every register but the fb counter is clocked by ref_clk, and the fb sampler's first stage by its falling edge. Yosys maps those four registers to rising-edge flip-flops behind a clock inverter, and their paths to the next rising edge are timed as half-cycle paths of 4 ns. Synthesis also merges the top Gray bit with the top bit of the binary count, which always hold the same value, so bit 3 crosses from counter.binary[3]. The port delays are set through /opt/signoff/sdc.tcl (at_mean_arrival), which names a register clock pin near the mean arrival as the reference once the tree is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - Constraint
+     - Value
+     - Reason
+   * - ref_clk
+     - 8 ns, edges at 0 and 4 ns
+     - The 125 MHz reference.
+   * - fb
+     - 6.2 ns (161 MHz)
+     - The fastest fb of the logic bench (fb_161mhz). The oscillator's highest frequency over corners, 4.47 GHz, gives 144 MHz at N = 31.
+   * - Clock uncertainty
+     - 0.2 ns setup, 0.05 ns hold
+     -
+   * - Uncertainty between the edges of ref_clk
+     - 0.6 ns setup, 0.45 ns hold
+     - Adds 0.4 ns to the half-cycle paths for a reference duty cycle of 45 to 55%, which the SDC assumes.
+   * - Derate
+     - 0.95 early, 1.05 late
+     - Cells and nets, clock and data.
+   * - write, read, address, write_data
+     - Input delay 3.2 ns max, 0.1 ns min
+     - The SoC takes 40% of the period, and launches no earlier than 0.1 ns after the edge.
+   * - Every output
+     - Output delay 3.2 ns max, −0.1 ns min, 20 fF load
+     - The SoC takes 40% of the period and needs 0.1 ns of hold.
+   * - Every input
+     - Driven by sg13g2_buf_4
+     -
+   * - reset_n, bias_ok, tune_low, tune_high
+     - Input delay 0, max delay 4 ns with -ignore_clock_latency, no hold check
+     - Asynchronous inputs into the first stage of a synchroniser. reset_n also clears the fb counter, whose release is asynchronous to fb by design.
+   * - fb to ref_clk (Gray count into the falling-edge sample)
+     - Max delay 3.1 ns with -ignore_clock_latency, no hold check
+     - Half an fb period keeps the skew between the bits well below one count, so a sample sees at most one bit in motion.
+
+Results
+~~~~~~~
+
+The figures below come from the last full run of the ORFS flow by the flow bench (`signoff sim signoff/aalis.toml flow`) on this branch. Slack is that of the flow's final report, on the routed design with parasitics extracted by OpenRCX, at each corner with the 5% derate. Power is OpenSTA's report_power with its default switching activity, ref_clk at 125 MHz and fb at the SDC's 161 MHz. The cell count leaves out the fill cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - slow
+     - fast
+   * - Worst setup slack
+     - 0.842 ns
+     - 2.880 ns
+   * - Worst hold slack
+     - 0.234 ns
+     - 0.098 ns
+   * - Power
+     - 1.93 mW
+     - 2.96 mW
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Standard cells
+     - 1602, of which 183 registers
+   * - Core area
+     - 53,568 µm² (232.3 µm × 230.6 µm)
+   * - Utilisation
+     - 43.6%
+   * - Routing DRC violations
+     - 0
+   * - Antenna violations
+     - 0
+   * - Unrouted nets
+     - 0
+   * - Wall time, CPU time (two cores)
+     - 231 s, 328 s
+
+The bench prints the worse of the two corners, setup_slack_ns = 0.842 and hold_slack_ns = 0.098, with violations = 0 and power_mw = 2.96, the fast corner's power. The worst setup path runs at the slow corner from the fb sampler's delta register through the band search's count arithmetic into base_count. The worst hold path, at the fast corner, ends at s[1], held at the 0.1 ns margin by the hold buffers that the post-CTS repair inserted. The Gray crossing meets its 3.1 ns bound by 2.55 ns at the slow corner.
