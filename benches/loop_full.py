@@ -95,7 +95,6 @@ def main():
             "cpu_s_per_us": per_us,
             "first_error_ps": errors[0] * 1e12,
             "last_error_ps": errors[-1] * 1e12,
-            "settled_fraction": 1 - errors[-1] / errors[0],
             "count_error": int(np.max(np.abs(counts - divide))),
             "errors_ps": np.round(errors * 1e12, 2).tolist(),
         },
@@ -127,7 +126,7 @@ def main():
 
 RECORDS = Path(__file__).resolve().parent.parent / "doc" / "loop_full"
 CORNERS = ("tt", "ss", "ff")
-MARKS = {"measured": "measured", "projected": "projected by the model"}
+MARKS = {"measured": "measured", "model": "model", "projected": "projected"}
 
 
 def commit():
@@ -151,6 +150,12 @@ def keep(run_json):
     write_page()
 
 
+def gap(record):
+    errors = np.array(record["measured"]["errors_ps"])
+    model = np.array(record["projected"]["model_errors_ps"])
+    return float(100 * np.max(np.abs(errors - model)) / abs(errors[0]))
+
+
 def write_page():
     records = [json.loads((RECORDS / f"{corner}.json").read_text())
                for corner in CORNERS if (RECORDS / f"{corner}.json").is_file()]
@@ -167,9 +172,11 @@ def write_page():
         ("count error over the run", "measured", lambda r: f"{r['measured']['count_error']}"),
         ("phase error, first and last cycle", "measured",
          lambda r: f"{r['measured']['first_error_ps']:.1f} to {r['measured']['last_error_ps']:.1f} ps"),
-        ("share of the first error corrected", "measured", lambda r: f"{100 * r['measured']['settled_fraction']:.1f} %"),
-        ("model's error at the last cycle", "projected", lambda r: f"{r['projected']['model_last_error_ps']:.1f} ps"),
-        ("model's time to settle within 2 ps", "projected", lambda r: f"{r['projected']['settling_us']:.2f} us"),
+        ("largest overshoot", "measured", lambda r: f"{-min(r['measured']['errors_ps']):.1f} ps"),
+        ("model's error at the last cycle", "model", lambda r: f"{r['projected']['model_last_error_ps']:.1f} ps"),
+        ("model's largest overshoot", "model", lambda r: f"{-min(r['projected']['model_errors_ps']):.1f} ps"),
+        ("largest gap between model and run", "measured", lambda r: f"{gap(r):.1f} % of the first error"),
+        ("model's time to settle within 2 ps", "model", lambda r: f"{r['projected']['settling_us']:.2f} us"),
         ("CPU time to settle on transistors", "projected", lambda r: f"{r['projected']['cpu_h']:.1f} h"),
     ]
     lines = [

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and each later change to it was reviewed again before the blocks it touches were designed. Reviewers had only the requirements, the plan and the change in front of them, worked concrete cases by hand, and reported faults that they could show. The table keeps each finding with its severity, the fix (or the reason there is none) and the test or run that covers it. A run that is not built yet is marked pending, and stands in signoff/pending under its own key.
+The plan was reviewed before design work, and each later change to it was reviewed again before the blocks it touches were designed. Reviewers had only the requirements, the plan and the change in front of them, worked concrete cases by hand, and reported faults that they could show. The table keeps each finding with its severity, the fix (or the reason there is none) and the test or run that covers it.
 
 Plan review
 -----------
@@ -49,7 +49,7 @@ Plan review
      - In lock the Gray count changes within 40 ps of the ref edge that samples it.
      - moderate
      - Sample on the falling edge of ref, 4 ns clear of fb.
-     - The logic bench's cold-start cases, whose plant places fb edges at ref's rising edges in lock, and the falling-edge sampler of rtl/fb_sampler.sv. The flow's timing of the half-cycle path is pending.
+     - The logic bench's cold-start cases, whose plant places fb edges at ref's rising edges in lock, and the falling-edge sampler of rtl/fb_sampler.sv. The flow bench times the half-cycle paths at 4 ns and the Gray crossing into the falling-edge sample (flow/constraint.sdc).
    * - 8
      - A 5 ps trapezoidal step drifts fb by 105 ps over ten cycles, more than the 65 ps correction it judges.
      - moderate
@@ -79,7 +79,7 @@ Plan review
      - The reason for two loop runs in place of one closed loop on transistors was not shown.
      - minor
      - make loop-full times the closed loop once at each corner and records it.
-     - make loop-full, pending.
+     - make loop-full, whose record at tt, ss and ff is doc/loop_full.rst.
 
 Second review of the plan
 -------------------------
