@@ -1,7 +1,7 @@
 Sizing tables
 =============
 
-The sizing tables hold the kit's devices as the blocks use them: sg13_lv_nmos and sg13_lv_pmos by gm/ID, npn13G2 by collector current density, and a CML gate of the prescaler's kind by tail current. ``make tables`` runs the command bench ``tables`` of tables/tables.toml through ``signoff sim`` at tt, ss and ff, two corners at a time, so each sweep gets the corner's model sections, temperature, vdd and vcc from signoff's header exactly as the benches do. The devices are the kit's schematic models with no layout and no wire load. CI does not run the configuration. The script is aalis/tables.py, and its sweep writes one CSV a table and corner into build/tables, named ``NAME_CORNER.csv``. Its first line is a comment that names the run, the corner, its temperature and its supplies.
+The sizing tables hold the kit's devices as the blocks use them: sg13_lv_nmos and sg13_lv_pmos by gm/ID, npn13G2 by collector current density, and a CML gate of the prescaler's kind by tail current. ``make tables`` runs the command bench ``tables`` of tables/tables.toml through ``signoff sim`` at tt, ss and ff, two corners at a time, so each sweep gets the corner's model sections, temperature, vdd and vcc from signoff's header exactly as the benches do. The devices are the kit's schematic models with no layout and no wire load. ``make test`` runs ``make tables`` before signoff, so CI builds the tables on every landing. The script is aalis/tables.py, and its sweep writes one CSV a table and corner into build/tables, named ``NAME_CORNER.csv``. Its first line is a comment that names the run, the corner, its temperature and its supplies.
 
 ``make tables`` fails when an ngspice run fails or aborts, when a table comes out empty or a row does not parse, when the sweeps do not span their range, when an edge of the CML gate is missing, or when the transit frequency of the MOS model disagrees with an ac run by more than 5%. After the three corners the same module draws the plots in doc/plots from the CSVs.
 
