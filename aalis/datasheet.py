@@ -73,7 +73,6 @@ POWER = (
     ("output", "output_power_mw", 1.0, "Two divide_by_two stages and output buffer (vcc and vdd)"),
     ("bias", "bias_power_mw", 1.0, "Bias cell (vcc and vdd)"),
     ("monitor", "monitor_power_uw", 1e-3, "Tuning monitor (vdd)"),
-    ("flow", "power_mw", 1.0, "Controller, as the flow reports it"),
 )
 
 # direction, supply and function of the analog top level's pins, read from circuits/
@@ -1004,9 +1003,19 @@ def power_section(run):
             cells.append(number(single(figures, figure, folder) * scale) if figure in figures else "")
         if any(cells):
             rows.append([label, bench] + cells)
+    # the flow times slow and fast libraries, not the analog corners, so its power stands apart
+    controller = []
+    folder = run_folder(run, "flow", names[0])
+    if "flow" in configuration.benches and folder.is_dir():
+        figures = bench_figures(folder)
+        if "power_mw" in figures:
+            controller = paragraph(f"The controller draws {number(single(figures, 'power_mw', folder))} mW at "
+                                   "125 MHz, as the flow's report_power gives it on the routed design with the fast "
+                                   "library (1.32 V, -40 °C), fb at 161 MHz and the default switching activity "
+                                   "(flow bench).")
     lines = heading("Power by block", "-")
     if not rows:
-        return lines + paragraph("No bench of the runs printed a power figure.")
+        return lines + paragraph("No analog bench of the runs printed a power figure.") + controller
     text = ("Power in mW as the benches of the runs above printed it, each block in its own bench with its loads, "
             "so the blocks do not add up to the whole IP. The whole IP's power at tt is the row power of the "
             "specification.")
@@ -1014,7 +1023,7 @@ def power_section(run):
         text += " A blank cell is a corner where the bench printed no power."
     lines += paragraph(text)
     lines += table(["Block", "Bench"] + names, rows, [46, 10] + [12] * len(names))
-    return lines
+    return lines + controller
 
 
 def area_section(runs, main, cells):
@@ -1080,7 +1089,7 @@ def redraw_tuning(run, output):
 
 PLOTS = {
     "tuning_tt.png": ("Tuning curves of the eight bands at tt from a vco bench run on the schematic oscillator with "
-                      "the prescaler and divide_by_two as loads and the bias cell, drawn by python3 -m benches.vco "
+                      "the extracted prescaler and divide_by_two as loads and the bias cell, drawn by python3 -m benches.vco "
                       "--plot from the run's tuning.csv.", "vco bench", redraw_tuning),
     "lock_tt.png": ("Lock transient at tt, the phase error at each fb edge and vtune in the loop bench's settling "
                     "run (transistor detector, pump, filter and bias cell with a behavioural oscillator and "

@@ -123,7 +123,7 @@ def test_flow_log_gives_the_controller_area_and_power():
     assert "amp" in area and "120.5" in area
     assert "The other blocks (bias) are not drawn yet" in area
     power = "\n".join(datasheet.power_section(run))
-    assert "Controller, as the flow reports it" in power and "0.4200" in power
+    assert "The controller draws 0.4200 mW at 125 MHz" in power
 
 
 # what must fail

@@ -59,21 +59,32 @@ def test_missing_corner_section(work):
         report.figures(work)
 
 
-def test_unparsed_slack(work):
-    replace(work, "reports", "6_corners.rpt", "0.098", "INF")
-    with pytest.raises(report.ReportError, match="not a number"):
-        report.figures(work)
-
-
-def test_stray_line(work):
-    replace(work, "reports", "6_corners.rpt", "corner slow setup", "No paths found.\ncorner slow setup")
-    with pytest.raises(report.ReportError, match="unparsed line"):
-        report.figures(work)
-
-
-def test_missing_unrouted_count(work):
-    replace(work, "reports", "6_corners.rpt", "unrouted nets 1", "")
-    with pytest.raises(report.ReportError, match="unrouted"):
+# reports that must fail
+@pytest.mark.parametrize("edits, message", [
+    pytest.param([("reports", "6_corners.rpt", "0.098", "INF")],
+                 "not a number", id="unparsed_slack"),
+    pytest.param([("reports", "6_corners.rpt", "corner slow setup", "No paths found.\ncorner slow setup")],
+                 "unparsed line", id="stray_line"),
+    pytest.param([("reports", "6_corners.rpt", "unrouted nets 1", "")],
+                 "unrouted", id="missing_unrouted_count"),
+    pytest.param([("logs", "5_2_route.log", "Number of violations = 2.", "Number of violations = 3.")],
+                 "lists 2 violations and the route log counts 3", id="drc_report_against_route_log"),
+    pytest.param([("logs", "5_2_route.log", "[INFO DRT-0198] Complete detail routing.\n", "")],
+                 "did not complete", id="unfinished_route"),
+    pytest.param([("logs", "5_2_route.log", "[INFO ANT-0002] Found 1 net violations.", ""),
+                  ("logs", "5_2_route.log", "[INFO ANT-0002] Found 0 net violations.", "")],
+                 "no antenna check", id="no_antenna_check"),
+    pytest.param([("reports", "6_finish.rpt", "Corner: fast", "Corner: typical")],
+                 "no total power at the fast corner", id="power_corner_missing"),
+    pytest.param([("logs", "6_report.json", "0.0977512", "-0.0122488")],
+                 "worst hold slack", id="slack_against_final_metrics"),
+    pytest.param([("logs", "6_report.json", '"finish__design__core__area": 53568.3,', "")],
+                 "finish__design__core__area", id="metric_missing"),
+])
+def test_bad_report(work, edits, message):
+    for edit in edits:
+        replace(work, *edit)
+    with pytest.raises(report.ReportError, match=message):
         report.figures(work)
 
 
@@ -87,40 +98,3 @@ def test_missing_report(work, capsys, folder, name):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert name in captured.err
-
-
-def test_drc_report_against_route_log(work):
-    replace(work, "logs", "5_2_route.log", "Number of violations = 2.", "Number of violations = 3.")
-    with pytest.raises(report.ReportError, match="lists 2 violations and the route log counts 3"):
-        report.figures(work)
-
-
-def test_unfinished_route(work):
-    replace(work, "logs", "5_2_route.log", "[INFO DRT-0198] Complete detail routing.\n", "")
-    with pytest.raises(report.ReportError, match="did not complete"):
-        report.figures(work)
-
-
-def test_no_antenna_check(work):
-    replace(work, "logs", "5_2_route.log", "[INFO ANT-0002] Found 1 net violations.", "")
-    replace(work, "logs", "5_2_route.log", "[INFO ANT-0002] Found 0 net violations.", "")
-    with pytest.raises(report.ReportError, match="no antenna check"):
-        report.figures(work)
-
-
-def test_power_corner_missing(work):
-    replace(work, "reports", "6_finish.rpt", "Corner: fast", "Corner: typical")
-    with pytest.raises(report.ReportError, match="no total power at the fast corner"):
-        report.figures(work)
-
-
-def test_slack_against_final_metrics(work):
-    replace(work, "logs", "6_report.json", "0.0977512", "-0.0122488")
-    with pytest.raises(report.ReportError, match="worst hold slack"):
-        report.figures(work)
-
-
-def test_metric_missing(work):
-    replace(work, "logs", "6_report.json", '"finish__design__core__area": 53568.3,', "")
-    with pytest.raises(report.ReportError, match="finish__design__core__area"):
-        report.figures(work)
