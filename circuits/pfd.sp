@@ -36,10 +36,12 @@ xpfq q_f y_f vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=0.4256p as=0.7616p pd=
 * the and drives both reset gates itself: its output falls slowly, so the reset devices leave
 * little channel charge on x, and no delay inverter with its own miller kick sits in the loop
 xnfi2 q_fb q_f vss vss sg13_lv_nmos w=2.22u l=0.13u ng=3 ad=0.5328p as=0.5328p pd=4.4u ps=4.4u $ opens the and's pmos half with q_f
-xpfi2 q_fb q_f vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=3 ad=0.8064p as=0.8064p pd=5.92u ps=5.92u $ 1.5 mobility ratio
+xpfi2 q_fb q_f_slow vdd vdd sg13_lv_pmos w=3.36u l=0.13u ng=3 ad=0.8064p as=0.8064p pd=5.92u ps=5.92u $ 1.5 times the nmos width; lets go of q_fb late as q_f rises, so xnfi2's miller kick stays under vdd + 60 mv at ss, -40 c, 1.26 v
+xrfi2 q_f q_f_slow vss rppd w=0.5u l=3.8u $ 2 kohm into xpfi2's gate only, so q_fb still falls as soon as q_f rises
 xnan rst q_f q_r vss sg13_lv_nmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ pass-gate and, so no stacked node floats and bootstraps past 1.32 v
-xpan rst q_fb q_r vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ pmos half only tops up the level, its channel couples q_r's fall into q_fb
+xpan rst q_fb q_r vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u $ lifts rst past the level xnan's body effect leaves, most of the reset delay at -40 c; wide enough to win back xnak's load
 xnaz rst q_fb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ holds the and low while q_f is low
+xnak q_fb rst vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u $ holds q_fb low while rst is high, against q_f's fall through xpfi2 and q_r's through xpan; xpfi2 outpulls it once q_f is low, and rst stays up about 80 ps longer
 
 * up outputs
 xnua ua q_r vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=0.2812p as=0.5032p pd=2.24u ps=4.32u $ taper toward the pump's switch gates

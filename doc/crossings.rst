@@ -232,7 +232,7 @@ Ratings
 
 No sg13_lv device may see more than 1.32 V between two terminals. Every transistor bench prints the largest such voltage over its blocks (``lv_max_v``), and a row of the project's own holds each at 1.32 V at tt, ss and ff. Outside the counters, the largest seen at the crossings above is 1.311 V, in the detector at the cold supply crossing.
 
-Two more combinations were run on single benches. The bias bench at ff and 125 °C with vdd 1.14 V and vcc 2.625 V gave 1.310 V and a largest npn vce of 1.589 V. The pump bench at ss and −40 °C with vdd 1.26 V and vcc 2.375 V gave 1.343 V in the detector (xpfi2), above 1.32 V for 87 ps a cycle (nominal devices), which stands in signoff/pending.
+Two more combinations were run on single benches. The bias bench at ff and 125 °C with vdd 1.14 V and vcc 2.625 V gave 1.310 V and a largest npn vce of 1.589 V. The pump bench at ss and −40 °C with vdd 1.26 V and vcc 2.375 V gave 1.343 V in the detector's reset AND (xpfi2), above 1.32 V for 87 ps a cycle (nominal devices). After the mend in doc/failures/pfd-cold-high-vdd.md the reset AND reaches 1.311 V there, but the clock input inverters reach 1.339 V and ua 1.328 V, so the bench still reads 1.339 V. The row pump_lv_max_v_cold_high_vdd of crossings/crossings.toml holds the pump bench at this combination, the slow_cold corner with vdd at 1.26 V. The figures here come from signoff sim of the pump bench alone on the schematic netlists, and make crossings has not been run with that row.
 
 The kit's model card rates npn13G2 at a collector-emitter voltage of 1.6 V. The plan allows more where the base is driven from a low impedance. The table lists every npn above 1.6 V in the crossing runs above and in the divider bench's own scan (doc/failures/divider-npn-rating.md).
 
