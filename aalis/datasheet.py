@@ -1106,7 +1106,7 @@ PLOTS = {
                       "commit. These runs are not signoff runs.", None, None),
 }
 
-# sizing tables of make tables, which signoff sim runs on tables/tables.toml at each corner outside CI
+# sizing tables of make tables, which signoff sim runs on tables/tables.toml at each corner (make test runs it)
 TABLE_PLOTS = {
     "table_mos_gm_id.png": "gm/ID of sg13_lv_nmos and sg13_lv_pmos against current density",
     "table_mos_ft.png": "Transit frequency of sg13_lv_nmos and sg13_lv_pmos against gm/ID",
@@ -1115,7 +1115,7 @@ TABLE_PLOTS = {
     "table_cml_delay.png": "CML gate delay against tail current",
 }
 PLOTS.update({name: (f"{title} at tt, ss and ff, from the sweeps of make tables (signoff sim of tables/tables.toml "
-                     f"on the kit's devices at each corner, outside CI), drawn by python3 -m aalis.tables plot.",
+                     f"on the kit's devices at each corner, which make test runs), drawn by python3 -m aalis.tables plot.",
                      None, None) for name, title in TABLE_PLOTS.items()})
 
 

@@ -15,34 +15,35 @@ tune_monitor (vtune window) --> tune_low, tune_high
 controller (ref domain; fb counted by a Gray counter) <--> bias_enable, vco_enable, hold, band, s, icp, locked, registers
 ```
 
-The prescaler divides by 5 while the swallow counter runs and by 4 after it, so N = 4P + S with P = 7 and S = 3 or 4. Each analog block is one subcircuit in circuits/, and circuits/pll.sp connects them with estimated wire loads. The prescaler is also drawn (layout/prescaler.py, below), and every bench that holds it simulates the capacitance-only extraction of its layout. The controller is synthesisable SystemVerilog in rtl/, one module a file (sequencer, band search, lock and loss-of-lock detection, register block; doc/controller.rst describes it). Yosys maps it to the kit's sg13g2 standard cells with no latch; its OpenROAD flow is not built yet. The same band search is modelled in aalis/band_search.py, which the model bench runs on the bands measured at each corner.
+The prescaler divides by 5 while the swallow counter runs and by 4 after it, so N = 4P + S with P = 7 and S = 3 or 4. Each analog block is one subcircuit in circuits/, and circuits/pll.sp connects them with estimated wire loads. The prescaler is also drawn (layout/prescaler.py, below), and every bench that holds it simulates the capacitance-only extraction of its layout. The controller is synthesisable SystemVerilog in rtl/, one module a file (sequencer, band search, lock and loss-of-lock detection, register block; doc/controller.rst describes it). The kit's stock OpenROAD flow places and routes it in sg13g2 standard cells (flow/, below). The same band search is modelled in aalis/band_search.py, which the model bench runs on the bands measured at each corner.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of main on 2026-12-21 (commit d99a33d; the commit after it changes no figure, since it only names the extracted prescaler in the model bench's phase noise note, wraps that plot's title and writes this README), which calls `make test` and so `signoff run` on signoff/aalis.toml and signoff/prescaler.toml. The prescaler is simulated from the capacitance-only extraction of its layout in every bench that holds it (vco, divider, spur, model and loop), and every other block from its schematic netlist: transistors with junction areas and estimated wire loads. signoff's own tables call such a mixed run schematic. The last line for aalis was SIGNOFF OPEN, since everything that failed stands in signoff/pending, and for the prescaler SIGNOFF PASS. Only SIGNOFF PASS is signed off. Where a row has mismatch samples, the range over its five samples is given. The bench of each row:
+Every figure below comes from one run of `.ci/run` on a clean clone of main on 2026-12-22 (commit 6ed7a69; the commit after it writes this README and the datasheet from that run and changes no figure), which calls `make test` and so `signoff run` on signoff/aalis.toml and signoff/prescaler.toml. The prescaler is simulated from the capacitance-only extraction of its layout in every bench that holds it (vco, divider, spur, model and loop), and every other block from its schematic netlist: transistors with junction areas and estimated wire loads. signoff's own tables call such a mixed run schematic. The last line for aalis was SIGNOFF OPEN, since everything that failed stands in signoff/pending, and for the prescaler SIGNOFF PASS. Only SIGNOFF PASS is signed off. Where a row has mismatch samples, the range over its five samples is given. The bench of each row:
 
 - vco, divider, bias, monitor, output, pump and spur: transistor runs of those blocks with their loads (`pump` holds the detector, pump, filter and oscillator; `spur` the pump's ripple on the oscillator's gain). The lv_max rows are the largest voltage between two terminals of any sg13_lv device of the bench's blocks over its runs.
 - model: the phase-domain model, whose parameters (oscillator bands and gains, vtune capacitance, pump current at each tuning voltage, filter impedance, bias start-up) come from transistor runs made by the same bench at that corner. jitter is an estimate from simulated sensitivities and device noise (see below); lock_time is the controller's cold start in the model.
 - loop: the settling run (lock, model_agreement) and the transistor run (transistor_count, transistor_correction, power), described below.
 - logic: the controller's self-checking bench and its reset test in Icarus, with no corner.
+- flow: the controller through the stock OpenROAD flow at the kit's slow and fast libraries, with no process corner of its own.
 
 | Row | Limit | Unit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|---|
-| lock_tt | ≤ 40 | ps | 33.27 met |  |  | loop |
-| lock | ≤ 40 | ps | 33.27 met | 14.09 met | 21.11 met | loop |
+| lock_tt | ≤ 40 | ps | 33.09 met |  |  | loop |
+| lock | ≤ 40 | ps | 33.09 met | 8.163 met | 20.88 met | loop |
 | transistor_count | ≤ 0 | cycles | 0 met | 0 met | 0 met | loop |
 | transistor_correction | ≥ 1 |  | 1 met | 1 met | 1 met | loop |
-| model_agreement | ≤ 20 | % | 1.655 met | 3.815 met | 5.298 met | loop |
+| model_agreement | ≤ 20 | % | 3.714 met | 3.413 met | 4.477 met | loop |
 | power | ≤ 60 | mW | 35.22 met |  |  | loop |
-| static_phase_error | ≤ 40 | ps | 5.463 to 19.95 met | 10.39 to 31.69 met | 1.270 to 14.11 met | pump |
-| spur | ≤ −40 | dBc | −85.50 met | −79.94 met | −89.94 met | spur |
-| spur_stretch | ≤ −45 | dBc | −85.50 met | −79.94 met | −89.94 met | spur |
+| static_phase_error | ≤ 40 | ps | 3.207 to 12.29 met | 7.067 to 21.86 met | 2.002 to 5.940 met | pump |
+| spur | ≤ −40 | dBc | −89.01 met | −83.90 met | −93.08 met | spur |
+| spur_stretch | ≤ −45 | dBc | −89.01 met | −83.90 met | −93.08 met | spur |
 | vco_low | ≤ 3.85 | GHz | 3.655 met | 3.500 met | 3.828 met | vco |
 | vco_high | ≥ 4.03 | GHz | 4.248 met | 4.059 met | 4.453 met | vco |
 | vco_overlap | ≥ 40 | MHz | 88.63 met | 69.82 met | 107.8 met | vco |
 | vco_max | ≤ 5.0 | GHz | 4.261 met | 4.072 met | 4.472 met | vco |
-| jitter | ≤ 1.5 | ps | 0.479 met | 0.699 met | 0.357 met | model |
-| jitter_stretch | ≤ 1.0 | ps | 0.479 met | 0.699 met | 0.357 met | model |
+| jitter | ≤ 1.5 | ps | 0.479 met | 0.700 met | 0.358 met | model |
+| jitter_stretch | ≤ 1.0 | ps | 0.479 met | 0.700 met | 0.358 met | model |
 | bandwidth_low | ≥ 1.2 | MHz | 1.348 met | 1.319 met | 1.304 met | model |
 | bandwidth_high | ≤ 3.0 | MHz | 2.678 met | 2.331 met | 2.872 met | model |
 | phase_margin | ≥ 55 | deg | 66.13 met | 66.63 met | 63.59 met | model |
@@ -52,24 +53,27 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main on 2
 | divider_count | ≤ 0 | cycles | 0 met | 0 met | 0 met | divider |
 | modulus_timing | ≥ 0 | ps | 369.8 met | 197.7 met | 482.9 met | divider |
 | divider_count_hot (125 °C, vcc 2.625 V, vdd 1.14 V) | ≤ 0 | cycles |  | 0 met |  | divider |
-| divider_count_cold (−40 °C, vcc 2.375 V, vdd 1.26 V) | ≤ 0 | cycles |  |  | 0 met | divider |
+| divider_count_cold (-40 °C, vcc 2.375 V, vdd 1.26 V) | ≤ 0 | cycles |  |  | 0 met | divider |
 | bias_startup | ≤ 2 | us | 0.584 met | 0.563 met | 0.561 met | bias |
 | tune_monitor | ≤ 50 | mV | 2.922 to 5.221 met | 12.44 to 17.92 met | 13.82 to 15.84 met | monitor |
 | logic_bench | ≤ 0 |  | 0 met |  |  | logic |
 | logic_reset | ≤ 0 |  | 0 met |  |  | logic |
+| flow_setup_slack | ≥ 0 | ns | 0.842 met |  |  | flow |
+| flow_hold_slack | ≥ 0 | ns | 0.098 met |  |  | flow |
+| flow_violations | ≤ 0 |  | 0 met |  |  | flow |
 | lv_max_vco | ≤ 1.32 | V | 1.217 met | 1.148 met | 1.282 met | vco |
 | lv_max_divider | ≤ 1.32 | V | 1.596 missed | 1.504 missed | 1.652 missed | divider |
 | lv_max_divider_hot (125 °C, vcc 2.625 V, vdd 1.14 V) | ≤ 1.32 | V |  | 1.504 missed |  | divider |
-| lv_max_pump | ≤ 1.32 | V | 1.252 met | 1.189 met | 1.312 met | pump |
+| lv_max_pump | ≤ 1.32 | V | 1.252 met | 1.189 met | 1.313 met | pump |
 | lv_max_bias | ≤ 1.32 | V | 1.232 met | 1.173 met | 1.292 met | bias |
 | lv_max_output | ≤ 1.32 | V | 1.229 met | 1.168 met | 1.288 met | output |
 | lv_max_monitor | ≤ 1.32 | V | 1.205 met | 1.146 met | 1.263 met | monitor |
 
-lv_max_divider and lv_max_divider_hot are missed: the TSPC counters' floating nodes are kicked past the rails for a few picoseconds by their clock. They stand in signoff/pending with their best figures (doc/failures/divider-counter-overshoot.md). flow_setup_slack, flow_hold_slack and flow_violations have no bench yet, because the controller's OpenROAD flow is not built; they stand there too, with the other parts not built yet: the make targets tables, loop-full and datasheet, and the detector's 1.343 V at ss, −40 °C, vdd 1.26 V and vcc 2.375 V, a combination outside the runs of `make crossings`. Beyond the three corners, `make crossings` runs every block's shortest bench at the cold and hot, passive-skewed and supply-crossed corners that the ranges allow; doc/crossings.rst tables that run.
+lv_max_divider and lv_max_divider_hot are missed: the TSPC counters' floating nodes are kicked past the rails for a few picoseconds by their clock. After three recorded attempts (doc/failures/divider-counter-overshoot.md and doc/failures/divider-static-counters.md) they stand in signoff/pending as out of reach, with their best figures. Beyond the three corners, `make crossings` runs every block's shortest bench at the cold and hot, passive-skewed and supply-crossed corners that the ranges allow, and doc/crossings.rst tables that run. Its row pump_lv_max_v_cold_high_vdd (ss, −40 °C, vdd 1.26 V, vcc 2.375 V) is missed at 1.339 V in `signoff sim` of the pump bench at that combination (schematic): three attempts took the detector's reset AND from 1.343 to 1.311 V, and the third is kept, but the detector's clock inverters still reach 1.339 V there (doc/failures/pfd-cold-high-vdd.md). It stands in signoff/pending too. No other row of either configuration is missed, and no part of the specification is left unbuilt.
 
 ### Schematic and extracted prescaler
 
-The rows whose benches hold the prescaler, where a figure moved between the CI run on the schematic prescaler (commit 5fa244b) and the CI run above on its extraction. Every other row of those benches (the oscillator's range, spur, bandwidth, phase margin, band search, lock time, counts and ratings) agrees within 0.1%.
+The rows whose benches hold the prescaler, where a figure moved between the CI run on the schematic prescaler (commit 5fa244b) and the CI run on its extraction (commit d99a33d), both before the detector's change of doc/failures/pfd-cold-high-vdd.md. Every other row of those benches (the oscillator's range, spur, bandwidth, phase margin, band search, lock time, counts and ratings) agrees within 0.1%.
 
 | Row | Netlist | tt | ss | ff |
 |---|---|---|---|---|
@@ -93,15 +97,15 @@ Random jitter is an estimate from simulated sensitivities and device noise, not 
 | Source | N = 31 | N = 32 |
 |---|---|---|
 | oscillator (tank devices through the impulse sensitivity) | 0.150 | 0.145 |
-| detector and pump | 0.177 | 0.182 |
+| detector and pump | 0.178 | 0.182 |
 | filter resistors | 0.126 | 0.130 |
 | dividers to the detector (prescaler, converter, counters, detector inputs) | 0.356 | 0.361 |
 | output path (two /2 stages, output buffer) | 0.170 | 0.168 |
 | total, root sum of squares | 0.475 | 0.479 |
 
-At N = 32 the loop sat in band 2 at vtune 0.540 V, with Kvco 264 MHz/V, a pump current of 157.1 µA and a loop bandwidth of 2.13 MHz. The jitter row takes the worse N at each corner: 0.479 ps at tt, 0.699 ps at ss and 0.357 ps at ff, each from the model bench's own runs at that corner. The divider chain is the largest source at every corner, and within it the converter's amplifier and the counters give the most timing noise an edge (the model bench's stage lines at tt, ss and ff).
+At N = 32 the loop sat in band 2 at vtune 0.540 V, with Kvco 264 MHz/V, a pump current of 157.1 µA and a loop bandwidth of 2.13 MHz. The jitter row takes the worse N at each corner: 0.479 ps at tt, 0.700 ps at ss and 0.358 ps at ff, each from the model bench's own runs at that corner. The divider chain is the largest source at every corner, and within it the converter's amplifier and the counters give the most timing noise an edge (the model bench's stage lines at tt, ss and ff).
 
-doc/plots/phase_noise_tt.png shows the phase noise at the oscillator by source, from `make noise CORNER=tt` on the code of this README, whose model bench gave the same jitter figures as the CI run (drawn by `python3 -m aalis.noise --plot`). doc/plots/lock_tt.png is the CI run's settling run at tt. `make noise CORNER=ss` runs the model bench at one corner and prints the same budget.
+doc/plots/phase_noise_tt.png shows the phase noise at the oscillator by source from the CI run's model bench at tt (drawn by `python3 -m aalis.noise --plot`). doc/plots/lock_tt.png is the CI run's settling run at tt. `make noise CORNER=ss` runs the model bench at one corner and prints the same budget.
 
 ### Loop bench
 
@@ -118,17 +122,17 @@ The transistor and settling runs of the CI run above. The transistor run holds t
 | band, start-up vtune | 2, 0.5307 V | 0, 0.6479 V | 5, 0.5526 V |
 | reference buffer delay | 89.2 ps | 111.3 ps | 75.5 ps |
 | start-up runs, first settled fb edge | 1, 7.744 ns | 2 (an early edge at 7.150 ns cleared), 15.151 ns | 1, 7.653 ns |
-| start-up run from N·fref | +2.62 MHz | +0.33 MHz | +2.53 MHz |
+| start-up run from N·fref | +2.62 MHz | +0.40 MHz | +2.53 MHz |
 | counts over ten cycles | 32 each | 32 each | 32 each |
-| error, first and last cycle | 100.0 to −3.3 ps | 100.0 to 16.6 ps | 100.0 to 7.7 ps |
-| free-running drift a cycle | −5.26 ps | −0.69 ps | −5.07 ps |
-| pump's net charge, phase change | 126.1 fC, −50.7 ps | 128.6 fC, −76.5 ps | 141.2 fC, −41.6 ps |
-| power, both supplies | 35.22 mW | 27.70 mW | 42.78 mW |
-| settled error (settling run) | 33.27 ps | 14.09 ps | 21.11 ps |
-| CPU: settling, transistor, start-up, block runs | 311, 494, 118, 68 s | 264, 461, 381, 91 s | 223, 478, 344, 86 s |
-| bench wall time | 18.3 min | 22.7 min | 22.1 min |
+| error, first and last cycle | 100.0 to −4.9 ps | 100.0 to 13.3 ps | 100.0 to 6.8 ps |
+| free-running drift a cycle | −5.26 ps | −0.82 ps | −5.07 ps |
+| pump's net charge, phase change | 128.5 fC, −52.3 ps | 132.6 fC, −78.5 ps | 142.7 fC, −42.5 ps |
+| power, both supplies | 35.22 mW | 27.71 mW | 42.79 mW |
+| settled error (settling run) | 33.09 ps | 8.16 ps | 20.88 ps |
+| CPU: settling, transistor, start-up, block runs | 255, 443, 97, 44 s | 275, 481, 275, 58 s | 217, 509, 168, 53 s |
+| bench wall time | 15.5 min | 19.6 min | 18.2 min |
 
-Alone on the machine (`signoff sim signoff/aalis.toml loop --corner tt` on the same code, extracted prescaler) the bench took 12.0 minutes at tt, with 311, 586, 92 and 58 CPU-seconds in the same four groups, and the same figures: lock 33.27 ps, count 0, correction 1, model agreement 1.66%, power 35.22 mW. Only the power at tt is a row (the specification sets power at the typical corner).
+Alone on the machine (`signoff sim signoff/aalis.toml loop --corner tt` on commit 465abf3, before the detector's change, extracted prescaler) the bench took 12.0 minutes at tt, with 311, 586, 92 and 58 CPU-seconds in the same four groups, and the same figures: lock 33.27 ps, count 0, correction 1, model agreement 1.66%, power 35.22 mW. Only the power at tt is a row (the specification sets power at the typical corner).
 
 ### Controller bench
 
@@ -148,37 +152,72 @@ signoff/prescaler.toml judges the drawn cell alone: no error in the kit's KLayou
 
 The cell measures 132.3 by 46.6 µm, and signoff gives its area (prescaler.area_um2) as 6,186.5 µm² and its wiring capacitance (prescaler.wiring_fF) as 326.6 fF. Of that, 201 fF lies between vss and the other nets and 47 fF between vcc and the rest. Each q2_low line carries 28 to 29 fF, each clock trunk 25 fF and iref_cml 23 fF, all of them driven by followers or a reference. A gate or latch output carries 4 to 9 fF. Each stage's crossed output runs a tile further than its straight one, so that side carries about 3.5 fF more. The planted layout fault (tests/faults/layout-slave-clock-swapped.patch) lands ff1's slave clock drops on the master's trunks, and LVS catches it.
 
+### Controller flow
+
+`make flow` and the flow bench run flow/run.sh, which takes the controller of rtl/ through the stock OpenROAD flow scripts of the machine (`$FLOW_HOME`, platform ihp-sg13g2) with the project's flow/config.mk and flow/constraint.sdc. ref_clk is constrained at 125 MHz with its half-cycle paths into the falling-edge sampler, fb at 161 MHz, the Gray count's crossing into ref_clk by a bound of half an fb period, the SoC's bus inputs and every output with 40% of the period each way, and a 5% derate. The flow repairs and reports the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries together, with the clock tree's leaves at a fanout of 8, tracks on the cells' grid, a layer adjustment of 0.3 and no decap fill. The bench reads the worst slack of each corner, the router's DRC count, the antenna check and the unrouted nets from the flow's own reports, and fails when one is missing or does not parse. doc/controller.rst gives the settings and constraints in full. In the CI run above:
+
+| Figure | slow (1.08 V, 125 °C) | fast (1.32 V, −40 °C) |
+|---|---|---|
+| worst setup slack (row flow_setup_slack, the worse corner) | 0.842 ns | 2.880 ns |
+| worst hold slack (row flow_hold_slack, the worse corner) | 0.234 ns | 0.098 ns |
+| power at 125 MHz (report_power, default activity, fb at 161 MHz) | 1.93 mW | 2.96 mW |
+
+The routed controller holds 1,602 standard cells without fill, 183 of them flip-flops, in a core of 53,568 µm² at 43.6% utilisation, with no routing DRC violation, no antenna violation and no unrouted net (flow_violations = 0). The flow took 279 s of wall time and 6.2 CPU-minutes on two cores. The bench prints the fast corner's power, the higher of the two; the slow corner's, 1.93 mW, was read from the same run's 6_finish.rpt.
+
+### Whole loop on transistors
+
+`make loop-full CORNER=…` presets the loop as the loop bench does and then runs the whole IP on transistors for 40 reference cycles after the settling run's 1 ns phase step, at a 2 ps step. It was run once at each corner on commit 2d8d3ec, before the detector's change of doc/failures/pfd-cold-high-vdd.md, and doc/loop_full.rst keeps the record:
+
+| | tt | ss | ff |
+|---|---|---|---|
+| CPU time a simulated microsecond (measured) | 4,042 s | 4,019 s | 4,891 s |
+| span and CPU time of the run (measured) | 328 ns, 1,327 s | 336 ns, 1,349 s | 328 ns, 1,605 s |
+| phase error, first and last cycle (measured) | 1000.0 to −168.0 ps | 1000.0 to −106.6 ps | 999.9 to −178.9 ps |
+| count error (measured) | 0 | 0 | 0 |
+| model's error at the last cycle (model) | −111.5 ps | −87.8 ps | −134.6 ps |
+| model's time to settle within 2 ps (model) | 2.00 µs | 2.36 µs | 1.64 µs |
+| CPU time to settle fully on transistors (projected) | 2.3 h | 2.7 h | 2.2 h |
+
+A full settle on transistors would take over two hours of CPU time a corner, beyond the 30 minutes a corner past which the specification lets the settling run and the ten-cycle transistor run stand in its place. The run follows the linear model within 3.4 to 7.5% of the first error over the 40 cycles (doc/plots/loop_full.png).
+
+### Sizing tables and datasheet
+
+`make tables` sweeps sg13_lv_nmos, sg13_lv_pmos and npn13G2 at tt, ss and ff through `signoff sim` (tables/tables.toml), so each sweep gets its corner's models from signoff's header, and writes gm/ID, ft, intrinsic gain and current density against gate voltage and length for the MOS devices, ft, gm and delays against collector current density for npn13G2, and a CML gate's delay against its tail current, as CSV in build/tables (doc/tables.rst). The sizing notes of the prescaler, the pump and the detector cite the rows that set their sizes. At the prescaler's 300 µA tail a CML gate takes 14.9 ps at tt, 19.7 ps at ss and 11.6 ps at ff (make tables, schematic devices).
+
+`make datasheet` writes doc/datasheet.rst, the IP's reference manual, from the last signoff run of each configuration in build/signoff: pins, registers, operating conditions, every row at every corner and supply crossing with its limit, margin and provenance, jitter by source, power and area by block, and the plots. It fails when a configuration's values or report are missing. `make test` runs it last, and the committed datasheet comes from the CI run above.
+
 ## CI time
 
-The CI run above took 29.3 minutes of wall time and 194.4 CPU-minutes on 8 cores, as GNU time measured `make test` (user and system time of every process it waited for). `make signoff` runs the two configurations side by side: aalis spent 22.8 minutes in its rows (1,368 s) and 6.2 minutes in its three faults (369 s), while the prescaler's DRC, LVS, extraction and three divider runs took 6.6 minutes beside the first of them, and its layout fault, which reruns only the layout script and LVS, 5 seconds. .ci/run prints both figures at its end. At 194.4 CPU-minutes a 2-core machine would need about 97 minutes, inside the 120 after which CI is refused. Before the work recorded in doc/failures/loop-cpu-time.md, doc/failures/ci-wall-time.md and doc/failures/loop-start-up-late-clear.md, .ci/run took 93 minutes, and the first CI run on the extracted prescaler would have taken over 40.
+The CI run above took 30.6 minutes of wall time and 182.3 CPU-minutes on 8 cores, as GNU time measured `make test` (user and system time of every process it waited for). `make test` first builds the sizing tables (about 30 seconds) and then runs `make signoff`, which runs the two configurations side by side: aalis spent 21.7 minutes in its rows (1,300 s) and 8.1 minutes in its three faults (486 s), while the prescaler's DRC, LVS, extraction and three divider runs took 4.1 minutes beside the first of them, and its layout fault, which reruns only the layout script and LVS, 3 seconds. The datasheet is written last. .ci/run prints both figures at its end. At 182.3 CPU-minutes a 2-core machine would need about 91 minutes, inside the 120 after which CI is refused. Before the work recorded in doc/failures/loop-cpu-time.md, doc/failures/ci-wall-time.md and doc/failures/loop-start-up-late-clear.md, .ci/run took 93 minutes, and the first CI run on the extracted prescaler would have taken over 40.
 
-CPU time of each bench in that run. For the command benches it is the CPU time of the ngspice runs the bench waited for, as each bench prints it (the benches' own Python is not counted), and for the deck benches (output, divider, bias, monitor) it is the wall time of each single-threaded ngspice run, from its files' times. CPU time moves with how busy the cores are: the loop bench's four groups of runs at tt took 1,047 CPU-seconds alone and 991 in CI, and the prescaler configuration's divider runs, which start together with the whole of aalis, took 297 to 360 s each against about 115 s for the same deck in aalis.
+CPU time of each bench in that run. For the command benches it is the CPU time of the ngspice runs the bench waited for, as each bench prints it (the benches' own Python is not counted), for the flow the user and system time of the flow's make as GNU time measured it, and for the deck benches (output, divider, bias, monitor) it is the wall time of each single-threaded ngspice run, from its files' times. CPU time moves with how busy the cores are: the loop bench's four groups of runs at tt took 1,047 CPU-seconds alone on commit 465abf3 and 839 in this run, and the prescaler configuration's three divider runs, which start together with the whole of aalis, took 673 s, as much as the five runs of the same deck in aalis.
 
 | Bench | Runs | CPU-minutes in the rows | CPU-minutes in the faults |
 |---|---|---|---|
-| loop | 3 corners | 55.3 | |
-| model | 3 corners | 28.1 | 19.7 (phase_margin fault, tt, ss and ff) |
-| pump | 3 corners and 15 mismatch samples | 22.9 | |
-| output | 3 corners and 15 mismatch samples | 17.2 | |
-| vco | 3 corners | 17.2 | |
-| divider (prescaler.toml) | 3 corners | 16.1 | |
-| spur | 3 corners | 10.3 | |
-| divider | 3 corners and 2 supply crossings | 9.6 | 2.0 (divider_count_hot fault, hot crossing) |
+| loop | 3 corners | 47.9 | |
+| model | 3 corners | 24.5 | 24.6 (phase_margin fault, tt, ss and ff) |
+| pump | 3 corners and 15 mismatch samples | 17.2 | |
+| output | 3 corners and 15 mismatch samples | 16.5 | |
+| vco | 3 corners | 14.1 | |
+| divider (prescaler.toml) | 3 corners | 11.2 | |
+| divider | 3 corners and 2 supply crossings | 11.2 | 2.2 (divider_count_hot fault, hot crossing) |
+| spur | 3 corners | 7.2 | |
+| flow | 1, no corner | 6.2 | |
 | bias | 3 corners | 3.0 | |
 | monitor | 3 corners and 15 mismatch samples | 1.3 | |
-| logic | 1, no corner | 0.5 | 0.5 (controller fault) |
-| total | | 181.5 | 22.2 |
+| logic | 1, no corner | 0.5 | 0.6 (controller fault) |
+| total | | 160.8 | 27.4 |
 
 ## Tools and set-up
 
-The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with venv (numpy, scipy, matplotlib, pytest and cocotb, which the Makefile installs into build/venv on first use), Icarus Verilog (iverilog and vvp) and Yosys for the controller, KLayout with its Python module in the machine's `$PYTHON_EXE` for the prescaler's layout, Magic and Netgen for signoff's extraction and LVS, GNU time (/usr/bin/time) for CI's timing, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/aalis.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. `.ci/run` installs make, python3-venv and time with apt where it can, checks the other tools and the klayout module in `$PYTHON_EXE`, builds the venv, times `make test` and prints the pending list and the time at the end.
+The project needs ngspice 45 with OSDI, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with venv (numpy, scipy, matplotlib, pytest and cocotb, which the Makefile installs into build/venv on first use), Icarus Verilog (iverilog and vvp), Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` for the controller, KLayout with its Python module in the machine's `$PYTHON_EXE` for the prescaler's layout, Magic and Netgen for signoff's extraction and LVS, GNU time (/usr/bin/time) for CI's timing, and `signoff`, the sign-off command installed on the design machines. `signoff run signoff/aalis.toml` runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending. `.ci/run` installs make, python3-venv and time with apt where it can, checks the other tools, the flow scripts under `$FLOW_HOME` and the klayout module in `$PYTHON_EXE`, builds the venv, times `make test` and prints the pending list and the time at the end.
 
 On a fresh machine two commands do all the set-up and the main work:
 
 | Command | Does |
 |---|---|
 | `make loop` | the loop bench at one corner (CORNER=tt N=32 by default): the chosen band, the pump and filter at the lock voltage, the settling run and the transistor run; about 12 minutes at tt on an idle 8-core machine |
-| `make test` | the Python tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | the Python tests, the sizing tables, `signoff run` on every configuration in signoff/, then the datasheet |
 
 Other targets:
 
@@ -190,8 +229,12 @@ Other targets:
 | `make plots` | the lock transient (doc/plots/lock_tt.png) from the last loop bench run in build/signoff |
 | `make prescaler-gds` | the prescaler's layout, build/prescaler.gds, from layout/prescaler.py (`make test` runs it first) |
 | `make prescaler-plot` | doc/plots/prescaler_layout.png, drawn from that GDS by KLayout in batch (layout/plot.py) |
+| `make flow` | the controller through the stock OpenROAD flow into build/flow, and its slack, violations, cells, area and power (also the flow bench of `make test`) |
+| `make tables` | the gm/ID and delay tables of sg13_lv and npn13G2 at tt, ss and ff into build/tables, and their plots in doc/plots (`make test` runs it) |
+| `make loop-full CORNER=ss` | the closed loop wholly on transistors for 40 reference cycles after a 1 ns step, timed; its record goes to doc/loop_full/ and doc/loop_full.rst; outside CI, about 25 minutes a corner |
+| `make datasheet` | doc/datasheet.rst from the last signoff run of each configuration; it fails when a configuration has no values (`make test` runs it last) |
 
-`python3 -m benches.vco --plot FILE` draws the tuning curves from a vco bench run's tuning.csv. The targets tables, loop-full and datasheet are not built yet; they fail with a message and stand in signoff/pending.
+`python3 -m benches.vco --plot FILE` draws the tuning curves from a vco bench run's tuning.csv.
 
 ## Layout
 
@@ -205,4 +248,7 @@ Other targets:
 | tests/ | pytest tests; tests/cases/ holds inputs the project wrote (band tables typed in from vco runs, short decks and logs), tests/logic/ the controller's cocotb cases and reset test, tests/faults/ the planted faults |
 | signoff/ | the configurations (aalis.toml for the whole IP, prescaler.toml for the drawn prescaler), the specification's limits and the pending list |
 | crossings/ | the configuration of `make crossings` |
-| doc/ | the controller, the crossings, the design review, design failure notes and plots |
+| flow/ | the controller's OpenROAD flow script, design configuration, SDC, Tcl hooks and report reader |
+| tables/ | the configuration of `make tables` |
+| loop_full/ | the configuration of `make loop-full` |
+| doc/ | the datasheet, the controller, the tables, the crossings, the whole-loop record, the design review, design failure notes and plots |
