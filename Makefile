@@ -26,11 +26,17 @@ test: pytest tables signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into its own log, printed in turn once both end
+# The configurations run side by side, each into its own log, printed in turn once all end.
+# signoff counts a command bench as one core and every bench runs one simulation at a time, so
+# the cores are split: one for each drawn block's configuration, the rest for aalis.
+CORES := $(shell nproc)
+DRAWN := $(filter-out signoff/aalis.toml,$(CONFIGS))
+AALIS_CORES := $(shell n=$$(( $(CORES) - $(words $(DRAWN)) )); echo $$(( n > 1 ? n : 1 )))
 signoff: $(PYTHON) prescaler-gds
 	@jobs=""; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		signoff run $$config > build/signoff-$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
+		cores=1; [ $$name = aalis ] && cores=$(AALIS_CORES); \
+		signoff run -j $$cores $$config > build/signoff-$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; \
 	done; \
 	status=0; for job in $$jobs; do \
 		wait $${job%%:*} || status=1; cat build/signoff-$${job#*:}.log; \
@@ -71,7 +77,8 @@ flow:
 
 # gm/ID and delay tables of sg13_lv and npn13G2 at tt, ss and ff into build/tables
 tables: $(PYTHON)
-	printf '%s\n' tt ss ff | xargs -P 2 -I{} signoff sim tables/tables.toml tables --schematic --corner {} --out build/signoff/tables-{}
+	printf '%s\n' tt ss ff | xargs -P 2 -I{} signoff sim -j 1 tables/tables.toml tables --schematic --corner {} \
+		--out build/signoff/tables-{}
 	$(PYTHON) -m aalis.tables plot
 
 # the reference manual, from the last signoff run of each configuration

@@ -173,21 +173,21 @@ class LoopParameters:
                     yield int(band), float(vtune), divide, self.loop_for(band, vtune, divide, code)
 
 
-def measure(workspace, points=5, workers=2):
+def measure(workspace, points=5):
     """Oscillator bands, vtune capacitance, pump currents and filter impedance at this corner."""
     window = oscillator.window(workspace.vdd, points)
-    tuning = oscillator.tuning_table(workspace, voltages=window, workers=workers)
-    return measure_rest(workspace, tuning, workers)
+    tuning = oscillator.tuning_table(workspace, voltages=window, workers=1)
+    return measure_rest(workspace, tuning)
 
 
-def measure_rest(workspace, tuning, workers=2):
+def measure_rest(workspace, tuning):
     """The loop's other parameters, on the tuning voltages of a tuning table already run and
     the middles between them."""
     window = tuning.vtune
     grid = pump_grid(window)
     c3 = oscillator.vtune_capacitance(workspace, [window[0], window[-1]])
     fixture = pump.Fixture(vdd=workspace.vdd, vcc=workspace.vcc, vco_load=True)
-    icp = pump.current_table(workspace, fixture, grid, workers=workers)
+    icp = pump.current_table(workspace, fixture, grid)
     impedance = filter_impedances(workspace, grid)
     return LoopParameters(workspace.vdd, tuning, c3, grid, icp, impedance)
 

@@ -3,7 +3,6 @@ import csv
 import os
 import sys
 import textwrap
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -1274,15 +1273,13 @@ def stage_timing(frequency, stages, slews, loop, buffers):
     return divider, output, table
 
 
-def estimates(workspace, parameters, divides, workers=2):
+def estimates(workspace, parameters, divides):
     """{N: Estimate} at the reset pump code. Oscillator runs are shared where shared_runs allows,
     and the stage runs serve every N."""
     locks = {divide: lock_point(parameters, divide) for divide in divides}
     owners = shared_runs(locks)
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = {owner: pool.submit(oscillator_runs, workspace, locks[owner], f"noise_n{owner}")
+    oscillators = {owner: oscillator_runs(workspace, locks[owner], f"noise_n{owner}")
                    for owner in sorted(set(owners.values()))}
-        oscillators = {owner: future.result() for owner, future in futures.items()}
 
     first = oscillators[min(oscillators)][0]
     stage_frequency, spectra, measured, edges = stage_spectra(workspace, first)

@@ -1,5 +1,4 @@
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -353,17 +352,15 @@ def largest_stress(runs):
     return worst.lv_max, worst.lv_device, max(run.lv_over for run in runs)
 
 
-def window_searches(workspace, fixture, currents=None, stress=((), ()), max_runs=5, workers=2):
-    """Zero-charge searches at both ends of the tuning window, two at a time.
+def window_searches(workspace, fixture, currents=None, stress=((), ()), max_runs=5):
+    """Zero-charge searches at both ends of the tuning window.
 
     currents maps each end's vctrl to the (up, dn) currents there, for the searches' first step."""
     low, high = fixture.window()
     jobs = [(low, "charge_low"), (high, "charge_high")]
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(zero_charge_skew, workspace, fixture, vctrl, name, max_runs,
-                               currents=None if currents is None else currents[vctrl], stress=stress)
-                   for vctrl, name in jobs]
-        return [future.result() for future in futures]
+    return [zero_charge_skew(workspace, fixture, vctrl, name, max_runs,
+                             currents=None if currents is None else currents[vctrl], stress=stress)
+            for vctrl, name in jobs]
 
 
 def current_deck(fixture, vctrl_values, path_stem, attempt=0, nodeset=""):
@@ -437,13 +434,9 @@ def pump_currents(workspace, fixture, vctrl_values, name="pump_current"):
     return results[0], results[1]
 
 
-def current_table(workspace, fixture, vctrl_values, codes=tuple(CODES), workers=2):
+def current_table(workspace, fixture, vctrl_values, codes=tuple(CODES)):
     """{code: (up, dn)} over vctrl_values, one run a code."""
-    fixtures = {code: replace(fixture, code=code) for code in codes}
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = {code: pool.submit(pump_currents, workspace, fixtures[code], vctrl_values)
-                   for code in codes}
-        return {code: future.result() for code, future in futures.items()}
+    return {code: pump_currents(workspace, replace(fixture, code=code), vctrl_values) for code in codes}
 
 
 def largest_mismatch(table):

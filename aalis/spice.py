@@ -2,7 +2,7 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -41,7 +41,11 @@ def netlist_lines(text):
 
 
 class Workspace:
-    """One run folder with the corner's header and the listed cells, as signoff gives them."""
+    """One run folder with the corner's header and the listed cells, as signoff gives them.
+
+    signoff counts a command bench as one core, so a bench runs one ngspice at a time."""
+
+    _one_at_a_time = threading.Lock()
 
     def __init__(self, directory=None, header=None, netlist=None):
         env = os.environ
@@ -83,7 +87,7 @@ class Workspace:
         path.write_text(self.deck(title or name, body, include))
         log = self.directory / f"{name}.log"
         env = dict(os.environ, OMP_NUM_THREADS="1")
-        with open(log, "w") as handle:
+        with self._one_at_a_time, open(log, "w") as handle:
             process = subprocess.Popen(["ngspice", "-b", path.name], cwd=self.directory, env=env,
                                        stdout=handle, stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
@@ -118,12 +122,6 @@ class Workspace:
                 print(f"{name}: {error}; log kept as {name}_attempt{attempt}.log, trying attempt {attempt + 1}",
                       file=sys.stderr)
                 attempt += 1
-
-    def run_many(self, jobs, workers=1):
-        """Run (name, body[, include]) jobs, a few at a time, each ngspice on one thread."""
-        with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-            futures = [pool.submit(self.run, *job) for job in jobs]
-            return [future.result() for future in futures]
 
     def table(self, name, stop=None):
         return read_wrdata(self.directory / name, stop)

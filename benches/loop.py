@@ -1,7 +1,6 @@
 import os
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -15,7 +14,6 @@ CYCLES = 10
 PHASE_STEP = 1e-9
 PRESET_ERROR = 100e-12
 FB_EDGE_SPAN = 1.386
-WORKERS = 2
 
 # transistor run and its start-up; at tt a 2 ps step gave the same count and sign as 1 ps, and
 # corrections within 3% once the free-running drift was taken off (failure note on the loop
@@ -74,8 +72,7 @@ def band_curve(workspace, band, park):
     """The chosen band at five tuning voltages across the window, vdd / 2 already run."""
     voltages = oscillator.window(workspace.vdd, 5)
     others = [vtune for vtune in voltages if abs(vtune - workspace.vdd / 2) > 1e-9]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = dict(zip(others, pool.map(lambda vtune: band_frequency(workspace, band, vtune), others)))
+    runs = {vtune: band_frequency(workspace, band, vtune) for vtune in others}
     frequencies = np.array([runs.get(vtune, park) for vtune in voltages])
     if np.any(np.diff(frequencies) <= 0):
         raise SimulationError(f"band {band}'s frequency does not rise with vtune: "
@@ -269,11 +266,8 @@ def main():
     workspace = Workspace()
     oscillator.bias_nodeset(workspace)
 
-    # the buffer's delay is run while band search runs its bands one by one
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        delay_job = pool.submit(reference_delay, workspace, step)
-        band, park = chosen_band(workspace, divide)
-        delay = delay_job.result()
+    delay = reference_delay(workspace, step)
+    band, park = chosen_band(workspace, divide)
     voltages, frequencies = band_curve(workspace, band, park)
     print(f"band {band}: {np.round(frequencies / 1e6, 1).tolist()} MHz at {np.round(voltages, 3).tolist()} V "
           f"({oscillator.MAX_STEP * 1e12:.0f} ps step); reference buffer delay {delay * 1e12:.1f} ps")
@@ -284,33 +278,30 @@ def main():
     free = loop_runs.step_corrected(frequencies, 0.0, oscillator.MAX_STEP)
     vlock = loop_runs.Oscillator(voltages, free, divide).lock_voltage()
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        parameters_job = pool.submit(loop_parameters, workspace, vlock)
-        vstart, start, clears, attempt, started = start_up(workspace, band, divide, at_step, step, delay)
-        parameters = parameters_job.result()
+    parameters = loop_parameters(workspace, vlock)
+    vstart, start, clears, attempt, started = start_up(workspace, band, divide, at_step, step, delay)
     seed = start_up_seed(workspace, started)
     behavioural = loop_runs.Oscillator(voltages, free, divide, edge=start.rise / FB_EDGE_SPAN)
     print(f"start: band {band}, vtune {vstart:.4f} V, first fb edge at {start.first * 1e9:.3f} ns, "
           f"fb rise {start.rise * 1e12:.0f} ps, attempt {WHOLE_ORDER[attempt]}, step {step * 1e12:g} ps; "
           f"pump {parameters.icp * 1e6:.1f} uA at {vlock:.4f} V")
 
-    # the two runs share nothing, so they run side by side; each reports what it can
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {"transistor": pool.submit(transistor_run, workspace, parameters, divide, band, vstart, start,
-                                          clears, attempt, step, delay, seed),
-                "settling": pool.submit(settling_run, workspace, parameters, behavioural, band)}
-        failures = {}
-        for key, job in jobs.items():
-            try:
-                job.result()
-            except (SimulationError, measure.MeasurementError, loop_model.ModelError) as error:
-                failures[key] = error
+    # each run reports what it can when the other fails
+    runs = {"transistor": lambda: transistor_run(workspace, parameters, divide, band, vstart, start, clears,
+                                                 attempt, step, delay, seed),
+            "settling": lambda: settling_run(workspace, parameters, behavioural, band)}
+    results, failures = {}, {}
+    for key, run in runs.items():
+        try:
+            results[key] = run()
+        except (SimulationError, measure.MeasurementError, loop_model.ModelError) as error:
+            failures[key] = error
 
     emit("reference_delay_ps", delay * 1e12)
     emit("start_up_offset_mhz", (start.frequency - divide * FREF) / 1e6)
     emit("transistor_step_ps", step * 1e12)
     if "transistor" not in failures:
-        transistor = jobs["transistor"].result()
+        transistor = results["transistor"]
         emit("transistor_count_error", transistor["count_error"])
         emit("transistor_correction", transistor["correction"])
         emit("power_mw", transistor["power"] * 1e3)
@@ -322,7 +313,7 @@ def main():
         print(f"transistor run: counts {transistor['counts'].tolist()}, detector cleared after power-up: "
               f"{bool(clears)}")
     if "settling" not in failures:
-        settling = jobs["settling"].result()
+        settling = results["settling"]
         emit("settling_error_ps", abs(settling["settled"]) * 1e12)
         emit("model_error_pct", settling["agreement"])
         print(f"settling run: {settling['duration'] * 1e6:.2f} us from a first error of "

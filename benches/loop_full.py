@@ -5,7 +5,6 @@ import os
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -57,19 +56,15 @@ def main():
     oscillator.bias_nodeset(workspace)
 
     # preset as the loop bench makes it: band search's band, its curve, and one start-up run
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        delay_job = pool.submit(loop.reference_delay, workspace, step)
-        band, park = loop.chosen_band(workspace, divide)
-        delay = delay_job.result()
+    delay = loop.reference_delay(workspace, step)
+    band, park = loop.chosen_band(workspace, divide)
     voltages, frequencies = loop.band_curve(workspace, band, park)
     at_step = loop_runs.Oscillator(voltages, loop_runs.step_corrected(frequencies, step, oscillator.MAX_STEP),
                                    divide)
     free = loop_runs.Oscillator(voltages, loop_runs.step_corrected(frequencies, 0.0, oscillator.MAX_STEP), divide)
     vlock = free.lock_voltage()
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        parameters_job = pool.submit(loop.loop_parameters, workspace, vlock)
-        vstart, start, clears, attempt, started = loop.start_up(workspace, band, divide, at_step, step, delay)
-        parameters = parameters_job.result()
+    parameters = loop.loop_parameters(workspace, vlock)
+    vstart, start, clears, attempt, started = loop.start_up(workspace, band, divide, at_step, step, delay)
     seed = loop.start_up_seed(workspace, started)
     print(f"start: band {band}, vtune {vstart:.4f} V, first fb edge at {start.first * 1e9:.3f} ns, "
           f"{(start.frequency - divide * FREF) / 1e6:+.2f} MHz from N fref, step {step * 1e12:g} ps")

@@ -6,10 +6,6 @@ from aalis.measure import MeasurementError
 from aalis.spice import SimulationError, Workspace, emit, extracted_blocks
 
 SPECTRA = "phase_noise.csv"
-# the 40 oscillator runs of the tuning table and the four pump codes, four at a time: in a CI run
-# the phase_margin fault reran this bench at tt and ss together and at ff after them, on cores
-# that were otherwise idle, so the bench's own length set the faults' time
-BLOCK_WORKERS = 4
 SOURCE_FIGURES = {"vco": "jitter_vco_ps", "pump": "jitter_pump_ps", "filter": "jitter_filter_ps",
                   "divider": "jitter_divider_ps", "output": "jitter_output_ps"}
 
@@ -114,7 +110,7 @@ def main():
     workspace = Workspace()
     spent = {}
     try:
-        parameters = characterise.measure(workspace, workers=BLOCK_WORKERS)
+        parameters = characterise.measure(workspace)
         spent["parameters"] = cpu_total(workspace)
         bias_time = characterise.bias_startup(workspace)
         spent["bias start-up"] = cpu_total(workspace) - sum(spent.values())

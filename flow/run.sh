@@ -26,13 +26,14 @@ rm -rf "$work"
 mkdir -p "$work/bin"
 ln -s "$python" "$work/bin/python3"
 
+# signoff counts a command bench as one core, so the flow runs on one
 status=0
 PATH="$work/bin:$PATH" /usr/bin/time -o "$work/time.txt" -f "wall %e s, cpu %U s user and %S s system" \
   make -C "$flow_home" --no-print-directory \
     DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" \
     FLOW_VARIANT=base \
-    NUM_CORES=2 \
+    NUM_CORES=1 \
     PYTHON_EXE="$python" \
     finish > "$work/flow.log" 2>&1 || status=$?
 if (( status != 0 )); then
