@@ -126,6 +126,9 @@ def _cold_start(bands, loop_for, vdd, divide, bias_time, count_error, phase):
     if not (np.isfinite(bias_time) and bias_time >= 0):
         raise loop_model.ModelError(f"the bias start-up time must be finite and positive, not {bias_time}")
     target = band_search.target(divide)
+
+    # the varactor taps' filter (about 2 us) is bypassed until vco_enable rises, so the taps
+    # have settled before the first count, and every count reads the bands as measured
     search = band_search.search(bands, vdd, target, count_error)
     if search.cal_fail:
         raise CalFail(f"the band search ends in cal_fail on code {search.code} with a count of {search.count}")

@@ -7,18 +7,14 @@ from aalis.band_search import (Bands, BandError, acquire, band_margin, reach, re
                                target)
 
 CASES = Path(__file__).resolve().parent / "cases"
-EVEN = CASES / "bands_even.csv"
+EVEN = CASES / "bands_even16.csv"
 SUPPLIES = (1.14, 1.2, 1.26)
 # a table from an oscillator run spans that run's window only, so it is swept at its own supply
 CASE_SUPPLIES = {"bands_tt.csv": (1.2,), "bands_ss.csv": (1.14,), "bands_ff.csv": (1.26,)}
 COUNT_ERRORS = (-1, 0, 1)
 
 # interior misses of the swept target, by case, vdd and count error
-SWEEP_MISSES = {
-    ("bands_even.csv", 1.14, -1): "with a count one low at 1.14 V, the floored count makes the faster band "
-                                  "look nearer in windows about 1.5 MHz wide at each band boundary, and it "
-                                  "falls up to 2.5 MHz short of the target",
-}
+SWEEP_MISSES = {}
 
 
 def window(vdd):
@@ -39,11 +35,29 @@ def even():
 # reading the table
 
 def test_read_hand_made_case(even):
-    assert even.frequency.shape == (8, 14)
-    assert even.at(0, 0.6) == pytest.approx(4.2025e9)
-    assert even.at(7, 0.6) == pytest.approx(3.6775e9)
-    assert even.at(3, 0.25) == pytest.approx(3.9145e9)
+    assert even.frequency.shape == (16, 14)
+    assert even.at(0, 0.6) == pytest.approx(4.29e9)
+    assert even.at(15, 0.6) == pytest.approx(3.615e9)
+    assert even.at(3, 0.25) == pytest.approx(4.1025e9)
     assert EVEN.read_text().splitlines()[0].startswith("# hand-made case, not an oscillator run")
+
+
+@pytest.mark.parametrize("name", ["bands_tt.csv", "bands_ss.csv", "bands_ff.csv"])
+def test_read_table_at_the_window_ends_and_middle(name):
+    bands = Bands.read(CASES / name)
+    assert bands.frequency.shape == (16, 3)
+    assert bands.vtune[0] == pytest.approx(0.25)
+    assert np.all(np.diff(bands.frequency, axis=0) < 0)
+
+
+def test_eight_band_table_raises(tmp_path):
+    lines = EVEN.read_text().splitlines()
+    header = ",".join(lines[1].split(",")[:9])
+    rows = [",".join(line.split(",")[:9]) for line in lines[2:]]
+    path = tmp_path / "bands_eight.csv"
+    path.write_text("\n".join([header, *rows]) + "\n")
+    with pytest.raises(BandError):
+        Bands.read(path)
 
 
 def test_missing_table_raises(tmp_path):
@@ -52,10 +66,10 @@ def test_missing_table_raises(tmp_path):
 
 
 @pytest.mark.parametrize("edit", [
-    lambda lines: lines[:1] + [lines[1].replace("band_7_ghz", "band_8_ghz")] + lines[2:],
-    lambda lines: lines[:5] + [lines[5].replace("4.1485", "nan")] + lines[6:],
+    lambda lines: lines[:1] + [lines[1].replace("band_15_ghz", "band_16_ghz")] + lines[2:],
+    lambda lines: lines[:5] + [lines[5].replace("4.2450", "nan")] + lines[6:],
     lambda lines: lines[:5] + [lines[5].rsplit(",", 1)[0]] + lines[6:],
-    lambda lines: lines[:5] + [lines[5].replace("4.1485", "x")] + lines[6:],
+    lambda lines: lines[:5] + [lines[5].replace("4.2450", "x")] + lines[6:],
     lambda lines: lines[:2] + [lines[3], lines[2]] + lines[4:],
     lambda lines: lines[:2],
 ])
@@ -70,73 +84,76 @@ def test_voltage_outside_table_raises(even):
     with pytest.raises(BandError):
         even.at(0, 1.4)
     with pytest.raises(BandError):
-        even.at(8, 0.6)
+        even.at(16, 0.6)
 
 
 # the search, counted by hand at 1.2 V where vdd / 2 is a table row
 
 def test_search_counts_by_hand(even):
+    # N = 32: band 6 parks 20 MHz above 4 GHz (257.28 counts) and band 7 25 MHz below (254.4)
     result = search(even, 1.2, target(32))
-    assert result.steps == ((4, 249), (2, 259), (3, 254), (3, 254))
-    assert (result.code, result.count, result.cal_fail) == (3, 254, False)
+    assert result.steps == ((8, 251), (4, 263), (6, 257), (7, 254), (7, 254))
+    assert (result.code, result.count, result.cal_fail) == (6, 257, False)
 
+    # N = 31: band 9 parks 10 MHz above 3.875 GHz (256.66 counts), and 256 is not above the window
     result = search(even, 1.2, target(31))
-    assert result.steps == ((4, 257), (6, 247), (5, 252), (5, 252))
-    assert (result.code, result.count, result.cal_fail) == (4, 257, False)
+    assert result.steps == ((8, 259), (12, 247), (10, 253), (9, 256), (9, 256))
+    assert (result.code, result.count, result.cal_fail) == (9, 256, False)
 
 
 def test_count_error_moves_the_choice(even):
-    assert search(even, 1.2, target(32), 1)[:2] == (3, 255)
-    assert search(even, 1.2, target(32), -1)[:2] == (2, 258)
+    assert search(even, 1.2, target(32), 1)[:2] == (7, 255)
+    assert search(even, 1.2, target(32), -1)[:2] == (6, 256)
 
 
 def test_count_errors_in_order(even):
-    result = search(even, 1.2, target(32), [1, -1, 0, 1])
-    assert result.steps == ((4, 250), (2, 258), (3, 254), (3, 255))
+    result = search(even, 1.2, target(32), [1, -1, 0, 1, -1])
+    assert result.steps == ((8, 252), (4, 262), (6, 257), (7, 255), (7, 253))
 
 
 def test_count_of_256_is_not_too_fast(even):
-    bands = placed(even, 4, 1.2, target(32), -0.5 * target(32) / 256)
+    bands = placed(even, 8, 1.2, target(32), -0.5 * target(32) / 256)
     result = search(bands, 1.2, target(32))
-    assert result.steps[0] == (4, 256)
-    assert [code for code, _ in result.steps] == [4, 2, 3, 4]
-    assert (result.code, result.count) == (4, 256)
+    assert result.steps[0] == (8, 256)
+    assert [code for code, _ in result.steps] == [8, 4, 6, 7, 8]
+    assert (result.code, result.count) == (8, 256)
 
 
 def test_binary_search_ending_on_code_0_counts_it(even):
     bands = placed(even, 0, 1.2, target(32), -10e6)
     result = search(bands, 1.2, target(32))
-    assert [code for code, _ in result.steps] == [4, 2, 1, 0]
+    assert [code for code, _ in result.steps] == [8, 4, 2, 1, 0]
     assert result.code == 0
 
 
-def test_binary_search_ending_on_code_7_skips_the_fourth_count(even):
-    bands = placed(even, 7, 1.2, target(32), -20e6)
+def test_binary_search_ending_on_code_15_skips_the_fifth_count(even):
+    bands = placed(even, 15, 1.2, target(32), -20e6)
     result = search(bands, 1.2, target(32))
-    assert [code for code, _ in result.steps] == [4, 6, 7]
-    assert result.code == 7
+    assert [code for code, _ in result.steps] == [8, 12, 14, 15]
+    assert result.code == 15
 
 
 def test_target_outside_every_band_ends_in_cal_fail(even):
     result = search(even, 1.2, 3.3e9)
-    assert (result.code, result.cal_fail, len(result.steps)) == (7, False, 3)
-    assert acquire(even, result.code, 3.3e9, window(1.2)) == (7, 0, True)
+    assert (result.code, result.cal_fail, len(result.steps)) == (15, False, 4)
+    assert acquire(even, result.code, 3.3e9, window(1.2)) == (15, 0, True)
 
 
 def gapped(even):
-    """The even table with the four slower bands 150 MHz lower, so that a target between them has no band."""
+    """The even table with the eight slower bands 150 MHz lower, so that a target between them has no band."""
     frequency = even.frequency.copy()
-    frequency[4:] -= 150e6
+    frequency[8:] -= 150e6
     return Bands(even.vtune, frequency)
 
 
 def test_target_in_a_gap_sets_cal_fail_after_a_repeat(even):
     bands = gapped(even)
-    goal = (bands.at(3, 0.6) + bands.at(4, 0.6)) / 2
+    goal = (bands.at(7, 0.6) + bands.at(8, 0.6)) / 2
     result = search(bands, 1.2, goal)
     assert result.cal_fail
-    assert result.code in (3, 4)
-    assert len(result.steps) == 8
+    assert result.code in (7, 8)
+    assert len(result.steps) == 10
+    assert result.steps[:5] == result.steps[5:]
 
 
 @pytest.mark.parametrize("count_error", [2, -2, [], [0, 5]])
@@ -170,7 +187,7 @@ def sweep_cases():
 @pytest.mark.parametrize("path,vdd,count_error", list(sweep_cases()))
 def test_swept_target_keeps_a_band_that_reaches(path, vdd, count_error):
     bands = Bands.read(path)
-    slowest, fastest = bands.at(7, vdd / 2), bands.at(0, vdd / 2)
+    slowest, fastest = bands.at(15, vdd / 2), bands.at(0, vdd / 2)
     misses = []
     for goal in np.arange(slowest, fastest, 0.5e6):
         result = search(bands, vdd, goal, count_error)
@@ -190,12 +207,12 @@ def edge_cases(code, offsets):
 
 
 @pytest.mark.parametrize("code,divide,count_error,offset",
-                         [*edge_cases(0, (-10e6, 20e6, 50e6)), *edge_cases(7, (10e6, -20e6, -50e6))])
+                         [*edge_cases(0, (10e6, 25e6, 40e6)), *edge_cases(15, (-10e6, -25e6, -40e6))])
 def test_only_one_edge_band_reaches(even, code, divide, count_error, offset):
     vdd = 1.14
     goal = target(divide)
     bands = placed(even, code, vdd, goal, offset)
-    assert [c for c in range(8) if reach(bands, c, goal, window(vdd)) >= 0] == [code]
+    assert [c for c in range(16) if reach(bands, c, goal, window(vdd)) >= 0] == [code]
 
     result = search(bands, vdd, goal, count_error)
     assert result.code == code
@@ -205,20 +222,23 @@ def test_only_one_edge_band_reaches(even, code, divide, count_error, offset):
 # band margin
 
 def test_band_margin_by_hand(even):
-    assert band_margin(even, 1.2, window(1.2), count_errors=(0,)) == pytest.approx(35.5)
-    assert band_margin(even, 1.2, window(1.2), divides=(32,), count_errors=(0,)) == pytest.approx(40.5)
-    assert band_margin(even, 1.2, window(1.2), divides=(32,), count_errors=(-1,)) == pytest.approx(10.5)
+    # each band reaches 52.5 MHz either way at 1.2 V, and band 6 parks 20 MHz above 4 GHz
+    assert band_margin(even, 1.2, window(1.2), divides=(32,), count_errors=(0,)) == pytest.approx(32.5)
+    assert band_margin(even, 1.2, window(1.2), divides=(31,), count_errors=(0,)) == pytest.approx(42.5)
+    assert band_margin(even, 1.2, window(1.2), count_errors=(0,)) == pytest.approx(32.5)
+    # a count one high keeps band 7, 25 MHz below 4 GHz
+    assert band_margin(even, 1.2, window(1.2), divides=(32,), count_errors=(1,)) == pytest.approx(27.5)
 
 
 @pytest.mark.parametrize("worst,other", [(31, 32), (32, 31)])
 def test_band_margin_takes_the_worse_divide(even, worst, other):
     vdd = 1.14
-    # the worse target sits 40 MHz below a park frequency, and the other then lies 10 or 15 MHz above one
-    bands = placed(even, 3, vdd, target(worst), -40e6)
-    assert reach(bands, search(bands, vdd, target(worst)).code, target(worst), window(vdd)) == pytest.approx(17.6e6)
+    # the worse target sits 20 MHz above band 8's park, so band 7, 25 MHz above it, reads nearer
+    bands = placed(even, 8, vdd, target(worst), 20e6)
+    assert reach(bands, search(bands, vdd, target(worst)).code, target(worst), window(vdd)) == pytest.approx(23e6)
     assert reach(bands, search(bands, vdd, target(other)).code, target(other), window(vdd)) > 30e6
     for divides in ((31, 32), (32, 31)):
-        assert band_margin(bands, vdd, window(vdd), divides, (0,)) == pytest.approx(17.6)
+        assert band_margin(bands, vdd, window(vdd), divides, (0,)) == pytest.approx(23.0)
 
 
 def test_band_margin_takes_the_worse_count_error(even):
@@ -232,7 +252,7 @@ def test_band_margin_takes_the_worse_count_error(even):
 
 def test_band_margin_of_cal_fail_is_the_park_distance(even):
     bands = gapped(even)
-    goal = (bands.at(3, 0.6) + bands.at(4, 0.6)) / 2
+    goal = (bands.at(7, 0.6) + bands.at(8, 0.6)) / 2
     result = search(bands, 1.2, goal)
     park = bands.at(result.code, 0.6)
     assert band_margin(bands, 1.2, window(1.2), divides=(32,), count_errors=(0,), fref=goal / 32) == \
@@ -257,8 +277,8 @@ def test_band_margin_bad_window_raises(even):
 @pytest.mark.parametrize("code,tune_low,tune_high,expected", [
     (1, False, True, 0),
     (1, True, False, 2),
-    (6, False, True, 5),
-    (6, True, False, 7),
+    (14, False, True, 13),
+    (14, True, False, 15),
 ])
 def test_retry_follows_the_monitor_in_both_halves(code, tune_low, tune_high, expected):
     assert retry_band(code, tune_low, tune_high, 0) == (expected, 1, False)
@@ -271,7 +291,7 @@ def test_third_exit_sets_cal_fail():
 
 def test_retry_past_the_bank_sets_cal_fail():
     assert retry_band(0, False, True, 0).cal_fail
-    assert retry_band(7, True, False, 0).cal_fail
+    assert retry_band(15, True, False, 0).cal_fail
 
 
 @pytest.mark.parametrize("tune_low,tune_high", [(True, True), (False, False)])
@@ -282,12 +302,12 @@ def test_retry_without_one_monitor_flag_raises(tune_low, tune_high):
 
 def test_retry_bad_state_raises():
     with pytest.raises(BandError):
-        retry_band(8, True, False, 0)
+        retry_band(16, True, False, 0)
     with pytest.raises(BandError):
         retry_band(3, True, False, 3)
 
 
-@pytest.mark.parametrize("start,expected", [(1, 0), (6, 7)])
+@pytest.mark.parametrize("start,expected", [(1, 0), (14, 15)])
 def test_acquire_moves_away_from_the_middle_when_needed(even, start, expected):
     vdd = 1.14
     goal = even.at(expected, vdd / 2) + (30e6 if expected == 0 else -30e6)
@@ -296,6 +316,7 @@ def test_acquire_moves_away_from_the_middle_when_needed(even, start, expected):
 
 def test_acquire_gives_up_after_two_retries(even):
     vdd = 1.14
+    # each band reaches 48 MHz either way at 1.14 V, so band 3, 45 MHz faster, still reaches band 4's park
     goal = even.at(4, vdd / 2)
-    assert acquire(even, 1, goal, window(vdd)) == (3, 2, True)
-    assert acquire(even, 2, goal, window(vdd)) == (4, 2, False)
+    assert acquire(even, 0, goal, window(vdd)) == (2, 2, True)
+    assert acquire(even, 1, goal, window(vdd)) == (3, 2, False)

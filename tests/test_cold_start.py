@@ -43,27 +43,36 @@ def flattened(bands, code, slope=10e6, vdd=VDD):
 # cycle counts
 
 def test_search_and_declaration_cycles():
-    # band 3 parks on the target, so the error stays zero and both criteria hold from release
-    bands = placed(Bands.read(CASES / "bands_even.csv"), 3, TARGET)
+    # band 6 parks on the target, so the error stays zero and both criteria hold from release;
+    # the first count reads band 8 as measured (90 MHz slow, 250.24 counts), with no tap drift
+    bands = placed(Bands.read(CASES / "bands_even16.csv"), 6, TARGET)
     start = cold_start.cold_start(bands, loops(bands), VDD, 32, 1e-6, phase=0.0)
-    assert start.search.steps == ((4, 251), (2, 260), (3, 256), (3, 256))
-    assert start.attempts[0].code == 3
-    assert start.attempts[0].release == 128 + 3 + 4 * 288 + 32 + 2
-    assert start.declared_edges == 128 + 3 + 4 * 288 + 32 + 2 + 255 + 2
-    assert start.settled_edges == 128 + 3 + 4 * 288 + 32 + 2 + 256
-    assert start.total == pytest.approx((128 + 3 + 4 * 288 + 32 + 2 + 257) / 125e6)
+    assert start.search.steps == ((8, 250), (4, 261), (6, 256), (5, 258), (6, 256))
+    assert start.attempts[0].code == 6
+    assert start.attempts[0].release == 128 + 3 + 5 * 288 + 32 + 2
+    assert start.declared_edges == 128 + 3 + 5 * 288 + 32 + 2 + 255 + 2
+    assert start.settled_edges == 128 + 3 + 5 * 288 + 32 + 2 + 256
+    assert start.total == pytest.approx((128 + 3 + 5 * 288 + 32 + 2 + 257) / 125e6)
 
 
-def test_search_on_the_slowest_band_skips_the_fourth_count():
+def test_search_on_the_slowest_band_skips_the_fifth_count():
     # 20 MHz fast, so every count reads above 256
-    bands = placed(Bands.read(CASES / "bands_even.csv"), 7, TARGET, 20e6)
+    bands = placed(Bands.read(CASES / "bands_even16.csv"), 15, TARGET, 20e6)
     start = cold_start.cold_start(bands, loops(bands), VDD, 32, 1e-6, phase=0.0)
-    assert [code for code, _ in start.search.steps] == [4, 6, 7]
-    assert start.attempts[0].release == 128 + 3 + 3 * 288 + 32 + 2
+    assert [code for code, _ in start.search.steps] == [8, 12, 14, 15]
+    assert start.attempts[0].release == 128 + 3 + 4 * 288 + 32 + 2
+
+
+def test_hand_made_table_locks_within_20_us():
+    bands = Bands.read(CASES / "bands_even16.csv")
+    for divide in (31, 32):
+        for error in (-1, 0, 1):
+            time = cold_start.lock_time(bands, loops(bands, divide), VDD, divide, 0.6e-6, error)
+            assert 14e-6 < time < 20e-6
 
 
 def test_bias_time_moves_lock_by_whole_cycles():
-    bands = placed(Bands.read(CASES / "bands_even.csv"), 3, TARGET)
+    bands = placed(Bands.read(CASES / "bands_even16.csv"), 6, TARGET)
     early = cold_start.lock_time(bands, loops(bands), VDD, 32, 1e-6, phase=0.0)
     late = cold_start.lock_time(bands, loops(bands), VDD, 32, 3e-6, phase=0.0)
     assert late - early == pytest.approx(2e-6)
@@ -72,8 +81,9 @@ def test_bias_time_moves_lock_by_whole_cycles():
 def test_count_error_takes_the_search_another_way(tt):
     low = cold_start.cold_start(tt, loops(tt), VDD, 32, 0.6e-6, count_error=-1)
     high = cold_start.cold_start(tt, loops(tt), VDD, 32, 0.6e-6, count_error=1)
-    assert [code for code, _ in low.search.steps] == [4, 2, 1, 2]
-    assert [code for code, _ in high.search.steps] == [4, 2, 3, 3]
+    assert [code for code, _ in low.search.steps] == [8, 4, 6, 5, 5]
+    assert [code for code, _ in high.search.steps] == [8, 4, 6, 5, 6]
+    assert (low.attempts[0].code, high.attempts[0].code) == (5, 6)
 
 
 # healthy and failing tables
@@ -133,20 +143,17 @@ def test_retry_moves_to_the_faster_band_when_vtune_rails_high(tt):
 
 
 def test_retry_moves_to_the_slower_band_when_vtune_rails_low(tt):
-    bands = flattened(placed(tt, 5, TARGET, 10e6), 5)
+    bands = flattened(placed(tt, 13, TARGET, 10e6), 13)
     start = cold_start.cold_start(bands, loops(bands), VDD, 32, 0.6e-6)
-    assert [(attempt.code, attempt.outcome) for attempt in start.attempts] == [(5, "low"), (6, "locked")]
+    assert [(attempt.code, attempt.outcome) for attempt in start.attempts] == [(13, "low"), (14, "locked")]
 
 
 def test_third_retry_is_cal_fail(tt):
-    # three narrow bands in a row each leave the window below
-    bands = placed(tt, 4, TARGET, 30e6)
-    for code in (4, 5, 6):
+    # every band narrow, with the target between two of them: the loop leaves the window below,
+    # then above, then below again
+    bands = placed(tt, 8, TARGET, 10e6)
+    for code in range(16):
         bands = flattened(bands, code)
-    frequency = bands.frequency.copy()
-    frequency[5] += 40e6
-    frequency[6] += 60e6
-    bands = Bands(bands.vtune, frequency)
     with pytest.raises(cold_start.CalFail, match="after 2 retries"):
         cold_start.lock_time(bands, loops(bands), VDD, 32, 0.6e-6, count_error=0)
 

@@ -77,15 +77,15 @@ def test_parked_bands_run_each_band_once_and_only_at_vdd_half():
         bands.at(3, 0.5)
 
 
-@pytest.mark.parametrize("offset", [-3.0e6, 0.0, 41e6, 160e6, -110e6])
+@pytest.mark.parametrize("offset", [-3.0e6, 0.0, 21e6, 330e6, -290e6])
 def test_parked_bands_keep_the_band_the_whole_table_keeps(offset):
-    vtune = np.linspace(0.25, 0.95, 5)
-    table = np.array([[4.17e9 + offset - 48e6 * code + 230e6 * (v - 0.6) for v in vtune] for code in range(8)])
+    vtune = np.linspace(0.25, 0.95, 3)
+    table = np.array([[4.34e9 + offset - 45e6 * code + 150e6 * (v - 0.6) for v in vtune] for code in range(16)])
     whole = band_search.search(band_search.Bands(vtune, table), 1.2, 4e9)
     runs = []
-    parked = loop_runs.ParkedBands(lambda code: runs.append(code) or table[code, 2], 1.2)
+    parked = loop_runs.ParkedBands(lambda code: runs.append(code) or table[code, 1], 1.2)
     assert band_search.search(parked, 1.2, 4e9) == whole
-    assert len(runs) < 8
+    assert len(runs) < 16
 
 
 # reference buffer delay
