@@ -2,13 +2,14 @@ module band_search #(
   parameter int DELTA_WIDTH = 4,
   parameter int SETTLE_CYCLES = 32,
   parameter int COUNT_CYCLES = 256,
-  parameter int TOLERANCE = 3
+  parameter int TOLERANCE = 3,
+  parameter logic [3:0] START_CODE = 4'd8
 ) (
   input  logic                   clk,
   input  logic                   reset_n,
   input  logic                   enable,
   input  logic [DELTA_WIDTH-1:0] delta,
-  output logic [2:0]             code,
+  output logic [3:0]             code,
   output logic                   done,
   output logic                   fail,
   output logic [11:0]            count,
@@ -19,9 +20,9 @@ module band_search #(
   localparam logic [11:0] TARGET = 12'(COUNT_CYCLES);
 
   logic [8:0]  timer;
-  logic [1:0]  step;
+  logic [2:0]  step;
   logic        second_pass;
-  logic [2:0]  base;
+  logic [3:0]  base;
   logic [11:0] base_count;
   logic [11:0] last_count;
   logic [11:0] total;
@@ -33,10 +34,10 @@ module band_search #(
 
   // decision at the end of each count
   logic        faster;
-  logic [2:0]  next_base;
+  logic [3:0]  next_base;
   logic [11:0] next_base_count;
   logic        slower_kept;
-  logic [2:0]  kept;
+  logic [3:0]  kept;
   logic [11:0] kept_count;
   logic        pass_over;
   logic        pass_good;
@@ -52,17 +53,17 @@ module band_search #(
     kept = next_base;
     kept_count = next_base_count;
     pass_over = 1'b0;
-    if (step == 2'd2 && next_base == 3'd7) begin
+    if (step == 3'd3 && next_base == 4'd15) begin
       pass_over = 1'b1;
-    end else if (step == 2'd3) begin
+    end else if (step == 3'd4) begin
       pass_over = 1'b1;
-      if (base == 3'd0) begin
+      if (base == 4'd0) begin
         slower_kept = distance(last_count) <= distance(total);
-        kept = slower_kept ? 3'd1 : 3'd0;
+        kept = slower_kept ? 4'd1 : 4'd0;
         kept_count = slower_kept ? last_count : total;
       end else begin
         slower_kept = distance(total) <= distance(base_count);
-        kept = slower_kept ? base + 3'd1 : base;
+        kept = slower_kept ? base + 4'd1 : base;
         kept_count = slower_kept ? total : base_count;
       end
     end
@@ -70,7 +71,7 @@ module band_search #(
 
   // an end band may read far off and still reach the target, and the retries in
   // acquisition catch one that cannot, so only inner bands are held to the tolerance
-  assign pass_good = kept == 3'd0 || kept == 3'd7 || distance(kept_count) <= 12'(TOLERANCE);
+  assign pass_good = kept == 4'd0 || kept == 4'd15 || distance(kept_count) <= 12'(TOLERANCE);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -81,7 +82,7 @@ module band_search #(
       base_count <= '0;
       last_count <= '0;
       count_accumulator <= '0;
-      code <= 3'd4;
+      code <= START_CODE;
       done <= 1'b0;
       fail <= 1'b0;
       count <= '0;
@@ -94,7 +95,7 @@ module band_search #(
       base_count <= '0;
       last_count <= '0;
       count_accumulator <= '0;
-      code <= 3'd4;
+      code <= START_CODE;
       done <= 1'b0;
       fail <= 1'b0;
       counted <= 1'b0;
@@ -115,13 +116,13 @@ module band_search #(
         last_count <= total;
 
         if (!pass_over) begin
-          step <= step + 2'd1;
-          if (step != 2'd2)
-            code <= next_base | (3'd2 >> step);
-          else if (next_base == 3'd0)
-            code <= 3'd0;
+          step <= step + 3'd1;
+          if (step != 3'd3)
+            code <= next_base | (START_CODE >> (step + 3'd1));
+          else if (next_base == 4'd0)
+            code <= 4'd0;
           else
-            code <= next_base + 3'd1;
+            code <= next_base + 4'd1;
         end else if (pass_good || second_pass) begin
           code <= kept;
           done <= 1'b1;
@@ -131,7 +132,7 @@ module band_search #(
           second_pass <= 1'b1;
           base <= '0;
           base_count <= '0;
-          code <= 3'd4;
+          code <= START_CODE;
         end
       end
     end else begin

@@ -13,15 +13,17 @@ module controller (
   output logic       bias_enable,
   output logic       vco_enable,
   output logic       hold,
-  output logic [2:0] band,
+  output logic [3:0] band,
   output logic [2:0] p,
   output logic [2:0] s,
   output logic [1:0] icp,
   output logic       locked,
-  output logic       clk_valid
+  output logic       clk_valid,
+  output logic       clk_en
 );
 
   localparam int DELTA_WIDTH = 4;
+  localparam logic [3:0] MIDDLE_BAND = 4'd8;
 
   logic reset_sync_n;
 
@@ -66,7 +68,7 @@ module controller (
   logic       hold_on_loss;
   logic [5:0] n;
   logic       override;
-  logic [2:0] override_code;
+  logic [3:0] override_code;
   logic [1:0] icp_code;
   logic       lost_lock_event;
   logic       cal_done;
@@ -99,7 +101,7 @@ module controller (
   logic       search_enable;
   logic       search_done;
   logic       search_fail;
-  logic [2:0] search_code;
+  logic [3:0] search_code;
   logic [11:0] search_count;
   logic       search_counted;
   logic       detect_enable;
@@ -109,7 +111,7 @@ module controller (
   logic       outside_retry;
   logic       timed_out;
 
-  band_search #(.DELTA_WIDTH(DELTA_WIDTH)) search (
+  band_search #(.DELTA_WIDTH(DELTA_WIDTH), .START_CODE(MIDDLE_BAND)) search (
     .clk(ref_clk),
     .reset_n(reset_sync_n),
     .enable(search_enable),
@@ -138,9 +140,9 @@ module controller (
   // sequencer
   logic       next_vco_enable;
   logic       next_hold;
-  logic [2:0] next_band;
+  logic [3:0] next_band;
 
-  sequencer sequencer (
+  sequencer #(.RESET_CODE(MIDDLE_BAND)) sequencer (
     .clk(ref_clk),
     .reset_n(reset_sync_n),
     .bias_ok(bias_ok_sync),
@@ -176,7 +178,7 @@ module controller (
       bias_enable <= 1'b0;
       vco_enable <= 1'b0;
       hold <= 1'b1;
-      band <= '0;
+      band <= MIDDLE_BAND;
       s <= 3'd4;
       icp <= 2'd1;
       locked <= 1'b0;
@@ -192,5 +194,6 @@ module controller (
 
   assign p = 3'd7;
   assign clk_valid = locked;
+  assign clk_en = locked;
 
 endmodule

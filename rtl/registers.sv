@@ -10,13 +10,13 @@ module registers (
   input  logic       lost_lock_event,
   input  logic       cal_done,
   input  logic       cal_fail,
-  input  logic [2:0] band,
+  input  logic [3:0] band,
   output logic       start,
   output logic       recalibrate,
   output logic       hold_on_loss,
   output logic [5:0] n,
   output logic       override,
-  output logic [2:0] override_code,
+  output logic [3:0] override_code,
   output logic [1:0] icp
 );
 
@@ -25,6 +25,7 @@ module registers (
   localparam logic [2:0] BAND = 3'd2;
   localparam logic [2:0] PUMP = 3'd3;
   localparam logic [2:0] STATUS = 3'd4;
+  localparam logic [2:0] BAND_STATUS = 3'd5;
 
   logic lost_lock;
   logic err_n;
@@ -56,15 +57,15 @@ module registers (
       // only an accepted write that changes n or the band register restarts the sequence
       recalibrate <= (write_ctrl && write_data[1])
                      || (write_divide && legal_n && write_data[5:0] != n)
-                     || (write_band && write_data[3:0] != {override, override_code});
+                     || (write_band && write_data[4:0] != {override, override_code});
 
       if (write_ctrl)
         hold_on_loss <= write_data[2];
       if (write_divide && legal_n)
         n <= write_data[5:0];
       if (write_band) begin
-        override <= write_data[3];
-        override_code <= write_data[2:0];
+        override <= write_data[4];
+        override_code <= write_data[3:0];
       end
       if (write && address == PUMP)
         icp <= write_data[1:0];
@@ -87,9 +88,10 @@ module registers (
       case (address)
         CTRL: read_data <= {5'd0, hold_on_loss, 2'd0};
         DIVIDE: read_data <= {2'd0, n};
-        BAND: read_data <= {4'd0, override, override_code};
+        BAND: read_data <= {3'd0, override, override_code};
         PUMP: read_data <= {6'd0, icp};
-        STATUS: read_data <= {band, err_n, cal_fail, cal_done, lost_lock, locked};
+        STATUS: read_data <= {3'd0, err_n, cal_fail, cal_done, lost_lock, locked};
+        BAND_STATUS: read_data <= {4'd0, band};
         default: read_data <= '0;
       endcase
 

@@ -1,7 +1,8 @@
 module sequencer #(
   parameter int PARK_CYCLES = 32,
   parameter int REPARK_CYCLES = 512,
-  parameter int RETRIES = 2
+  parameter int RETRIES = 2,
+  parameter logic [3:0] RESET_CODE = 4'd8
 ) (
   input  logic       clk,
   input  logic       reset_n,
@@ -10,10 +11,10 @@ module sequencer #(
   input  logic       recalibrate,
   input  logic       hold_on_loss,
   input  logic       override,
-  input  logic [2:0] override_code,
+  input  logic [3:0] override_code,
   input  logic       search_done,
   input  logic       search_fail,
-  input  logic [2:0] search_code,
+  input  logic [3:0] search_code,
   input  logic       qualified,
   input  logic       slipped,
   input  logic       outside_loss,
@@ -23,7 +24,7 @@ module sequencer #(
   input  logic       tune_high,
   output logic       vco_enable,
   output logic       hold,
-  output logic [2:0] band,
+  output logic [3:0] band,
   output logic       search_enable,
   output logic       detect_enable,
   output logic       locked,
@@ -44,7 +45,7 @@ module sequencer #(
   } state_t;
 
   state_t     state;
-  logic [2:0] code;
+  logic [3:0] code;
   logic [1:0] retries;
   logic [8:0] park_timer;
   logic       repark;
@@ -57,12 +58,12 @@ module sequencer #(
   assign step_up = tune_low && !tune_high;
   assign step_down = tune_high && !tune_low;
   assign retry_blocked = override || retries == 2'(RETRIES)
-                         || (step_up && code == 3'd7) || (step_down && code == 3'd0);
+                         || (step_up && code == 4'd15) || (step_down && code == 4'd0);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       state <= BIAS;
-      code <= '0;
+      code <= RESET_CODE;
       retries <= '0;
       park_timer <= '0;
       repark <= 1'b0;
@@ -134,9 +135,9 @@ module sequencer #(
                 repark <= 1'b1;
                 retries <= retries + 2'd1;
                 if (step_up)
-                  code <= code + 3'd1;
+                  code <= code + 4'd1;
                 else if (step_down)
-                  code <= code - 3'd1;
+                  code <= code - 4'd1;
               end
             end
 

@@ -10,7 +10,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import RisingEdge, Timer
 
 from aalis import band_search, cold_start
-from benches.logic import FREF, PERIOD, Plant, loop_for, read_table
+from benches.logic import CASES, FREF, PERIOD, Plant, loop_for, read_table
 
 PERIOD_PS = round(PERIOD * 1e12)
 BIAS_TIME = 2e-6
@@ -21,11 +21,13 @@ DIVIDE = 1
 BAND = 2
 PUMP = 3
 STATUS = 4
+BAND_STATUS = 5
 
 START = 1
 RECALIBRATE = 2
 HOLD_ON_LOSS = 4
-OVERRIDE = 8
+OVERRIDE = 16
+MIDDLE_BAND = 8
 
 # the sampled plant and the linear model see the release transient a little differently
 # (the pump's first pulse lifts vtune for a few cycles in the plant), so the controller's
@@ -131,8 +133,9 @@ class Bench:
 
     async def status(self):
         value = await self.read(STATUS)
+        band = await self.read(BAND_STATUS)
         return {"locked": value & 1, "lost_lock": value >> 1 & 1, "cal_done": value >> 2 & 1,
-                "cal_fail": value >> 3 & 1, "err_n": value >> 4 & 1, "band": value >> 5}
+                "cal_fail": value >> 3 & 1, "err_n": value >> 4 & 1, "unused": value >> 5, "band": band}
 
     async def cycles(self, count):
         for _ in range(count):
@@ -151,7 +154,7 @@ class Bench:
     def outputs(self):
         dut = self.dut
         return {name: int(getattr(dut, name).value) for name in
-                ("bias_enable", "vco_enable", "hold", "band", "p", "s", "icp", "locked", "clk_valid")}
+                ("bias_enable", "vco_enable", "hold", "band", "p", "s", "icp", "locked", "clk_valid", "clk_en")}
 
     async def _raise_bias_ok(self, delay_ps):
         await Timer(delay_ps, unit="ps")
@@ -278,6 +281,7 @@ def longest_run(records, name, value):
 async def check_locked_state(bench, checks, divide, band):
     out = bench.trace[-1]
     checks.check(out["clk_valid"] == 1, "clk_valid follows locked")
+    checks.check(out["clk_en"] == 1, "clk_en follows locked")
     checks.check(out["hold"] == 0, "hold released in lock")
     checks.check(out["p"] == 7 and out["s"] == divide - 28, f"p = 7 and s = {divide - 28}, not {out['p']} and {out['s']}")
     checks.check(out["band"] == band, f"band output {out['band']} is the kept band {band}")
@@ -294,12 +298,36 @@ def kept_band(bench, after=0):
     return None if release is None else bench.trace[release]["band"]
 
 
+def check_clock_enable(bench, checks):
+    """clk_en and clk_valid are locked itself in every recorded cycle."""
+    for name in ("clk_en", "clk_valid"):
+        apart = [cycle for cycle, out in enumerate(bench.trace) if out[name] != out["locked"]]
+        checks.check(not apart, f"{name} follows locked in every cycle, not at {apart[:4]}")
+
+
+def check_gated_until_lock(bench, checks, locked):
+    """clk_en low from reset release to lock, through the bias wait, the search and acquisition."""
+    before = bench.trace[:locked]
+    phases = {"bias wait": sum(1 for out in before if not out["vco_enable"]),
+              "search": sum(1 for out in before if out["vco_enable"] and out["hold"]),
+              "acquisition": sum(1 for out in before if not out["hold"])}
+    spans = ", ".join(f"{phase} {count} cycles" for phase, count in phases.items())
+    checks.check(all(phases.values()) and all(out["clk_en"] == 0 for out in before),
+                 f"clk_en low until lock ({spans})")
+    checks.check(bench.trace[locked]["clk_en"] == 1, "clk_en rises with locked")
+
+
+def check_gated_on_loss(bench, checks, lost):
+    checks.check(lost is not None and bench.trace[lost]["clk_en"] == 0, "clk_en falls with locked")
+
+
 async def run_case(dut, name, body, **settings):
     checks = Checks(name)
     try:
         bench = Bench(dut, **settings)
         await bench.start()
         await body(bench, checks)
+        check_clock_enable(bench, checks)
     except Exception:
         checks.check(False, "ran to its end: " + traceback.format_exc().strip().splitlines()[-1])
     checks.record()
@@ -307,7 +335,7 @@ async def run_case(dut, name, body, **settings):
     await Timer(4 * PERIOD_PS, unit="ps")
 
 
-# tables made from the tt table
+# tables made from the hand-made table
 
 def shifted(bands, offset):
     return band_search.Bands(bands.vtune, bands.frequency + offset)
@@ -325,8 +353,9 @@ def flattened(bands, code, vdd, slope=10e6):
     return band_search.Bands(bands.vtune, frequency)
 
 
-def tt_table():
-    return read_table("tt")
+def even_table():
+    """The hand-made table of sixteen bands 45 MHz apart at 150 MHz/V, at vdd = 1.2 V."""
+    return band_search.Bands.read(CASES / "bands_even16.csv"), 1.2
 
 
 # cases
@@ -335,6 +364,9 @@ async def cold_start_case(bench, checks):
     locked = await lock_from_cold(bench, checks)
     kept = kept_band(bench)
     result = check_search(bench, checks, bench.counts_after(0), bench.divide, kept, "search")
+    checks.check(len(bench.counts) == 5, f"five counts, not {len(bench.counts)}")
+    if locked is not None:
+        check_gated_until_lock(bench, checks, locked)
     if result and locked is not None:
         compare_lock(bench, checks, locked, bench.divide, result[1], bench.bias_time, "cold start")
         await check_locked_state(bench, checks, bench.divide, kept)
@@ -369,9 +401,16 @@ async def out_of_reach_case(bench, checks, edge_code):
     result = check_search(bench, checks, bench.counts_after(0), bench.divide, kept, "search")
     checks.check(bench.first("locked", 1) is None, "never locked")
     if failed is not None:
+        # the last run outside the window, since the pump's first pulses can take vtune out and back
         release = bench.first("hold", 0)
-        checks.check(release is not None and failed - release <= 512 + 16,
-                     f"cal_fail {failed - release if release else None} cycles after release, within the 512-cycle window rule")
+        inside = [] if release is None else [cycle for cycle in range(release, failed)
+                                             if bench.trace[cycle]["outside"] == 0]
+        left = None if release is None else (inside[-1] + 1 if inside else release)
+        after = None if left is None else failed - left
+        checks.check(after is not None and 512 <= after <= 512 + 8,
+                     f"cal_fail {after} cycles after vtune leaves the window, by the 512-cycle window rule")
+        checks.note(f"vtune leaves the window for good {None if left is None else left - release} cycles after "
+                    f"release, cal_fail {after} cycles later")
         await bench.cycles(1000)
         checks.check(bench.held_throughout("hold", 1, failed + 2), "hold stays on after cal_fail")
         checks.check(not bench.counts_after(failed), "no search after cal_fail")
@@ -388,16 +427,16 @@ async def out_of_reach_case(bench, checks, edge_code):
 
 @cocotb.test()
 async def out_of_reach_below(dut):
-    bands, vdd = tt_table()
-    await run_case(dut, "out_of_reach_below", lambda bench, checks: out_of_reach_case(bench, checks, 7),
-                   bands=shifted(bands, 400e6))
+    bands, vdd = even_table()
+    await run_case(dut, "out_of_reach_below", lambda bench, checks: out_of_reach_case(bench, checks, 15),
+                   bands=shifted(bands, 500e6))
 
 
 @cocotb.test()
 async def out_of_reach_above(dut):
-    bands, vdd = tt_table()
+    bands, vdd = even_table()
     await run_case(dut, "out_of_reach_above", lambda bench, checks: out_of_reach_case(bench, checks, 0),
-                   bands=shifted(bands, -400e6))
+                   bands=shifted(bands, -500e6))
 
 
 async def expected_band_case(bench, checks, expected, steps=None, retried=None):
@@ -421,36 +460,87 @@ async def expected_band_case(bench, checks, expected, steps=None, retried=None):
 
 @cocotb.test()
 async def end_band_fast(dut):
-    bands, vdd = tt_table()
+    bands, vdd = even_table()
     table = placed(bands, 0, vdd, band_search.target(32), -10e6)
-    await run_case(dut, "end_band_fast", lambda bench, checks: expected_band_case(bench, checks, 0, 4),
+    await run_case(dut, "end_band_fast", lambda bench, checks: expected_band_case(bench, checks, 0, 5),
                    bands=table)
 
 
 @cocotb.test()
 async def end_band_slow(dut):
-    bands, vdd = tt_table()
-    table = placed(bands, 7, vdd, band_search.target(32), 10e6)
-    await run_case(dut, "end_band_slow", lambda bench, checks: expected_band_case(bench, checks, 7, 3),
+    bands, vdd = even_table()
+    # 20 MHz fast reads 257 or 258, so the binary search ends on band 15 and there is no fifth count
+    table = placed(bands, 15, vdd, band_search.target(32), 20e6)
+    await run_case(dut, "end_band_slow", lambda bench, checks: expected_band_case(bench, checks, 15, 4),
                    bands=table)
 
 
 @cocotb.test()
 async def retry_fast_half(dut):
-    # band 2 parks 10 MHz slow and cannot reach the target, so vtune rails high and band 1 takes over
-    bands, vdd = tt_table()
-    table = flattened(placed(bands, 2, vdd, band_search.target(32), -10e6), 2, vdd)
-    await run_case(dut, "retry_fast_half", lambda bench, checks: expected_band_case(bench, checks, 2, retried=1),
+    # band 3 parks 10 MHz slow and cannot reach the target, so vtune rails high and band 2 takes over
+    bands, vdd = even_table()
+    table = flattened(placed(bands, 3, vdd, band_search.target(32), -10e6), 3, vdd)
+    await run_case(dut, "retry_fast_half", lambda bench, checks: expected_band_case(bench, checks, 3, retried=2),
                    bands=table)
 
 
 @cocotb.test()
 async def retry_slow_half(dut):
-    # band 5 parks 10 MHz fast and cannot reach the target, so vtune rails low and band 6 takes over
-    bands, vdd = tt_table()
-    table = flattened(placed(bands, 5, vdd, band_search.target(32), 10e6), 5, vdd)
-    await run_case(dut, "retry_slow_half", lambda bench, checks: expected_band_case(bench, checks, 5, retried=6),
+    # band 12 parks 10 MHz fast and cannot reach the target, so vtune rails low and band 13 takes over
+    bands, vdd = even_table()
+    table = flattened(placed(bands, 12, vdd, band_search.target(32), 10e6), 12, vdd)
+    await run_case(dut, "retry_slow_half", lambda bench, checks: expected_band_case(bench, checks, 12, retried=13),
                    bands=table)
+
+
+def gapped(bands, vdd, goal, offset):
+    """Band 7 parked offset above the goal and bands 8 to 15 moved to park offset below it."""
+    table = placed(bands, 7, vdd, goal, offset)
+    frequency = table.frequency.copy()
+    frequency[8:] += goal - offset - table.at(8, vdd / 2)
+    return band_search.Bands(table.vtune, frequency)
+
+
+async def search_gap_case(bench, checks, healthy):
+    failed = None
+    for _ in range(4000):
+        await bench.cycles(1)
+        if int(bench.dut.sequencer.cal_fail.value):
+            failed = bench.cycle
+            break
+    checks.check(failed is not None, "cal_fail within 4000 cycles")
+    if failed is None:
+        return
+    await bench.cycles(300)
+    counts = bench.counts_after(0)
+    codes = [code for code, _ in counts]
+    checks.check(len(codes) == 10 and codes[:5] == codes[5:], f"the search runs twice on the same codes: {counts}")
+    result = check_search(bench, checks, counts, bench.divide, bench.trace[-1]["band"], "search")
+    checks.check(result is not None and result[0].cal_fail, "the model's search ends in cal_fail too")
+    checks.check(bench.first("hold", 0) is None, "hold never released")
+    checks.check(bench.held_throughout("hold", 1, 0), "hold stays on after cal_fail")
+    checks.check(not bench.counts_after(failed), "no search after cal_fail")
+    status = await bench.status()
+    checks.check(status["cal_fail"] == 1 and status["cal_done"] == 0 and status["locked"] == 0,
+                 f"status cal_fail ({status})")
+
+    # with the gap gone, recalibrate leaves FAILED and locks
+    bench.plant.bands = healthy
+    restart = bench.cycle
+    await bench.write(CTRL, RECALIBRATE)
+    relocked = await bench.wait_for("locked", 1, 3000)
+    checks.check(relocked is not None, "recalibrate locks again")
+    checks.check(len(bench.counts_after(restart)) == 5, "recalibrate runs one search")
+    status = await bench.status()
+    checks.check(status["cal_fail"] == 0 and status["locked"] == 1, f"cal_fail cleared ({status})")
+
+
+@cocotb.test()
+async def search_gap(dut):
+    # band 7 parks 75 MHz fast and band 8 75 MHz slow, 4.8 counts either way
+    bands, vdd = even_table()
+    table = gapped(bands, vdd, band_search.target(32), 75e6)
+    await run_case(dut, "search_gap", lambda bench, checks: search_gap_case(bench, checks, bands), bands=table)
 
 
 async def vcc_late_case(bench, checks):
@@ -487,6 +577,7 @@ async def fb_stopped_case(bench, checks):
     checks.check(lost is not None and lost - stopped <= loss_limit(0),
                  f"locked falls {None if lost is None else lost - stopped} cycles after fb stops")
     checks.check(bench.trace[-1]["clk_valid"] == 0, "clk_valid falls with locked")
+    check_gated_on_loss(bench, checks, lost)
     status = await bench.status()
     checks.check(status["lost_lock"] == 1, "lost_lock set")
     status = await bench.status()
@@ -515,6 +606,7 @@ async def fb_fast_case(bench, checks):
     lost = await bench.wait_for("locked", 0, 40)
     checks.check(lost is not None and lost - fast <= loss_limit(161e6 / FREF),
                  f"locked falls {None if lost is None else lost - fast} cycles after fb runs at 161 MHz")
+    check_gated_on_loss(bench, checks, lost)
     status = await bench.status()
     checks.check(status["lost_lock"] == 1 and status["cal_done"] == 1, f"lost_lock set ({status})")
     if lost is None:
@@ -525,6 +617,7 @@ async def fb_fast_case(bench, checks):
     checks.check(bench.held_throughout("hold", 1, lost + 1), "hold stays on")
     checks.check(not bench.counts_after(fast), "no search while held")
     checks.check(bench.first("locked", 1, lost) is None, "no lock while held")
+    checks.check(bench.held_throughout("clk_en", 0, lost), "clk_en stays low while held")
 
     # a recalibration with fb back in the loop locks again
     bench.plant.forced_fb = None
@@ -532,7 +625,7 @@ async def fb_fast_case(bench, checks):
     await bench.write(CTRL, HOLD_ON_LOSS | RECALIBRATE)
     relocked = await bench.wait_for("locked", 1, 3000)
     checks.check(relocked is not None, "recalibrate locks again")
-    checks.check(len(bench.counts_after(restart)) >= 3, "recalibrate runs the search")
+    checks.check(len(bench.counts_after(restart)) == 5, "recalibrate runs the search")
 
 
 @cocotb.test()
@@ -585,6 +678,7 @@ async def change_n_case(bench, checks):
     await bench.write(DIVIDE, 31)
     lost = await bench.wait_for("locked", 0, 10)
     checks.check(lost is not None, "locked falls on the change of n")
+    check_gated_on_loss(bench, checks, lost)
     checks.check(await bench.read(DIVIDE) == 31, "n reads 31")
     relocked = await bench.wait_for("locked", 1, 3000)
     checks.check(relocked is not None, "locked again at n = 31")
@@ -602,12 +696,13 @@ async def change_n_while_locked(dut):
 
 
 async def override_case(bench, checks):
-    await bench.write(BAND, OVERRIDE | 2)
+    await bench.write(BAND, OVERRIDE | 6)
     locked = await lock_from_cold(bench, checks)
     checks.check(not bench.counts, f"no search with the band overridden: {bench.counts}")
-    checks.check(kept_band(bench) == 2, "band 2 from the register")
+    checks.check(kept_band(bench) == 6, "band 6 from the register")
     if locked is not None:
-        await check_locked_state(bench, checks, 32, 2)
+        check_gated_until_lock(bench, checks, locked)
+        await check_locked_state(bench, checks, 32, 6)
 
 
 @cocotb.test()
@@ -621,16 +716,20 @@ async def registers_case(bench, checks):
         read = await bench.read(address)
         checks.check(read == value, f"register {address} resets to {value}, reads {read}")
     status = await bench.status()
-    checks.check(status == {"locked": 0, "lost_lock": 0, "cal_done": 0, "cal_fail": 0, "err_n": 0, "band": 0},
-                 f"status resets to zero, reads {status}")
+    checks.check(status == {"locked": 0, "lost_lock": 0, "cal_done": 0, "cal_fail": 0, "err_n": 0, "unused": 0,
+                            "band": MIDDLE_BAND}, f"status resets to zero and band {MIDDLE_BAND}, reads {status}")
     out = bench.trace[-1]
     checks.check(out["p"] == 7 and out["s"] == 4 and out["icp"] == 1, f"p, s and icp from reset: {out}")
     checks.check(out["hold"] == 1 and out["vco_enable"] == 0, "hold on and oscillator off while bias_ok is low")
+    checks.check(out["band"] == MIDDLE_BAND and out["clk_en"] == 0, f"band {MIDDLE_BAND} and clk_en low from reset")
     await bench.write(CTRL, HOLD_ON_LOSS)
     checks.check(await bench.read(CTRL) == HOLD_ON_LOSS, "hold_on_loss reads back")
-    await bench.write(BAND, OVERRIDE | 5)
-    checks.check(await bench.read(BAND) == OVERRIDE | 5, "band register reads back")
-    checks.check(await bench.read(5) == 0, "an unused address reads zero")
+    await bench.write(BAND, OVERRIDE | 13)
+    checks.check(await bench.read(BAND) == OVERRIDE | 13, "band register reads back override and code 13")
+    await bench.write(BAND, 0xE0 | 9)
+    checks.check(await bench.read(BAND) == 9, "bits 7 to 5 of the band register are dropped")
+    for address in (6, 7):
+        checks.check(await bench.read(address) == 0, f"unused address {address} reads zero")
 
 
 @cocotb.test()
@@ -683,10 +782,13 @@ async def window_loss_case(bench, checks):
                  f"locked falls {None if lost is None or left is None else lost - left} cycles after vtune leaves the window")
     status = await bench.status()
     checks.check(status["lost_lock"] == 1, "lost_lock set")
+    check_gated_on_loss(bench, checks, lost)
     relocked = await bench.wait_for("locked", 1, 3000)
     checks.check(relocked is not None, "locked again after a new search")
     if relocked is not None:
-        checks.note(f"band {bench.trace[locked]['band']} before the drift, {bench.trace[-1]['band']} after")
+        before, after = bench.trace[locked]["band"], bench.trace[-1]["band"]
+        checks.check(after < before, f"a faster band after the drift: {before} before, {after} after")
+        checks.note(f"band {before} before the drift, {after} after")
 
 
 @cocotb.test()

@@ -17,22 +17,23 @@ module reset_test;
   logic       bias_enable;
   logic       vco_enable;
   logic       hold;
-  logic [2:0] band;
+  logic [3:0] band;
   logic [2:0] p;
   logic [2:0] s;
   logic [1:0] icp;
   logic       locked;
   logic       clk_valid;
+  logic       clk_en;
 
   controller dut (.*);
 
-  localparam int OUTPUT_BITS = 24;
+  localparam int OUTPUT_BITS = 26;
 
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] ever_unknown;
   int                     checks;
 
-  assign outputs = {read_data, bias_enable, vco_enable, hold, band, p, s, icp, locked, clk_valid};
+  assign outputs = {read_data, bias_enable, vco_enable, hold, band, p, s, icp, locked, clk_valid, clk_en};
 
   task automatic look();
     for (int i = 0; i < OUTPUT_BITS; i++)

@@ -14,8 +14,17 @@ TARGET = 32 * logic.FREF
 
 
 @pytest.fixture
-def tt():
-    return logic.read_table("tt")
+def even():
+    """The hand-made table at vdd = 1.2 V, so that the plant's known answers stay put."""
+    return Bands.read(CASES / "bands_even16.csv"), 1.2
+
+
+@pytest.mark.parametrize("corner, vdd", [("tt", 1.2), ("ss", 1.14), ("ff", 1.26)])
+def test_corner_tables_span_the_window_at_their_supply(corner, vdd):
+    bands, supply = logic.read_table(corner)
+    assert supply == vdd
+    assert bands.vtune[0] <= logic.WINDOW_MARGIN and bands.vtune[-1] >= vdd - logic.WINDOW_MARGIN
+    assert bands.at(0, vdd / 2) > bands.at(15, vdd / 2)
 
 
 def parked(bands, vdd, code, cycles=2000):
@@ -27,21 +36,27 @@ def parked(bands, vdd, code, cycles=2000):
 
 # tuning curve beyond the table
 
-def test_frequency_inside_and_beyond_the_table(tt):
-    bands, vdd = tt
-    assert logic.frequency_at(bands, 3, 0.6, vdd) == pytest.approx(3.95334e9)
-    assert logic.frequency_at(bands, 3, 0.5125, vdd) == pytest.approx((3.90952e9 + 3.95334e9) / 2)
-    slope = (3.90952e9 - 3.87260e9) / 0.175
-    assert logic.frequency_at(bands, 3, 0.1, vdd) == pytest.approx(3.87260e9 - 0.15 * slope)
-    assert logic.frequency_at(bands, 3, -1.0, vdd) == pytest.approx(3.87260e9 - 0.25 * slope)
-    top = (4.03589e9 - 3.99968e9) / 0.175
-    assert logic.frequency_at(bands, 3, 2.0, vdd) == pytest.approx(4.03589e9 + 0.25 * top)
+def test_frequency_inside_and_beyond_the_table():
+    # band 3 at 3.90, 3.95 and 4.02 GHz, 142.9 MHz/V below the middle and 200 MHz/V above it
+    vtune = np.array([0.25, 0.6, 0.95])
+    curve = np.array([3.90e9, 3.95e9, 4.02e9])
+    bands = Bands(vtune, curve + 40e6 * (3 - np.arange(16))[:, None])
+    vdd = 1.2
+    low, high = 0.05e9 / 0.35, 0.07e9 / 0.35
+    assert logic.frequency_at(bands, 3, 0.6, vdd) == pytest.approx(3.95e9)
+    assert logic.frequency_at(bands, 3, 0.425, vdd) == pytest.approx(3.925e9)
+    assert logic.frequency_at(bands, 3, 0.8, vdd) == pytest.approx(3.95e9 + 0.2 * high)
+    assert logic.frequency_at(bands, 3, 0.1, vdd) == pytest.approx(3.90e9 - 0.15 * low)
+    assert logic.frequency_at(bands, 3, -1.0, vdd) == pytest.approx(3.90e9 - 0.25 * low)
+    assert logic.frequency_at(bands, 3, 2.0, vdd) == pytest.approx(4.02e9 + 0.25 * high)
+    assert logic.kvco_at(bands, 3, 0.4) == pytest.approx(low)
+    assert logic.kvco_at(bands, 3, 0.7) == pytest.approx(high)
 
 
 # plant
 
-def test_parked_plant_counts_its_band(tt):
-    bands, vdd = tt
+def test_parked_plant_counts_its_band(even):
+    bands, vdd = even
     plant = parked(bands, vdd, 3)
     assert plant.vtune == pytest.approx(vdd / 2, abs=1e-3)
     edges = sum(len(plant.step(3, True, True, 32)) for _ in range(1000))
@@ -49,15 +64,15 @@ def test_parked_plant_counts_its_band(tt):
     assert abs(edges - expected) <= 1
 
 
-def test_parked_plant_counts_by_n(tt):
-    bands, vdd = tt
+def test_parked_plant_counts_by_n(even):
+    bands, vdd = even
     plant = parked(bands, vdd, 3)
     edges = sum(len(plant.step(3, True, True, 31)) for _ in range(1000))
     assert abs(edges - 1000 * bands.at(3, vdd / 2) / 31 / logic.FREF) <= 1
 
 
-def test_hold_charges_c1_through_the_zero_resistor(tt):
-    bands, vdd = tt
+def test_hold_charges_c1_through_the_zero_resistor(even):
+    bands, vdd = even
     plant = logic.Plant(bands, vdd)
     tau = (logic.FILTER.r + logic.HOLD_RESISTANCE) * logic.FILTER.c1
     cycles = round(tau * logic.FREF)
@@ -67,18 +82,21 @@ def test_hold_charges_c1_through_the_zero_resistor(tt):
 
 
 @pytest.mark.parametrize("offset, rises", [(-20e6, True), (20e6, False)])
-def test_released_loop_pulls_toward_the_target(tt, offset, rises):
-    bands, vdd = tt
+def test_released_loop_pulls_toward_the_target(even, offset, rises):
+    bands, vdd = even
     bands = Bands(bands.vtune, bands.frequency + TARGET + offset - bands.at(3, vdd / 2))
     plant = parked(bands, vdd, 3)
-    for _ in range(200):
+    # at 150 MHz/V and 150 uA the loop crosses over at 1.2 MHz, so it is given 300 cycles
+    for _ in range(300):
         plant.step(3, False, True, 32)
     assert (plant.vtune > vdd / 2) == rises
     assert logic.frequency_at(bands, 3, plant.vtune_mean, vdd) == pytest.approx(TARGET, abs=0.5e6)
 
 
-def test_plant_follows_the_linear_model(tt):
-    bands, vdd = tt
+def test_plant_follows_the_linear_model(even):
+    bands, vdd = even
+    # band 2 parks 15 MHz fast, so the loop settles at 0.5 V
+    bands = Bands(bands.vtune, bands.frequency + TARGET + 15e6 - bands.at(2, vdd / 2))
     plant = parked(bands, vdd, 2)
     plant.fb_phase = 0.0
     plant.detector = -1
@@ -87,22 +105,22 @@ def test_plant_follows_the_linear_model(tt):
         edges = plant.step(2, False, True, 32)
         errors.append(edges[0] - logic.PERIOD if edges[0] > logic.PERIOD / 2 else edges[0])
     offset = bands.at(2, vdd / 2) - TARGET
-    loop = logic.loop_for(bands, 32)(2, 0.54)
+    loop = logic.loop_for(bands, 32)(2, 0.5)
     model = loop_model.frequency_error(loop, np.arange(1, 301) / logic.FREF, offset)
     peak = np.max(np.abs(model))
     assert np.max(np.abs(np.array(errors) - model)) < 0.15 * peak
 
 
-def test_stopped_fb_gives_no_edges_and_pumps_up(tt):
-    bands, vdd = tt
+def test_stopped_fb_gives_no_edges_and_pumps_up(even):
+    bands, vdd = even
     plant = parked(bands, vdd, 3)
     edges = [plant.step(3, False, False, 32) for _ in range(100)]
     assert not any(edges)
     assert plant.tune_high and not plant.tune_low
 
 
-def test_forced_fb_runs_at_its_own_frequency(tt):
-    bands, vdd = tt
+def test_forced_fb_runs_at_its_own_frequency(even):
+    bands, vdd = even
     plant = parked(bands, vdd, 3)
     plant.forced_fb = 161e6
     edges = sum(len(plant.step(3, False, True, 32)) for _ in range(1000))
