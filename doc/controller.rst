@@ -10,7 +10,7 @@ The controller starts the PLL, calibrates the oscillator band, detects lock and 
    * - File
      - Contents
    * - controller.sv
-     - Top level. Registers every analog control (bias_enable, vco_enable, hold, band, s, icp) and locked.
+     - Top level. Registers every analog control (bias_enable, vco_enable, hold, band, s, icp) and locked, which also drives clk_valid and clk_en.
    * - reset_synchronizer.sv
      - Asserts the ref-domain reset asynchronously and releases it on the second rising edge of ref_clk.
    * - synchronizer.sv
@@ -20,7 +20,7 @@ The controller starts the PLL, calibrates the oscillator band, detects lock and 
    * - fb_sampler.sv
      - Samples the Gray count on the falling edge of ref_clk and gives the fb cycles of each reference cycle.
    * - band_search.sv
-     - Binary search, fourth count, tolerance and the one repeat.
+     - Binary search, fifth count, tolerance and the one repeat.
    * - lock_detector.sv
      - Count drift, lock qualification, loss of lock and the acquisition timers.
    * - sequencer.sv
@@ -91,8 +91,8 @@ The reference clock port is called ref_clk because ref is a keyword in SystemVer
      - Charge pump hold. High parks vtune at vdd/2.
    * - band
      - output
-     - 3
-     - Capacitor bank code. Code 0 is the fastest band.
+     - 4
+     - Capacitor bank code. Code 0 is the fastest band, and the capacitance rises with the code. Code 8 from reset.
    * - p, s
      - output
      - 3 each
@@ -104,7 +104,11 @@ The reference clock port is called ref_clk because ref is a keyword in SystemVer
    * - locked, clk_valid
      - output
      - 1 each
-     - Lock declared. clk_valid is the same signal for the clock spine.
+     - Lock declared. clk_valid is the same signal for the SoC.
+   * - clk_en
+     - output
+     - 1
+     - Enable of the output buffer's clock gate. It is locked itself, so the clock spine receives no clock before lock and none after lock is lost.
 
 Registers
 ---------
@@ -132,9 +136,9 @@ A write takes write, address and write_data on one rising edge. A read takes rea
      - Only 31 and 32 are accepted. Any other byte is refused, n keeps its value and err_n is set.
    * - 2
      - band
-     - [3] override, [2:0] code
+     - [4] override, [3:0] code
      - 0, 0
-     - Read and write. With override set the search is skipped and code is used.
+     - Read and write. With override set the search is skipped and code is used. Bits 7 to 5 are ignored and read as zero.
    * - 3
      - pump
      - [1:0] icp
@@ -142,21 +146,62 @@ A write takes write, address and write_data on one rising edge. A read takes rea
      - Read and write. Codes 0 to 3 select 140, 150, 160 and 170 µA. The rows are judged at code 1.
    * - 4
      - status
-     - [0] locked, [1] lost_lock, [2] cal_done, [3] cal_fail, [4] err_n, [7:5] band
+     - [0] locked, [1] lost_lock, [2] cal_done, [3] cal_fail, [4] err_n
      - 0
      - Read only. A read clears lost_lock and err_n, and an event in the same cycle as the read wins.
+   * - 5
+     - band_status
+     - [3:0] band
+     - 8
+     - Read only. The band on the band output. The status bits and the band take nine bits, so the band has an address of its own, and reading it clears nothing.
 
 Operation
 ---------
 
 After reset the controller enables the bias cell and waits for bias_ok. It then enables the oscillator and runs the band search with hold asserted, so vtune sits at vdd/2. The kept band is parked for 32 cycles before hold is released, and lock is declared once the fb count and the tuning window have both been steady for 256 cycles. cal_done is set when the band is chosen, by the search or by the band register.
 
+locked drives clk_valid and clk_en. The output buffer holds clk_out low while clk_en is low, so the clock spine sees no clock through the bias wait, the search and acquisition, and clk_en falls on the same edge as locked when lock is lost.
+
 Band search
 ~~~~~~~~~~~
 
-Each step sets a code, lets the oscillator settle for 32 reference cycles and counts fb cycles over the next 256. A count above 256 means that the oscillator is too fast, so the search keeps that code and moves to larger capacitance. Three binary steps from code 4 end on the faster of the two codes that bracket the target. A fourth count then counts the next slower code and the count nearer 256 is kept, with a tie going to the slower code because a count can read one cycle short. A search that ends on code 0 counts code 0 in its fourth step and compares it with the count of code 1, and one that ends on code 7 has no fourth step.
+Each step sets a code, lets the oscillator settle for 32 reference cycles and counts fb cycles over the next 256. One count is N·fref/256 at the oscillator, 15.6 MHz at N = 32. A count above 256 means that the oscillator is too fast, so the search keeps that code and moves to larger capacitance. Four binary steps from code 8 end on the faster of the two codes that bracket the target. A fifth count then counts the next slower code and the count nearer 256 is kept, with a tie going to the slower code because a count can read one cycle short. A search that ends on code 0 counts code 0 in its fifth step and compares it with the count of code 1, and one that ends on code 15 has no fifth step.
 
-A kept count more than 3 from 256 repeats the search once, and a second miss sets cal_fail with hold left on. Codes 0 and 7 are not held to this tolerance, because an end band can read far off and still reach the target. An end band that cannot reach it rails vtune, and the acquisition retries then end in cal_fail. aalis/band_search.py is the model of these rules, and the logic bench compares the two count for count.
+A kept count more than 3 from 256 repeats the search once, and a second miss sets cal_fail with hold left on. Codes 0 and 15 are not held to this tolerance, because an end band can read far off and still reach the target. An end band that cannot reach it rails vtune, and the acquisition retries then end in cal_fail. aalis/band_search.py is the model of these rules, and the logic bench compares the two count for count.
+
+The varactors' bias taps are filtered with a time constant of about 2 µs, and the filter is bypassed until vco_enable rises. The taps have therefore settled before the first count, and the model adds no drift to any count.
+
+Count windows and lock time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every count spans 256 reference cycles, the binary steps' included. The binary steps could use windows as short as 128 cycles, but a 128-cycle count resolves N·fref/128 (31.25 MHz at N = 32), and with the count one cycle short a band up to 62.5 MHz too fast reads 128 or less. The binary search then brackets the target one band too fast, and the fifth count keeps a band up to 62.5 MHz from the target. That is beyond the reach of a band, 35 to 63 MHz for a Kvco of 110 to 180 MHz/V over the 0.32 to 0.35 V between vdd/2 and the edge of the window. With 256-cycle counts the kept band parks within half a band step and one count of the target. Three 128-cycle binary steps would save 3 × 128 = 384 cycles (3.07 µs), and the limit of 20 µs does not need them.
+
+The cold start below is that of aalis/cold_start.py on the hand-made table (tests/cases/bands_even16.csv, sixteen bands 45 MHz apart at 150 MHz/V), N = 32 with every count one high, the logic bench's filter and pump current, and a bias start-up of 0.584 µs, the bias_startup row at tt in the last CI run (bias bench, schematic). It is the longest of N = 31 and 32 and count errors of −1, 0 and +1 on that table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Interval
+     - Cycles
+     - Edge
+   * - Reset release to bias_enable, bias start-up, and bias_ok seen
+     - 2 + 73 + 1
+     - 76
+   * - Entry into the search
+     - 3
+     - 79
+   * - Five steps of 32 + 256
+     - 1440
+     - 1519
+   * - Park and hold release
+     - 32 + 2
+     - 1553
+   * - Hold release to the phase error staying within 40 ps for 256 cycles
+     - 462
+     - 2015
+
+The model's lock detector declares lock at edge 1829, before the phase criterion is met, so lock_time is 2015 cycles, 16.12 µs. The fifth count costs 288 cycles (2.30 µs). With the bias start-up at its limit of 2 µs the same start takes 17.54 µs. A search that misses the tolerance and repeats takes ten steps, 1440 cycles more, and lies beyond 20 µs. On the hand-made interim tables of the logic bench (bands_tt.csv, bands_ss.csv and bands_ff.csv) the same calculation gives 16.11 to 16.12 µs.
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -213,6 +258,8 @@ aalis/cold_start.py holds the same counts, and its tests check them.
      - 3
    * - Search step (settle and count)
      - 32 + 256
+   * - Steps in a search (four when it ends on code 15)
+     - 5
    * - Park after the search
      - 32
    * - Park after a retry
@@ -242,9 +289,11 @@ Verification
 
 The logic bench (benches/logic.py, run by `make logic` or `signoff sim signoff/aalis.toml logic --corner tt`) synthesises the controller, runs the reset test and runs the cases in tests/logic/controller_cases.py with cocotb in Icarus. It prints a line for each case, then failures (failed checks) and unknown_outputs. A case that fails stays in the count, and the bench exits with an error only when a tool is missing, synthesis finds a latch, a logic loop or an error, or a simulation cannot run.
 
-The cases close the loop around a plant stepped once a reference cycle. The oscillator follows a band table typed in from the vco bench on the schematic at tt, ss or ff (tests/cases/bands_tt.csv, bands_ss.csv, bands_ff.csv), carried on linearly beyond the window to the rails. The divider gives fb edges at their computed times, to 1 ps. A tri-state detector drives the pump current (150 µA at code 1) into the loop filter's values (45 pF, 11 kΩ, 0.5 pF, 2 kΩ and 0.9 pF of varactor node), integrated exactly between edges, and hold ties vctrl to vdd/2 through 1.5 kΩ. The tuning monitor compares vtune with 0.25 V and vdd − 0.25 V. bias_ok rises 2 µs after bias_enable, the bias_startup limit. The plant follows the linear loop model within 15% of the peak phase error after release (tests/logic/test_logic_bench.py).
+The cases close the loop around a plant stepped once a reference cycle. The oscillator follows a band table, carried on linearly beyond the window to the rails. The cold-start cases read tests/cases/bands_tt.csv, bands_ss.csv and bands_ff.csv, which are hand-made interim tables of sixteen bands at 0.25 V, vdd/2 and vdd − 0.25 V (steps of 28 to 41 MHz, gains of 104 to 184 MHz/V), not oscillator runs. The cases built for one band or one failure shift, flatten or split the hand-made table tests/cases/bands_even16.csv (sixteen bands 45 MHz apart at 150 MHz/V) at vdd = 1.2 V. The divider gives fb edges at their computed times, to 1 ps. A tri-state detector drives the pump current (150 µA at code 1) into the loop filter's values (45 pF, 11 kΩ, 0.5 pF, 2 kΩ and 0.9 pF of varactor node), integrated exactly between edges, and hold ties vctrl to vdd/2 through 1.5 kΩ. The tuning monitor compares vtune with 0.25 V and vdd − 0.25 V. bias_ok rises 2 µs after bias_enable, the bias_startup limit. The plant follows the linear loop model within 15% of the peak phase error after release (tests/logic/test_logic_bench.py).
 
-The results below come from `signoff sim signoff/aalis.toml logic --corner tt` on this branch, which printed failures = 0 and unknown_outputs = 0.
+Every case also checks that clk_en and clk_valid equal locked in every recorded cycle, so clk_en is low from reset release until lock and falls with it.
+
+The results below come from `signoff sim signoff/aalis.toml logic --corner tt` on this branch, which printed failures = 0 and unknown_outputs = 0 in 44 CPU-seconds.
 
 .. list-table::
    :header-rows: 1
@@ -254,43 +303,46 @@ The results below come from `signoff sim signoff/aalis.toml logic --corner tt` o
      - What it shows
      - Result
    * - cold_start_tt_n32, _n31, and the same at ss and ff
-     - Search count for count against the model, lock, p and s, status, lock time beside the model's
+     - Five counts, count for count against the model, lock, p and s, status, clk_en low through the bias wait, the search and acquisition and high at lock, lock time beside the model's
      - pass
    * - out_of_reach_below, out_of_reach_above
-     - Tables shifted 400 MHz either way end on band 7 or 0, set cal_fail 512 cycles after release with hold left on, and the model raises CalFail
+     - The hand-made table shifted 500 MHz either way ends on band 15 or 0 and sets cal_fail 515 cycles after vtune leaves the window, with hold left on, and the model raises CalFail
      - pass
    * - end_band_fast, end_band_slow
-     - Band 0 with four counts and band 7 with three
+     - Band 0 with five counts and band 15 with four
      - pass
    * - retry_fast_half, retry_slow_half
-     - Band 2 rails high and moves to band 1, band 5 rails low and moves to band 6, as the model does
+     - Band 3 rails high and moves to band 2, band 12 rails low and moves to band 13, as the model does
+     - pass
+   * - search_gap
+     - Band 7 parks 75 MHz fast and band 8 75 MHz slow. Ten counts on the same codes, cal_fail 3136 cycles from reset with hold left on and no lock, as the model has it, then lock 1785 cycles after recalibrate on the whole table
      - pass
    * - vcc_late
      - bias_ok 102 µs after bias_enable. Oscillator off, hold on and no count until then, then lock as the model has it
      - pass
    * - fb_stopped
-     - Loss within 10 cycles, lost_lock cleared by its read, new search counting zero
+     - Loss within 10 cycles with clk_en falling, lost_lock cleared by its read, new search counting zero
      - pass
    * - fb_161mhz
-     - Loss within 15 cycles with hold_on_loss set, hold kept on with no search, lock again after recalibrate
+     - Loss within 15 cycles with hold_on_loss set, hold kept on and clk_en low with no search, lock again after recalibrate with five counts
      - pass
    * - refused_write
      - n = 33, 0, 30, 63, 96 and 255 refused with err_n, lock kept, and writes that change nothing do not restart
      - pass
    * - change_n_while_locked
-     - n = 31 restarts, searches at N = 31 against the model and locks with s = 3
+     - n = 31 restarts with clk_en falling, searches at N = 31 against the model and locks with s = 3
      - pass
    * - overshoot_before_lock
      - vtune reported outside for 150 cycles after release delays lock but starts no retry
      - pass
    * - window_loss_while_locked
-     - Bands drifting 120 MHz slower take vtune out of the window, lock is lost 64 cycles later and a new search locks in band 1
+     - Bands drifting up to 120 MHz slower take vtune out of the window, lock is lost 64 cycles later with clk_en, and a new search locks in a faster band (5 before, 3 after)
      - pass
    * - band_override
-     - No search, lock in the register's band
+     - No search, lock in the register's band 6
      - pass
    * - registers
-     - Reset values and read back
+     - Reset values (band output and band_status at 8, clk_en low), read back of the band register with code 13, bits 7 to 5 dropped, unused addresses 6 and 7
      - pass
 
 The controller's lock from cold start is counted from reset release. The model's declaration and lock_time are those of aalis/cold_start.py on the same table, filter and pump current, with the same bias time, as the bench computes them. Its lock_time is the later of the declaration and the phase error staying within 40 ps for 256 cycles, with the phase at release taken as the worse of half a cycle either way.
@@ -306,40 +358,40 @@ The controller's lock from cold start is counted from reset release. The model's
      - Model lock_time (µs)
    * - tt
      - 32
-     - 1710
-     - 1711
-     - 15.07
+     - 2010
+     - 2009
+     - 17.50
    * - tt
      - 31
-     - 1699
-     - 1708
-     - 15.09
+     - 1987
+     - 1987
+     - 17.48
    * - ss
      - 32
-     - 1737
-     - 1722
-     - 15.12
+     - 2005
+     - 2003
+     - 17.48
    * - ss
      - 31
-     - 1699
-     - 1699
-     - 15.20
+     - 1987
+     - 1987
+     - 17.46
    * - ff
      - 32
-     - 1699
-     - 1699
-     - 15.10
+     - 1998
+     - 1998
+     - 17.47
    * - ff
      - 31
-     - 1442
-     - 1433
-     - 12.90
+     - 1987
+     - 1987
+     - 17.50
 
-The bench holds the controller's lock to within 24 cycles of the model's declaration, because the pump's first pulse after release lifts vtune in the plant for a few cycles and the linear model has no such ripple. In a band that cannot reach the target the model's loop does not slip cycles, so its vtune leaves the window later than the plant's and its retry comes late. There the model only has to be no earlier than the controller (2802 against 2878 cycles, and 2840 against 3001).
+These lock times hold the bench's 2 µs of bias start-up. The bench holds the controller's lock to within 24 cycles of the model's declaration, because the pump's first pulse after release lifts vtune in the plant for a few cycles and the linear model has no such ripple. In a band that cannot reach the target the model's loop does not slip cycles, so its vtune leaves the window later than the plant's and its retry comes late. There the model only has to be no earlier than the controller (3040 against 3182 cycles, and 3089 against 3311).
 
-The reset test (tests/logic/reset_test.sv) drives X on every input, applies reset with the other inputs still X, then starts the clocks and runs 30 µs. No output bit was unknown at any check. Yosys maps the design to sg13g2_stdcell (typ_1p20V_25C Liberty) in 1080 cells with no latch and no logic loop.
+The reset test (tests/logic/reset_test.sv) drives X on every input, applies reset with the other inputs still X, then starts the clocks and runs 30 µs. No output bit was unknown at any check. Yosys maps the design to sg13g2_stdcell (typ_1p20V_25C Liberty) in 1160 cells with no latch and no logic loop.
 
-The fault tests/faults/logic-refused-write-restart.patch lets a refused write of n restart the sequence. On a patched copy the bench printed failures = 3, all in refused_write (lock dropped, hold rose and a search ran).
+The fault tests/faults/logic-refused-write-restart.patch lets a refused write of n restart the sequence. On a patched copy the bench, run on the refused_write case alone, printed failures = 3 (lock dropped, hold rose and a search ran).
 
 Implementation
 --------------
@@ -430,7 +482,7 @@ Every register but the fb counter is clocked by ref_clk, and the fb sampler's fi
 Results
 ~~~~~~~
 
-The figures below come from the last full run of the ORFS flow by the flow bench (`signoff sim signoff/aalis.toml flow`) on this branch. Slack is that of the flow's final report, on the routed design with parasitics extracted by OpenRCX, at each corner with the 5% derate. Power is OpenSTA's report_power with its default switching activity, ref_clk at 125 MHz and fb at the SDC's 161 MHz. The cell count leaves out the fill cells.
+The figures below come from one run of `make flow` on this branch, which runs the flow bench's script. Slack is that of the flow's final report, on the routed design with parasitics extracted by OpenRCX, at each corner with the 5% derate. Power is OpenSTA's report_power with its default switching activity, ref_clk at 125 MHz and fb at the SDC's 161 MHz. The cell count leaves out the fill cells.
 
 .. list-table::
    :header-rows: 1
@@ -440,14 +492,14 @@ The figures below come from the last full run of the ORFS flow by the flow bench
      - slow
      - fast
    * - Worst setup slack
-     - 0.842 ns
-     - 2.880 ns
+     - 0.889 ns
+     - 2.883 ns
    * - Worst hold slack
-     - 0.234 ns
-     - 0.098 ns
+     - 0.304 ns
+     - 0.095 ns
    * - Power
-     - 1.93 mW
-     - 2.96 mW
+     - 1.91 mW
+     - 2.92 mW
 
 .. list-table::
    :header-rows: 1
@@ -456,11 +508,11 @@ The figures below come from the last full run of the ORFS flow by the flow bench
    * - Figure
      - Value
    * - Standard cells
-     - 1602, of which 183 registers
+     - 1701, of which 187 registers and 25 hold delay cells
    * - Core area
-     - 53,568 µm² (232.3 µm × 230.6 µm)
+     - 56,925 µm² (239.0 µm × 238.1 µm)
    * - Utilisation
-     - 43.6%
+     - 43.0%
    * - Routing DRC violations
      - 0
    * - Antenna violations
@@ -468,6 +520,6 @@ The figures below come from the last full run of the ORFS flow by the flow bench
    * - Unrouted nets
      - 0
    * - Wall time, CPU time (two cores)
-     - 231 s, 328 s
+     - 267 s, 422 s
 
-The bench prints the worse of the two corners, setup_slack_ns = 0.842 and hold_slack_ns = 0.098, with violations = 0 and power_mw = 2.96, the fast corner's power. The worst setup path runs at the slow corner from the fb sampler's delta register through the band search's count arithmetic into base_count. The worst hold path, at the fast corner, ends at s[1], held at the 0.1 ns margin by the hold buffers that the post-CTS repair inserted. The Gray crossing meets its 3.1 ns bound by 2.55 ns at the slow corner.
+The script printed the worse of the two corners, setup_slack_ns = 0.889 and hold_slack_ns = 0.095, with violations = 0 and power_mw = 2.92, the fast corner's power. The worst setup path runs at the slow corner from the fb sampler's delta register through the band search's count arithmetic into its code register. The worst hold path, at the fast corner, runs from the fb sampler's resolved register straight into its previous register. The Gray crossing meets its 3.1 ns bound by 2.55 ns at the slow corner.

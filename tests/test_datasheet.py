@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -186,7 +187,10 @@ def test_pin_tables_cover_the_top_level_and_the_controller():
     root = datasheet.ROOT
     configuration = datasheet.load_configuration(root, root / "signoff" / "aalis.toml")
     text = "\n".join(datasheet.pins_section(root, configuration))
-    for pins in ("band2, band1, band0", "clk_out", "vtune", "tune_low, tune_high", "write_data", "read_data"):
+    for pins in ("clk_out", "vtune", "tune_low, tune_high", "write_data", "read_data", "clk_en"):
         assert f"* - {pins}\n" in text
+    assert re.search(r"\* - band\d, band\d(, band\d)*\n", text)
+    assert "* - band\n     - output\n     - 4\n" in text
     registers = "\n".join(datasheet.registers_section(root))
     assert "* - Address" in registers and "- status" in registers
+    assert "- [4] override, [3:0] code" in registers and "- band_status" in registers

@@ -533,6 +533,8 @@ async def search_gap_case(bench, checks, healthy):
     checks.check(len(bench.counts_after(restart)) == 5, "recalibrate runs one search")
     status = await bench.status()
     checks.check(status["cal_fail"] == 0 and status["locked"] == 1, f"cal_fail cleared ({status})")
+    checks.note(f"counts {counts}, cal_fail at cycle {failed}, lock "
+                f"{None if relocked is None else relocked - restart} cycles after recalibrate")
 
 
 @cocotb.test()
