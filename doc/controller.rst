@@ -174,7 +174,7 @@ The varactors' bias taps are filtered with a time constant of about 2 µs, and t
 Count windows and lock time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every count spans 256 reference cycles, the binary steps' included. The binary steps could use windows as short as 128 cycles, but a 128-cycle count resolves N·fref/128 (31.25 MHz at N = 32), and with the count one cycle short a band up to 62.5 MHz too fast reads 128 or less. The binary search then brackets the target one band too fast, and the fifth count keeps a band up to 62.5 MHz from the target. That is beyond the reach of a band, 35 to 63 MHz for a Kvco of 110 to 180 MHz/V over the 0.32 to 0.35 V between vdd/2 and the edge of the window. With 256-cycle counts the kept band parks within half a band step and one count of the target. Three 128-cycle binary steps would save 3 × 128 = 384 cycles (3.07 µs), and the limit of 20 µs does not need them.
+Every count spans 256 reference cycles, the binary steps' included. The binary steps could use windows as short as 128 cycles, but a 128-cycle count resolves N·fref/128 (31.25 MHz at N = 32), and with the count one cycle short a band up to 62.5 MHz too fast reads 128 or less. The binary search then brackets the target one band too fast, and the fifth count keeps a band up to 62.5 MHz from the target. That is beyond the reach of a band, 35 to 63 MHz for a Kvco of 110 to 180 MHz/V over the 0.32 to 0.35 V between vdd/2 and the edge of the window. With 256-cycle counts the kept band parks within half a band step and one count of the target, or two counts with the count one short. Three 128-cycle binary steps would save 3 × 128 = 384 cycles (3.07 µs), and the limit of 20 µs does not need them.
 
 The cold start below is that of aalis/cold_start.py on the hand-made table (tests/cases/bands_even16.csv, sixteen bands 45 MHz apart at 150 MHz/V), N = 32 with every count one high, the logic bench's filter and pump current, and a bias start-up of 0.584 µs, the bias_startup row at tt in the last CI run (bias bench, schematic). It is the longest of N = 31 and 32 and count errors of −1, 0 and +1 on that table.
 
@@ -201,7 +201,7 @@ The cold start below is that of aalis/cold_start.py on the hand-made table (test
      - 462
      - 2015
 
-The model's lock detector declares lock at edge 1829, before the phase criterion is met, so lock_time is 2015 cycles, 16.12 µs. The fifth count costs 288 cycles (2.30 µs). With the bias start-up at its limit of 2 µs the same start takes 17.54 µs. A search that misses the tolerance and repeats takes ten steps, 1440 cycles more, and lies beyond 20 µs. On the hand-made interim tables of the logic bench (bands_tt.csv, bands_ss.csv and bands_ff.csv) the same calculation gives 16.11 to 16.12 µs.
+The model's lock detector declares lock at edge 1829, before the phase criterion is met, so lock_time is 2015 cycles, 16.12 µs. The fifth count costs 288 cycles (2.30 µs). With the bias start-up at its limit of 2 µs the same start takes 17.54 µs. A search that misses the tolerance and repeats takes ten steps, 1440 cycles more, which gives 27.64 µs, beyond 20 µs. On the hand-made interim tables of the logic bench (bands_tt.csv, bands_ss.csv and bands_ff.csv) the same calculation gives 16.11 to 16.12 µs.
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -293,7 +293,7 @@ The cases close the loop around a plant stepped once a reference cycle. The osci
 
 Every case also checks that clk_en and clk_valid equal locked in every recorded cycle, so clk_en is low from reset release until lock and falls with it.
 
-The results below come from `signoff sim signoff/aalis.toml logic --corner tt` on this branch, which printed failures = 0 and unknown_outputs = 0 in 44 CPU-seconds.
+The results below come from `signoff sim signoff/aalis.toml logic --corner tt` on this branch, which printed failures = 0 and unknown_outputs = 0. It took 33 to 45 CPU-seconds in three runs on a shared machine, where the same bench took 37 before the change to 16 bands.
 
 .. list-table::
    :header-rows: 1
