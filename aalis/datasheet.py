@@ -84,7 +84,7 @@ PINS = {
     "enable": ("input", "vdd", "Starts the bias cell and the oscillator. Low holds the bias core at zero current."),
     "ref": ("input", "vdd", "125 MHz reference clock to the detector."),
     "band": ("input", "vdd", "Capacitor bank code of the oscillator. Code 0 is the fastest band."),
-    "icp": ("input", "vdd", "Pump current code. Codes 0 to 3 select a nominal 140, 150, 160 and 170 µA."),
+    "icp": ("input", "vdd", "Pump current code. Codes 0 to 3 select a nominal 180, 195, 210 and 225 µA."),
     "hold": ("input", "vdd", "Pump hold. High parks vtune at vdd/2."),
     "p": ("input", "vdd_div", "Program code of the counters, 7."),
     "s": ("input", "vdd_div", "Swallow code of the counters, N " + MINUS + " 28."),

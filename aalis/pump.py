@@ -11,7 +11,7 @@ from aalis.spice import SimulationError
 
 FREF = 125e6
 PERIOD = 1 / FREF
-CODES = {0: 140e-6, 1: 150e-6, 2: 160e-6, 3: 170e-6}
+CODES = {0: 180e-6, 1: 195e-6, 2: 210e-6, 3: 225e-6}
 RESET_CODE = 1
 ICP_NOMINAL = CODES[RESET_CODE]
 WINDOW_MARGIN = 0.25

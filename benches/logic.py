@@ -20,7 +20,7 @@ TOP = "controller"
 FREF = band_search.FREF
 PERIOD = 1 / FREF
 WINDOW_MARGIN = 0.25
-PUMP_CURRENTS = (140e-6, 150e-6, 160e-6, 170e-6)
+PUMP_CURRENTS = (180e-6, 195e-6, 210e-6, 225e-6)
 RESET_PUMP_CODE = 1
 
 # circuits/loop_filter.sp, with the varactor node in the middle of its 0.6 to 1.2 pF

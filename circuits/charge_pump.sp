@@ -15,27 +15,27 @@ xninvh hold_b hold vss vss sg13_lv_nmos w=0.42u l=0.13u ad=0.1428p as=0.1428p pd
 xpinvh hold_b hold vdd vdd sg13_lv_pmos w=0.64u l=0.13u ad=0.2176p as=0.2176p pd=1.96u ps=1.96u $ static control
 
 * down source
-xnsb sd nbias ns vss sg13_lv_nmos w=140u l=1u ng=28 ad=26.6p as=28.1p pd=150.6u ps=161.2u $ 140 ua, vdsat under 0.15 v (tables: sg13_lv_nmos_tt.csv, l 1 um, id/w 0.98 ua/um, gm/id 18.3 /v, vov 0.04 v)
-xns0 sd g0 ns vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ 10 ua with icp0
-xns1 sd g1 ns vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 20 ua with icp1
-xnhold ns hold_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 4 mv at 170 ua, opens in hold
-xndn vctrl dn sd vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u $ 14 mv at 170 ua for vctrl 0.25 v
+xnsb sd nbias ns vss sg13_lv_nmos w=180u l=1u ng=36 ad=34.2p as=35.7p pd=193.68u ps=204.28u $ 180 ua, vdsat under 0.15 v (tables: sg13_lv_nmos_tt.csv, l 1 um, id/w 0.98 ua/um, gm/id 18.3 /v, vov 0.04 v)
+xns0 sd g0 ns vss sg13_lv_nmos w=15u l=1u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u $ 15 ua with icp0
+xns1 sd g1 ns vss sg13_lv_nmos w=30u l=1u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ 30 ua with icp1
+xnhold ns hold_b vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 5 mv at 225 ua, opens in hold
+xndn vctrl dn sd vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u $ 19 mv at 225 ua for vctrl 0.25 v, kept small to spare the detector's drive
 xndd dummy dn_b sd vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u $ same as the output switch
 
 * up source
-xphold ps hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 4 mv at 170 ua, opens in hold
-xpsrc sp vbp ps vdd sg13_lv_pmos w=160u l=1u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u $ saturated with 0.2 v at 170 ua (tables: sg13_lv_pmos_tt.csv, l 1 um, id/w 1.05 ua/um, gm/id 11.2 /v, vov 0.15 v)
-xpup vctrl up_b sp vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 14 mv at 170 ua for vctrl vdd - 0.25 v
+xphold ps hold vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ 5 mv at 225 ua, opens in hold
+xpsrc sp vbp ps vdd sg13_lv_pmos w=220u l=1u ng=22 ad=41.8p as=44.8p pd=228.36u ps=248.96u $ saturated with 0.2 v at 225 ua (tables: sg13_lv_pmos_tt.csv, l 1 um, id/w 1.02 ua/um, gm/id 11.2 /v, vov 0.15 v)
+xpup vctrl up_b sp vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ 19 mv at 225 ua for vctrl vdd - 0.25 v
 xpud dummy up sp vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ same as the output switch
 
 * full-size replica
-xnrb rsd nbias rns vss sg13_lv_nmos w=140u l=1u ng=28 ad=26.6p as=28.1p pd=150.6u ps=161.2u $ same as the down source, so the match is not limited by a smaller copy
-xnr0 rsd g0 rns vss sg13_lv_nmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ same as its icp0 leg
-xnr1 rsd g1 rns vss sg13_lv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ same as its icp1 leg
+xnrb rsd nbias rns vss sg13_lv_nmos w=180u l=1u ng=36 ad=34.2p as=35.7p pd=193.68u ps=204.28u $ same as the down source, so the match is not limited by a smaller copy
+xnr0 rsd g0 rns vss sg13_lv_nmos w=15u l=1u ng=3 ad=3.6p as=3.6p pd=21.44u ps=21.44u $ same as its icp0 leg
+xnr1 rsd g1 rns vss sg13_lv_nmos w=30u l=1u ng=6 ad=5.7p as=7.2p pd=32.28u ps=42.88u $ same as its icp1 leg
 xnrhold rns vdd vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ copies the hold switch drop
 xnrsw rep vdd rsd vss sg13_lv_nmos w=20u l=0.13u ng=8 ad=3.8p as=4.55p pd=23.04u ps=28.64u $ copies the output switch drop
 xprhold rps vss vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.1p pd=43.04u ps=53.64u $ copies the hold switch drop
-xprsrc rsp vbp rps vdd sg13_lv_pmos w=160u l=1u ng=16 ad=30.4p as=33.4p pd=166.1u ps=186.7u $ same as the up source
+xprsrc rsp vbp rps vdd sg13_lv_pmos w=220u l=1u ng=22 ad=41.8p as=44.8p pd=228.36u ps=248.96u $ same as the up source
 xprsw rep vss rsp vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ copies the output switch drop
 
 * amplifier bias

@@ -178,7 +178,7 @@ def test_first_slope_takes_the_current_that_the_skew_lengthens(charge, expected)
 
 
 def test_first_slope_without_currents_is_the_code_current():
-    assert pump.first_slope(pump.Fixture(vdd=1.2, vcc=2.5, code=3), 1e-15) == pytest.approx(170e-6)
+    assert pump.first_slope(pump.Fixture(vdd=1.2, vcc=2.5, code=3), 1e-15) == pytest.approx(225e-6)
 
 
 @pytest.mark.parametrize("currents", [(np.nan, 1e-4), (1e-4, 0.0), (-1e-4, 1e-4)])
@@ -308,9 +308,9 @@ def test_positive_skew_makes_fb_late():
     assert ".ic v(vctrl)=0.2500" in deck
 
 
-def test_codes_step_by_ten_microamps_from_the_reset_code():
-    assert pump.CODES == pytest.approx({0: 140e-6, 1: 150e-6, 2: 160e-6, 3: 170e-6})
-    assert pump.ICP_NOMINAL == pytest.approx(150e-6)
+def test_codes_step_by_fifteen_microamps_from_the_reset_code():
+    assert pump.CODES == pytest.approx({0: 180e-6, 1: 195e-6, 2: 210e-6, 3: 225e-6})
+    assert pump.ICP_NOMINAL == pytest.approx(195e-6)
 
 
 def test_charge_run_is_one_cycle_and_saves_the_stress_nodes():
