@@ -1,13 +1,14 @@
-import csv
 import itertools
 import math
 from collections import namedtuple
-from pathlib import Path
 
 import numpy as np
 
+from aalis import oscillator
+from aalis.measure import MeasurementError
+
 FREF = 125e6
-CODES = 16
+CODES = oscillator.CODES
 START_CODE = CODES // 2
 # every count, the binary steps' too: a 128-cycle window with a count one low reads a band up to
 # 62.5 MHz fast as not above the window, and the fifth count then keeps a band short of the target
@@ -46,21 +47,11 @@ class Bands:
     @classmethod
     def read(cls, path):
         """A tuning table file as the oscillator bench writes it, at any number of tuning voltages."""
-        path = Path(path)
-        if not path.is_file():
-            raise BandError(f"{path} is missing")
-        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-        rows = list(csv.reader(lines))
-        header = ["vtune_v"] + [f"band_{code}_ghz" for code in range(CODES)]
-        if not rows or [name.strip() for name in rows[0]] != header:
-            raise BandError(f"{path}: the header must be {','.join(header)}")
-        if any(len(row) != len(header) for row in rows[1:]):
-            raise BandError(f"{path}: every row needs {len(header)} values")
         try:
-            table = np.array([[float(value) for value in row] for row in rows[1:]]).reshape(-1, len(header))
-        except ValueError as error:
-            raise BandError(f"{path}: {error}") from None
-        return cls(table[:, 0], 1e9 * table[:, 1:].T)
+            vtune, frequency, _note = oscillator.read_table(path)
+        except MeasurementError as error:
+            raise BandError(str(error)) from None
+        return cls(vtune, frequency)
 
     def at(self, code, vtune):
         if code not in range(CODES):

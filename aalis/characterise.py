@@ -32,10 +32,9 @@ Figures = namedtuple("Figures", "bandwidth_min bandwidth_max phase_margin closed
 Worst = namedtuple("Worst", "band vtune divide crossover")
 
 
-def filter_impedance_deck(vtune_values, band=4):
+def filter_impedance_deck(vtune_values, band=band_search.START_CODE):
     """AC transimpedance of the filter from the pump's output to vtune, with every load vtune has
     in the top level. A bench-only bias tee sets the operating point at each vtune."""
-    bits = oscillator.band_bits(band)
     lines = [
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
@@ -43,9 +42,9 @@ def filter_impedance_deck(vtune_values, band=4):
         reference_loads("iref_cml", 3),
         reference_loads("iref_output", 1),
         reference_loads("iref_pump", 1),
-        *(f"vband{2 - index} band{2 - index} 0 {{vdd*{bit}}}" for index, bit in enumerate(bits)),
+        *(f"v{pin} {pin} 0 {{vdd*{bit}}}" for pin, bit in zip(oscillator.BAND_PINS, oscillator.band_bits(band))),
         "xfilter vctrl vtune 0 loop_filter",
-        "xvco vcc 0 vtune band2 band1 band0 0 iref_vco tank_p tank_n div_p div_n clk_p clk_n vco",
+        f"xvco vcc 0 vtune {' '.join(oscillator.BAND_PINS)} 0 iref_vco tank_p tank_n div_p div_n clk_p clk_n vco",
         "xcoil tank_p tank_n vcc coil",
         "xmonitor vdd 0 vtune tune_low tune_high tune_monitor",
         "xw_vtune vtune 0 cparasitic c=30f",

@@ -120,7 +120,7 @@ def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, 
     and nodeset (the bias cell's nodes as a .nodeset line) are as for transistor_deck."""
     solver, first_share, seed = attempt_setting(attempt, nodeset)
     controls = {"enable": 1, "vco_enable": 0, "hold": 0, "icp1": bits(code, 2)[0], "icp0": bits(code, 2)[1]}
-    controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
+    controls.update({f"band{3 - index}": bit for index, bit in enumerate(bits(band, 4))})
 
     # every deck here sets numdgt, because wrdata's default digits print time points a few fs apart
     # at a breakpoint as one instant, and a table whose time repeats cannot be read. The step is held
@@ -139,7 +139,7 @@ def settling_deck(oscillator, vdd, vlock, band, phase_step=1e-9, duration=4e-6, 
         "xpump vdd 0 iref_pump up up_b dn dn_b icp1 icp0 hold vctrl charge_pump",
         "xfilter vctrl vtune 0 loop_filter",
         "xmonitor vdd 0 vtune tune_low tune_high tune_monitor",
-        "xvco vcc 0 vtune band2 band1 band0 vco_enable iref_vco tank_p tank_n div_p div_n clk_p clk_n vco",
+        "xvco vcc 0 vtune band3 band2 band1 band0 vco_enable iref_vco tank_p tank_n div_p div_n clk_p clk_n vco",
         "xcoil tank_p tank_n vcc coil",
         "xw_vtune vtune 0 cparasitic c=30f",
         "xw_vctrl vctrl 0 cparasitic c=15f",
@@ -219,7 +219,7 @@ def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e
         seed += "\n.nodeset " + " ".join(rest) if rest else ""
     program, swallow = divider_codes(divide)
     controls = {"enable": 1, "hold": 0, "icp1": bits(code, 2)[0], "icp0": bits(code, 2)[1]}
-    controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
+    controls.update({f"band{3 - index}": bit for index, bit in enumerate(bits(band, 4))})
     controls.update({f"p{2 - index}": bit for index, bit in enumerate(bits(program, 3))})
     controls.update({f"s{2 - index}": bit for index, bit in enumerate(bits(swallow, 3))})
     ref = edge_source("ref", ref_rises, 1 / FREF, vdd)
@@ -231,7 +231,7 @@ def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e
         "vvdd_div vdd_div 0 pwl(0 0 0.1n 0 0.6n {vdd})",
         control_lines(controls, vdd),
         ref,
-        "xpll vcc vdd vdd_div 0 enable ref band2 band1 band0 icp1 icp0 hold p2 p1 p0 s2 s1 s0",
+        "xpll vcc vdd vdd_div 0 enable ref band3 band2 band1 band0 icp1 icp0 hold p2 p1 p0 s2 s1 s0",
         "+ clk_out bias_ok tune_low tune_high fb vtune pll",
         "vspine spine_vdd 0 {vdd}",
         "xspine spine clk_out spine_vdd 0 sg13g2_buf_8",

@@ -56,7 +56,8 @@ ATTEMPTS = ((1e-4, 1e-13, False), (1e-4, 1e-13, True), (2e-4, 5e-14, True))
 TAIL_PATH = ("xbias.", "xvco.xqref", "xvco.xrref", "xvco.xrf", "xvco.xqt", "xvco.xret", "xvco.xrtail",
              "xvco.xmoff", "xvco.xmen", "xvco.xren", "xqout", "xrout", "xqpump", "xrpump", "xqquarter",
              "xrquarter", "xqhalf", "xrhalf", "xqprescaler", "xrprescaler")
-VARACTOR_GATES = ("gate0_p", "gate0_n", "gate1_p", "gate1_n", "gate2_p", "gate2_n")
+VARACTOR_GATES = ("gate0_p", "gate0_n", "gate1_p", "gate1_n", "gate2_p", "gate2_n", "gate3_p", "gate3_n",
+                  "gate2x_p", "gate2x_n")
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 

@@ -9,22 +9,22 @@ import numpy as np
 from aalis.measure import MeasurementError, crossings
 from aalis.spice import SimulationError, netlist_lines
 
-CODES = 8
+CODES = 16
+BITS = 4
 WINDOW_MARGIN = 0.25
 SEARCH_COUNT = 32 * 125e6 / 256
 MAX_STEP = 4e-12
-# the tank is still drifting by a few tenths of a MHz at 3 ns while its varactor gates settle;
-# a read from 3 to 4.75 ns stays within 0.15 MHz of one from 3 to 6 ns (vco bench, tt and ff)
-SETTLE = 3e-9
-MEASURE = 1.75e-9
+# a read from 2.25 to 3.75 ns lies within 0.4 MHz of one from 6 to 10 ns (bands 0 and 15 at the window's
+# ends, schematic, tt)
+SETTLE = 2.25e-9
+MEASURE = 1.5e-9
 KICK = 0.05
 MIN_CYCLES = 4
 MIN_AMPLITUDE = 0.05
-WORKERS = 2
+WORKERS = 1
 
-# A transient with the bias cell sometimes stops at its first steps (timestep too small) for one
-# setting and not another. The first attempt starts from no seed; a point that stops is run again
-# with the bias cell's nodes seeded and the next setting; each moves frequency under 0.1 MHz.
+# every attempt seeds the bias cell's nodes from its own operating point; the later settings are a
+# fallback for a run that stops at its first steps, and each moves frequency under 0.1 MHz
 ATTEMPTS = ((2e-3, MAX_STEP), (1e-3, MAX_STEP / 2), (3e-3, MAX_STEP / 2), (1e-3, MAX_STEP),
             (2e-3, MAX_STEP / 4), (1e-3, 3 * MAX_STEP / 4))
 RETRY_ON = ("timestep too small", "op failed", "simulation(s) aborted")
@@ -33,7 +33,8 @@ RETRY_ON = ("timestep too small", "op failed", "simulation(s) aborted")
 WIRES = {"tank_p": 15e-15, "tank_n": 15e-15, "div_p": 15e-15, "div_n": 15e-15, "clk_p": 15e-15,
          "clk_n": 15e-15, "vtune": 30e-15, "iref_vco": 30e-15, "iref_cml": 45e-15}
 
-PORTS = "vcc vss vtune band2 band1 band0 enable iref_vco tank_p tank_n div_p div_n clk_p clk_n".split()
+BAND_PINS = [f"band{bit}" for bit in reversed(range(BITS))]
+PORTS = "vcc vss vtune band3 band2 band1 band0 enable iref_vco tank_p tank_n div_p div_n clk_p clk_n".split()
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "npn13G2": 4, "rppd": 3, "cap_cmim": 2, "cparasitic": 2}
 
 # an extracted netlist writes the kit's model names in lower case
@@ -73,10 +74,15 @@ def window(vdd, points=5):
 
 
 def band_bits(code):
-    """(band2, band1, band0) of a band code, band2 the most significant."""
-    if code not in range(CODES):
+    """(band3, band2, band1, band0) of a band code, band3 the most significant."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code not in range(CODES):
         raise MeasurementError(f"band code {code!r} is outside 0 to {CODES - 1}")
-    return (code >> 2) & 1, (code >> 1) & 1, code & 1
+    return tuple((int(code) >> bit) & 1 for bit in reversed(range(BITS)))
+
+
+def band_sources(code, vdd):
+    """Static band inputs of one code, each from its own source at vdd or 0 V."""
+    return [f"v{pin} {pin} 0 dc {bit * vdd:g}" for pin, bit in zip(BAND_PINS, band_bits(code))]
 
 
 def oscillation(t, v, start):
@@ -108,12 +114,15 @@ class Tuning:
     clk_swing: np.ndarray
     lv_voltage: np.ndarray
     vce: np.ndarray
+    forced_vce: np.ndarray = None
 
     def __post_init__(self):
         self.codes = np.asarray(self.codes, dtype=int)
         self.vtune = np.asarray(self.vtune, dtype=float)
         shape = (self.codes.size, self.vtune.size)
-        for name in ("frequency", "amplitude", "power", "div_swing", "clk_swing", "lv_voltage", "vce"):
+        if self.forced_vce is None:
+            self.forced_vce = self.vce
+        for name in ("frequency", "amplitude", "power", "div_swing", "clk_swing", "lv_voltage", "vce", "forced_vce"):
             value = np.asarray(getattr(self, name), dtype=float)
             if value.shape != shape:
                 raise MeasurementError(f"{name} has shape {value.shape}, not {shape}")
@@ -205,6 +214,7 @@ def summary(tuning, vdd, rails):
         "clk_swing_max_v": max(run.clk_swing.max() for run in runs),
         "lv_max_v": max(run.lv_voltage.max() for run in runs),
         "npn_vce_max_v": max(run.vce.max() for run in runs),
+        "npn_forced_vce_max_v": max(run.forced_vce.max() for run in runs),
     }
 
 
@@ -277,7 +287,7 @@ def subckt_devices(text, name):
             continue
         head = words[0].lower()
         if head == ".subckt" and len(words) > 1 and words[1] == name:
-            inside, ports = True, words[2:]
+            inside, ports = True, [word for word in words[2:] if "=" not in word]
             continue
         if inside and head == ".ends":
             break
@@ -368,23 +378,56 @@ def _loads(netlist_text, use_blocks):
             "xw_half_n half_n vss cparasitic c=10f"]
 
 
-BIAS = [
-    "vcc vcc 0 dc {vcc}",
-    "vdd vdd 0 dc {vdd}",
-    "vss vss 0 dc 0",
-    "ven enable 0 dc {vdd}",
-    "xbias vcc vdd vss enable bias_ok iref_vco iref_cml iref_output iref_pump bias",
-    "* reference devices for the currents this bench does not use",
-    "xqout iref_output iref_output eout vss npn13G2 Nx=1",
-    "xrout eout vss vss rppd w=1u l=7.5u",
-    "xqpump iref_pump iref_pump epump vss npn13G2 Nx=1",
-    "xrpump epump vss vss rppd w=1u l=7.5u",
-    "xqquarter iref_cml iref_cml equarter vss npn13G2 Nx=1",
-    "xrquarter equarter vss vss rppd w=1u l=7.5u",
-]
+def supplies(vcc_step=0.0, vdd_step=0.0):
+    """Supplies, enable, the bias cell and reference devices for the currents this bench does not use."""
+    vcc = f"{{vcc{vcc_step:+g}}}" if vcc_step else "{vcc}"
+    vdd = f"{{vdd{vdd_step:+g}}}" if vdd_step else "{vdd}"
+    return [
+        f"vcc vcc 0 dc {vcc}",
+        f"vdd vdd 0 dc {vdd}",
+        "vss vss 0 dc 0",
+        f"ven enable 0 dc {vdd}",
+        "xbias vcc vdd vss enable bias_ok iref_vco iref_cml iref_output iref_pump bias",
+        "xqout iref_output iref_output eout vss npn13G2 Nx=1",
+        "xrout eout vss vss rppd w=1u l=7.5u",
+        "xqpump iref_pump iref_pump epump vss npn13G2 Nx=1",
+        "xrpump epump vss vss rppd w=1u l=7.5u",
+        "xqquarter iref_cml iref_cml equarter vss npn13G2 Nx=1",
+        "xrquarter equarter vss vss rppd w=1u l=7.5u",
+    ]
+
+
+BIAS = supplies()
+
+
+@dataclass(frozen=True)
+class Point:
+    """One oscillator run: band code and vtune, with capacitance added on each tank node (F) and
+    supply steps (V) from the corner's values."""
+
+    code: int
+    vtune: float
+    margin: float = 0.0
+    vcc_step: float = 0.0
+    vdd_step: float = 0.0
+
+    @property
+    def name(self):
+        name = f"vco_band{self.code}_{self.vtune * 1000:04.0f}mv"
+        if self.margin:
+            name += f"_{self.margin * 1e15:+.0f}ff".replace("+", "plus").replace("-", "minus")
+        for supply, step in (("vcc", self.vcc_step), ("vdd", self.vdd_step)):
+            if step:
+                name += f"_{supply}{step * 1000:+.0f}mv".replace("+", "plus").replace("-", "minus")
+        return name
+
+
+def as_point(job):
+    return job if isinstance(job, Point) else Point(*job)
 
 
 _NODESETS = {}
+_BENCH_NODESETS = {}
 _NODESET_LOCK = threading.Lock()
 
 
@@ -414,23 +457,43 @@ def _bias_operating_point(workspace):
     return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(seeds.items()))
 
 
-def fixture(workspace, code, vtune, use_blocks, source="dc", nodeset=""):
+def bench_nodeset(workspace):
+    """A .nodeset line of the bias cell's and the oscillator's nodes from the whole bench's operating
+    point at the middle code and vdd / 2, found once a run folder from the bias cell's own seed.
+
+    With the bias seed alone one point in about sixty (vdd 50 mV low at tt) found no operating point
+    and needed a second attempt, so every point starts from this one."""
+    with _NODESET_LOCK:
+        if workspace.directory in _BENCH_NODESETS:
+            return _BENCH_NODESETS[workspace.directory]
+    seed = bias_nodeset(workspace)
+    lines = fixture(workspace, CODES // 2, workspace.vdd / 2, True, nodeset=seed)
+    lines += [".options klu", ".control", "op", "print all", ".endc"]
+    figures = workspace.run("vco_bench_op", "\n".join(lines))
+    seeds = {name: value for name, value in figures.items()
+             if name.count(".") == 1 and name.split(".")[0] in ("xbias", "xvco")}
+    if not any(name.startswith("xvco.") for name in seeds):
+        raise SimulationError("the bench's operating point printed no oscillator nodes")
+    line = ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(seeds.items()))
+    with _NODESET_LOCK:
+        _BENCH_NODESETS[workspace.directory] = line
+    return line
+
+
+def fixture(workspace, code, vtune, use_blocks, source="dc", nodeset="", margin=0.0, vcc_step=0.0, vdd_step=0.0):
     """Bias cell, oscillator, coil, next stages and wire loads around one band code and vtune."""
     netlist_text = Path(workspace.netlist).read_text()
-    band2, band1, band0 = band_bits(code)
-    lines = BIAS + [
-        "vvco vcc_vco 0 dc {vcc}",
-        f"vband2 band2 0 dc {band2 * workspace.vdd:g}",
-        f"vband1 band1 0 dc {band1 * workspace.vdd:g}",
-        f"vband0 band0 0 dc {band0 * workspace.vdd:g}",
-    ]
+    vcc = f"{{vcc{vcc_step:+g}}}" if vcc_step else "{vcc}"
+    lines = supplies(vcc_step, vdd_step) + [f"vvco vcc_vco 0 dc {vcc}"] + band_sources(code, workspace.vdd + vdd_step)
     if source == "dc":
         lines += [f"vtune_source tune 0 dc {vtune:g}",
                   "* the filter's 2 kohm r3",
                   "xrtune tune vtune vss rppd w=1u l=7.5u"]
     else:
         lines += [f"vtune_source vtune 0 dc {vtune:g} ac 1"]
-    lines += ["xvco vcc_vco vss vtune band2 band1 band0 enable iref_vco tank_p tank_n div_p div_n clk_p clk_n vco",
+    parameter = f" tank_margin={margin * 1e15:g}f" if margin else ""
+    lines += [f"xvco vcc_vco vss vtune {' '.join(BAND_PINS)} enable iref_vco tank_p tank_n div_p div_n clk_p clk_n "
+              f"vco{parameter}",
               "xcoil tank_p tank_n vcc_vco coil"]
     lines += _loads(netlist_text, use_blocks)
     for node, value in WIRES.items():
@@ -442,22 +505,30 @@ def fixture(workspace, code, vtune, use_blocks, source="dc", nodeset=""):
     return lines
 
 
-def point_body(workspace, name, code, vtune, use_blocks, nodes=(), nodeset="", attempt=0):
-    lines = fixture(workspace, code, vtune, use_blocks, nodeset=nodeset)
+def point_body(workspace, point, use_blocks, nodes=(), nodeset="", attempt=0):
+    lines = fixture(workspace, point.code, point.vtune, use_blocks, nodeset=nodeset, margin=point.margin,
+                    vcc_step=point.vcc_step, vdd_step=point.vdd_step)
     stop = SETTLE + MEASURE
     saved = ["v(tank_p)-v(tank_n)", "i(vvco)", "v(div_p)", "v(clk_p)"] + [f"v({node})" for node in nodes]
     reltol, first_step = ATTEMPTS[attempt]
+    kick = f"{{vcc{point.vcc_step:+g}+{KICK:g}}}", f"{{vcc{point.vcc_step:+g}-{KICK:g}}}"
 
     # klu takes about 40% less cpu a point than the default solver, with the same waveform
     lines += [
-        f".ic v(tank_p)={{vcc+{KICK:g}}} v(tank_n)={{vcc-{KICK:g}}}",
+        f".ic v(tank_p)={kick[0]} v(tank_n)={kick[1]}",
         f".options method=trap klu reltol={reltol:g}",
         ".control",
         f"tran {first_step:g} {stop:g} 0 {MAX_STEP:g}",
-        f"wrdata {name}.dat " + " ".join(saved),
+        f"wrdata {point.name}.dat " + " ".join(saved),
         ".endc",
     ]
     return "\n".join(lines)
+
+
+def forced(npn, instance="xvco"):
+    """The npn devices whose emitter current a bias line sets (tails, sinks and the tap current's copy)."""
+    lines = {f"{instance}.base", "iref_vco"}
+    return [(device, nodes) for device, nodes in npn if nodes[1] in lines and nodes[0] != nodes[1]]
 
 
 def measure_point(workspace, name, vcc, mos, npn, nodes):
@@ -467,44 +538,54 @@ def measure_point(workspace, name, vcc, mos, npn, nodes):
     inside = t >= SETTLE
     waves = {node: column[inside] for node, column in zip(nodes, columns[4:])}
     lv, _, vce, _ = stress(waves, mos, npn)
+    forced_vce = stress(waves, [], forced(npn))[2]
     power = -vcc * float(np.mean(current[inside]))
     if power <= 0:
         raise MeasurementError(f"{name}: the oscillator draws no current")
     return dict(frequency=frequency, amplitude=amplitude, power=power,
                 div_swing=float(np.ptp(div[inside])), clk_swing=float(np.ptp(clk[inside])),
-                lv_voltage=lv, vce=vce)
+                lv_voltage=lv, vce=vce, forced_vce=forced_vce)
+
+
+RETRIED = {}
 
 
 def run_points(workspace, jobs, use_blocks=True, workers=WORKERS):
-    """Measured figures of each (band code, vtune) job, one oscillator run a job."""
+    """Measured figures of each Point (or (band code, vtune) pair), one oscillator run a point.
+
+    Every point starts from the bias cell's seeded operating point; the other settings of
+    ATTEMPTS are a fallback, and each point that needed one is counted in RETRIED."""
+    points = [as_point(job) for job in jobs]
     text = Path(workspace.netlist).read_text()
     connections = {port: port for port in PORTS}
     connections["vcc"] = "vcc_vco"
     mos, npn = stress_nodes(text, "xvco", "vco", connections)
     nodes = sorted({node for _, group in mos + npn for node in group} - {"0"})
-    nodeset = bias_nodeset(workspace)
-    names = [f"vco_band{code}_{vtune * 1000:04.0f}mv" for code, vtune in jobs]
+    nodeset = bench_nodeset(workspace)
 
-    def attempt(job, name):
+    def attempt(point):
         def deck(index):
             if index >= len(ATTEMPTS):
                 return None
-            return point_body(workspace, name, *job, use_blocks, nodes, nodeset if index else "", index)
-        return workspace.run_retrying(name, deck, RETRY_ON)[0]
+            return point_body(workspace, point, use_blocks, nodes, nodeset, index)
+        _, used = workspace.run_retrying(point.name, deck, RETRY_ON)
+        if used:
+            RETRIED[point.name] = used
 
     # the first run alone, so a deck that cannot run fails before the rest are spent
-    attempt(jobs[0], names[0])
+    attempt(points[0])
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        for future in [pool.submit(attempt, job, name) for job, name in zip(jobs[1:], names[1:])]:
+        for future in [pool.submit(attempt, point) for point in points[1:]]:
             future.result()
-    return [measure_point(workspace, name, workspace.vcc, mos, npn, nodes) for name in names]
+    return [measure_point(workspace, point.name, workspace.vcc + point.vcc_step, mos, npn, nodes)
+            for point in points]
 
 
-def tuning_table(workspace, codes=range(CODES), voltages=None, use_blocks=True, workers=WORKERS):
+def tuning_table(workspace, codes=range(CODES), voltages=None, use_blocks=True, workers=WORKERS, margin=0.0):
     """Run each band code at each tuning voltage (default the window's five) and collect a Tuning."""
     codes = list(codes)
     voltages = window(workspace.vdd) if voltages is None else np.asarray(voltages, dtype=float)
-    jobs = [(code, float(vtune)) for code in codes for vtune in voltages]
+    jobs = [Point(code, float(vtune), margin) for code in codes for vtune in voltages]
     results = run_points(workspace, jobs, use_blocks, workers)
     shape = (len(codes), len(voltages))
     pick = {key: np.array([result[key] for result in results]).reshape(shape) for key in results[0]}

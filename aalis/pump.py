@@ -75,7 +75,7 @@ class Fixture:
     code: int = 1
     vco_load: bool = False
     c3: float = 0.9e-12
-    band: int = 4
+    band: int = oscillator.CODES // 2
     wires: dict = field(default_factory=lambda: dict(WIRES))
 
     def __post_init__(self):
@@ -117,12 +117,9 @@ class Fixture:
     def tune_load(self):
         """vtune's third-pole capacitor: the oscillator held off, or a stand-in cap_cmim."""
         if self.vco_load:
-            levels = [self.vdd * ((self.band >> bit) & 1) for bit in (2, 1, 0)]
             return "\n".join([
-                f"vband2 band2 0 {levels[0]:.4f}",
-                f"vband1 band1 0 {levels[1]:.4f}",
-                f"vband0 band0 0 {levels[2]:.4f}",
-                "xvco vcc 0 vtune band2 band1 band0 0 iref_vco tank_p tank_n div_p div_n clk_p clk_n vco",
+                *oscillator.band_sources(self.band, self.vdd),
+                f"xvco vcc 0 vtune {' '.join(oscillator.BAND_PINS)} 0 iref_vco tank_p tank_n div_p div_n clk_p clk_n vco",
                 "xcoil tank_p tank_n vcc coil",
                 "xw_tank_p tank_p 0 cparasitic c=15f",
                 "xw_tank_n tank_n 0 cparasitic c=15f",

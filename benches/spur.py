@@ -6,7 +6,7 @@ from aalis import oscillator, pump
 from aalis.measure import MeasurementError, spur_dbc
 from aalis.spice import SimulationError, Workspace, emit
 
-VTUNE_BAND = 4
+VTUNE_BAND = 8
 GAIN_STEP = 0.05
 
 

@@ -1,13 +1,13 @@
 * aalis top level
 * vdd_div feeds the counters alone. It is tied to vdd on the chip, and benches raise it after the
 * operating point, because tspc registers have no dc state.
-.subckt pll vcc vdd vdd_div vss enable ref band2 band1 band0 icp1 icp0 hold p2 p1 p0 s2 s1 s0
+.subckt pll vcc vdd vdd_div vss enable ref band3 band2 band1 band0 icp1 icp0 hold p2 p1 p0 s2 s1 s0
 + clk_out bias_ok tune_low tune_high fb vtune
 
 xbias vcc vdd vss enable bias_ok iref_vco iref_cml iref_output iref_pump bias
 
 * oscillator and coil
-xvco vcc vss vtune band2 band1 band0 enable iref_vco tank_p tank_n div_p div_n clk_p clk_n vco
+xvco vcc vss vtune band3 band2 band1 band0 enable iref_vco tank_p tank_n div_p div_n clk_p clk_n vco
 xcoil tank_p tank_n vcc coil
 
 * feedback divider

@@ -11,7 +11,7 @@ def tank(frequency, amplitude, stop=6e-9, points=4000, phase=0.4):
     return t, amplitude * np.sin(2 * np.pi * frequency * t + phase)
 
 
-def bands(gain=200e6, step=60e6, top=4.2e9, vtune=(0.25, 0.425, 0.6, 0.775, 0.95), codes=8):
+def bands(gain=150e6, step=38e6, top=4.26e9, vtune=(0.25, 0.425, 0.6, 0.775, 0.95), codes=16):
     """Straight tuning lines: band 0 the fastest, each slower band one step down."""
     vtune = np.array(vtune)
     return vtune, np.array([top - code * step + gain * (vtune - vtune[-1]) for code in range(codes)])
@@ -38,12 +38,18 @@ def test_window_needs_room():
 
 
 def test_band_bits_msb_first():
-    assert oscillator.band_bits(4) == (1, 0, 0)
-    assert oscillator.band_bits(1) == (0, 0, 1)
-    assert oscillator.band_bits(6) == (1, 1, 0)
+    assert oscillator.band_bits(8) == (1, 0, 0, 0)
+    assert oscillator.band_bits(4) == (0, 1, 0, 0)
+    assert oscillator.band_bits(1) == (0, 0, 0, 1)
+    assert oscillator.band_bits(13) == (1, 1, 0, 1)
 
 
-@pytest.mark.parametrize("code", [-1, 8, 2.5, "3"])
+def test_band_sources_drive_every_bit():
+    lines = oscillator.band_sources(9, 1.2)
+    assert lines == ["vband3 band3 0 dc 1.2", "vband2 band2 0 dc 0", "vband1 band1 0 dc 0", "vband0 band0 0 dc 1.2"]
+
+
+@pytest.mark.parametrize("code", [-1, 16, 2.5, "3", True])
 def test_band_bits_refuses_other_codes(code):
     with pytest.raises(MeasurementError):
         oscillator.band_bits(code)
@@ -81,23 +87,23 @@ def test_garbled_waveform_fails():
 
 
 def test_overlap_of_straight_bands():
-    vtune, frequency = bands(gain=200e6, step=60e6)
-    # each band spans 0.7 V * 200 MHz/V = 140 MHz, 60 MHz apart
-    assert oscillator.overlaps(frequency) == pytest.approx(np.full(7, 80e6))
+    vtune, frequency = bands(gain=150e6, step=38e6)
+    # each band spans 0.7 V * 150 MHz/V = 105 MHz, 38 MHz apart
+    assert oscillator.overlaps(frequency) == pytest.approx(np.full(15, 67e6))
 
 
 def test_overlap_finds_the_gap_in_either_order():
     vtune, frequency = bands()
     frequency[5] -= 100e6
     gaps = oscillator.overlaps(frequency)
-    assert gaps.min() == pytest.approx(140e6 - 160e6)
+    assert gaps.min() == pytest.approx(105e6 - 138e6)
     assert gaps.argmin() == 4
     assert oscillator.overlaps(frequency[::-1]).min() == pytest.approx(gaps.min())
 
 
 def test_gain_has_the_right_sign_and_size():
     vtune, frequency = bands(gain=180e6)
-    assert oscillator.gains(vtune, frequency) == pytest.approx(np.full((8, 4), 180e6))
+    assert oscillator.gains(vtune, frequency) == pytest.approx(np.full((16, 4), 180e6))
     assert oscillator.gains(vtune, frequency[:, ::-1]).max() == pytest.approx(-180e6)
 
 
@@ -111,13 +117,13 @@ def test_gain_needs_matching_rising_voltages():
 
 def test_steps_are_faster_less_slower():
     vtune, frequency = bands(step=65e6)
-    assert oscillator.steps(frequency) == pytest.approx(np.full((7, 5), 65e6))
+    assert oscillator.steps(frequency) == pytest.approx(np.full((15, 5), 65e6))
 
 
 def test_reach_margin_of_straight_bands():
     vtune, frequency = bands(gain=180e6, step=70e6, vtune=oscillator.window(1.14))
     # 0.32 V * 180 MHz/V = 57.6 MHz of reach, less 35 MHz and one 15.625 MHz count
-    assert oscillator.reach_margins(vtune, frequency, 1.14) == pytest.approx(np.full(8, 6.975e6))
+    assert oscillator.reach_margins(vtune, frequency, 1.14) == pytest.approx(np.full(16, 6.975e6))
 
 
 def test_reach_margin_takes_the_shorter_half_and_larger_step():
@@ -136,16 +142,16 @@ def test_reach_margin_needs_the_park_voltage():
 
 
 def test_summary_figures():
-    vtune, frequency = bands(gain=200e6, step=60e6, top=4.2e9)
+    vtune, frequency = bands(gain=150e6, step=38e6, top=4.26e9)
     table = tuning(frequency, vtune)
     rails = tuning(np.array([[4.0e9, 4.3e9]]), [0.0, 1.2], lv_voltage=np.array([[1.29, 1.1]]))
     figures = oscillator.summary(table, 1.2, rails)
-    assert figures["f_high_ghz"] == pytest.approx(4.2)
-    assert figures["f_low_ghz"] == pytest.approx(4.2 - 0.14 - 0.42)
-    assert figures["overlap_mhz"] == pytest.approx(80)
+    assert figures["f_high_ghz"] == pytest.approx(4.26)
+    assert figures["f_low_ghz"] == pytest.approx(4.26 - 0.105 - 15 * 0.038)
+    assert figures["overlap_mhz"] == pytest.approx(67)
     assert figures["f_max_ghz"] == pytest.approx(4.3)
-    assert figures["kvco_min_mhz_per_v"] == pytest.approx(200)
-    assert figures["band_step_max_mhz"] == pytest.approx(60)
+    assert figures["kvco_min_mhz_per_v"] == pytest.approx(150)
+    assert figures["band_step_max_mhz"] == pytest.approx(38)
     assert figures["vco_power_mw"] == pytest.approx(15)
     assert figures["lv_max_v"] == pytest.approx(1.29)
     assert "lv_voltage_max_v" not in figures
@@ -222,7 +228,11 @@ def test_table_file_missing_or_garbled(tmp_path):
     path.write_text("vtune_v,band_0_ghz\n0.25,4.1\n")
     with pytest.raises(MeasurementError):
         oscillator.read_table(path)
-    path.write_text("vtune_v," + ",".join(f"band_{code}_ghz" for code in range(8)) + "\n0.25,x,1,1,1,1,1,1,1\n")
+    path.write_text("vtune_v," + ",".join(f"band_{code}_ghz" for code in range(16)) + "\n0.25" + ",1" * 15 + ",x\n")
+    with pytest.raises(MeasurementError):
+        oscillator.read_table(path)
+    eight = "vtune_v," + ",".join(f"band_{code}_ghz" for code in range(8)) + "\n"
+    path.write_text(eight + "0.25" + ",4.1" * 8 + "\n0.95" + ",4.2" * 8 + "\n")
     with pytest.raises(MeasurementError):
         oscillator.read_table(path)
 
