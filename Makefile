@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the benches' commands (python3 -m benches....) run with the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop logic test pytest signoff plots crossings tables noise loop-full prescaler-gds prescaler-plot datasheet flow
+.PHONY: loop logic test pytest signoff plots crossings tables noise loop-full prescaler-gds prescaler-plot datasheet flow band-tables
 
 $(PYTHON):
 	python3 -m venv $(VENV)
@@ -55,6 +55,12 @@ prescaler-plot: prescaler-gds
 
 plots: $(PYTHON)
 	$(PYTHON) -m aalis.plots
+
+# the logic bench's band tables, copied from vco bench runs at tt, ss and ff
+VCO_RUNS = build/signoff/aalis.sim.vco/spec/vco
+band-tables: $(PYTHON) prescaler-gds
+	signoff sim -j 3 signoff/aalis.toml vco --corner tt,ss,ff
+	$(PYTHON) -m benches.vco --tables $(VCO_RUNS)/tt $(VCO_RUNS)/ss $(VCO_RUNS)/ff
 
 # every block's shortest bench beyond the three corners, outside CI
 crossings: $(PYTHON) prescaler-gds

@@ -172,8 +172,11 @@ class LoopParameters:
                     yield int(band), float(vtune), divide, self.loop_for(band, vtune, divide, code)
 
 
-def measure(workspace, points=5):
-    """Oscillator bands, vtune capacitance, pump currents and filter impedance at this corner."""
+def measure(workspace, points=3):
+    """Oscillator bands, vtune capacitance, pump currents and filter impedance at this corner.
+
+    Sixteen bands at the window's ends and middle, as the vco bench runs them, keep the tuning runs
+    to 48; the loop takes each band's gain on its two segments."""
     window = oscillator.window(workspace.vdd, points)
     tuning = oscillator.tuning_table(workspace, voltages=window, workers=1)
     return measure_rest(workspace, tuning)

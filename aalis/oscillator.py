@@ -458,11 +458,11 @@ def _bias_operating_point(workspace):
 
 
 def bench_nodeset(workspace):
-    """A .nodeset line of the bias cell's and the oscillator's nodes from the whole bench's operating
-    point at the middle code and vdd / 2, found once a run folder from the bias cell's own seed.
+    """A .nodeset line of every node of the whole bench's operating point at the middle code and
+    vdd / 2, found once a run folder from the bias cell's own seed.
 
-    With the bias seed alone one point in about sixty (vdd 50 mV low at tt) found no operating point
-    and needed a second attempt, so every point starts from this one."""
+    With only the bias cell seeded, one point in about sixty (vdd 50 mV low at tt) found no operating
+    point, stuck in the prescaler's latches, and needed a second attempt."""
     with _NODESET_LOCK:
         if workspace.directory in _BENCH_NODESETS:
             return _BENCH_NODESETS[workspace.directory]
@@ -470,8 +470,11 @@ def bench_nodeset(workspace):
     lines = fixture(workspace, CODES // 2, workspace.vdd / 2, True, nodeset=seed)
     lines += [".options klu", ".control", "op", "print all", ".endc"]
     figures = workspace.run("vco_bench_op", "\n".join(lines))
+    # the tank nodes are left to the run's own .ic, and nodes that a source drives need no seed
+    driven = {line.split()[1] for line in lines if line.startswith("v")} | {"tank_p", "tank_n"}
     seeds = {name: value for name, value in figures.items()
-             if name.count(".") == 1 and name.split(".")[0] in ("xbias", "xvco")}
+             if "#" not in name and name not in driven
+             and (name.count(".") == 0 or name.count(".") == 1 and name.startswith("x"))}
     if not any(name.startswith("xvco.") for name in seeds):
         raise SimulationError("the bench's operating point printed no oscillator nodes")
     line = ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(seeds.items()))

@@ -2,12 +2,16 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from aalis import oscillator
 from aalis.measure import MeasurementError
 from aalis.oscillator import Point
 from aalis.spice import ROOT, SimulationError, Workspace, emit, extracted_blocks
 
 PLOT = ROOT / "doc" / "plots" / "tuning_tt.png"
+CASES = ROOT / "tests" / "cases"
+TABLE_CORNERS = ("tt", "ss", "ff")
 LOADS = "prescaler and divide_by_two"
 MARGIN = 40e-15
 SUPPLY_STEP = 0.05
@@ -104,6 +108,30 @@ def measure():
     oscillator.write_table(workspace.directory / "tuning.csv", tuning, note)
     print(f"cpu seconds: {sum(workspace.cpu_seconds.values()):.0f}")
 
+def copy_tables(runs, folder=CASES):
+    """Each corner's tuning.csv from a vco bench run as the band table that the logic bench reads.
+
+    runs holds one folder a corner, in the order of TABLE_CORNERS; the note of each run must name
+    that corner."""
+    if len(runs) != len(TABLE_CORNERS):
+        raise MeasurementError(f"give one run folder for each of {', '.join(TABLE_CORNERS)}")
+    written = []
+    for corner, run in zip(TABLE_CORNERS, runs):
+        source = Path(run) / "tuning.csv"
+        vtune, frequency, note = oscillator.read_table(source)
+        if not note.startswith(f"vco bench, corner {corner} "):
+            raise MeasurementError(f"{source} is not a vco bench run at {corner}: {note!r}")
+        if vtune.size != 3:
+            raise MeasurementError(f"{source} holds {vtune.size} tuning voltages, not the window's ends and middle")
+        tuning = oscillator.Tuning(codes=range(oscillator.CODES), vtune=vtune, frequency=frequency,
+                                   **{name: np.ones(frequency.shape) for name in
+                                      ("amplitude", "power", "div_swing", "clk_swing", "lv_voltage", "vce")})
+        target = Path(folder) / f"bands_{corner}.csv"
+        oscillator.write_table(target, tuning, f"{note}; copied by python3 -m benches.vco --tables")
+        written.append(target)
+    return written
+
+
 def draw(table, output):
     vtune, frequency, note = oscillator.read_table(table)
     if not note:
@@ -115,9 +143,14 @@ def main():
     parser = argparse.ArgumentParser(prog="python3 -m benches.vco")
     parser.add_argument("--plot", metavar="TUNING_CSV", help="draw the tuning curves of a run's tuning.csv")
     parser.add_argument("--output", default=str(PLOT), help="where --plot writes its PNG")
+    parser.add_argument("--tables", nargs=3, metavar="RUN", help="copy the tuning tables of vco bench runs at "
+                        f"{', '.join(TABLE_CORNERS)} (their run folders, in that order) into {CASES}")
     arguments = parser.parse_args()
     try:
-        if arguments.plot:
+        if arguments.tables:
+            for path in copy_tables(arguments.tables):
+                print(f"wrote {path}")
+        elif arguments.plot:
             draw(arguments.plot, arguments.output)
         else:
             measure()
