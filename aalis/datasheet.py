@@ -1088,7 +1088,7 @@ def redraw_tuning(run, output):
 
 
 PLOTS = {
-    "tuning_tt.png": ("Tuning curves of the eight bands at tt from a vco bench run on the schematic oscillator with "
+    "tuning_tt.png": ("Tuning curves of the sixteen bands at tt from a vco bench run on the schematic oscillator with "
                       "the extracted prescaler and divide_by_two as loads and the bias cell, drawn by python3 -m benches.vco "
                       "--plot from the run's tuning.csv.", "vco bench", redraw_tuning),
     "lock_tt.png": ("Lock transient at tt, the phase error at each fb edge and vtune in the loop bench's settling "

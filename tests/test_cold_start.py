@@ -83,7 +83,8 @@ def test_count_error_takes_the_search_another_way(tt):
     high = cold_start.cold_start(tt, loops(tt), VDD, 32, 0.6e-6, count_error=1)
     assert [code for code, _ in low.search.steps] == [8, 4, 6, 5, 5]
     assert [code for code, _ in high.search.steps] == [8, 4, 6, 5, 6]
-    assert (low.attempts[0].code, high.attempts[0].code) == (5, 6)
+    # band 5 parks 8 MHz above 4 GHz on the tt table, so both keep it, one by the tie rule
+    assert (low.attempts[0].code, high.attempts[0].code) == (5, 5)
 
 
 # healthy and failing tables
