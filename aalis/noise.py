@@ -47,9 +47,9 @@ PHASES = 24
 # where one band's gain exceeds 2.5 GHz/V
 SHARE_DISTANCE = 0.05
 
-# the transient with the bias cell sometimes stops at its first steps; each retry seeds the bias
-# cell and shortens the first step, as the tuning runs do
-ATTEMPTS = ((1e-4, 1e-13, False), (1e-4, 1e-13, True), (2e-4, 5e-14, True))
+# the first attempt seeds every node from the oscillator bench's own operating point, as the tuning
+# runs do; unseeded, the run of N = 31 at tt stopped at its operating point (timestep too small)
+ATTEMPTS = ((1e-4, 1e-13, True), (1e-4, 1e-13, False), (2e-4, 5e-14, True))
 
 # devices whose noise reaches the tank as a change of tail current, so that the pair steers it
 # to one side or the other with the sign of the tank voltage
@@ -504,7 +504,7 @@ def isf_run(workspace, lock, name):
     period = 1 / (lock.divide * FREF)
     times, charges = kick_schedule(period)
     stop = times[-1] + (KICK_SPACING + 1) * period
-    nodeset = oscillator.bias_nodeset(workspace)
+    nodeset = oscillator.bench_nodeset(workspace)
 
     def deck(attempt):
         if attempt >= len(ATTEMPTS):

@@ -201,7 +201,7 @@ The cold start below is that of aalis/cold_start.py on the hand-made table (test
      - 462
      - 2015
 
-The model's lock detector declares lock at edge 1829, before the phase criterion is met, so lock_time is 2015 cycles, 16.12 µs. The fifth count costs 288 cycles (2.30 µs). With the bias start-up at its limit of 2 µs the same start takes 17.54 µs. A search that misses the tolerance and repeats takes ten steps, 1440 cycles more, which gives 27.64 µs, beyond 20 µs. On the hand-made interim tables of the logic bench (bands_tt.csv, bands_ss.csv and bands_ff.csv) the same calculation gives 16.11 to 16.12 µs.
+The model's lock detector declares lock at edge 1829, before the phase criterion is met, so lock_time is 2015 cycles, 16.12 µs. The fifth count costs 288 cycles (2.30 µs). With the bias start-up at its limit of 2 µs the same start takes 17.54 µs. A search that misses the tolerance and repeats takes ten steps, 1440 cycles more, which gives 27.64 µs, beyond 20 µs. On the logic bench's band tables (bands_tt.csv, bands_ss.csv and bands_ff.csv, copied from vco bench runs at each corner) the same calculation gives 16.00 to 16.17 µs over N = 31 and 32 and count errors of −1, 0 and +1.
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -289,7 +289,7 @@ Verification
 
 The logic bench (benches/logic.py, run by `make logic` or `signoff sim signoff/aalis.toml logic --corner tt`) synthesises the controller, runs the reset test and runs the cases in tests/logic/controller_cases.py with cocotb in Icarus. It prints a line for each case, then failures (failed checks) and unknown_outputs. A case that fails stays in the count, and the bench exits with an error only when a tool is missing, synthesis finds a latch, a logic loop or an error, or a simulation cannot run.
 
-The cases close the loop around a plant stepped once a reference cycle. The oscillator follows a band table, carried on linearly beyond the window to the rails. The cold-start cases read tests/cases/bands_tt.csv, bands_ss.csv and bands_ff.csv, which are hand-made interim tables of sixteen bands at 0.25 V, vdd/2 and vdd − 0.25 V (steps of 28 to 41 MHz, gains of 104 to 184 MHz/V), not oscillator runs. The cases built for one band or one failure shift, flatten or split the hand-made table tests/cases/bands_even16.csv (sixteen bands 45 MHz apart at 150 MHz/V) at vdd = 1.2 V. The divider gives fb edges at their computed times, to 1 ps. A tri-state detector drives the pump current (150 µA at code 1) into the loop filter's values (45 pF, 11 kΩ, 0.5 pF, 2 kΩ and 0.9 pF of varactor node), integrated exactly between edges, and hold ties vctrl to vdd/2 through 1.5 kΩ. The tuning monitor compares vtune with 0.25 V and vdd − 0.25 V. bias_ok rises 2 µs after bias_enable, the bias_startup limit. The plant follows the linear loop model within 15% of the peak phase error after release (tests/logic/test_logic_bench.py).
+The cases close the loop around a plant stepped once a reference cycle. The oscillator follows a band table, carried on linearly beyond the window to the rails. The cold-start cases read tests/cases/bands_tt.csv, bands_ss.csv and bands_ff.csv, which hold sixteen bands at 0.25 V, vdd/2 and vdd − 0.25 V copied from vco bench runs at tt, ss and ff (schematic oscillator, extracted prescaler) by ``python3 -m benches.vco --tables`` (``make band-tables``): steps of 22 to 47 MHz and gains of 130 to 199 MHz/V. The cases built for one band or one failure shift, flatten or split the hand-made table tests/cases/bands_even16.csv (sixteen bands 45 MHz apart at 150 MHz/V) at vdd = 1.2 V. The divider gives fb edges at their computed times, to 1 ps. A tri-state detector drives the pump current (150 µA at code 1) into the loop filter's values (45 pF, 11 kΩ, 0.5 pF, 2 kΩ and 0.9 pF of varactor node), integrated exactly between edges, and hold ties vctrl to vdd/2 through 1.5 kΩ. The tuning monitor compares vtune with 0.25 V and vdd − 0.25 V. bias_ok rises 2 µs after bias_enable, the bias_startup limit. The plant follows the linear loop model within 15% of the peak phase error after release (tests/logic/test_logic_bench.py).
 
 Every case also checks that clk_en and clk_valid equal locked in every recorded cycle, so clk_en is low from reset release until lock and falls with it.
 
