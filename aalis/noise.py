@@ -33,7 +33,9 @@ KICKS = 20
 CHECKS = 6
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 6e-12
-KICK_SPACING = 6
+# ten cycles between kicks leave seven settled cycles to read each shift; with six, the kicks of the
+# two charges differed by 6.6% at tt (N = 31, band 10) from the spread of single shifts alone
+KICK_SPACING = 10
 KICK_GUARD = 3
 KICK_START = 4e-9
 KICK_STEP = 4e-12
@@ -499,9 +501,42 @@ class Sensitivity:
     waves: dict = field(repr=False)
 
 
+def phase_gap(phases):
+    """Largest gap (rad) between neighbouring phases around the cycle."""
+    ordered = np.sort(np.mod(np.asarray(phases, dtype=float), 2 * np.pi))
+    if ordered.size == 0:
+        raise NoiseError("no kick phases")
+    return float(np.max(np.diff(np.append(ordered, ordered[0] + 2 * np.pi))))
+
+
 def isf_run(workspace, lock, name):
-    """One transient of the oscillator with its loads and KICKS + CHECKS charge kicks."""
+    """One transient of the oscillator with its loads and KICKS + CHECKS charge kicks.
+
+    The kicks are spaced on N fref, and the lock point comes from a band's curve at three tuning
+    voltages, which can be a few MHz off; over ten cycles a kick then drifts by a few hundredths of a
+    cycle from its place, and at ff (N = 31) twenty kicks covered only two thirds of the cycle. A run
+    whose smaller kicks leave a gap of more than two of their steps is repeated once on the period
+    that it measured."""
     period = 1 / (lock.divide * FREF)
+    run = _isf_transient(workspace, lock, name, period)
+    first = run[3] == run[3].min()
+    if phase_gap(run[2][first]) > 2 * 2 * np.pi / KICKS:
+        print(f"{name}: the kicks left a gap of {phase_gap(run[2][first]) / (2 * np.pi):.2f} of the cycle; "
+              f"repeated on the measured period of {run[1] * 1e12:.3f} ps")
+        run = _isf_transient(workspace, lock, f"{name}_again", run[1])
+    t, measured, phases, charges, shifts, residual, waves, times = run
+    values = -2 * np.pi * shifts / measured / charges
+    coefficients, scale = charge_scale(phases, values, charges)
+    if abs(scale - 1) > LINEARITY:
+        raise NoiseError(f"{name}: kicks of {2 * KICK_CHARGE * 1e15:g} fC give {scale:.3f} times the sensitivity "
+                         f"of those of {KICK_CHARGE * 1e15:g} fC; the phase shift is not linear")
+    if residual > 0.05 * np.median(np.abs(shifts)):
+        raise NoiseError(f"{name}: the crossing fit leaves {residual * 1e15:.1f} fs, too much against the kicks' shifts")
+    return Sensitivity(coefficients, phases, values, charges, residual, scale, measured,
+                       {"t": t, **waves, "kick_start": times[0]})
+
+
+def _isf_transient(workspace, lock, name, period):
     times, charges = kick_schedule(period)
     stop = times[-1] + (KICK_SPACING + 1) * period
     nodeset = oscillator.bench_nodeset(workspace)
@@ -531,15 +566,7 @@ def isf_run(workspace, lock, name):
     shifts, residual = kick_shifts(t, tank, times, period)
     phases = kick_phases(t, tank, times)
     measured = float(np.mean(np.diff(crossings(t, tank, 0.0, "rise")[-4:])))
-    values = -2 * np.pi * shifts / measured / charges
-    coefficients, scale = charge_scale(phases, values, charges)
-    if abs(scale - 1) > LINEARITY:
-        raise NoiseError(f"{name}: kicks of {2 * KICK_CHARGE * 1e15:g} fC give {scale:.3f} times the sensitivity "
-                         f"of those of {KICK_CHARGE * 1e15:g} fC; the phase shift is not linear")
-    if residual > 0.05 * np.median(np.abs(shifts)):
-        raise NoiseError(f"{name}: the crossing fit leaves {residual * 1e15:.1f} fs, too much against the kicks' shifts")
-    return Sensitivity(coefficients, phases, values, charges, residual, scale, measured,
-                       {"t": t, **waves, "kick_start": times[0]})
+    return t, measured, phases, charges, shifts, residual, waves, times
 
 
 def _frozen_levels(sensitivity, phases=PHASES):

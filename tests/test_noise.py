@@ -647,3 +647,14 @@ def test_a_device_that_neither_netlist_holds_is_refused(tmp_path):
         noise.named_devices(EXTRACTED, "latch", ("xrsp",), schematic)
     with pytest.raises(noise.NoiseError):
         noise.named_devices(EXTRACTED, "latch", ("xrmp",), tmp_path / "absent.sp")
+
+
+def test_phase_gap_goes_round_the_cycle():
+    assert noise.phase_gap(2 * np.pi * np.arange(20) / 20) == pytest.approx(2 * np.pi / 20)
+    assert noise.phase_gap([0.1, 6.2, 3.0]) == pytest.approx(3.2)
+    assert noise.phase_gap(2 * np.pi * np.linspace(0, 0.64, 20)) == pytest.approx(2 * np.pi * 0.36)
+
+
+def test_phase_gap_needs_phases():
+    with pytest.raises(noise.NoiseError):
+        noise.phase_gap([])
