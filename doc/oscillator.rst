@@ -139,3 +139,51 @@ vco bench on commit d12ee5f, schematic oscillator with the extracted prescaler, 
      - 305
 
 No run needed a second attempt. npn_vce_max_v, 1.75 V at ff, is set by the buffer pairs, whose bases a follower drives.
+
+At the two supply crossings (crossings/crossings.toml, vco bench on commit e9e252f, schematic oscillator with the extracted prescaler), every vco row holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - hot crossing (ss, 125 °C, vcc 2.625 V, vdd 1.14 V)
+     - cold crossing (ff, −40 °C, vcc 2.375 V, vdd 1.26 V)
+   * - f_low_ghz
+     - ≤ 3.85
+     - 3.472
+     - 3.802
+   * - f_high_ghz
+     - ≥ 4.03
+     - 4.092
+     - 4.461
+   * - f_low_minus40f_ghz
+     - ≤ 3.85
+     - 3.495
+     - 3.826
+   * - f_high_plus40f_ghz
+     - ≥ 4.03
+     - 4.055
+     - 4.423
+   * - overlap_mhz
+     - ≥ 40
+     - 65.8
+     - 96.6
+   * - pushing_vcc_mhz_v
+     - ≤ 30
+     - 29.0
+     - 5.2
+   * - pushing_vdd_mhz_v
+     - ≤ 30
+     - 0.42
+     - 0.76
+   * - lv_max_v
+     - ≤ 1.32
+     - 1.140
+     - 1.274
+   * - npn_forced_vce_max_v
+     -
+     - 1.52
+     - 1.18
+
+The vcc pushing at the hot crossing comes from the reference current itself. In an operating point of the bench there, iref_vco's node moves by 2.3 mV for 100 mV of vcc, the copied current by about 1% and tap0 by 11.3 mV, which the varactors turn into about 23 MHz/V. At ss, with vcc at 2.375 V, the same pushing is 6.6 MHz/V.
