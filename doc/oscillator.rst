@@ -186,4 +186,4 @@ At the two supply crossings (crossings/crossings.toml, vco bench on commit e9e25
      - 1.52
      - 1.18
 
-The vcc pushing at the hot crossing comes from the reference current itself. In an operating point of the bench there, iref_vco's node moves by 2.3 mV for 100 mV of vcc, the copied current by about 1% and tap0 by 11.3 mV, which the varactors turn into about 23 MHz/V. At ss, with vcc at 2.375 V, the same pushing is 6.6 MHz/V.
+The vcc pushing at the hot crossing comes from the reference current itself. In an operating point of the bench there, iref_vco's node moves by 2.2 mV for 100 mV of vcc (2.575 to 2.675 V), the copied current by about 1% and tap0 by 11.8 mV, which the varactors turn into about 22 MHz/V. At ss, with vcc at 2.375 V, the same pushing is 6.6 MHz/V.
