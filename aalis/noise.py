@@ -33,7 +33,9 @@ KICKS = 20
 CHECKS = 6
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 6e-12
-KICK_SPACING = 6
+# ten cycles between kicks leave seven settled cycles to read each shift; with six, the kicks of the
+# two charges differed by 6.6% at tt (N = 31, band 10) from the spread of single shifts alone
+KICK_SPACING = 10
 KICK_GUARD = 3
 KICK_START = 4e-9
 KICK_STEP = 4e-12
@@ -47,16 +49,17 @@ PHASES = 24
 # where one band's gain exceeds 2.5 GHz/V
 SHARE_DISTANCE = 0.05
 
-# the transient with the bias cell sometimes stops at its first steps; each retry seeds the bias
-# cell and shortens the first step, as the tuning runs do
-ATTEMPTS = ((1e-4, 1e-13, False), (1e-4, 1e-13, True), (2e-4, 5e-14, True))
+# the first attempt seeds every node from the oscillator bench's own operating point, as the tuning
+# runs do; unseeded, the run of N = 31 at tt stopped at its operating point (timestep too small)
+ATTEMPTS = ((1e-4, 1e-13, True), (1e-4, 1e-13, False), (2e-4, 5e-14, True))
 
 # devices whose noise reaches the tank as a change of tail current, so that the pair steers it
 # to one side or the other with the sign of the tank voltage
 TAIL_PATH = ("xbias.", "xvco.xqref", "xvco.xrref", "xvco.xrf", "xvco.xqt", "xvco.xret", "xvco.xrtail",
              "xvco.xmoff", "xvco.xmen", "xvco.xren", "xqout", "xrout", "xqpump", "xrpump", "xqquarter",
              "xrquarter", "xqhalf", "xrhalf", "xqprescaler", "xrprescaler")
-VARACTOR_GATES = ("gate0_p", "gate0_n", "gate1_p", "gate1_n", "gate2_p", "gate2_n")
+VARACTOR_GATES = ("gate0_p", "gate0_n", "gate1_p", "gate1_n", "gate2_p", "gate2_n", "gate3_p", "gate3_n",
+                  "gate2x_p", "gate2x_n")
 
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -498,12 +501,45 @@ class Sensitivity:
     waves: dict = field(repr=False)
 
 
+def phase_gap(phases):
+    """Largest gap (rad) between neighbouring phases around the cycle."""
+    ordered = np.sort(np.mod(np.asarray(phases, dtype=float), 2 * np.pi))
+    if ordered.size == 0:
+        raise NoiseError("no kick phases")
+    return float(np.max(np.diff(np.append(ordered, ordered[0] + 2 * np.pi))))
+
+
 def isf_run(workspace, lock, name):
-    """One transient of the oscillator with its loads and KICKS + CHECKS charge kicks."""
+    """One transient of the oscillator with its loads and KICKS + CHECKS charge kicks.
+
+    The kicks are spaced on N fref, and the lock point comes from a band's curve at three tuning
+    voltages, which can be a few MHz off; over ten cycles a kick then drifts by a few hundredths of a
+    cycle from its place, and at ff (N = 31) twenty kicks covered only two thirds of the cycle. A run
+    whose smaller kicks leave a gap of more than two of their steps is repeated once on the period
+    that it measured."""
     period = 1 / (lock.divide * FREF)
+    run = _isf_transient(workspace, lock, name, period)
+    first = run[3] == run[3].min()
+    if phase_gap(run[2][first]) > 2 * 2 * np.pi / KICKS:
+        print(f"{name}: the kicks left a gap of {phase_gap(run[2][first]) / (2 * np.pi):.2f} of the cycle; "
+              f"repeated on the measured period of {run[1] * 1e12:.3f} ps")
+        run = _isf_transient(workspace, lock, f"{name}_again", run[1])
+    t, measured, phases, charges, shifts, residual, waves, times = run
+    values = -2 * np.pi * shifts / measured / charges
+    coefficients, scale = charge_scale(phases, values, charges)
+    if abs(scale - 1) > LINEARITY:
+        raise NoiseError(f"{name}: kicks of {2 * KICK_CHARGE * 1e15:g} fC give {scale:.3f} times the sensitivity "
+                         f"of those of {KICK_CHARGE * 1e15:g} fC; the phase shift is not linear")
+    if residual > 0.05 * np.median(np.abs(shifts)):
+        raise NoiseError(f"{name}: the crossing fit leaves {residual * 1e15:.1f} fs, too much against the kicks' shifts")
+    return Sensitivity(coefficients, phases, values, charges, residual, scale, measured,
+                       {"t": t, **waves, "kick_start": times[0]})
+
+
+def _isf_transient(workspace, lock, name, period):
     times, charges = kick_schedule(period)
     stop = times[-1] + (KICK_SPACING + 1) * period
-    nodeset = oscillator.bias_nodeset(workspace)
+    nodeset = oscillator.bench_nodeset(workspace)
 
     def deck(attempt):
         if attempt >= len(ATTEMPTS):
@@ -530,15 +566,7 @@ def isf_run(workspace, lock, name):
     shifts, residual = kick_shifts(t, tank, times, period)
     phases = kick_phases(t, tank, times)
     measured = float(np.mean(np.diff(crossings(t, tank, 0.0, "rise")[-4:])))
-    values = -2 * np.pi * shifts / measured / charges
-    coefficients, scale = charge_scale(phases, values, charges)
-    if abs(scale - 1) > LINEARITY:
-        raise NoiseError(f"{name}: kicks of {2 * KICK_CHARGE * 1e15:g} fC give {scale:.3f} times the sensitivity "
-                         f"of those of {KICK_CHARGE * 1e15:g} fC; the phase shift is not linear")
-    if residual > 0.05 * np.median(np.abs(shifts)):
-        raise NoiseError(f"{name}: the crossing fit leaves {residual * 1e15:.1f} fs, too much against the kicks' shifts")
-    return Sensitivity(coefficients, phases, values, charges, residual, scale, measured,
-                       {"t": t, **waves, "kick_start": times[0]})
+    return t, measured, phases, charges, shifts, residual, waves, times
 
 
 def _frozen_levels(sensitivity, phases=PHASES):
