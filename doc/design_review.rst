@@ -298,3 +298,58 @@ The change set the pump's codes to 140, 150, 160 and 170 uA from a proposal of 1
      - minor
      - The 64-cycle window rule applies only after lock is declared. Before that the window gates the declaration, and a retry follows a much longer time outside it.
      - Logic bench, the retry cases in both halves of the bank.
+
+Review of the built specification
+---------------------------------
+
+The landed specification was reviewed from its netlists, short decks of its own and a CI run on a second machine, and the plan's next steps (sixteen bands, the gated output, the quiet tuning bias) were then worked by hand from the requirements and the plan. The findings below are those that the gated output and the 16-band oscillator close. The review's other findings are taken up with the blocks that they touch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 46
+     - .ci/run on a clean clone, on a second 8-core machine, took 79 minutes and 425 CPU-minutes and failed. Every loop bench had reached its transistor run when the 40-minute time-out struck, and up to 20 ngspice runs shared the 8 cores.
+     - serious
+     - Every command bench runs one ngspice at a time, make signoff splits the cores between the configurations, every time-out is at least three times the bench's recorded wall time, and the planted faults aim at one-corner rows (phase_margin_tt for the filter's fault).
+     - The CI section of the README: .ci/run on 8 cores and under ``taskset -c 0-3``, with each bench's CPU time against its budget.
+   * - 47
+     - With the input of output_buffer still behind the quarter stage's 750 Ω loads and the bias cell running at tt, clk_out swung 0 to 1.2 V with a 26.5 ns period. The AC-coupled converter leaves the duty integrator closed around three inverters at full gain, and the oscillator is off for the whole BIAS state.
+     - serious
+     - A gate after the trimmed clock holds clk_out low while clk_en is low. clk_en (locked, from the controller) is taken on the trimmed clock's falling edge by a flip-flop cleared at reset.
+     - Rows output_gated_edges and output_shortest_pulse (output bench at tt, ss and ff, input stopped and running, clk_en raised and lowered).
+   * - 48
+     - The top of the range was 4.059 GHz at ss and 4.036 GHz at the hot supply crossing, and the bottom 3.839 GHz at the cold one, with no wiring in the tank and the plate parasitics of cap_cmim left to extraction.
+     - serious
+     - The schematic holds the tank's estimated route and plate capacitance, and a fourth bank bit gives 16 bands with at least 40 fF of margin at each end.
+     - Rows vco_high_margin and vco_low_margin at tt, ss and ff, and vco_low, vco_high and vco_overlap at both supply crossings (``signoff sim signoff/aalis.toml vco --at``).
+   * - 49
+     - The varactor taps were fixed fractions of vcc behind a 1 to 2 MHz filter. Between ss and the hot supply crossing only vcc changes, and the top of the range fell 23 MHz, about 92 MHz/V.
+     - moderate
+     - As finding 50.
+     - Rows vco_pushing_vcc and vco_pushing_vdd.
+   * - 50
+     - Taps on vdd would be no better. The filter holds vtune still above the loop bandwidth while the taps move, about 0.8·Kvco per volt of vdd, 90 to 145 MHz/V.
+     - serious
+     - The taps come from a copy of the reference current into a matched rppd string, each through 400 kΩ and 5 pF (a pole at 80 kHz), and the pushing is measured at a fixed vtune.
+     - Rows vco_pushing_vcc and vco_pushing_vdd (vco bench, bands 0, 8 and 15, each supply 50 mV either side).
+   * - 51
+     - A trim held from reset starts near 0 V, where the threshold swings ±0.29 V under the 0.55 V trip, so the trimmed clock never toggles and clk_en is never taken. A sampling flop that powers up set passes the oscillator's start-up pulses.
+     - serious
+     - The trim runs whenever the oscillator's enable is high and is held while it is low, preset to the middle of its range at reset, and the flop is cleared at reset.
+     - The output bench's cases that start with the trim at 0 V and at vdd, and rows output_gated_edges and output_shortest_pulse.
+   * - 52
+     - A 64-cycle count resolves 62.5 MHz while a band reaches 33 to 48 MHz, so a band up to 62 MHz too fast reads as not above the window, the search brackets one band low and the fifth count keeps a band that cannot reach the target.
+     - serious
+     - Every count of the search runs over 256 reference cycles.
+     - Row band_search (the model's search on the vco bench's bands, a count off by one either way), tests/test_band_search.py and the logic bench's band-edge cases.
+   * - 53
+     - A pole below 100 kHz is a time constant of about 2 µs, so a first count soon after the supply ramp would read the oscillator 30 to 45 MHz fast.
+     - moderate
+     - A pmos on the oscillator's enable shorts each filter resistor while the oscillator is off, and the cold start takes the taps as settled when vco_enable rises.
+     - Row lock_time (the model's cold start) and tests/test_cold_start.py.
