@@ -353,3 +353,48 @@ The landed specification was reviewed from its netlists, short decks of its own 
      - moderate
      - A pmos on the oscillator's enable shorts each filter resistor while the oscillator is off, and the cold start takes the taps as settled when vco_enable rises.
      - Row lock_time (the model's cold start) and tests/test_cold_start.py.
+
+Review of the pump codes for 16 bands
+-------------------------------------
+
+The 16-band oscillator tunes at 130 to 200 MHz/V, so the pump's codes were raised from 140 to 170 uA to 180, 195, 210 and 225 uA, with the rows still judged at code 1. The reviewer had the requirements, the plan and the change with its first model and pump bench figures, and worked the loop by hand, with the whole filter network, the sampling delay and R and C at ±10%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 54
+     - At ss with 130 MHz/V, 156 uA, N = 32 and 1.15 pF of varactor node the crossover is 1.10 MHz, and 1.00 MHz with R 10% low and C 10% high.
+     - none found
+     - That pairing does not occur. 130 MHz/V is the top half of band 15 at ss, which tunes 3.47 to 3.57 GHz and is never kept for 3.875 or 4.000 GHz; the bands kept at ss (0 to 3) tune at 156 to 188 MHz/V. The model takes each kept band's gain, pump current and filter impedance at its own lock voltage, and the ss corner carries the kit's worst-case resistor and capacitor models.
+     - Row bandwidth_low (model bench at tt, ss and ff).
+   * - 55
+     - The pump current moves from 168 to 207 uA across the window at tt, so one source would be in triode at a window end, and 17% of mismatch with a 300 ps reset pulse at ss gives 51 ps.
+     - none found
+     - Both sources follow one reference and the matching amplifier holds the up source to the down source's replica, so the current moves with vtune in both together (0.49 to 1.14% apart over five mismatch samples at tt, pump bench). The down source grows by fingers at the same density.
+     - Row static_phase_error (pump bench at both window ends, tt, ss and ff, with mismatch samples).
+   * - 56
+     - Four codes from 180 to 225 uA cannot serve the plan's eight codes from 100 uA to 1.5 mA, and at 225 uA the 50, 25 and 19.2 MHz modes keep only 45 to 50 degrees.
+     - serious, later step
+     - The reference modes bring icp[2:0] and their own codes. Until then the base mode's four codes stand, and the mode rows stay in signoff/pending as not built.
+     - Rows mode_bandwidth and mode_phase_margin, pending.
+   * - 57
+     - At 740 uA and 1.5 mA the switches' 94 ohm leave 0.18 and 0.11 V to the sources at the window's ends, against 0.23 V at the base code.
+     - moderate, later step
+     - The switches and sources are sized with the top code when the eight codes are built.
+     - As finding 56.
+   * - 58
+     - 70 to 71 degrees of phase margin come out only with 0.38 pF of varactor node. With 1.35 pF, 237 uA, 199 MHz/V and N = 31 at ff the margin is 60.1 degrees, and 57.0 with R 10% high, C1 10% low and C2 10% high.
+     - moderate
+     - The model takes the varactor node from the oscillator at both window ends, interpolated to each lock voltage, and the filter's impedance from an AC run at that voltage, so the margin belongs to the kept band's lock point. The sampling delay is not yet in the model and comes with the reference modes.
+     - Rows phase_margin and phase_margin_tt (model bench).
+   * - 59
+     - With thermal noise alone the filter resistors give 0.10 ps at tt and 0.13 ps at ss, over the plan's 0.07 ps line, because the gain came out at 130 to 200 MHz/V rather than 110 to 180.
+     - minor
+     - None. The total stays far under the limit.
+     - Row jitter (model bench), whose filter share is printed by source in the README.
