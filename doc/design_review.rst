@@ -370,13 +370,13 @@ The 16-band oscillator tunes at 130 to 200 MHz/V, so the pump's codes were raise
      - Covered by
    * - 54
      - At ss with 130 MHz/V, 156 uA, N = 32 and 1.15 pF of varactor node the crossover is 1.10 MHz, and 1.00 MHz with R 10% low and C 10% high.
-     - none found
-     - That pairing does not occur. 130 MHz/V is the top half of band 15 at ss, which tunes 3.47 to 3.57 GHz and is never kept for 3.875 or 4.000 GHz; the bands kept at ss (0 to 3) tune at 156 to 188 MHz/V. The model takes each kept band's gain, pump current and filter impedance at its own lock voltage, and the ss corner carries the kit's worst-case resistor and capacitor models.
+     - serious
+     - None, because that pairing does not occur. 130 MHz/V is the top half of band 15 at ss, which tunes 3.47 to 3.57 GHz and is never kept for 3.875 or 4.000 GHz; the bands kept at ss (0 to 3) tune at 156 to 188 MHz/V. The model takes each kept band's gain, pump current and filter impedance at its own lock voltage, and the ss corner carries the kit's worst-case resistor and capacitor models.
      - Row bandwidth_low (model bench at tt, ss and ff).
    * - 55
      - The pump current moves from 168 to 207 uA across the window at tt, so one source would be in triode at a window end, and 17% of mismatch with a 300 ps reset pulse at ss gives 51 ps.
-     - none found
-     - Both sources follow one reference and the matching amplifier holds the up source to the down source's replica, so the current moves with vtune in both together (0.49 to 1.14% apart over five mismatch samples at tt, pump bench). The down source grows by fingers at the same density.
+     - serious
+     - None, because both sources follow one reference and the matching amplifier holds the up source to the down source's replica, so the current moves with vtune in both together (0.49 to 1.14% apart over five mismatch samples at tt, pump bench). The down source grows by fingers at the same density.
      - Row static_phase_error (pump bench at both window ends, tt, ss and ff, with mismatch samples).
    * - 56
      - Four codes from 180 to 225 uA cannot serve the plan's eight codes from 100 uA to 1.5 mA, and at 225 uA the 50, 25 and 19.2 MHz modes keep only 45 to 50 degrees.
