@@ -1,4 +1,5 @@
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -204,8 +205,25 @@ def attempt_setting(attempt, nodeset):
     return solver, first_share, seed
 
 
+def oscillator_nets():
+    """Nets of the bias cell and the oscillator inside the pll that are not its ports."""
+    text = PLL.read_text()
+    header = re.search(r"^\.subckt pll (.*(?:\n\+.*)*)", text, re.M).group(1)
+    ports = set(header.replace("+", " ").split())
+    nets = set()
+    for line in text.splitlines():
+        if line.startswith(("xbias ", "xvco ")):
+            nets.update(line.split()[1:-1])
+    return nets - ports - {"vss"}
+
+
+# the counters' supply ramp, after the operating point; a start-up run may raise it later
+COUNTERS_ON = 0.1e-9
+COUNTERS_RAMP = 0.5e-9
+
+
 def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e-12, attempt=0, nodeset="", code=1,
-                    pause_after=None, whole=""):
+                    pause_after=None, whole="", counters_on=COUNTERS_ON):
     """The whole loop on transistors from preset codes and vtune, with ref rising at ref_rises.
 
     nodeset (a .nodeset line) holds the bias cell's nodes, named as inside the pll instance, for
@@ -228,7 +246,7 @@ def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e
         ".include " + str(PLL),
         "vvcc vcc 0 {vcc}",
         "vvdd vdd 0 {vdd}",
-        "vvdd_div vdd_div 0 pwl(0 0 0.1n 0 0.6n {vdd})",
+        f"vvdd_div vdd_div 0 pwl(0 0 {counters_on:.4e} 0 {counters_on + COUNTERS_RAMP:.4e} {{vdd}})",
         control_lines(controls, vdd),
         ref,
         "xpll vcc vdd vdd_div 0 enable ref band3 band2 band1 band0 icp1 icp0 hold p2 p1 p0 s2 s1 s0",
@@ -370,13 +388,13 @@ def steady_frequency(t, tank, pump_on, stop, span, tolerance):
     return whole if abs(halves[1] - halves[0]) <= tolerance else None
 
 
-def read_start_up(t, fb, tank, up, down, vdd, span, tolerance, cleared=None, repeat=20e-12):
+def read_start_up(t, fb, tank, up, down, vdd, span, tolerance, cleared=(), repeat=20e-12):
     """The first fb edge after which the transistor run can place ref, from a start-up run.
 
     With ref silent the first fb edge sets dn for good, so only the span before it is quiet; when
-    the oscillator has not settled there, the edge is returned as early. cleared is the early edge
-    of a run that met it with a clearing ref edge: it must repeat within repeat, and the next fb
-    edge is the first settled one."""
+    the oscillator has not settled there, the edge is returned as early. cleared holds the early
+    edges of the runs before, each met by a clearing ref edge: they must repeat within repeat, and
+    the next fb edge is read as the first."""
     half = vdd / 2
     if max(up[0], down[0]) > half:
         raise SimulationError("the detector starts with a pump source on")
@@ -384,19 +402,17 @@ def read_start_up(t, fb, tank, up, down, vdd, span, tolerance, cleared=None, rep
     edges = measure.crossings(t, fb, half, "rise")
     if edges.size == 0:
         raise SimulationError(f"no fb edge in {t[-1] * 1e9:.1f} ns")
-    if cleared is not None:
-        if abs(edges[0] - cleared) > repeat:
-            raise SimulationError(f"the early fb edge came at {edges[0] * 1e9:.3f} ns, not at "
-                                  f"{cleared * 1e9:.3f} ns as in the run before")
-        edges = edges[1:]
-        if edges.size == 0:
-            raise SimulationError("no fb edge after the clearing ref edge")
+    for index, early in enumerate(cleared):
+        if edges.size <= index or abs(edges[index] - early) > repeat:
+            seen = f"{edges[index] * 1e9:.3f} ns" if edges.size > index else "nowhere"
+            raise SimulationError(f"early fb edge {index + 1} came at {seen}, not at {early * 1e9:.3f} ns as "
+                                  "in the run before")
+    edges = edges[len(cleared):]
+    if edges.size == 0:
+        raise SimulationError("no fb edge after the clearing ref edges")
     first = float(edges[0])
     frequency = steady_frequency(t, tank, pump_on, first, span, tolerance)
     if frequency is None:
-        if cleared is not None:
-            raise SimulationError(f"the oscillator is not steady before the fb edge at {first * 1e9:.3f} ns, "
-                                  "after the clearing ref edge")
         return StartUp(early=first)
     low = measure.crossings(t, fb, 0.2 * vdd, "rise")
     high = measure.crossings(t, fb, 0.8 * vdd, "rise")

@@ -427,7 +427,7 @@ def as_point(job):
 
 
 _NODESETS = {}
-_BENCH_NODESETS = {}
+_BENCH_POINTS = {}
 _NODESET_LOCK = threading.Lock()
 
 
@@ -463,24 +463,30 @@ def bench_nodeset(workspace):
 
     With only the bias cell seeded, one point in about sixty (vdd 50 mV low at tt) found no operating
     point, stuck in the prescaler's latches, and needed a second attempt."""
+    seeds = bench_operating_point(workspace, CODES // 2, workspace.vdd / 2)
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(seeds.items()))
+
+
+def bench_operating_point(workspace, code, vtune):
+    """Node voltages of the whole bench's operating point at one code and vtune, found once a run
+    folder from the bias cell's own seed; the tank and the nodes that a source drives are left out."""
+    key = (workspace.directory, code, round(vtune, 6))
     with _NODESET_LOCK:
-        if workspace.directory in _BENCH_NODESETS:
-            return _BENCH_NODESETS[workspace.directory]
-    seed = bias_nodeset(workspace)
-    lines = fixture(workspace, CODES // 2, workspace.vdd / 2, True, nodeset=seed)
+        if key in _BENCH_POINTS:
+            return _BENCH_POINTS[key]
+    lines = fixture(workspace, code, vtune, True, nodeset=bias_nodeset(workspace))
     lines += [".options klu", ".control", "op", "print all", ".endc"]
-    figures = workspace.run("vco_bench_op", "\n".join(lines))
-    # the tank nodes are left to the run's own .ic, and nodes that a source drives need no seed
+    name = "vco_bench_op" if (code, vtune) == (CODES // 2, workspace.vdd / 2) else f"vco_bench_op_band{code}"
+    figures = workspace.run(name, "\n".join(lines))
     driven = {line.split()[1] for line in lines if line.startswith("v")} | {"tank_p", "tank_n"}
     seeds = {name: value for name, value in figures.items()
              if "#" not in name and name not in driven
              and (name.count(".") == 0 or name.count(".") == 1 and name.startswith("x"))}
     if not any(name.startswith("xvco.") for name in seeds):
         raise SimulationError("the bench's operating point printed no oscillator nodes")
-    line = ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(seeds.items()))
     with _NODESET_LOCK:
-        _BENCH_NODESETS[workspace.directory] = line
-    return line
+        _BENCH_POINTS[key] = seeds
+    return seeds
 
 
 def fixture(workspace, code, vtune, use_blocks, source="dc", nodeset="", margin=0.0, vcc_step=0.0, vdd_step=0.0):

@@ -28,6 +28,9 @@ CLEARED_MARGIN = 1e-9
 # fb is high for 2 to 5 ns of each period, so an fb edge a period after another is waited for
 # from 1.5 ns before it, when fb is low again
 FB_HIGH_MAX = 1.5e-9
+# a start-up run may be made with a clearing ref edge, with the counters powered late, and again
+# at a corrected vtune
+RUNS = 6
 
 # the whole loop's runs hold the bias cell first: with the extracted prescaler at ss its seeded
 # operating point failed (about 120 CPU-seconds) where the held one served
@@ -95,12 +98,25 @@ def loop_parameters(workspace, vlock):
     return LoopParameters(workspace.vdd, float(up[0] + down[0]) / 2, impedance)
 
 
-def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0, seed="", pause_after=None):
+def held_nodes(workspace, band, vtune):
+    """The bias cell's and the oscillator's nodes and the nets between them and their loads, from the
+    vco bench's operating point at the run's band and vtune, named inside the pll instance.
+
+    With the 16-band oscillator the whole loop found no operating point at ss with only the bias
+    cell held (held, seeded or free, klu or sparse), and it did with these nodes held."""
+    seeds = oscillator.bench_operating_point(workspace, band, vtune)
+    held = {f"xpll.{name}": value for name, value in seeds.items()
+            if name.startswith(("xbias.", "xvco.")) or name in loop_runs.oscillator_nets()}
+    return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(held.items()))
+
+
+def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0, seed="", pause_after=None,
+                   counters_on=loop_runs.COUNTERS_ON):
     """The whole loop on transistors, from place first of WHOLE_ORDER on; the place that ran.
 
     With seed, a .nodeset line of the same circuit's operating point, the run first tries place
     first with every other node seeded from that line, and returns None when that served."""
-    nodeset = oscillator.bias_nodeset(workspace).replace("v(xbias.", "v(xpll.xbias.")
+    nodeset = held_nodes(workspace, band, vtune)
     ladder = ([(WHOLE_ORDER[first], seed)] if seed else []) + [(WHOLE_ORDER[place], "")
                                                                 for place in range(first, len(WHOLE_ORDER))]
 
@@ -110,7 +126,7 @@ def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, 
         attempt, whole = ladder[index]
         return loop_runs.transistor_deck(workspace.vdd, vtune, band, divide, rises, duration, name, step=step,
                                          attempt=attempt, nodeset=nodeset, code=characterise.RESET_CODE,
-                                         pause_after=pause_after, whole=whole)
+                                         pause_after=pause_after, whole=whole, counters_on=counters_on)
 
     _figures, index = workspace.run_retrying(name, decks, pause=pause_after is not None)
     if seed and index == 0:
@@ -135,48 +151,59 @@ def start_up(workspace, band, divide, fitted, step, delay):
     power-up moves with vtune. A run made again starts from the attempt that served the run before."""
     goal = divide * FREF
     vtune = fitted.lock_voltage()
-    clears, cleared, corrected, attempt = [], None, False, 0
-    for run in range(4):
+    clears, cleared, corrected, attempt = [], (), False, 0
+    counters_on = loop_runs.COUNTERS_ON
+    for run in range(RUNS):
         name = f"start_up_{run}"
         # the run pauses at the fb edge it needs: the first, or the one after an early edge, which
         # comes a reference period on and may fall past START_UP
-        if cleared is None:
+        if not cleared:
             duration, pause_after = START_UP, 0.0
         else:
-            duration = max(START_UP, cleared + PERIOD + CLEARED_MARGIN)
-            pause_after = cleared + PERIOD - FB_HIGH_MAX
+            duration = max(START_UP, cleared[-1] + PERIOD + CLEARED_MARGIN)
+            pause_after = cleared[-1] + PERIOD - FB_HIGH_MAX
         attempt = run_whole_loop(workspace, name, vtune, band, divide, clears, duration, step, first=attempt,
-                                 pause_after=pause_after)
+                                 pause_after=pause_after, counters_on=counters_on)
         t, columns = workspace.table(f"{name}.dat")
         loop_runs.paused_at_fb(t, columns[1], workspace.vdd, duration)
         reading = loop_runs.read_start_up(t, columns[1], columns[2] - columns[3], columns[-2], columns[-1],
                                           workspace.vdd, FREQUENCY_SPAN, STEADY, cleared, REPEAT)
-        if reading.early is not None:
+        if reading.early is not None and not cleared:
             print(f"{name} at vtune {vtune:.4f} V: fb rose at {reading.early * 1e9:.3f} ns before the "
                   "oscillator settled and set dn; run again with a ref edge that clears it")
-            clears, cleared = [reading.early - delay], reading.early
+            clears, cleared = [reading.early - delay], (reading.early,)
+            continue
+        if reading.early is not None:
+            # a second short count from the counters' power-up comes too soon for another ref edge
+            if counters_on != loop_runs.COUNTERS_ON:
+                raise SimulationError(f"the oscillator is not steady before the fb edge at {reading.early * 1e9:.3f} "
+                                      "ns, after the clearing ref edge and with the counters powered late")
+            print(f"{name} at vtune {vtune:.4f} V: fb rose again at {reading.early * 1e9:.3f} ns before the "
+                  "oscillator settled; run again with the counters powered from then")
+            counters_on, clears, cleared = reading.early, [], ()
             continue
         offset = reading.frequency - goal
         print(f"{name} at vtune {vtune:.4f} V: {reading.frequency / 1e6:.2f} MHz over the "
               f"{FREQUENCY_SPAN * 1e9:.0f} ns before the first settled fb edge at {reading.first * 1e9:.3f} ns")
         if abs(offset) <= IN_LOCK:
-            return vtune, reading, clears, attempt, name
+            return vtune, reading, clears, attempt, name, counters_on
         if corrected:
             break
         vtune -= offset / fitted.gain(vtune)
-        clears, cleared, corrected = [], None, True
+        clears, cleared, corrected = [], (), True
         if not 0 < vtune < workspace.vdd:
             raise SimulationError(f"N fref needs vtune = {vtune:.2f} V in band {band}, outside the rails")
     raise SimulationError(f"no start-up run within {IN_LOCK / 1e6:.0f} MHz of N fref")
 
 
-def transistor_run(workspace, parameters, divide, band, vtune, start, clears, attempt, step, delay, seed=""):
+def transistor_run(workspace, parameters, divide, band, vtune, start, clears, attempt, step, delay, seed="",
+                   counters_on=loop_runs.COUNTERS_ON):
     # ref's source edge leads the first settled fb edge by the preset error and the buffer's delay
     lead = start.first - PRESET_ERROR - delay
     rises = clears + [lead + cycle * PERIOD for cycle in range(CYCLES + 1)]
     duration = start.first + CYCLES * PERIOD + END_MARGIN
     ran = run_whole_loop(workspace, "transistor", vtune, band, divide, rises, duration, step, first=attempt,
-                         seed=seed)
+                         seed=seed, counters_on=counters_on)
     if ran is not None:
         print(f"transistor run: the start-up run's operating point did not serve; attempt {WHOLE_ORDER[ran]} ran, "
               f"the start-up run's was {WHOLE_ORDER[attempt]}", file=sys.stderr)
@@ -279,16 +306,17 @@ def main():
     vlock = loop_runs.Oscillator(voltages, free, divide).lock_voltage()
 
     parameters = loop_parameters(workspace, vlock)
-    vstart, start, clears, attempt, started = start_up(workspace, band, divide, at_step, step, delay)
+    vstart, start, clears, attempt, started, counters_on = start_up(workspace, band, divide, at_step, step, delay)
     seed = start_up_seed(workspace, started)
     behavioural = loop_runs.Oscillator(voltages, free, divide, edge=start.rise / FB_EDGE_SPAN)
     print(f"start: band {band}, vtune {vstart:.4f} V, first fb edge at {start.first * 1e9:.3f} ns, "
-          f"fb rise {start.rise * 1e12:.0f} ps, attempt {WHOLE_ORDER[attempt]}, step {step * 1e12:g} ps; "
+          f"fb rise {start.rise * 1e12:.0f} ps, attempt {WHOLE_ORDER[attempt]}, step {step * 1e12:g} ps, "
+          f"counters powered at {counters_on * 1e9:.3f} ns; "
           f"pump {parameters.icp * 1e6:.1f} uA at {vlock:.4f} V")
 
     # each run reports what it can when the other fails
     runs = {"transistor": lambda: transistor_run(workspace, parameters, divide, band, vstart, start, clears,
-                                                 attempt, step, delay, seed),
+                                                 attempt, step, delay, seed, counters_on),
             "settling": lambda: settling_run(workspace, parameters, behavioural, band)}
     results, failures = {}, {}
     for key, run in runs.items():

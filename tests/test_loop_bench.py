@@ -25,6 +25,10 @@ BLANK = (np.zeros(2), [np.zeros(2)] * 12)
 FITTED = loop_runs.Oscillator(np.array([0.25, 0.6, 0.95]), np.array([3.93e9, 4.0e9, 4.07e9]), 32)
 
 
+# the vco bench's operating point: bias cell, oscillator, a pll net, a bench net and a next stage
+POINT = {"xbias.base": 0.75, "xvco.vg1": 0.84, "iref_vco": 0.9, "tune": 0.6, "xprescaler.m1_p": 2.0}
+HELD_NODES = ".nodeset v(xpll.iref_vco)=0.9 v(xpll.xbias.base)=0.75 v(xpll.xvco.vg1)=0.84"
+
 def start_ups(monkeypatch, readings):
     """Start-up runs that read as the given StartUp values, one a run; the runs' vtune and ref edges."""
     class Runs(list):
@@ -33,9 +37,12 @@ def start_ups(monkeypatch, readings):
     runs = Runs()
     firsts = runs.firsts = []
     runs.pauses = []
+    runs.counters = []
 
-    def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0, pause_after=None):
+    def run_whole_loop(workspace, name, vtune, band, divide, rises, duration, step, first=0, pause_after=None,
+                       counters_on=loop_runs.COUNTERS_ON):
         runs.append((vtune, list(rises)))
+        runs.counters.append(counters_on)
         firsts.append(first)
         runs.pauses.append((pause_after, duration))
         return first + 1
@@ -52,7 +59,7 @@ def settled(offset, first=6.7e-9):
 
 def test_start_up_runs_once_when_in_lock(monkeypatch):
     runs = start_ups(monkeypatch, [settled(-4.5e6)])
-    vtune, reading, clears, attempt, name = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    vtune, reading, clears, attempt, name, _counters_on = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
     assert runs == [(pytest.approx(0.6), [])]
     assert (vtune, reading.first, clears, attempt, name) == (pytest.approx(0.6), 6.7e-9, [], 1, "start_up_0")
 
@@ -60,15 +67,32 @@ def test_start_up_runs_once_when_in_lock(monkeypatch):
 @pytest.mark.parametrize("offset", [8e6, -8e6])
 def test_start_up_runs_again_once_at_a_corrected_vtune(monkeypatch, offset):
     runs = start_ups(monkeypatch, [settled(offset), settled(0.4e6, first=7.2e-9)])
-    vtune, reading, _clears, _attempt, name = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    vtune, reading, _clears, _attempt, name, _counters_on = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
     assert len(runs) == 2 and name == "start_up_1"
     assert vtune == pytest.approx(0.6 - offset / 200e6)
     assert reading.first == 7.2e-9
 
 
+def test_start_up_powers_the_counters_late_after_a_second_early_edge(monkeypatch):
+    readings = [loop_runs.StartUp(early=0.8e-9), loop_runs.StartUp(early=3.9e-9), settled(1e6, first=12.1e-9)]
+    runs = start_ups(monkeypatch, readings)
+    _vtune, reading, clears, _attempt, name, counters_on = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12,
+                                                                         90e-12)
+    assert runs.counters == [loop_runs.COUNTERS_ON, loop_runs.COUNTERS_ON, 3.9e-9]
+    assert [rises for _vtune, rises in runs] == [[], [pytest.approx(0.71e-9)], []]
+    assert (counters_on, clears, name, reading.first) == (3.9e-9, [], "start_up_2", 12.1e-9)
+
+
+def test_start_up_fails_when_the_counters_powered_late_still_come_early(monkeypatch):
+    start_ups(monkeypatch, [loop_runs.StartUp(early=0.8e-9), loop_runs.StartUp(early=3.9e-9),
+                            loop_runs.StartUp(early=5.0e-9), loop_runs.StartUp(early=9.0e-9)])
+    with pytest.raises(SimulationError):
+        loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+
+
 def test_start_up_clears_an_early_fb_edge_at_the_detector(monkeypatch):
     runs = start_ups(monkeypatch, [loop_runs.StartUp(early=3.5e-9), settled(1e6, first=11.5e-9)])
-    _vtune, reading, clears, _attempt, _name = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    _vtune, reading, clears, _attempt, _name, _counters_on = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
     assert runs[1] == (pytest.approx(0.6), [pytest.approx(3.41e-9)])
     assert clears == [pytest.approx(3.41e-9)]
     assert reading.first == 11.5e-9
@@ -83,7 +107,7 @@ def test_start_up_runs_past_its_length_for_the_edge_after_a_late_early_one(monke
 
 def test_start_up_corrects_vtune_without_the_clearing_edge(monkeypatch):
     runs = start_ups(monkeypatch, [loop_runs.StartUp(early=3.5e-9), settled(-7e6), settled(0.0)])
-    vtune, _reading, clears, _attempt, _name = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    vtune, _reading, clears, _attempt, _name, _counters_on = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
     assert len(runs) == 3
     assert vtune == pytest.approx(0.635)
     assert runs[2][1] == clears == []
@@ -93,7 +117,7 @@ def test_start_up_corrects_vtune_without_the_clearing_edge(monkeypatch):
 def test_start_up_clears_again_after_a_correction_in_four_runs_at_most(monkeypatch):
     readings = [loop_runs.StartUp(early=3.5e-9), settled(-7e6), loop_runs.StartUp(early=5.5e-9), settled(0.0)]
     runs = start_ups(monkeypatch, readings)
-    _vtune, _reading, clears, _attempt, _name = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
+    _vtune, _reading, clears, _attempt, _name, _counters_on = loop.start_up(Workspace(BLANK), 2, 32, FITTED, 1e-12, 90e-12)
     assert [rises for _vtune, rises in runs] == [[], [pytest.approx(3.41e-9)], [], [pytest.approx(5.41e-9)]]
     assert clears == [pytest.approx(5.41e-9)]
 
@@ -243,9 +267,9 @@ def test_whole_loop_tries_the_seed_first_then_the_ladder_from_the_start_up_attem
             return {}, 2
 
     monkeypatch.setattr(loop_runs, "transistor_deck", transistor_deck)
-    monkeypatch.setattr(oscillator, "bias_nodeset", lambda workspace: ".nodeset v(xbias.base)=0.75")
+    monkeypatch.setattr(oscillator, "bench_operating_point", lambda workspace, band, vtune: POINT)
     ran = loop.run_whole_loop(Seeded(), "transistor", 0.6, 2, 32, [], 1e-9, 2e-12, first=1, seed=".nodeset v(a)=1")
-    bias = ".nodeset v(xpll.xbias.base)=0.75"
+    bias = HELD_NODES
     assert decks == [(loop.WHOLE_ORDER[1], bias, ".nodeset v(a)=1"), (loop.WHOLE_ORDER[1], bias, ""),
                      (loop.WHOLE_ORDER[2], bias, "")]
     assert ran == 2
@@ -266,6 +290,18 @@ def test_whole_loop_reports_none_when_the_seed_served(monkeypatch):
             return {}, 0
 
     monkeypatch.setattr(loop_runs, "transistor_deck", lambda *arguments, **options: "deck")
-    monkeypatch.setattr(oscillator, "bias_nodeset", lambda workspace: ".nodeset v(xbias.base)=0.75")
+    monkeypatch.setattr(oscillator, "bench_operating_point", lambda workspace, band, vtune: POINT)
     assert loop.run_whole_loop(First(), "transistor", 0.6, 2, 32, [], 1e-9, 2e-12, seed=".nodeset v(a)=1") is None
     assert loop.run_whole_loop(First(), "transistor", 0.6, 2, 32, [], 1e-9, 2e-12, first=1) == 1
+
+
+def test_held_nets_are_the_bias_cell_and_oscillator_nets_inside_the_pll():
+    nets = loop_runs.oscillator_nets()
+    assert {"iref_vco", "iref_cml", "iref_pump", "div_p", "clk_n", "tank_p"} <= nets
+    assert not nets & {"vcc", "vss", "enable", "vtune", "bias_ok", "band3", "band0"}
+
+
+def test_held_nodes_leave_out_the_pll_ports_and_the_next_stages(monkeypatch):
+    point = dict(POINT, vtune=0.6, bias_ok=1.14, mc_p=2.5)
+    monkeypatch.setattr(oscillator, "bench_operating_point", lambda workspace, band, vtune: point)
+    assert loop.held_nodes(object(), 5, 0.55) == HELD_NODES

@@ -136,7 +136,7 @@ def start_up_run(fb_edges, settle=3e-9, stop=15e-9, pulses=(), dn_start=0.0, off
     return t, fb, tank, up, down
 
 
-def read(run, cleared=None):
+def read(run, cleared=()):
     return loop_runs.read_start_up(*run, 1.2, 2e-9, 1e6, cleared)
 
 
@@ -156,15 +156,23 @@ def test_start_up_returns_an_fb_edge_before_the_oscillator_settled_as_early():
 
 def test_start_up_reads_past_a_cleared_early_edge():
     run = start_up_run([3.5e-9, 11.5e-9], pulses=[(3.75e-9, 3.95e-9)], offset=-3e6)
-    reading = read(run, cleared=3.5e-9)
+    reading = read(run, cleared=(3.5e-9,))
     assert reading.first == pytest.approx(11.5e-9, abs=1e-12)
     assert reading.frequency == pytest.approx(3.997e9, abs=0.05e6)
+
+
+def test_start_up_returns_a_second_early_edge_after_a_cleared_one():
+    run = start_up_run([1.0e-9, 3.5e-9, 11.5e-9], pulses=[(1.25e-9, 1.45e-9)])
+    assert read(run, cleared=(1.0e-9,)).early == pytest.approx(3.5e-9, abs=1e-12)
+    run = start_up_run([1.0e-9, 3.5e-9, 11.5e-9], pulses=[(1.25e-9, 1.45e-9), (3.75e-9, 3.95e-9)])
+    reading = read(run, cleared=(1.0e-9, 3.5e-9))
+    assert reading.first == pytest.approx(11.5e-9, abs=1e-12)
 
 
 def test_start_up_fails_when_the_early_edge_does_not_repeat():
     run = start_up_run([3.5e-9, 11.5e-9], pulses=[(3.75e-9, 3.95e-9)])
     with pytest.raises(SimulationError):
-        read(run, cleared=3.2e-9)
+        read(run, cleared=(3.2e-9,))
 
 
 def test_start_up_does_not_read_a_span_with_a_pump_source_on():

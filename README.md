@@ -1,6 +1,6 @@
 # AALIS
 
-AALIS is a 4 GHz integer-N charge-pump PLL for IHP SG13G2, the general clock generator of a system on chip. A cross-coupled npn13G2 LC oscillator is locked to a 125 MHz reference through a pulse-swallow divider, and two CML /2 stages and a duty-cycle-corrected output stage deliver a 1 GHz CMOS clock (968.75 MHz at N = 31) to the clock spine. The HBT blocks run from vcc = 2.5 V and the CMOS blocks from vdd = 1.2 V. A controller on the reference clock starts the bias and the oscillator, calibrates the band, detects lock and its loss, and holds the registers.
+AALIS is a 4 GHz integer-N charge-pump PLL for IHP SG13G2, the general clock generator of a system on chip. A cross-coupled npn13G2 LC oscillator is locked to a 125 MHz reference through a pulse-swallow divider, and two CML /2 stages and a duty-cycle-corrected output stage deliver a 1 GHz CMOS clock (968.75 MHz at N = 31) to the clock spine. The HBT blocks run from vcc = 2.5 V and the CMOS blocks from vdd = 1.2 V. The oscillator has 16 bands of a binary-weighted bank, with the estimated wiring and plate capacitance of its tank in its schematic, and its varactors are biased from taps that follow neither supply. A controller on the reference clock starts the bias and the oscillator, calibrates the band, detects lock and its loss, and holds the registers. The output clock is gated: clk_out stays low until the controller raises clk_en at lock, and falls silent again when lock is lost.
 
 ```
 ref 125 MHz --> pfd --up/dn--> charge_pump --> loop_filter --vtune--> vco <--> coil
@@ -12,7 +12,7 @@ ref 125 MHz --> pfd --up/dn--> charge_pump --> loop_filter --vtune--> vco <--> c
                  +-- mc --> cmos_to_cml ----+
 bias (constant gm, start-up leg, bias_ok) --> every analog block
 tune_monitor (vtune window) --> tune_low, tune_high
-controller (ref domain; fb counted by a Gray counter) <--> bias_enable, vco_enable, hold, band, s, icp, locked, registers
+controller (ref domain; fb counted by a Gray counter) <--> bias_enable, vco_enable, hold, band[3:0], s, icp, locked, clk_en, registers
 ```
 
 The prescaler divides by 5 while the swallow counter runs and by 4 after it, so N = 4P + S with P = 7 and S = 3 or 4. Each analog block is one subcircuit in circuits/, and circuits/pll.sp connects them with estimated wire loads. The prescaler is also drawn (layout/prescaler.py, below), and every bench that holds it simulates the capacitance-only extraction of its layout. The controller is synthesisable SystemVerilog in rtl/, one module a file (sequencer, band search, lock and loss-of-lock detection, register block; doc/controller.rst describes it). The kit's stock OpenROAD flow places and routes it in sg13g2 standard cells (flow/, below). The same band search is modelled in aalis/band_search.py, which the model bench runs on the bands measured at each corner.
@@ -227,6 +227,7 @@ Other targets:
 | `make noise CORNER=ss` | the model bench at one corner, its jitter budget by source and doc/plots/phase_noise_CORNER.png |
 | `make crossings` | every block's shortest bench at the corners beyond tt, ss and ff (doc/crossings.rst); outside CI |
 | `make plots` | the lock transient (doc/plots/lock_tt.png) from the last loop bench run in build/signoff |
+| `make band-tables` | the vco bench at tt, ss and ff, and the logic bench's band tables in tests/cases copied from those runs |
 | `make prescaler-gds` | the prescaler's layout, build/prescaler.gds, from layout/prescaler.py (`make test` runs it first) |
 | `make prescaler-plot` | doc/plots/prescaler_layout.png, drawn from that GDS by KLayout in batch (layout/plot.py) |
 | `make flow` | the controller through the stock OpenROAD flow into build/flow, and its slack, violations, cells, area and power (also the flow bench of `make test`) |
@@ -251,4 +252,4 @@ Other targets:
 | flow/ | the controller's OpenROAD flow script, design configuration, SDC, Tcl hooks and report reader |
 | tables/ | the configuration of `make tables` |
 | loop_full/ | the configuration of `make loop-full` |
-| doc/ | the datasheet, the controller, the tables, the crossings, the whole-loop record, the design review, design failure notes and plots |
+| doc/ | the datasheet, the controller, the oscillator, the tables, the crossings, the whole-loop record, the design review, design failure notes and plots |
