@@ -388,13 +388,17 @@ cold_start_ff_n32 = cold_start_test("ff", 32)
 cold_start_ff_n31 = cold_start_test("ff", 31)
 
 
-async def out_of_reach_case(bench, checks, edge_code):
-    failed = None
-    for _ in range(6000):
+async def cal_fail_cycle(bench, limit):
+    """The cycle at which cal_fail rises, or None if it stays low for limit cycles."""
+    for _ in range(limit):
         await bench.cycles(1)
         if int(bench.dut.sequencer.cal_fail.value):
-            failed = bench.cycle
-            break
+            return bench.cycle
+    return None
+
+
+async def out_of_reach_case(bench, checks, edge_code):
+    failed = await cal_fail_cycle(bench, 6000)
     checks.check(failed is not None, "cal_fail within 6000 cycles")
     kept = kept_band(bench)
     checks.check(kept == edge_code, f"search ends on the end band {edge_code}, not {kept}")
@@ -502,12 +506,7 @@ def gapped(bands, vdd, goal, offset):
 
 
 async def search_gap_case(bench, checks, healthy):
-    failed = None
-    for _ in range(4000):
-        await bench.cycles(1)
-        if int(bench.dut.sequencer.cal_fail.value):
-            failed = bench.cycle
-            break
+    failed = await cal_fail_cycle(bench, 4000)
     checks.check(failed is not None, "cal_fail within 4000 cycles")
     if failed is None:
         return
