@@ -317,7 +317,7 @@ The landed specification was reviewed from its netlists, short decks of its own 
      - .ci/run on a clean clone, on a second 8-core machine, took 79 minutes and 425 CPU-minutes and failed. Every loop bench had reached its transistor run when the 40-minute time-out struck, and up to 20 ngspice runs shared the 8 cores.
      - serious
      - Every command bench runs one ngspice at a time, make signoff splits the cores between the configurations, every time-out is at least three times the bench's recorded wall time, and the planted faults aim at one-corner rows (phase_margin_tt for the filter's fault).
-     - The CI section of the README: .ci/run on 8 cores and under ``taskset -c 0-3``, with each bench's CPU time against its budget.
+     - The CI section of the README: .ci/run on a clean clone under ``taskset -c 0-3`` (four cores), with each bench's time against its budget.
    * - 47
      - With the input of output_buffer still behind the quarter stage's 750 Ω loads and the bias cell running at tt, clk_out swung 0 to 1.2 V with a 26.5 ns period. The AC-coupled converter leaves the duty integrator closed around three inverters at full gain, and the oscillator is off for the whole BIAS state.
      - serious

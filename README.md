@@ -92,7 +92,7 @@ The prescaler's own wiring, 4 to 9 fF on each latch output and 25 fF on each clo
 
 ### Jitter by source
 
-Random jitter is an estimate from simulated sensitivities and device noise, not a transient measurement: the oscillator's impulse sensitivity from charge kicks in one transient of the oscillator with its loads and .noise of the tank at the cycle's bias points; the pump and detector from .noise in the locked state, weighted by their on-time; the filter's resistors from .noise; the dividers and the output path from .noise at each stage's switching point divided by its slew. Each source goes through the closed loop at the reset pump code and is integrated from 10 kHz to 62.5 MHz. The reference source is excluded. At tt (model bench of the CI run above, extracted prescaler), in ps rms:
+Random jitter is an estimate from simulated sensitivities and device noise, not a transient measurement: the oscillator's impulse sensitivity from charge kicks in one transient of the oscillator with its loads and .noise of the tank at the cycle's bias points; the pump and detector from .noise in the locked state, weighted by their on-time; the filter's resistors from .noise; the dividers and the output path from .noise at each stage's switching point divided by its slew. Each source goes through the closed loop at the reset pump code and is integrated from 10 kHz to 62.5 MHz. The reference source is excluded. At tt (model bench of the CI run at 6ed7a69, with eight bands and pump codes of 140 to 170 µA, extracted prescaler), in ps rms:
 
 | Source | N = 31 | N = 32 |
 |---|---|---|
@@ -105,7 +105,7 @@ Random jitter is an estimate from simulated sensitivities and device noise, not 
 
 At N = 32 the loop sat in band 2 at vtune 0.540 V, with Kvco 264 MHz/V, a pump current of 157.1 µA and a loop bandwidth of 2.13 MHz. The jitter row takes the worse N at each corner: 0.479 ps at tt, 0.700 ps at ss and 0.358 ps at ff, each from the model bench's own runs at that corner. The divider chain is the largest source at every corner, and within it the converter's amplifier and the counters give the most timing noise an edge (the model bench's stage lines at tt, ss and ff).
 
-doc/plots/phase_noise_tt.png shows the phase noise at the oscillator by source from the CI run's model bench at tt (drawn by `python3 -m aalis.noise --plot`). doc/plots/lock_tt.png is the CI run's settling run at tt. `make noise CORNER=ss` runs the model bench at one corner and prints the same budget.
+doc/plots/phase_noise_tt.png shows the phase noise at the oscillator by source from the model bench at tt of the CI run at 6ed7a69 (drawn by `python3 -m aalis.noise --plot`). doc/plots/lock_tt.png is that run's settling run at tt. `make noise CORNER=ss` runs the model bench at one corner and prints the same budget.
 
 ### Loop bench
 
@@ -115,7 +115,7 @@ It starts from one start-up run at the same step, which it repeats exactly up to
 
 The 2 ps step was taken after two loop bench runs at tt (band 2, schematic) from start-up runs within 2.7 MHz of N·fref, one at 1 ps and one at 2 ps: the counts were 32 in each of ten cycles in both, the corrections had the right sign in both, the correction charge was 135.6 and 132.0 fC (2.7% apart), the phase change less the free-running drift −58.0 and −56.7 ps (2.2% apart), the drift −5.42 and −5.24 ps a cycle, the power 35.26 and 35.25 mW, and the transistor run took 1,009 and 656 CPU-seconds (doc/failures/loop-cpu-time.md).
 
-The transistor and settling runs of the CI run above. The transistor run holds the extracted prescaler, and the settling run holds no prescaler. Errors are ref against fb at the detector, the correction's phase change has the free-running drift taken off, and the CPU time is that of each ngspice run the bench waited for, with the other benches sharing the 8 cores:
+The transistor and settling runs of the CI run at 6ed7a69, with eight bands and pump codes of 140 to 170 µA. The transistor run holds the extracted prescaler, and the settling run holds no prescaler. Errors are ref against fb at the detector, the correction's phase change has the free-running drift taken off, and the CPU time is that of each ngspice run the bench waited for, with the other benches sharing the 8 cores:
 
 | | tt | ss | ff |
 |---|---|---|---|
@@ -216,7 +216,7 @@ On a fresh machine two commands do all the set-up and the main work:
 
 | Command | Does |
 |---|---|
-| `make loop` | the loop bench at one corner (CORNER=tt N=32 by default): the chosen band, the pump and filter at the lock voltage, the settling run and the transistor run; about 12 minutes at tt on an idle 8-core machine |
+| `make loop` | the loop bench at one corner (CORNER=tt N=32 by default): the chosen band, the pump and filter at the lock voltage, the settling run and the transistor run; about 15 minutes at tt and 25 at ss, one core |
 | `make test` | the Python tests, the sizing tables, `signoff run` on every configuration in signoff/, then the datasheet |
 
 Other targets:
