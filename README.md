@@ -19,6 +19,8 @@ The prescaler divides by 5 while the swallow counter runs and by 4 after it, so 
 
 ## Results
 
+The table below is from the CI run at 6ed7a69, with eight bands and pump codes of 140 to 170 µA. The CI section gives the last run, on the 16-band oscillator.
+
 Every figure below comes from one run of `.ci/run` on a clean clone of main on 2026-12-22 (commit 6ed7a69; the commit after it writes this README and the datasheet from that run and changes no figure), which calls `make test` and so `signoff run` on signoff/aalis.toml and signoff/prescaler.toml. The prescaler is simulated from the capacitance-only extraction of its layout in every bench that holds it (vco, divider, spur, model and loop), and every other block from its schematic netlist: transistors with junction areas and estimated wire loads. signoff's own tables call such a mixed run schematic. The last line for aalis was SIGNOFF OPEN, since everything that failed stands in signoff/pending, and for the prescaler SIGNOFF PASS. Only SIGNOFF PASS is signed off. Where a row has mismatch samples, the range over its five samples is given. The bench of each row:
 
 - vco, divider, bias, monitor, output, pump and spur: transistor runs of those blocks with their loads (`pump` holds the detector, pump, filter and oscillator; `spur` the pump's ripple on the oscillator's gain). The lv_max rows are the largest voltage between two terminals of any sg13_lv device of the bench's blocks over its runs.
@@ -188,25 +190,23 @@ A full settle on transistors would take over two hours of CPU time a corner, bey
 
 ## CI time
 
-The CI run above took 30.6 minutes of wall time and 182.3 CPU-minutes on 8 cores, as GNU time measured `make test` (user and system time of every process it waited for). `make test` first builds the sizing tables (about 30 seconds) and then runs `make signoff`, which runs the two configurations side by side: aalis spent 21.7 minutes in its rows (1,300 s) and 8.1 minutes in its three faults (486 s), while the prescaler's DRC, LVS, extraction and three divider runs took 4.1 minutes beside the first of them, and its layout fault, which reruns only the layout script and LVS, 3 seconds. The datasheet is written last. .ci/run prints both figures at its end. At 182.3 CPU-minutes a 2-core machine would need about 91 minutes, inside the 120 after which CI is refused. Before the work recorded in doc/failures/loop-cpu-time.md, doc/failures/ci-wall-time.md and doc/failures/loop-start-up-late-clear.md, .ci/run took 93 minutes, and the first CI run on the extracted prescaler would have taken over 40.
+The last .ci/run was made on a clean clone of commit 06a42e1 with an empty HOME under `taskset -c 0-3`, so on four of the machine's eight cores. It took 72.5 minutes of wall time and 195.7 CPU-minutes, as GNU time measured `make test`, and ended SIGNOFF FAIL for aalis and SIGNOFF PASS for the prescaler. Every row of aalis was met or stands in signoff/pending except spur at ff: the spur bench at ff had not finished after its 30-minute time-out, because its four charge runs at the lock voltage stepped at about 0.07 ps from the start and took 6 minutes each, against 7 seconds at tt, after the change to the 16-band oscillator and the larger pump codes. spur and spur_stretch were met at tt (−81.87 dBc) and ss (−78.02 dBc). The three planted faults were caught (420 s). No run on all eight cores was made of this design. The commits after 06a42e1 raise the loop bench's time-out from 60 to 90 minutes (its ss run took 25.2 minutes) and change documents only.
 
-CPU time of each bench in that run. For the command benches it is the CPU time of the ngspice runs the bench waited for, as each bench prints it (the benches' own Python is not counted), for the flow the user and system time of the flow's make as GNU time measured it, and for the deck benches (output, divider, bias, monitor) it is the wall time of each single-threaded ngspice run, from its files' times. CPU time moves with how busy the cores are: the loop bench's four groups of runs at tt took 1,047 CPU-seconds alone on commit 465abf3 and 839 in this run, and the prescaler configuration's three divider runs, which start together with the whole of aalis, took 673 s, as much as the five runs of the same deck in aalis.
+Wall time of each bench's runs in that CI run, from the times of their files (one ngspice at a time in each run, one run a core, so wall time is close to CPU time), against the budget of the plan:
 
-| Bench | Runs | CPU-minutes in the rows | CPU-minutes in the faults |
+| Bench | Runs | Minutes | Budget (CPU-minutes) |
 |---|---|---|---|
-| loop | 3 corners | 47.9 | |
-| model | 3 corners | 24.5 | 24.6 (phase_margin fault, tt, ss and ff) |
-| pump | 3 corners and 15 mismatch samples | 17.2 | |
-| output | 3 corners and 15 mismatch samples | 16.5 | |
-| vco | 3 corners | 14.1 | |
-| divider (prescaler.toml) | 3 corners | 11.2 | |
-| divider | 3 corners and 2 supply crossings | 11.2 | 2.2 (divider_count_hot fault, hot crossing) |
-| spur | 3 corners | 7.2 | |
-| flow | 1, no corner | 6.2 | |
-| bias | 3 corners | 3.0 | |
-| monitor | 3 corners and 15 mismatch samples | 1.3 | |
-| logic | 1, no corner | 0.5 | 0.6 (controller fault) |
-| total | | 160.8 | 27.4 |
+| loop | tt, ss, ff | 59.1 (ss 25.2, ff 18.0) | 55 |
+| spur | tt, ss, ff | 37.4 (ff 30.0, the time-out) | 9 |
+| model | tt, ss, ff | 27.4 | 28 |
+| vco | tt, ss, ff | 16.3 | 28 with the extracted oscillator |
+| pump | 15 mismatch samples | 15.0 | 18 |
+| output | 15 mismatch samples | 11.4 | 16 |
+| divider | aalis, and the prescaler's configuration | 9.8 and 8.9 | 26 |
+| flow, bias, monitor, logic | | 19.5, 3.1, 1.2, 0.6 | 11 |
+| faults | filter (model, tt), converter (divider, hot crossing), controller (logic) | 7.0 | 9 |
+
+The flow's wall time includes the time it waited for a core; it runs on one core and took 6.9 CPU-minutes alone.
 
 ## Tools and set-up
 
