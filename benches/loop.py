@@ -105,8 +105,9 @@ def held_nodes(workspace, band, vtune):
     With the 16-band oscillator the whole loop found no operating point at ss with only the bias
     cell held (held, seeded or free, klu or sparse), and it did with these nodes held."""
     seeds = oscillator.bench_operating_point(workspace, band, vtune)
+    nets = loop_runs.oscillator_nets()
     held = {f"xpll.{name}": value for name, value in seeds.items()
-            if name.startswith(("xbias.", "xvco.")) or name in loop_runs.oscillator_nets()}
+            if name.startswith(("xbias.", "xvco.")) or name in nets}
     return ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in sorted(held.items()))
 
 
