@@ -76,6 +76,7 @@ class Fixture:
     vco_load: bool = False
     c3: float = 0.9e-12
     band: int = oscillator.CODES // 2
+    varactor_rf: int = 1
     wires: dict = field(default_factory=lambda: dict(WIRES))
 
     def __post_init__(self):
@@ -119,7 +120,8 @@ class Fixture:
         if self.vco_load:
             return "\n".join([
                 *oscillator.band_sources(self.band, self.vdd),
-                f"xvco vcc 0 vtune {' '.join(oscillator.BAND_PINS)} 0 iref_vco tank_p tank_n div_p div_n clk_p clk_n vco",
+                f"xvco vcc 0 vtune {' '.join(oscillator.BAND_PINS)} 0 iref_vco tank_p tank_n div_p div_n clk_p clk_n vco"
+                f" varactor_rf={self.varactor_rf}",
                 "xcoil tank_p tank_n vcc coil",
                 "xw_tank_p tank_p 0 cparasitic c=15f",
                 "xw_tank_n tank_n 0 cparasitic c=15f",

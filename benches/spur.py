@@ -33,7 +33,10 @@ def main():
     workspace = Workspace()
     if not pump.subckt_has_devices(workspace.netlist, "vco"):
         raise SimulationError("the spur bench needs the oscillator, and its subcircuit is empty")
-    fixture = pump.Fixture(vdd=workspace.vdd, vcc=workspace.vcc, vco_load=True, band=VTUNE_BAND)
+    # the oscillator is off and only loads vtune, so its varactors take the kit's quasi-static model:
+    # with the rf model's non-quasi-static channel the charge runs at ff stepped at 0.07 ps
+    fixture = pump.Fixture(vdd=workspace.vdd, vcc=workspace.vcc, vco_load=True, band=VTUNE_BAND,
+                           varactor_rf=0)
     lock = fixture.vdd / 2
 
     search = pump.zero_charge_skew(workspace, fixture, lock, "charge_lock")

@@ -1,5 +1,8 @@
 .subckt vco vcc vss vtune band3 band2 band1 band0 enable iref_vco tank_p tank_n div_p div_n clk_p clk_n
-+ tank_margin=0
++ tank_margin=0 varactor_rf=1
+* varactor_rf is the varactors' rfmode: 1, the kit's rf model with its gate and bulk resistances and
+* non-quasi-static channel, in every run of the running oscillator; the spur bench's charge runs, with
+* the oscillator off and only its capacitance on vtune, take 0 (doc/failures/spur-ff-charge-step.md)
 
 * reference and mirror base line
 xqref iref_vco iref_vco eref vss npn13G2 Nx=1 $ shared reference device, 100 ua at about 1 v
@@ -72,22 +75,22 @@ xmbypass2 tap2 enable vg2 tap2 sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p 
 * it stays under 1.32 v at vtune = 0 because cc is smaller than the varactor and cuts the gate swing
 xcc0p tank_p gate0_p cap_cmim w=11.4u l=11.4u $ 0.2 pf, half the varactor, gate swing a third of the tank's in inversion
 xrgate0p gate0_p vg0 vss rppd w=0.5u l=3.74u $ 2 kohm, far above the loop bandwidth
-xmv0p vtune gate0_p vtune vtune sg13_lv_nmos w=42u l=0.5u ng=10 ad=7.98p as=9.24p pd=45.8u ps=54.76u rfmode=1 $ 0.41 pf in inversion, tunes the upper half of the window
+xmv0p vtune gate0_p vtune vtune sg13_lv_nmos w=42u l=0.5u ng=10 ad=7.98p as=9.24p pd=45.8u ps=54.76u rfmode={varactor_rf} $ 0.41 pf in inversion, tunes the upper half of the window
 xcc0n tank_n gate0_n cap_cmim w=11.4u l=11.4u $ 0.2 pf
 xrgate0n gate0_n vg0 vss rppd w=0.5u l=3.74u $ 2 kohm
-xmv0n vtune gate0_n vtune vtune sg13_lv_nmos w=42u l=0.5u ng=10 ad=7.98p as=9.24p pd=45.8u ps=54.76u rfmode=1 $ 0.41 pf
+xmv0n vtune gate0_n vtune vtune sg13_lv_nmos w=42u l=0.5u ng=10 ad=7.98p as=9.24p pd=45.8u ps=54.76u rfmode={varactor_rf} $ 0.41 pf
 xcc1p tank_p gate1_p cap_cmim w=12.7u l=12.7u $ 0.24 pf, equal to the varactor, gate 0.24 v lower leaves room for the swing
 xrgate1p gate1_p vg1 vss rppd w=0.5u l=3.74u $ 2 kohm
-xmv1p vtune gate1_p vtune vtune sg13_lv_nmos w=25.2u l=0.5u ng=6 ad=4.788p as=6.048p pd=27.48u ps=36.44u rfmode=1 $ 0.25 pf, tunes the middle
+xmv1p vtune gate1_p vtune vtune sg13_lv_nmos w=25.2u l=0.5u ng=6 ad=4.788p as=6.048p pd=27.48u ps=36.44u rfmode={varactor_rf} $ 0.25 pf, tunes the middle
 xcc1n tank_n gate1_n cap_cmim w=12.7u l=12.7u $ 0.24 pf
 xrgate1n gate1_n vg1 vss rppd w=0.5u l=3.74u $ 2 kohm
-xmv1n vtune gate1_n vtune vtune sg13_lv_nmos w=25.2u l=0.5u ng=6 ad=4.788p as=6.048p pd=27.48u ps=36.44u rfmode=1 $ 0.25 pf
+xmv1n vtune gate1_n vtune vtune sg13_lv_nmos w=25.2u l=0.5u ng=6 ad=4.788p as=6.048p pd=27.48u ps=36.44u rfmode={varactor_rf} $ 0.25 pf
 xcc2p tank_p gate2_p cap_cmim w=11.4u l=11.4u $ 0.2 pf, equal to the varactor
 xrgate2p gate2_p vg2 vss rppd w=0.5u l=3.74u $ 2 kohm
-xmv2p vtune gate2_p vtune vtune sg13_lv_nmos w=21u l=0.5u ng=5 ad=4.62p as=4.62p pd=27.4u ps=27.4u rfmode=1 $ 0.21 pf, tunes the lower end
+xmv2p vtune gate2_p vtune vtune sg13_lv_nmos w=21u l=0.5u ng=5 ad=4.62p as=4.62p pd=27.4u ps=27.4u rfmode={varactor_rf} $ 0.21 pf, tunes the lower end
 xcc2n tank_n gate2_n cap_cmim w=11.4u l=11.4u $ 0.2 pf
 xrgate2n gate2_n vg2 vss rppd w=0.5u l=3.74u $ 2 kohm
-xmv2n vtune gate2_n vtune vtune sg13_lv_nmos w=21u l=0.5u ng=5 ad=4.62p as=4.62p pd=27.4u ps=27.4u rfmode=1 $ 0.21 pf
+xmv2n vtune gate2_n vtune vtune sg13_lv_nmos w=21u l=0.5u ng=5 ad=4.62p as=4.62p pd=27.4u ps=27.4u rfmode={varactor_rf} $ 0.21 pf
 
 * varactors of the slower bands
 * for a given capacitance the frequency moves with its cube, so the slower bands would tune up to
@@ -96,17 +99,17 @@ xmv2n vtune gate2_n vtune vtune sg13_lv_nmos w=21u l=0.5u ng=5 ad=4.62p as=4.62p
 * on the tank
 xcc3p tank_p gate3_p cap_cmim w=9.1u l=9.1u $ 0.125 pf
 xrgate3p gate3_p vg1 vss rppd w=0.5u l=3.74u $ 2 kohm, on the middle tap
-xmv3p vtune gate3_p vtune vtune sg13_lv_nmos w=16.8u l=0.5u ng=4 ad=3.192p as=4.452p pd=18.32u ps=27.32u rfmode=1 $ 0.16 pf
+xmv3p vtune gate3_p vtune vtune sg13_lv_nmos w=16.8u l=0.5u ng=4 ad=3.192p as=4.452p pd=18.32u ps=27.32u rfmode={varactor_rf} $ 0.16 pf
 xcc3n tank_n gate3_n cap_cmim w=9.1u l=9.1u $ 0.125 pf
 xrgate3n gate3_n vg1 vss rppd w=0.5u l=3.74u $ 2 kohm
-xmv3n vtune gate3_n vtune vtune sg13_lv_nmos w=16.8u l=0.5u ng=4 ad=3.192p as=4.452p pd=18.32u ps=27.32u rfmode=1 $ 0.16 pf
+xmv3n vtune gate3_n vtune vtune sg13_lv_nmos w=16.8u l=0.5u ng=4 ad=3.192p as=4.452p pd=18.32u ps=27.32u rfmode={varactor_rf} $ 0.16 pf
 xmshort3 gate3_p band3 gate3_n vg1 sg13_lv_pmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u $ about 100 ohm at 0.84 v vsg, a q of 25 in a branch of 3% of the tank
 xcc2xp tank_p gate2x_p cap_cmim w=6.5u l=6.5u $ 0.063 pf, half of group 3
 xrgate2xp gate2x_p vg1 vss rppd w=0.5u l=3.74u $ 2 kohm
-xmv2xp vtune gate2x_p vtune vtune sg13_lv_nmos w=8.4u l=0.5u ng=2 ad=1.596p as=2.856p pd=9.16u ps=18.16u rfmode=1 $ 0.08 pf
+xmv2xp vtune gate2x_p vtune vtune sg13_lv_nmos w=8.4u l=0.5u ng=2 ad=1.596p as=2.856p pd=9.16u ps=18.16u rfmode={varactor_rf} $ 0.08 pf
 xcc2xn tank_n gate2x_n cap_cmim w=6.5u l=6.5u $ 0.063 pf
 xrgate2xn gate2x_n vg1 vss rppd w=0.5u l=3.74u $ 2 kohm
-xmv2xn vtune gate2x_n vtune vtune sg13_lv_nmos w=8.4u l=0.5u ng=2 ad=1.596p as=2.856p pd=9.16u ps=18.16u rfmode=1 $ 0.08 pf
+xmv2xn vtune gate2x_n vtune vtune sg13_lv_nmos w=8.4u l=0.5u ng=2 ad=1.596p as=2.856p pd=9.16u ps=18.16u rfmode={varactor_rf} $ 0.08 pf
 xmshort2 gate2x_p band2 gate2x_n vg1 sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u $ half of xmshort3
 
 * band bank, binary from 58 ff a side, about 38 mhz at 4 ghz for the lsb
