@@ -1,5 +1,16 @@
 output path testbench, two divide_by_two stages and output_buffer from 4 GHz
 
+* schedule of the case in hand, set again before each case; the duty case starts with enable
+* and clk_en high and the integrator at its operating point
+.param enable_first=1
+.param enable_drop=0.2n
+.param enable_time=1n
+.param input_start=-1n
+.param clk_en_first=1
+.param clk_en_rise=1n
+.param clk_en_fall=1
+.param trim_share=0.5
+
 * supplies
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
@@ -23,15 +34,36 @@ xqvco iref_vco iref_vco evco 0 npn13G2 Nx=1
 xrvco evco 0 0 rppd w=1u l=7.5u
 xqpump iref_pump iref_pump epump 0 npn13G2 Nx=1
 xrpump epump 0 0 rppd w=1u l=7.5u
+* bias lines as the top level routes them; without their capacitance the bias cell's core fails
+* to converge at the dividers' first edges after a stopped input
+xw_iref_vco iref_vco 0 cparasitic c=30f
+xw_iref_cml iref_cml 0 cparasitic c=45f
+xw_iref_output iref_output 0 cparasitic c=30f
+xw_iref_pump iref_pump 0 cparasitic c=30f
 
-* oscillator clock buffer, 0.3 v differential sine behind its 310 ohm load resistors
-vclockp clock_source_p 0 sin({vcc-0.15} 0.15 4e9 0 0 0)
-vclockn clock_source_n 0 sin({vcc-0.15} 0.15 4e9 0 0 180)
+* oscillator clock buffer, 0.3 v differential behind its 310 ohm load resistors. Until
+* input_start it holds one state, as a stopped oscillator leaves the dividers, and then its
+* swing grows to the full sine over 1 ns. A sine source delayed to the start stopped every gate
+* case at ss with too small a step 80 ps after it.
+bclockp clock_source_p 0 v = vcc - 0.15*(uramp(time - input_start) - uramp(time - input_start - 1n))/1n
++ *(1 - cos(2*pi*4e9*(time - input_start)))
+bclockn clock_source_n 0 v = vcc - 0.3 + 0.15*(uramp(time - input_start) - uramp(time - input_start - 1n))/1n
++ *(1 - cos(2*pi*4e9*(time - input_start)))
 xrclockp clock_source_p clock_p 0 rppd w=2u l=2.16u
 xrclockn clock_source_n clock_n 0 rppd w=2u l=2.16u
 * about 150 um from the oscillator to the first stage
 xwclockp clock_p 0 cparasitic c=20f
 xwclockn clock_n 0 cparasitic c=20f
+
+* controller outputs, vco_enable and clk_en, through kit buffers and 200 um of wire
+venable_source enable_source 0 pwl(0 {vdd} {enable_drop} {vdd} {enable_drop+50p} {enable_first*vdd}
++ {enable_time} {enable_first*vdd} {enable_time+50p} {vdd})
+xenable enable enable_source vdd 0 sg13g2_buf_1
+xwenable enable 0 cparasitic c=30f
+vclk_en_source clk_en_source 0 pwl(0 {clk_en_first*vdd} {clk_en_rise} {clk_en_first*vdd} {clk_en_rise+50p} {vdd}
++ {clk_en_fall} {vdd} {clk_en_fall+50p} 0)
+xclk_en clk_en clk_en_source vdd 0 sg13g2_buf_1
+xwclk_en clk_en 0 cparasitic c=30f
 
 * output path
 xfirst vcc_first 0 iref_first clock_p clock_n half_p half_n divide_by_two
@@ -40,52 +72,72 @@ xwhalfn half_n 0 cparasitic c=10f
 xsecond vcc_second 0 iref_second half_p half_n quarter_p quarter_n divide_by_two
 xwquarterp quarter_p 0 cparasitic c=10f
 xwquartern quarter_n 0 cparasitic c=10f
-xoutput vcc_output vdd_output 0 iref_buffer quarter_p quarter_n clock_out output_buffer
+xoutput vcc_output vdd_output 0 iref_buffer quarter_p quarter_n enable clk_en clock_out output_buffer
 
 * load, one buffer and 50 ff of wire
 xwout clock_out 0 cparasitic c=50f
 xspine spine clock_out vdd 0 sg13g2_buf_8
+
+* the integrator's two nodes at 0 v and at vdd in the gate cases, where power-up can leave them,
+* and at their own operating point in the duty case
+.ic v(xoutput.trim)={trim_share*vdd} v(xoutput.trim_zero)={trim_share*vdd}
 
 .options method=trap
 
 .control
 set num_threads=1
 
-* the operating point holds the corrector at its dc balance, out at mid-swing with the dividers
-* not yet toggling, which starts trim 10 to 25 mv from its settled value. 80 ns settles that
-* to within 0.02 points of duty cycle, and the next 11 periods are measured.
-* 6.25 ps is 40 steps a cycle of the 4 ghz input and 10 on each output edge. Longer steps
-* stop the run with too small a step at a divider edge.
-tran 6.25p 91n 80n 6.25p
+* duty case: the operating point holds the integrator at its dc balance, which starts trim
+* about 10 mv from its settled value. 43 ns settles that to within 0.05 points of duty cycle,
+* and the next 11 periods are measured. 6.25 ps is 40 steps a cycle of the 4 ghz input. Longer
+* steps (10 and 12.5 ps) stopped with too small a step in the bias cell in three of five mismatch
+* samples at tt, and they took longer, because each step needed more iterations.
+op
+let balance = v(xoutput.trim)/v(vdd)
+alterparam trim_share=$&balance
+reset
+tran 6.25p 54n 43n 6.25p
 wrdata output_waveform.txt v(clock_out) v(spine)
-
-* terminals of every lv and npn device, for the ratings
-set wr_vecnames
-set wr_singlescale
-wrdata stress.txt v(vcc_first) v(vcc_second) v(vcc_output) v(vdd_output)
-+ v(iref_first) v(iref_second) v(iref_buffer) v(half_p) v(half_n) v(quarter_p) v(quarter_n) v(clock_out)
-+ v(xfirst.clock_p) v(xfirst.clock_n) v(xfirst.esourcep) v(xfirst.esourcen) v(xfirst.eref)
-+ v(xfirst.master_p) v(xfirst.master_n) v(xfirst.master_track) v(xfirst.master_hold) v(xfirst.master_tail) v(xfirst.emtail)
-+ v(xfirst.slave_track) v(xfirst.slave_hold) v(xfirst.slave_tail) v(xfirst.estail)
-+ v(xsecond.clock_p) v(xsecond.clock_n) v(xsecond.esourcep) v(xsecond.esourcen) v(xsecond.eref)
-+ v(xsecond.master_p) v(xsecond.master_n) v(xsecond.master_track) v(xsecond.master_hold) v(xsecond.master_tail) v(xsecond.emtail)
-+ v(xsecond.slave_track) v(xsecond.slave_hold) v(xsecond.slave_tail) v(xsecond.estail)
-+ v(xoutput.follow_p) v(xoutput.follow_n) v(xoutput.sink_p) v(xoutput.sink_n) v(xoutput.esourcep) v(xoutput.esourcen) v(xoutput.eref)
-+ v(xoutput.stage_p) v(xoutput.stage_n) v(xoutput.pair_tail) v(xoutput.etail)
-+ v(xoutput.threshold) v(xoutput.trim) v(xoutput.first) v(xoutput.second) v(xoutput.out_b)
-+ v(xoutput.sense_p) v(xoutput.sense_n) v(xoutput.pbias) v(xoutput.ebias) v(xoutput.nbias)
-+ v(xoutput.ota_tail) v(xoutput.ota_mirror)
-
-meas tran vcc_first_a avg i(vmeter_vcc1) from=80n to=91n
-meas tran vcc_second_a avg i(vmeter_vcc2) from=80n to=91n
-meas tran vcc_output_a avg i(vmeter_vcc3) from=80n to=91n
-meas tran vdd_output_a avg i(vmeter_vdd3) from=80n to=91n
-meas tran ref_first_a avg i(vmeter_ref1) from=80n to=91n
-meas tran ref_second_a avg i(vmeter_ref2) from=80n to=91n
-meas tran ref_output_a avg i(vmeter_ref3) from=80n to=91n
+write output_case1.raw
+meas tran vcc_first_a avg i(vmeter_vcc1) from=43n to=54n
+meas tran vcc_second_a avg i(vmeter_vcc2) from=43n to=54n
+meas tran vcc_output_a avg i(vmeter_vcc3) from=43n to=54n
+meas tran vdd_output_a avg i(vmeter_vdd3) from=43n to=54n
+meas tran ref_first_a avg i(vmeter_ref1) from=43n to=54n
+meas tran ref_second_a avg i(vmeter_ref2) from=43n to=54n
+meas tran ref_output_a avg i(vmeter_ref3) from=43n to=54n
 let vcc_a = vcc_first_a + vcc_second_a + vcc_output_a + ref_first_a + ref_second_a + ref_output_a
 let power_mw = 1e3 * (vcc_a * v(vcc)[0] + vdd_output_a * v(vdd)[0])
 echo "output_power_mw = $&power_mw"
+
+* gate cases from power-up: enable low with the input stopped while the preset brings trim to
+* mid-range, enable at 15 ns, the oscillator running from 18 ns, clk_en raised 18 ns later for five
+* periods, then 3 ns more. On the chip vco_enable follows the bias start-up, microseconds after
+* power-up; 15 ns settles the preset to within 10 mv here.
+* The operating point is taken with enable high and enable falls at 0.2 ns, because with the preset
+* driving against the held trim the first step failed in the bias cell in two of five tt mismatch
+* samples. The operating point also leaves the dividers' latches balanced, and they fall into a
+* state within the first nanosecond. Both are orders of events that power-up never has: the reset
+* holds enable low from the start, and the dividers settle only once the bias is up, long after
+* the preset. The record starts at 3 ns, once the kick of that fall through the coupling capacitor
+* has decayed.
+alterparam enable_first=0
+alterparam enable_time=15n
+alterparam input_start=18n
+alterparam clk_en_first=0
+alterparam clk_en_rise=36n
+alterparam clk_en_fall=41.3n
+foreach case 2 3
+  if $case = 2
+    alterparam trim_share=0
+  else
+    alterparam trim_share=1
+  end
+  reset
+  tran 6.25p 44.3n 3n 6.25p
+  wrdata output_gate_case{$case}.txt v(clock_out) v(clk_en)
+  write output_case{$case}.raw
+end
 .endc
 
 .end

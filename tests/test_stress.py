@@ -128,15 +128,25 @@ def saved(deck):
     return set(re.findall(r"v\(([^)]+)\)", line))
 
 
-@pytest.mark.parametrize("deck, blocks", [("benches/output.sp", ["divide_by_two", "output_buffer"]),
-                                          ("benches/monitor.sp", ["tune_monitor"])])
-def test_benches_save_every_node(deck, blocks):
+def test_monitor_bench_saves_every_node():
+    blocks = ["tune_monitor"]
     netlist = "".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in blocks)
-    text = (ROOT / deck).read_text()
+    text = (ROOT / "benches/monitor.sp").read_text()
     mos, npn = devices(netlist, text, blocks)
     needed = {node for _, _, group in mos for node in group}
     needed |= {node for _, _, (collector, _base, emitter, _bulk) in npn for node in (collector, emitter)}
     assert needed - {"0"} <= saved(text)
+
+
+def test_output_bench_writes_whole_cases():
+    """Each case goes to a raw file of every node, so no save line may narrow it."""
+    text = (ROOT / "benches/output.sp").read_text()
+    lines = [line.strip().lower() for line in text.splitlines()]
+    assert not [line for line in lines if line.startswith(("save ", ".save"))]
+    assert "write output_case1.raw" in lines
+    assert "write output_case{$case}.raw" in lines
+    devices("".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in ("divide_by_two", "output_buffer")),
+            text, ["divide_by_two", "output_buffer"])
 
 
 def test_script_exits_non_zero_without_table(tmp_path):
