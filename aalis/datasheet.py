@@ -81,13 +81,16 @@ PINS = {
     "vdd": ("supply", "vdd", "Supply of the CMOS blocks."),
     "vdd_div": ("supply", "vdd", "Supply of the counters alone. It is tied to vdd on the chip."),
     "vss": ("ground", "0", "Ground."),
-    "enable": ("input", "vdd", "Starts the bias cell and the oscillator. Low holds the bias core at zero current."),
+    "enable": ("input", "vdd", "Starts the bias cell and the oscillator and runs the output buffer's duty-cycle trim. "
+               "Low holds the bias core at zero current, presets the trim to mid-range and clears the clk_en flip-flop."),
     "ref": ("input", "vdd", "125 MHz reference clock to the detector."),
     "band": ("input", "vdd", "Capacitor bank code of the oscillator. Code 0 is the fastest band."),
     "icp": ("input", "vdd", "Pump current code. Codes 0 to 3 select a nominal 140, 150, 160 and 170 µA."),
     "hold": ("input", "vdd", "Pump hold. High parks vtune at vdd/2."),
     "p": ("input", "vdd_div", "Program code of the counters, 7."),
     "s": ("input", "vdd_div", "Swallow code of the counters, N " + MINUS + " 28."),
+    "clk_en": ("input", "vdd", "Output clock enable, from the controller's locked. Taken on a falling edge of the "
+               "output clock, so clk_out starts and stops with whole pulses and stays low while it is low."),
     "clk_out": ("output", "vdd", "1 GHz CMOS clock to the clock spine (968.75 MHz at N = 31)."),
     "bias_ok": ("output", "vdd", "Bias currents ready, to the controller."),
     "tune_low": ("output", "vdd", "vtune below 0.25 V."),

@@ -218,7 +218,7 @@ def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e
         rest = [entry for entry in whole.split()[1:] if entry.split("=")[0] not in bias]
         seed += "\n.nodeset " + " ".join(rest) if rest else ""
     program, swallow = divider_codes(divide)
-    controls = {"enable": 1, "hold": 0, "icp1": bits(code, 2)[0], "icp0": bits(code, 2)[1]}
+    controls = {"enable": 1, "hold": 0, "clk_en": 1, "icp1": bits(code, 2)[0], "icp0": bits(code, 2)[1]}
     controls.update({f"band{2 - index}": bit for index, bit in enumerate(bits(band, 3))})
     controls.update({f"p{2 - index}": bit for index, bit in enumerate(bits(program, 3))})
     controls.update({f"s{2 - index}": bit for index, bit in enumerate(bits(swallow, 3))})
@@ -232,7 +232,7 @@ def transistor_deck(vdd, vlock, band, divide, ref_rises, duration, name, step=1e
         control_lines(controls, vdd),
         ref,
         "xpll vcc vdd vdd_div 0 enable ref band2 band1 band0 icp1 icp0 hold p2 p1 p0 s2 s1 s0",
-        "+ clk_out bias_ok tune_low tune_high fb vtune pll",
+        "+ clk_en clk_out bias_ok tune_low tune_high fb vtune pll",
         "vspine spine_vdd 0 {vdd}",
         "xspine spine clk_out spine_vdd 0 sg13g2_buf_8",
         "xw_clk_out clk_out 0 cparasitic c=50f",

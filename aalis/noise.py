@@ -762,7 +762,7 @@ def edge_runs(workspace, carrier, name):
         "xsecond vcc 0 iref_cml half_p half_n quarter_p quarter_n divide_by_two",
         "xw_quarter_p quarter_p 0 cparasitic c=10f",
         "xw_quarter_n quarter_n 0 cparasitic c=10f",
-        "xoutput vcc vdd 0 iref_output quarter_p quarter_n clock_out output_buffer",
+        "xoutput vcc vdd 0 iref_output quarter_p quarter_n vdd vdd clock_out output_buffer",
         "xw_out clock_out 0 cparasitic c=50f",
         "xspine spine clock_out vdd 0 sg13g2_buf_8",
         ".options method=trap klu",
@@ -934,13 +934,14 @@ OUTPUT_FRONT = ("xqref", "xrref", "xqfollowp", "xqfollown", "xqsourcep", "xrsour
 
 # each CMOS block is taken at its last inverter, its input held at the level that puts its output at
 # vdd / 2, with its real gate loads; the block's other inverting stages count as equal contributions,
-# because a chain held at its threshold as a whole has a gain no sweep can resolve
+# because a chain held at its threshold as a whole has a gain no sweep can resolve. The output
+# buffer's last inverter has no gate inside the block on its output, only the spine's buffer.
 INVERTERS = {
     "converter": ("cml_to_cmos", "mid", "out", ("counters", "clk"), 10e-15, 2),
     "counters": ("counters", "count_high_b", "fb", ("pfd", "fb"), 20e-15, 3),
     "detector_fb": ("pfd", "fb_b", "ck_f", ("pfd", "ck_f"), 0.0, 2),
     "detector_ref": ("pfd", "ref_b", "ck_r", ("pfd", "ck_r"), 0.0, 2),
-    "output_buffer": ("output_buffer", "second", "out", ("output_buffer", "out"), 50e-15, 3),
+    "output_buffer": ("output_buffer", "gated_b", "out", (None, None), 50e-15, 5),
 }
 INVERTING_STAGES = {stage: value[-1] for stage, value in INVERTERS.items()}
 SWEEP_STEP = 2e-4
@@ -977,7 +978,7 @@ COVERS = {
     "divide_by_two_clock": "the clock followers under a static clock, loaded by one latch's clock pair",
     "output_front": "the buffer's input followers and CML pair at balance; not the coupling capacitor's "
                     "trim path or the duty integrator",
-    "output_buffer": "its last inverter, three times",
+    "output_buffer": "its last inverter, five times for the converter's three inverters, the gate and itself",
 }
 
 
@@ -1076,7 +1077,8 @@ def cmos_deck(netlist_text, levels, vdd):
         nodes = {"vdd": "vdd", "vss": "0", input_node: f"{stage}_in", output_node: f"{stage}_out"}
         lines += [text, f"v{stage} {stage}_in 0 dc {levels.get(stage, vdd / 2):.5f} ac 1",
                   instance_line(f"x{stage}", f"{stage}_inverter", ports, nodes)]
-        lines += gate_loads(netlist_text, load_block, load_node, f"{stage}_out")
+        if load_block:
+            lines += gate_loads(netlist_text, load_block, load_node, f"{stage}_out")
         if wire:
             lines.append(f"xw_{stage} {stage}_out 0 cparasitic c={wire * 1e15:g}f")
         stages[stage] = (f"v({stage}_out)", "half")

@@ -2,7 +2,7 @@
 * vdd_div feeds the counters alone. It is tied to vdd on the chip, and benches raise it after the
 * operating point, because tspc registers have no dc state.
 .subckt pll vcc vdd vdd_div vss enable ref band2 band1 band0 icp1 icp0 hold p2 p1 p0 s2 s1 s0
-+ clk_out bias_ok tune_low tune_high fb vtune
++ clk_en clk_out bias_ok tune_low tune_high fb vtune
 
 xbias vcc vdd vss enable bias_ok iref_vco iref_cml iref_output iref_pump bias
 
@@ -25,7 +25,7 @@ xmonitor vdd vss vtune tune_low tune_high tune_monitor
 * output path
 xhalf vcc vss iref_cml clk_p clk_n half_p half_n divide_by_two
 xquarter vcc vss iref_cml half_p half_n quarter_p quarter_n divide_by_two
-xoutput vcc vdd vss iref_output quarter_p quarter_n clk_out output_buffer
+xoutput vcc vdd vss iref_output quarter_p quarter_n enable clk_en clk_out output_buffer
 
 * wire loads, 0.15 ff/um on the estimated route lengths between blocks
 * the prescaler's own wiring, from its pins inward, is in its extraction
