@@ -1,13 +1,12 @@
 output path testbench, two divide_by_two stages and output_buffer from 4 GHz
 
-* schedule of the case in hand, set again before each case; the duty case starts with enable
-* and clk_en high and the integrator at its operating point
-.param enable_first=1
+* schedule of the case in hand, set again before each case
+.param enable_first=0
 .param enable_drop=0.2n
-.param enable_time=1n
+.param enable_time=2n
 .param input_start=-1n
 .param clk_en_first=1
-.param clk_en_rise=1n
+.param clk_en_rise=2n
 .param clk_en_fall=1
 .param trim_share=0.5
 
@@ -56,8 +55,8 @@ xwclockp clock_p 0 cparasitic c=20f
 xwclockn clock_n 0 cparasitic c=20f
 
 * controller outputs, vco_enable and clk_en, through kit buffers and 200 um of wire
-venable_source enable_source 0 pwl(0 {vdd} {enable_drop} {vdd} {enable_drop+50p} {enable_first*vdd}
-+ {enable_time} {enable_first*vdd} {enable_time+50p} {vdd})
+venable_source enable_source 0 pwl(0 {enable_first*vdd} {enable_drop} {enable_first*vdd} {enable_drop+50p} 0
++ {enable_time} 0 {enable_time+50p} {vdd})
 xenable enable enable_source vdd 0 sg13g2_buf_1
 xwenable enable 0 cparasitic c=30f
 vclk_en_source clk_en_source 0 pwl(0 {clk_en_first*vdd} {clk_en_rise} {clk_en_first*vdd} {clk_en_rise+50p} {vdd}
@@ -79,7 +78,7 @@ xwout clock_out 0 cparasitic c=50f
 xspine spine clock_out vdd 0 sg13g2_buf_8
 
 * the integrator's two nodes at 0 v and at vdd in the gate cases, where power-up can leave them,
-* and at their own operating point in the duty case
+* and at the preset's own level in the duty case
 .ic v(xoutput.trim)={trim_share*vdd} v(xoutput.trim_zero)={trim_share*vdd}
 
 .options method=trap
@@ -87,14 +86,14 @@ xspine spine clock_out vdd 0 sg13g2_buf_8
 .control
 set num_threads=1
 
-* duty case: the operating point holds the integrator at its dc balance, which starts trim
-* about 10 mv from its settled value. 43 ns settles that to within 0.05 points of duty cycle,
-* and the next 11 periods are measured. 6.25 ps is 40 steps a cycle of the 4 ghz input. Longer
-* steps (10 and 12.5 ps) stopped with too small a step in the bias cell in three of five mismatch
-* samples at tt, and they took longer, because each step needed more iterations.
+* duty case: reset with the input running and enable at 2 ns, so the integrator starts from the
+* preset with its sense levels joined, and the 11 periods from 43 ns are measured. 6.25 ps is 40
+* steps a cycle of the 4 ghz input. Longer steps (10 and 12.5 ps) stopped with too small a step in
+* the bias cell in three of five mismatch samples at tt, and took longer, because each step
+* needed more iterations.
 op
-let balance = v(xoutput.trim)/v(vdd)
-alterparam trim_share=$&balance
+let preset = v(xoutput.trim)/v(vdd)
+alterparam trim_share=$&preset
 reset
 tran 6.25p 54n 43n 6.25p
 wrdata output_waveform.txt v(clock_out) v(spine)
@@ -112,7 +111,7 @@ echo "output_power_mw = $&power_mw"
 
 * gate cases from power-up: enable low with the input stopped while the preset brings trim to
 * mid-range, enable at 15 ns, the oscillator running from 18 ns, clk_en raised 18 ns later for five
-* periods, then 3 ns more. On the chip vco_enable follows the bias start-up, microseconds after
+* periods, then 4 ns more. On the chip vco_enable follows the bias start-up, microseconds after
 * power-up; 15 ns settles the preset to within 10 mv here.
 * The operating point is taken with enable high and enable falls at 0.2 ns, because with the preset
 * driving against the held trim the first step failed in the bias cell in two of five tt mismatch
@@ -121,7 +120,8 @@ echo "output_power_mw = $&power_mw"
 * holds enable low from the start, and the dividers settle only once the bias is up, long after
 * the preset. The record starts at 3 ns, once the kick of that fall through the coupling capacitor
 * has decayed.
-alterparam enable_first=0
+alterparam enable_first=1
+alterparam enable_drop=0.2n
 alterparam enable_time=15n
 alterparam input_start=18n
 alterparam clk_en_first=0
@@ -134,7 +134,7 @@ foreach case 2 3
     alterparam trim_share=1
   end
   reset
-  tran 6.25p 44.3n 3n 6.25p
+  tran 6.25p 45.3n 3n 6.25p
   wrdata output_gate_case{$case}.txt v(clock_out) v(clk_en)
   write output_case{$case}.raw
 end

@@ -11,12 +11,12 @@ WAVEFORM = "output_waveform.txt"
 GATE_CASES = ("output_gate_case2.txt", "output_gate_case3.txt")
 MINIMUM_PERIODS = 10
 PERIOD = 1e-9
-# clk_en is asynchronous to the output clock. The flip-flop takes it at the first falling edge of
-# the trimmed clock clear of its setup time, so the pulse in progress when clk_en falls, and one
-# that starts within a period after it, may close the burst
-CLOSING_WINDOW = PERIOD
+# clk_en is asynchronous to the output clock and passes two flip-flops on falling edges of the
+# trimmed clock, so the pulse in progress when clk_en falls, and those that start within two
+# periods after it, may close the burst
+CLOSING_WINDOW = 2 * PERIOD
 # the record must go on this long after clk_en falls, so that a late edge would be seen
-TAIL = 2 * PERIOD
+TAIL = 3 * PERIOD
 MINIMUM_PULSES = 3
 
 

@@ -46,9 +46,9 @@ xw_trimmed trimmed vss cparasitic c=3f
 * gate_mid is kicked below ground as q falls and xmngate_clock then sees vdd plus the kick.
 xmngate_clock gated_b trimmed gate_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two in series act as the 1 um nmos of an inverter
 xmngate_enable gate_mid q vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ two in series act as the 1 um nmos of an inverter
-xmpgate_clock gated_b trimmed vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ as the nmos pair, drives the output stage
-xmpgate_enable gated_b q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ as the nmos pair, drives the output stage
-xmpgate_mid gate_mid q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, holds gate_mid at vdd while the gate is shut
+xmpgate_clock gated_b trimmed vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ holds gated_b within 40 mv of vdd against trimmed's kick at ff
+xmpgate_enable gated_b q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ as xmpgate_clock
+xmpgate_mid gate_mid q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ holds gate_mid at vdd while the gate is shut, within 40 mv as trimmed rises at ff
 xw_gated_b gated_b vss cparasitic c=2f
 
 * output stage
@@ -60,8 +60,9 @@ xmp3 out gated_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.5
 * while the gate is shut, so it senses this copy, whose enable input is tied high
 xmncopy_clock copy_gated_b trimmed copy_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of xmngate_clock
 xmncopy_enable copy_mid vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of xmngate_enable
-xmpcopy_clock copy_gated_b trimmed vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of xmpgate_clock
-xmpcopy_enable copy_gated_b vdd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half of xmpgate_enable, off, for its drain
+xmpcopy_clock copy_gated_b trimmed vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ half of xmpgate_clock
+xmpcopy_enable copy_gated_b vdd vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ half of xmpgate_enable, off, for its drain
+xw_copy_gated_b copy_gated_b vss cparasitic c=1f
 xmncopy copy copy_gated_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u $ half of xmn3
 xmpcopy copy copy_gated_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ half of xmp3
 xmncopy_load vss copy vss vss sg13_lv_nmos w=1.11u l=0.13u ng=1 ad=0.377p as=0.377p pd=2.9u ps=2.9u $ half the input nmos of buf_8
@@ -75,6 +76,10 @@ xrsensep copy sense_p vss rppd w=0.5u l=67.3u $ 35 kohm, 7 ns with 200 ff, about
 xcsensep sense_p vss cap_cmim w=11.5u l=11.5u $ 200 ff
 xrsensen copy_b sense_n vss rppd w=0.5u l=67.3u $ 35 kohm, 7 ns with 200 ff, about 40 mv ripple
 xcsensen sense_n vss cap_cmim w=11.5u l=11.5u $ 200 ff
+* joined while enable is low, so that the integrator starts from the preset without a kick from
+* a still clock's sense levels
+xmnsense_short sense_p clear sense_n vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ about 2 kohm, 35 mv apart with the copy at a rail
+xmpsense_short sense_p enable sense_n vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ about 2 kohm, 35 mv apart with the copy at a rail
 
 * enable and local clock
 xmnclear clear enable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
@@ -86,7 +91,9 @@ xmnclock clock clock_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p 
 xmpclock clock clock_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ twice the nmos
 xmnclock_load vss clock vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff, so its own driver's miller kick stays under 60 mv at ff
 
-* clk_en flip-flop, taken on the falling edge of trimmed, cleared while enable is low
+* clk_en synchronizer, two flip-flops taken on the falling edge of trimmed and cleared while enable
+* is low. clk_en is asynchronous to the output clock, and a first stage caught mid-edge has a whole
+* period to settle before the second stage, which drives the gate, takes it.
 * master, open while clock is high
 xmnmaster_pass master clock clk_en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmpmaster_pass master clock_b clk_en vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
@@ -104,16 +111,43 @@ xmnmaster_load vss master vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p 
 * slave, open while clock is low
 xmnslave_pass slave clock_b master_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmpslave_pass slave clock master_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
-xmnq_slave q slave vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds q at ground against the gate's coupling
-xmnq_clear q clear vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xmnq_slave
-xmpq_clear q_mid clear vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ series pair, holds q at vdd against the gate's coupling
-xmpq_slave q slave q_mid vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ series pair, holds q at vdd against the gate's coupling
-xmnq_mid q_mid clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, holds q_mid at ground while cleared, else clear's edge kicks it past vdd
-xmnslave_keep slave_keep q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
-xmpslave_keep slave_keep q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
+xmnsync_slave sync slave vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds sync at ground against the gate's coupling
+xmnsync_clear sync clear vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xmnsync_slave
+xmpsync_clear sync_mid clear vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ series pair, holds sync at vdd against the gate's coupling
+xmpsync_slave sync slave sync_mid vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ series pair, holds sync at vdd against the gate's coupling
+xmnsync_mid sync_mid clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, holds sync_mid at ground while cleared, else clear's edge kicks it past vdd
+xmnslave_keep slave_keep sync vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmpslave_keep slave_keep sync vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
 xmnslave_hold slave clock slave_keep vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmpslave_hold slave clock_b slave_keep vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmnslave_load vss slave vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff, keeps the pass gates' charge from lifting slave past the rails
+xw_sync sync vss cparasitic c=2f
+
+* second stage, which drives the gate
+xmnlate_master_pass late_master clock sync vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmplate_master_pass late_master clock_b sync vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmnlate_master_a late_master_b late_master late_master_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair of a minimum nand
+xmnlate_master_b late_master_mid enable vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair of a minimum nand
+xmplate_master_a late_master_b late_master vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum nand
+xmplate_master_b late_master_b enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum nand
+xmplate_master_mid late_master_mid enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, holds late_master_mid at vdd while cleared, as xmpgate_mid does for gate_mid
+xmnlate_master_keep late_master_keep late_master_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmplate_master_keep late_master_keep late_master_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
+xmnlate_master_hold late_master clock_b late_master_keep vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmplate_master_hold late_master clock late_master_keep vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmnlate_master_load vss late_master vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff, keeps the pass gates' charge from lifting late_master past the rails
+xmnlate_slave_pass late_slave clock_b late_master_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmplate_slave_pass late_slave clock late_master_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmnq_slave q late_slave vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds q at ground against the gate's coupling
+xmnq_clear q clear vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ as xmnsync_slave
+xmpq_clear q_mid clear vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ series pair, holds q at vdd against the gate's coupling
+xmpq_slave q late_slave q_mid vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u $ series pair, holds q at vdd against the gate's coupling
+xmnq_mid q_mid clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, holds q_mid at ground while cleared, else clear's edge kicks it past vdd
+xmnlate_slave_keep late_slave_keep q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmplate_slave_keep late_slave_keep q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
+xmnlate_slave_hold late_slave clock late_slave_keep vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmplate_slave_hold late_slave clock_b late_slave_keep vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmnlate_slave_load vss late_slave vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff, keeps the pass gates' charge from lifting late_slave past the rails
 xw_q q vss cparasitic c=2f
 
 * trim preset

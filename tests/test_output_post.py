@@ -82,12 +82,12 @@ def test_an_edge_while_clk_en_is_low_is_counted(tmp_path):
     assert figures(tmp_path, VDD)["gated_edges"] == 2
 
 
-def test_a_pulse_after_the_closing_one_is_counted(tmp_path):
-    # clk_en falls at 15.3 ns, inside the low time after the pulse at 14.6 ns: one more pulse may close
-    # the burst, and the one after it leaks through the gate
-    edges, _ = gate_figures(write_gate(tmp_path / GATE_CASES[0], burst(count=7)), VDD)
+def test_a_pulse_after_the_closing_ones_is_counted(tmp_path):
+    # clk_en falls at 15.3 ns; pulses that start within two periods (15.6 and 16.6 ns) may close the
+    # burst through the two flip-flops, and the one at 17.6 ns leaks through the gate
+    edges, _ = gate_figures(write_gate(tmp_path / GATE_CASES[0], burst(count=8)), VDD)
     assert edges == 2
-    edges, _ = gate_figures(write_gate(tmp_path / GATE_CASES[1], burst(count=6)), VDD)
+    edges, _ = gate_figures(write_gate(tmp_path / GATE_CASES[1], burst(count=7)), VDD)
     assert edges == 0
 
 
