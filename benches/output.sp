@@ -81,6 +81,10 @@ xspine spine clock_out vdd 0 sg13g2_buf_8
 * and at the preset's own level in the duty case
 .ic v(xoutput.trim)={trim_share*vdd} v(xoutput.trim_zero)={trim_share*vdd}
 
+* the bias cell's operating point failed in some ss and ff mismatch samples, and this seed, as in
+* the divider bench, brought some of them through
+.nodeset v(xbias.base)=0.7
+
 .options method=trap
 
 .control
