@@ -50,6 +50,7 @@ xmpgate_clock gated_b trimmed vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as
 xmpgate_enable gated_b q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ as xmpgate_clock
 xmpgate_mid gate_mid q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ holds gate_mid at vdd while the gate is shut, within 40 mv as trimmed rises at ff
 xw_gated_b gated_b vss cparasitic c=2f
+xcgated_b gated_b vss cap_cmim w=2u l=2u $ 6 ff, trimmed's miller kick on gated_b reached 60 mv either way at ff without it
 
 * output stage
 xmn3 out gated_b vss vss sg13_lv_nmos w=3u l=0.13u ng=4 ad=0.57p as=0.795p pd=4.52u ps=6.62u $ 65 ff of buf_8 and wire, 60 ps edges (20 to 80 %) at tt
@@ -63,6 +64,7 @@ xmncopy_enable copy_mid vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0
 xmpcopy_clock copy_gated_b trimmed vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ half of xmpgate_clock
 xmpcopy_enable copy_gated_b vdd vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ half of xmpgate_enable, off, for its drain
 xw_copy_gated_b copy_gated_b vss cparasitic c=1f
+xccopy_gated_b copy_gated_b vss cap_cmim w=1.41u l=1.41u $ 3 ff, half of xcgated_b
 xmncopy copy copy_gated_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u $ half of xmn3
 xmpcopy copy copy_gated_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ half of xmp3
 xmncopy_load vss copy vss vss sg13_lv_nmos w=1.11u l=0.13u ng=1 ad=0.377p as=0.377p pd=2.9u ps=2.9u $ half the input nmos of buf_8
@@ -104,9 +106,11 @@ xmpmaster_b master_b enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0
 xmpmaster_mid master_mid enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, holds master_mid at vdd while cleared, as xmpgate_mid does for gate_mid
 xmnmaster_keep master_keep master_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmpmaster_keep master_keep master_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
+xmnmaster_keep_load vss master_keep vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 5 ff, the minimum inverter's own miller kick reached 0.11 v at slow_cold
 xmnmaster_hold master clock_b master_keep vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmpmaster_hold master clock master_keep vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmnmaster_load vss master vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff, keeps the pass gates' charge from lifting master past the rails
+xmpmaster_load vdd master vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff while master is low, where the nmos load has no channel
 
 * slave, open while clock is low
 xmnslave_pass slave clock_b master_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
@@ -118,9 +122,10 @@ xmpsync_slave sync slave sync_mid vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as
 xmnsync_mid sync_mid clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, holds sync_mid at ground while cleared, else clear's edge kicks it past vdd
 xmnslave_keep slave_keep sync vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmpslave_keep slave_keep sync vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
+xmnslave_keep_load vss slave_keep vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 5 ff, the minimum inverter's own miller kick reached 0.11 v at slow_cold
 xmnslave_hold slave clock slave_keep vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmpslave_hold slave clock_b slave_keep vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
-xmnslave_load vss slave vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff, keeps the pass gates' charge from lifting slave past the rails
+xmnslave_load vss slave vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ about 15 ff, also takes the kick of the stack node above it as clear falls
 xw_sync sync vss cparasitic c=2f
 
 * second stage, which drives the gate
@@ -133,9 +138,11 @@ xmplate_master_b late_master_b enable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=
 xmplate_master_mid late_master_mid enable vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, holds late_master_mid at vdd while cleared, as xmpgate_mid does for gate_mid
 xmnlate_master_keep late_master_keep late_master_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmplate_master_keep late_master_keep late_master_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
+xmnlate_master_keep_load vss late_master_keep vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 5 ff, the minimum inverter's own miller kick reached 0.11 v at slow_cold
 xmnlate_master_hold late_master clock_b late_master_keep vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmplate_master_hold late_master clock late_master_keep vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmnlate_master_load vss late_master vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff, keeps the pass gates' charge from lifting late_master past the rails
+xmplate_master_load vdd late_master vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff while late_master is low, where the nmos load has no channel
 xmnlate_slave_pass late_slave clock_b late_master_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmplate_slave_pass late_slave clock late_master_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmnq_slave q late_slave vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds q at ground against the gate's coupling
@@ -145,9 +152,10 @@ xmpq_slave q late_slave q_mid vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.76p as=1.3
 xmnq_mid q_mid clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, holds q_mid at ground while cleared, else clear's edge kicks it past vdd
 xmnlate_slave_keep late_slave_keep q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmplate_slave_keep late_slave_keep q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ twice the nmos
+xmnlate_slave_keep_load vss late_slave_keep vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 5 ff, the minimum inverter's own miller kick reached 0.11 v at slow_cold
 xmnlate_slave_hold late_slave clock late_slave_keep vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmplate_slave_hold late_slave clock_b late_slave_keep vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
-xmnlate_slave_load vss late_slave vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff, keeps the pass gates' charge from lifting late_slave past the rails
+xmnlate_slave_load vss late_slave vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ about 15 ff, also takes the kick of the stack node above it as clear falls
 xw_q q vss cparasitic c=2f
 
 * trim preset
