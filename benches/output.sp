@@ -1,4 +1,4 @@
-output path testbench, two divide_by_two stages and output_buffer from 4 GHz
+* output path, two divide_by_two stages and output_buffer from 4 ghz, as benches.output runs it
 
 * schedule of the case in hand, set again before each case
 .param enable_first=0
@@ -80,68 +80,3 @@ xspine spine clock_out vdd 0 sg13g2_buf_8
 * the integrator's two nodes at 0 v and at vdd in the gate cases, where power-up can leave them,
 * and at the preset's own level in the duty case
 .ic v(xoutput.trim)={trim_share*vdd} v(xoutput.trim_zero)={trim_share*vdd}
-
-* the bias cell's operating point failed in some ss and ff mismatch samples, and this seed, as in
-* the divider bench, brought some of them through
-.nodeset v(xbias.base)=0.7
-
-.options method=trap
-
-.control
-set num_threads=1
-
-* duty case: reset with the input running and enable at 2 ns, so the integrator starts from the
-* preset with its sense levels joined, and the 11 periods from 43 ns are measured. 6.25 ps is 40
-* steps a cycle of the 4 ghz input. Longer steps (10 and 12.5 ps) stopped with too small a step in
-* the bias cell in three of five mismatch samples at tt, and took longer, because each step
-* needed more iterations.
-op
-let preset = v(xoutput.trim)/v(vdd)
-alterparam trim_share=$&preset
-reset
-tran 6.25p 54n 43n 6.25p
-wrdata output_waveform.txt v(clock_out) v(spine)
-write output_case1.raw
-meas tran vcc_first_a avg i(vmeter_vcc1) from=43n to=54n
-meas tran vcc_second_a avg i(vmeter_vcc2) from=43n to=54n
-meas tran vcc_output_a avg i(vmeter_vcc3) from=43n to=54n
-meas tran vdd_output_a avg i(vmeter_vdd3) from=43n to=54n
-meas tran ref_first_a avg i(vmeter_ref1) from=43n to=54n
-meas tran ref_second_a avg i(vmeter_ref2) from=43n to=54n
-meas tran ref_output_a avg i(vmeter_ref3) from=43n to=54n
-let vcc_a = vcc_first_a + vcc_second_a + vcc_output_a + ref_first_a + ref_second_a + ref_output_a
-let power_mw = 1e3 * (vcc_a * v(vcc)[0] + vdd_output_a * v(vdd)[0])
-echo "output_power_mw = $&power_mw"
-
-* gate cases from power-up: enable low with the input stopped while the preset brings trim to
-* mid-range, enable at 15 ns, the oscillator running from 18 ns, clk_en raised 18 ns later for five
-* periods, then 4 ns more. On the chip vco_enable follows the bias start-up, microseconds after
-* power-up; 15 ns settles the preset to within 10 mv here.
-* The operating point is taken with enable high and enable falls at 0.2 ns, because with the preset
-* driving against the held trim the first step failed in the bias cell in two of five tt mismatch
-* samples. The operating point also leaves the dividers' latches balanced, and they fall into a
-* state within the first nanosecond. Both are orders of events that power-up never has: the reset
-* holds enable low from the start, and the dividers settle only once the bias is up, long after
-* the preset. The record starts at 3 ns, once the kick of that fall through the coupling capacitor
-* has decayed.
-alterparam enable_first=1
-alterparam enable_drop=0.2n
-alterparam enable_time=15n
-alterparam input_start=18n
-alterparam clk_en_first=0
-alterparam clk_en_rise=36n
-alterparam clk_en_fall=41.3n
-foreach case 2 3
-  if $case = 2
-    alterparam trim_share=0
-  else
-    alterparam trim_share=1
-  end
-  reset
-  tran 6.25p 45.3n 3n 6.25p
-  wrdata output_gate_case{$case}.txt v(clock_out) v(clk_en)
-  write output_case{$case}.raw
-end
-.endc
-
-.end
