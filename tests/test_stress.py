@@ -8,6 +8,7 @@ import pytest
 
 from aalis.measure import MeasurementError
 from aalis.spice import SimulationError
+from benches.output import CASES
 from benches.stress import TABLE, devices, figures, read_table, seconds, stop_time
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,10 +142,11 @@ def test_monitor_bench_saves_every_node():
 def test_output_bench_writes_whole_cases():
     """Each case goes to a raw file of every node, so no save line may narrow it."""
     text = (ROOT / "benches/output.sp").read_text()
-    lines = [line.strip().lower() for line in text.splitlines()]
+    controls = "\n".join(CASES.values())
+    lines = [line.strip().lower() for line in (text + "\n" + controls).splitlines()]
     assert not [line for line in lines if line.startswith(("save ", ".save"))]
-    assert "write output_case1.raw" in lines
-    assert "write output_case{$case}.raw" in lines
+    for name in CASES:
+        assert f"write {name}.raw" in lines
     devices("".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in ("divide_by_two", "output_buffer")),
             text, ["divide_by_two", "output_buffer"])
 
