@@ -199,6 +199,7 @@ def measure_run(workspace):
 
 
 def main():
+    workspace = None
     try:
         workspace = Workspace()
         result = measure_run(workspace)
@@ -207,6 +208,10 @@ def main():
     except (OSError, SimulationError, measure.MeasurementError, ValueError) as error:
         print(f"output bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        if workspace is not None:
+            seconds = sum(workspace.cpu_seconds.values())
+            print(f"ngspice cpu time {seconds:.1f} s in {len(workspace.cpu_seconds)} runs", file=sys.stderr)
 
 
 if __name__ == "__main__":
