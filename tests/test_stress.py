@@ -8,6 +8,7 @@ import pytest
 
 from aalis.measure import MeasurementError
 from aalis.spice import SimulationError
+from benches.output import CASES
 from benches.stress import TABLE, devices, figures, read_table, seconds, stop_time
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -128,15 +129,26 @@ def saved(deck):
     return set(re.findall(r"v\(([^)]+)\)", line))
 
 
-@pytest.mark.parametrize("deck, blocks", [("benches/output.sp", ["divide_by_two", "output_buffer"]),
-                                          ("benches/monitor.sp", ["tune_monitor"])])
-def test_benches_save_every_node(deck, blocks):
+def test_monitor_bench_saves_every_node():
+    blocks = ["tune_monitor"]
     netlist = "".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in blocks)
-    text = (ROOT / deck).read_text()
+    text = (ROOT / "benches/monitor.sp").read_text()
     mos, npn = devices(netlist, text, blocks)
     needed = {node for _, _, group in mos for node in group}
     needed |= {node for _, _, (collector, _base, emitter, _bulk) in npn for node in (collector, emitter)}
     assert needed - {"0"} <= saved(text)
+
+
+def test_output_bench_writes_whole_cases():
+    """Each case goes to a raw file of every node, so no save line may narrow it."""
+    text = (ROOT / "benches/output.sp").read_text()
+    controls = "\n".join(CASES.values())
+    lines = [line.strip().lower() for line in (text + "\n" + controls).splitlines()]
+    assert not [line for line in lines if line.startswith(("save ", ".save"))]
+    for name in CASES:
+        assert f"write {name}.raw" in lines
+    devices("".join((ROOT / "circuits" / f"{block}.sp").read_text() for block in ("divide_by_two", "output_buffer")),
+            text, ["divide_by_two", "output_buffer"])
 
 
 def test_script_exits_non_zero_without_table(tmp_path):
