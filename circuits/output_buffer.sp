@@ -50,7 +50,7 @@ xmpgate_clock gated_b trimmed vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as
 xmpgate_enable gated_b q vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ as xmpgate_clock
 xmpgate_mid gate_mid q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u $ holds gate_mid at vdd while the gate is shut, within 40 mv as trimmed rises at ff
 xw_gated_b gated_b vss cparasitic c=2f
-xcgated_b gated_b vss cap_cmim w=2u l=2u $ 6 ff, trimmed's miller kick on gated_b reached 60 mv either way at ff without it
+xcgated_b gated_b vss cap_cmim w=2.83u l=2.83u $ 12 ff, trimmed's miller kick on gated_b reached 60 mv either way at -40 c and vdd 1.26 v with 6 ff
 
 * output stage
 xmn3 out gated_b vss vss sg13_lv_nmos w=3u l=0.13u ng=4 ad=0.57p as=0.795p pd=4.52u ps=6.62u $ 65 ff of buf_8 and wire, 60 ps edges (20 to 80 %) at tt
@@ -64,7 +64,7 @@ xmncopy_enable copy_mid vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0
 xmpcopy_clock copy_gated_b trimmed vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ half of xmpgate_clock
 xmpcopy_enable copy_gated_b vdd vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ half of xmpgate_enable, off, for its drain
 xw_copy_gated_b copy_gated_b vss cparasitic c=1f
-xccopy_gated_b copy_gated_b vss cap_cmim w=1.41u l=1.41u $ 3 ff, half of xcgated_b
+xccopy_gated_b copy_gated_b vss cap_cmim w=2u l=2u $ 6 ff, half of xcgated_b
 xmncopy copy copy_gated_b vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 ad=0.285p as=0.51p pd=2.26u ps=4.36u $ half of xmn3
 xmpcopy copy copy_gated_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u $ half of xmp3
 xmncopy_load vss copy vss vss sg13_lv_nmos w=1.11u l=0.13u ng=1 ad=0.377p as=0.377p pd=2.9u ps=2.9u $ half the input nmos of buf_8
@@ -97,8 +97,8 @@ xmnclock_load vss clock vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd
 * is low. clk_en is asynchronous to the output clock, and a first stage caught mid-edge has a whole
 * period to settle before the second stage, which drives the gate, takes it.
 * master, open while clock is high
-xmnmaster_pass master clock clk_en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
-xmpmaster_pass master clock_b clk_en vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmnmaster_pass master clock clk_en vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, a wider gate loads clock and delays its edge behind clock_b's
+xmpmaster_pass master clock_b clk_en vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, as the nmos
 xmnmaster_a master_b master master_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair of a minimum nand
 xmnmaster_b master_mid enable vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair of a minimum nand
 xmpmaster_a master_b master vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum nand
@@ -109,8 +109,8 @@ xmpmaster_keep master_keep master_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.
 xmnmaster_keep_load vss master_keep vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 5 ff, the minimum inverter's own miller kick reached 0.11 v at slow_cold
 xmnmaster_hold master clock_b master_keep vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmpmaster_hold master clock master_keep vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
-xmnmaster_load vss master vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff, keeps the pass gates' charge from lifting master past the rails
-xmpmaster_load vdd master vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff while master is low, where the nmos load has no channel
+xmnmaster_load vss master vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 5 ff, keeps the pass gates' charge from lifting master past the rails and lets it settle in 0.39 ns at ss
+xmpmaster_load vdd master vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 5 ff while master is low, where the nmos load has no channel
 
 * slave, open while clock is low
 xmnslave_pass slave clock_b master_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
@@ -129,8 +129,8 @@ xmnslave_load vss slave vss vss sg13_lv_nmos w=1.5u l=1u ng=1 ad=0.51p as=0.51p 
 xw_sync sync vss cparasitic c=2f
 
 * second stage, which drives the gate
-xmnlate_master_pass late_master clock sync vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
-xmplate_master_pass late_master clock_b sync vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
+xmnlate_master_pass late_master clock sync vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, a wider gate loads clock and delays its edge behind clock_b's
+xmplate_master_pass late_master clock_b sync vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum, as the nmos
 xmnlate_master_a late_master_b late_master late_master_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair of a minimum nand
 xmnlate_master_b late_master_mid enable vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ series pair of a minimum nand
 xmplate_master_a late_master_b late_master vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum nand
@@ -141,8 +141,8 @@ xmplate_master_keep late_master_keep late_master_b vdd vdd sg13_lv_pmos w=1u l=0
 xmnlate_master_keep_load vss late_master_keep vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 5 ff, the minimum inverter's own miller kick reached 0.11 v at slow_cold
 xmnlate_master_hold late_master clock_b late_master_keep vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmplate_master_hold late_master clock late_master_keep vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
-xmnlate_master_load vss late_master vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff, keeps the pass gates' charge from lifting late_master past the rails
-xmplate_master_load vdd late_master vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 10 ff while late_master is low, where the nmos load has no channel
+xmnlate_master_load vss late_master vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 5 ff, keeps the pass gates' charge from lifting late_master past the rails and lets it settle in 0.39 ns at ss
+xmplate_master_load vdd late_master vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ about 5 ff while late_master is low, where the nmos load has no channel
 xmnlate_slave_pass late_slave clock_b late_master_b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmplate_slave_pass late_slave clock late_master_b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ minimum
 xmnq_slave q late_slave vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ holds q at ground against the gate's coupling

@@ -10,4 +10,4 @@ The pass-gate flip-flop then set the figure: master, slave and the local clock o
 
 An nmos load is only a capacitor while its node is high, so a kick below ground goes past it. gated_b and copy_gated_b now carry 6 fF and 3 fF of cap_cmim, which acts both ways and keeps the copy at half scale. Each keeper output carries about 5 fF of nmos, slave and late_slave carry 15 fF instead of 10 fF, and master and late_master also carry a 10 fF pmos to vdd. This pmos was added once master fell 72 mV below ground in one ff mismatch sample. The largest lv voltage is then 1.316 V at ff and at most 1.317 V in the five ff mismatch samples, and 1.239 V at ss (output bench, ff and ss, nominal and samples, schematic).
 
-This is not yet enough at slow_cold (−40 °C, vcc 2.375 V, vdd 1.26 V), where the figure is 1.329 V against 1.368 V before (output bench of the crossings, schematic). It is now set by threshold, 69 mV over vdd at xmn1 at the record's first point at 3 ns in the gate case with trim from vdd. That is the kick of the dividers' latches falling into a state after the operating point, which has not yet decayed at 3 ns. gated_b, copy_gated_b and trimmed still reach 60 to 63 mV there.
+This is not yet enough at slow_cold (−40 °C, vcc 2.375 V, vdd 1.26 V), where the figure is 1.329 V against 1.368 V before (output bench of the crossings, schematic). It is now set by threshold at xmn1, which the note on threshold over vdd at the start of the cold record describes. gated_b and copy_gated_b reached 61 and 63 mV there, so they now carry 12 fF and 6 fF of cap_cmim, which holds both to 53 mV (output bench of the crossings, slow_cold at −40 °C, vcc 2.375 V and vdd 1.26 V, nominal, schematic). Trimmed still reaches 60 mV.
