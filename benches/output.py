@@ -42,7 +42,7 @@ LINES = ("vco", "cml", "output", "pump")
 BIAS_INSTANCE = "xbias vcc vdd 0 vdd bias_ok iref_vco iref_cml iref_output iref_pump bias"
 
 # duty case: reset with the input running and enable at 2 ns, so the integrator starts from the
-# preset with its sense levels joined, and the 11 periods from 43 ns are measured. 6.25 ps is 40
+# preset with its sense levels joined, and the 11 periods from 63 ns are measured. 6.25 ps is 40
 # steps a cycle of the 4 ghz input. Longer steps (10 and 12.5 ps) stopped with too small a step in
 # the bias cell in three of five mismatch samples at tt, and took longer, because each step
 # needed more iterations.
@@ -51,16 +51,16 @@ op
 let preset = v(xoutput.trim)/v(vdd)
 alterparam trim_share=$&preset
 reset
-tran 6.25p 54n 43n 6.25p
+tran 6.25p 74n 63n 6.25p
 wrdata output_waveform.txt v(clock_out) v(spine)
 write output_case1.raw
-meas tran vcc_first_a avg i(vmeter_vcc1) from=43n to=54n
-meas tran vcc_second_a avg i(vmeter_vcc2) from=43n to=54n
-meas tran vcc_output_a avg i(vmeter_vcc3) from=43n to=54n
-meas tran vdd_output_a avg i(vmeter_vdd3) from=43n to=54n
-meas tran ref_first_a avg i(vmeter_ref1) from=43n to=54n
-meas tran ref_second_a avg i(vmeter_ref2) from=43n to=54n
-meas tran ref_output_a avg i(vmeter_ref3) from=43n to=54n
+meas tran vcc_first_a avg i(vmeter_vcc1) from=63n to=74n
+meas tran vcc_second_a avg i(vmeter_vcc2) from=63n to=74n
+meas tran vcc_output_a avg i(vmeter_vcc3) from=63n to=74n
+meas tran vdd_output_a avg i(vmeter_vdd3) from=63n to=74n
+meas tran ref_first_a avg i(vmeter_ref1) from=63n to=74n
+meas tran ref_second_a avg i(vmeter_ref2) from=63n to=74n
+meas tran ref_output_a avg i(vmeter_ref3) from=63n to=74n
 let vcc_a = vcc_first_a + vcc_second_a + vcc_output_a + ref_first_a + ref_second_a + ref_output_a
 let power_mw = 1e3 * (vcc_a * v(vcc)[0] + vdd_output_a * v(vdd)[0])
 echo "output_power_mw = $&power_mw"
