@@ -321,8 +321,8 @@ The landed specification was reviewed from its netlists, short decks of its own 
    * - 47
      - With the input of output_buffer still behind the quarter stage's 750 Ω loads and the bias cell running at tt, clk_out swung 0 to 1.2 V with a 26.5 ns period. The AC-coupled converter leaves the duty integrator closed around three inverters at full gain, and the oscillator is off for the whole BIAS state.
      - serious
-     - A gate after the trimmed clock holds clk_out low while clk_en is low. clk_en (locked, from the controller) is taken on the trimmed clock's falling edge by flip-flops cleared at reset. The controller already drives clk_en. The gate is not in the landed output buffer yet, because its output bench does not find an operating point for every mismatch sample at ss and ff.
-     - Rows output_gated_edges and output_shortest_pulse, which stand in signoff/pending until the gate lands.
+     - A gate after the trimmed clock holds clk_out low while clk_en is low. clk_en (locked, from the controller) is taken on the trimmed clock's falling edge by flip-flops cleared at reset. The controller drives clk_en, and the pll passes it to the output buffer.
+     - Rows output_gated_edges and output_shortest_pulse (output bench, tt, ss and ff with five mismatch samples, and every crossing corner; the shortest pulse at slow_cold stands in signoff/pending).
    * - 48
      - The top of the range was 4.059 GHz at ss and 4.036 GHz at the hot supply crossing, and the bottom 3.839 GHz at the cold one, with no wiring in the tank and the plate parasitics of cap_cmim left to extraction.
      - serious
@@ -341,8 +341,8 @@ The landed specification was reviewed from its netlists, short decks of its own 
    * - 51
      - A trim held from reset starts near 0 V, where the threshold swings ±0.29 V under the 0.55 V trip, so the trimmed clock never toggles and clk_en is never taken. A sampling flop that powers up set passes the oscillator's start-up pulses.
      - serious
-     - The trim runs whenever the oscillator's enable is high and is held while it is low, preset to the middle of its range at reset, and the flip-flops are cleared at reset. This lands with the gate (finding 47).
-     - The output bench's cases that start with the trim at 0 V and at vdd, and rows output_gated_edges and output_shortest_pulse, pending with the gate.
+     - The trim runs whenever the oscillator's enable is high and is held while it is low, preset to the middle of its range at reset, and the flip-flops are cleared at reset.
+     - The output bench's two gate cases, which start from power-up with the trim at 0 V and at vdd, and rows output_gated_edges and output_shortest_pulse.
    * - 52
      - A 64-cycle count resolves 62.5 MHz while a band reaches 33 to 48 MHz, so a band up to 62 MHz too fast reads as not above the window, the search brackets one band low and the fifth count keeps a band that cannot reach the target.
      - serious

@@ -1,6 +1,6 @@
 # AALIS
 
-AALIS is a 4 GHz integer-N charge-pump PLL for IHP SG13G2, the general clock generator of a system on chip. A cross-coupled npn13G2 LC oscillator is locked to a 125 MHz reference through a pulse-swallow divider, and two CML /2 stages and a duty-cycle-corrected output stage deliver a 1 GHz CMOS clock (968.75 MHz at N = 31) to the clock spine. The HBT blocks run from vcc = 2.5 V and the CMOS blocks from vdd = 1.2 V. The oscillator has 16 bands of a binary-weighted bank, with the estimated wiring and plate capacitance of its tank in its schematic, and its varactors are biased from taps that follow neither supply. A controller on the reference clock starts the bias and the oscillator, calibrates the band, detects lock and its loss, and holds the registers. The controller raises clk_en at lock and lowers it when lock is lost. The gate in the output stage that clk_en is meant for is not in the landed design yet, so clk_out still runs while the oscillator is off (signoff/pending).
+AALIS is a 4 GHz integer-N charge-pump PLL for IHP SG13G2, the general clock generator of a system on chip. A cross-coupled npn13G2 LC oscillator is locked to a 125 MHz reference through a pulse-swallow divider, and two CML /2 stages and a duty-cycle-corrected output stage deliver a 1 GHz CMOS clock (968.75 MHz at N = 31) to the clock spine. The HBT blocks run from vcc = 2.5 V and the CMOS blocks from vdd = 1.2 V. The oscillator has 16 bands of a binary-weighted bank, with the estimated wiring and plate capacitance of its tank in its schematic, and its varactors are biased from taps that follow neither supply. A controller on the reference clock starts the bias and the oscillator, calibrates the band, detects lock and its loss, and holds the registers. The controller raises clk_en at lock and lowers it when lock is lost, and a gate in the output stage holds clk_out low while clk_en is low, so no pulse reaches the clock spine before lock. The output stage's duty trim runs only while the oscillator is enabled.
 
 ```
 ref 125 MHz --> pfd --up/dn--> charge_pump --> loop_filter --vtune--> vco <--> coil
