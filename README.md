@@ -19,9 +19,7 @@ The prescaler divides by 5 while the swallow counter runs and by 4 after it, so 
 
 ## Results
 
-The table below is from the CI run at 6ed7a69, with eight bands and pump codes of 140 to 170 µA. The CI section gives the last run, on the 16-band oscillator.
-
-Every figure below comes from one run of `.ci/run` on a clean clone of main on 2026-12-22 (commit 6ed7a69; the commit after it writes this README and the datasheet from that run and changes no figure), which calls `make test` and so `signoff run` on signoff/aalis.toml and signoff/prescaler.toml. The prescaler is simulated from the capacitance-only extraction of its layout in every bench that holds it (vco, divider, spur, model and loop), and every other block from its schematic netlist: transistors with junction areas and estimated wire loads. signoff's own tables call such a mixed run schematic. The last line for aalis was SIGNOFF OPEN, since everything that failed stands in signoff/pending, and for the prescaler SIGNOFF PASS. Only SIGNOFF PASS is signed off. Where a row has mismatch samples, the range over its five samples is given. The bench of each row:
+Every figure in the table below comes from one run of `.ci/run` on a clean clone of main on 2026-12-22 under `taskset -c 0-3` (commit 274e343, with the 16-band oscillator, pump codes of 180 to 225 µA and the gated output; the commit after it writes this README and the datasheet from that run and changes no figure), which calls `make test` and so `signoff run` on signoff/aalis.toml and signoff/prescaler.toml. The prescaler is simulated from the capacitance-only extraction of its layout in every bench that holds it (vco, divider, spur, model and loop), and every other block from its schematic netlist: transistors with junction areas and estimated wire loads. signoff's own tables call such a mixed run schematic. The last line for aalis was SIGNOFF OPEN, since everything that failed stands in signoff/pending, and for the prescaler SIGNOFF PASS. Only SIGNOFF PASS is signed off. Where a row has mismatch samples, the range over its five samples is given. The bench of each row:
 
 - vco, divider, bias, monitor, output, pump and spur: transistor runs of those blocks with their loads (`pump` holds the detector, pump, filter and oscillator; `spur` the pump's ripple on the oscillator's gain). The lv_max rows are the largest voltage between two terminals of any sg13_lv device of the bench's blocks over its runs.
 - model: the phase-domain model, whose parameters (oscillator bands and gains, vtune capacitance, pump current at each tuning voltage, filter impedance, bias start-up) come from transistor runs made by the same bench at that corner. jitter is an estimate from simulated sensitivities and device noise (see below); lock_time is the controller's cold start in the model.
@@ -31,47 +29,54 @@ Every figure below comes from one run of `.ci/run` on a clean clone of main on 2
 
 | Row | Limit | Unit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|---|
-| lock_tt | ≤ 40 | ps | 33.09 met |  |  | loop |
-| lock | ≤ 40 | ps | 33.09 met | 8.163 met | 20.88 met | loop |
+| lock_tt | ≤ 40 | ps | 28.92 met |  |  | loop |
+| lock | ≤ 40 | ps | 28.92 met | 9.61 met | 14.23 met | loop |
 | transistor_count | ≤ 0 | cycles | 0 met | 0 met | 0 met | loop |
 | transistor_correction | ≥ 1 |  | 1 met | 1 met | 1 met | loop |
-| model_agreement | ≤ 20 | % | 3.714 met | 3.413 met | 4.477 met | loop |
-| power | ≤ 60 | mW | 35.22 met |  |  | loop |
-| static_phase_error | ≤ 40 | ps | 3.207 to 12.29 met | 7.067 to 21.86 met | 2.002 to 5.940 met | pump |
-| spur | ≤ −40 | dBc | −89.01 met | −83.90 met | −93.08 met | spur |
-| spur_stretch | ≤ −45 | dBc | −89.01 met | −83.90 met | −93.08 met | spur |
-| vco_low | ≤ 3.85 | GHz | 3.655 met | 3.500 met | 3.828 met | vco |
-| vco_high | ≥ 4.03 | GHz | 4.248 met | 4.059 met | 4.453 met | vco |
-| vco_overlap | ≥ 40 | MHz | 88.63 met | 69.82 met | 107.8 met | vco |
-| vco_max | ≤ 5.0 | GHz | 4.261 met | 4.072 met | 4.472 met | vco |
-| jitter | ≤ 1.5 | ps | 0.479 met | 0.700 met | 0.358 met | model |
-| jitter_stretch | ≤ 1.0 | ps | 0.479 met | 0.700 met | 0.358 met | model |
-| bandwidth_low | ≥ 1.2 | MHz | 1.348 met | 1.319 met | 1.304 met | model |
-| bandwidth_high | ≤ 3.0 | MHz | 2.678 met | 2.331 met | 2.872 met | model |
-| phase_margin | ≥ 55 | deg | 66.13 met | 66.63 met | 63.59 met | model |
-| band_search | ≥ 0 | MHz | 62.42 met | 41.81 met | 42.74 met | model |
-| lock_time | ≤ 20 | us | 13.65 met | 14.11 met | 13.47 met | model |
-| duty_cycle | 48 to 52 | % | 49.83 to 50.05 met | 49.88 to 50.18 met | 49.79 to 49.97 met | output |
+| model_agreement | ≤ 20 | % | 5.568 met | 4.273 met | 7.347 met | loop |
+| power | ≤ 60 | mW | 35.94 met |  |  | loop |
+| static_phase_error | ≤ 40 | ps | 2.629 to 13.68 met | 7.651 to 23.79 met | 0.6953 to 8.098 met | pump |
+| spur | ≤ −40 | dBc | −81.48 met | −77.71 met | −85.44 met | spur |
+| spur_stretch | ≤ −45 | dBc | −81.48 met | −77.71 met | −85.44 met | spur |
+| vco_low | ≤ 3.85 | GHz | 3.626 met | 3.473 met | 3.801 met | vco |
+| vco_high | ≥ 4.03 | GHz | 4.263 met | 4.094 met | 4.462 met | vco |
+| vco_overlap | ≥ 40 | MHz | 80.48 met | 65.99 met | 96.2 met | vco |
+| vco_max | ≤ 5 | GHz | 4.267 met | 4.095 met | 4.47 met | vco |
+| vco_high_margin | ≥ 4.03 | GHz | 4.225 met | 4.057 met | 4.423 met | vco |
+| vco_low_margin | ≤ 3.85 | GHz | 3.649 met | 3.496 met | 3.825 met | vco |
+| vco_pushing_vcc | ≤ 30 | MHz/V | 5.055 met | 6.582 met | 6.284 met | vco |
+| vco_pushing_vdd | ≤ 30 | MHz/V | 0.4667 met | 0.6784 met | 0.7944 met | vco |
+| jitter | ≤ 1.5 | ps | 0.4693 met | 0.707 met | 0.3497 met | model |
+| jitter_stretch | ≤ 1 | ps | 0.4693 met | 0.707 met | 0.3497 met | model |
+| bandwidth_low | ≥ 1.2 | MHz | 1.665 met | 1.432 met | 1.762 met | model |
+| bandwidth_high | ≤ 3 | MHz | 2.116 met | 2.047 met | 2.301 met | model |
+| phase_margin | ≥ 55 | deg | 70.84 met | 70.99 met | 70.03 met | model |
+| band_search | ≥ 0 | MHz | 39.1 met | 20.69 met | 46.24 met | model |
+| lock_time | ≤ 20 | us | 16.06 met | 16.49 met | 15.74 met | model |
+| duty_cycle | 48 to 52 | % | 49.64 to 50.84 met | 49.61 to 51.64 met | 49.42 to 50.48 met | output |
+| output_gated_edges | ≤ 0 |  | 0 met | 0 met | 0 met | output |
+| output_shortest_pulse | ≥ 400 | ps | 475.9 met | 465.3 met | 454.2 met | output |
 | divider_count | ≤ 0 | cycles | 0 met | 0 met | 0 met | divider |
 | modulus_timing | ≥ 0 | ps | 369.8 met | 197.7 met | 482.9 met | divider |
 | divider_count_hot (125 °C, vcc 2.625 V, vdd 1.14 V) | ≤ 0 | cycles |  | 0 met |  | divider |
 | divider_count_cold (-40 °C, vcc 2.375 V, vdd 1.26 V) | ≤ 0 | cycles |  |  | 0 met | divider |
-| bias_startup | ≤ 2 | us | 0.584 met | 0.563 met | 0.561 met | bias |
+| bias_startup | ≤ 2 | us | 0.5839 met | 0.5628 met | 0.5606 met | bias |
 | tune_monitor | ≤ 50 | mV | 2.922 to 5.221 met | 12.44 to 17.92 met | 13.82 to 15.84 met | monitor |
 | logic_bench | ≤ 0 |  | 0 met |  |  | logic |
 | logic_reset | ≤ 0 |  | 0 met |  |  | logic |
-| flow_setup_slack | ≥ 0 | ns | 0.842 met |  |  | flow |
-| flow_hold_slack | ≥ 0 | ns | 0.098 met |  |  | flow |
+| flow_setup_slack | ≥ 0 | ns | 0.889 met |  |  | flow |
+| flow_hold_slack | ≥ 0 | ns | 0.095 met |  |  | flow |
 | flow_violations | ≤ 0 |  | 0 met |  |  | flow |
-| lv_max_vco | ≤ 1.32 | V | 1.217 met | 1.148 met | 1.282 met | vco |
+| lv_max_vco | ≤ 1.32 | V | 1.208 met | 1.14 met | 1.273 met | vco |
 | lv_max_divider | ≤ 1.32 | V | 1.596 missed | 1.504 missed | 1.652 missed | divider |
 | lv_max_divider_hot (125 °C, vcc 2.625 V, vdd 1.14 V) | ≤ 1.32 | V |  | 1.504 missed |  | divider |
-| lv_max_pump | ≤ 1.32 | V | 1.252 met | 1.189 met | 1.313 met | pump |
+| lv_max_pump | ≤ 1.32 | V | 1.252 met | 1.189 met | 1.312 met | pump |
 | lv_max_bias | ≤ 1.32 | V | 1.232 met | 1.173 met | 1.292 met | bias |
-| lv_max_output | ≤ 1.32 | V | 1.229 met | 1.168 met | 1.288 met | output |
+| lv_max_output | ≤ 1.32 | V | 1.257 met | 1.24 met | 1.316 met | output |
 | lv_max_monitor | ≤ 1.32 | V | 1.205 met | 1.146 met | 1.263 met | monitor |
+| phase_margin_tt | ≥ 55 | deg | 70.84 met |  |  | model |
 
-lv_max_divider and lv_max_divider_hot are missed: the TSPC counters' floating nodes are kicked past the rails for a few picoseconds by their clock. After three recorded attempts (doc/failures/divider-counter-overshoot.md and doc/failures/divider-static-counters.md) they stand in signoff/pending as out of reach, with their best figures. Beyond the three corners, `make crossings` runs every block's shortest bench at the cold and hot, passive-skewed and supply-crossed corners that the ranges allow, and doc/crossings.rst tables that run. Its row pump_lv_max_v_cold_high_vdd (ss, −40 °C, vdd 1.26 V, vcc 2.375 V) is missed at 1.339 V in `signoff sim` of the pump bench at that combination (schematic): three attempts took the detector's reset AND from 1.343 to 1.311 V, and the third is kept, but the detector's clock inverters still reach 1.339 V there (doc/failures/pfd-cold-high-vdd.md). It stands in signoff/pending too. No other row of either configuration is missed, and no part of the specification is left unbuilt.
+lv_max_divider and lv_max_divider_hot are missed: the TSPC counters' floating nodes are kicked past the rails for a few picoseconds by their clock. After three recorded attempts (doc/failures/divider-counter-overshoot.md and doc/failures/divider-static-counters.md) they stand in signoff/pending as out of reach, with their best figures. Beyond the three corners, `make crossings` runs every block's shortest bench at the cold and hot, passive-skewed and supply-crossed corners that the ranges allow, and doc/crossings.rst tables that run. Its row pump_lv_max_v_cold_high_vdd (ss, −40 °C, vdd 1.26 V, vcc 2.375 V) is missed at 1.339 V in `signoff sim` of the pump bench at that combination (schematic): three attempts took the detector's reset AND from 1.343 to 1.311 V, and the third is kept, but the detector's clock inverters still reach 1.339 V there (doc/failures/pfd-cold-high-vdd.md). It stands in signoff/pending too, as does output_shortest_pulse_ps at slow_cold (393.8 ps against at least 400 ps, output bench of the crossings, nominal, schematic), where the gate case raises clk_en while the duty trim still settles from vdd. The rows of the reference modes, the wide divider and the drawn oscillator are not built yet and stand in signoff/pending. No other row of either configuration is missed.
 
 ### Schematic and extracted prescaler
 
@@ -190,23 +195,23 @@ A full settle on transistors would take over two hours of CPU time a corner, bey
 
 ## CI time
 
-The last .ci/run was made on a clean clone of commit 06a42e1 with an empty HOME under `taskset -c 0-3`, so on four of the machine's eight cores. It took 72.5 minutes of wall time and 195.7 CPU-minutes, as GNU time measured `make test`, and ended SIGNOFF FAIL for aalis and SIGNOFF PASS for the prescaler. Every row of aalis was met or stands in signoff/pending except spur at ff: the spur bench at ff had not finished after its 30-minute time-out, because its four charge runs at the lock voltage stepped at about 0.07 ps from the start and took 6 minutes each, against 7 seconds at tt, after the change to the 16-band oscillator and the larger pump codes. spur and spur_stretch were met at tt (−81.87 dBc) and ss (−78.02 dBc). The three planted faults were caught (420 s). No run on all eight cores was made of this design. The commits after 06a42e1 raise the loop bench's time-out from 60 to 90 minutes (its ss run took 25.2 minutes) and change documents only.
+The last .ci/run was made on a clean clone of commit 274e343 with an empty HOME under `taskset -c 0-3`, so on four of the machine's eight cores. It took 74.8 minutes of wall time and 208.7 CPU-minutes, as GNU time measured `make test`, exited 0 and ended SIGNOFF OPEN for aalis (everything that failed stands in signoff/pending) and SIGNOFF PASS for the prescaler. The three planted faults were caught (467 s). The CPU time is 8.7 minutes over the 200 CPU-minutes that CI may take: the gated output bench took 37.8 minutes against 11.4 before the gate, its duty case now running to 74 ns (doc/failures/output-duty-window.md), and the loop bench's ss run 29.1 minutes against 25.2, while the spur bench fell from past its time-out to 10.1 minutes (doc/failures/spur-ff-charge-step.md).
 
-Wall time of each bench's runs in that CI run, from the times of their files (one ngspice at a time in each run, one run a core, so wall time is close to CPU time), against the budget of the plan:
+The last run on all eight cores is the project's CI run of commit d492458, before the spur bench's change and the gate: 41.0 minutes of wall time and 187.4 CPU-minutes, ending SIGNOFF FAIL for aalis on a row of its spec check (the part of its log that was kept names the verdict, not the row) and SIGNOFF PASS for the prescaler. No eight-core run was made of 274e343.
 
-| Bench | Runs | Minutes | Budget (CPU-minutes) |
-|---|---|---|---|
-| loop | tt, ss, ff | 59.1 (ss 25.2, ff 18.0) | 55 |
-| spur | tt, ss, ff | 37.4 (ff 30.0, the time-out) | 9 |
-| model | tt, ss, ff | 27.4 | 28 |
-| vco | tt, ss, ff | 16.3 | 28 with the extracted oscillator |
-| pump | 15 mismatch samples | 15.0 | 18 |
-| output | 15 mismatch samples | 11.4 | 16 |
-| divider | aalis, and the prescaler's configuration | 9.8 and 8.9 | 26 |
-| flow, bias, monitor, logic | | 19.5, 3.1, 1.2, 0.6 | 11 |
-| faults | filter (model, tt), converter (divider, hot crossing), controller (logic) | 7.0 | 9 |
+Wall time of each bench's runs in the four-core run of 274e343, from the times of their files (one ngspice at a time in each run, one run a core, so wall time is close to CPU time), against the budget of the plan. Each bench's time-out is at least three times its longest run:
 
-The flow's wall time includes the time it waited for a core; it runs on one core and took 6.9 CPU-minutes alone.
+| Bench | Runs | Minutes | Longest run | Time-out | Budget (CPU-minutes) |
+|---|---|---|---|---|---|
+| loop | tt, ss, ff | 64.2 | 29.1 (ss) | 90 | 55 |
+| output | tt, ss, ff, five mismatch samples each | 37.8 | 2.6 | 30 | 16 |
+| model | tt, ss, ff | 28.9 | 11.5 (ss) | 45 | 28 |
+| vco | tt, ss, ff | 16.5 | 7.1 (ss) | 30 | 28 with the extracted oscillator |
+| pump | tt, ss, ff, five mismatch samples each | 14.2 | 1.6 | 30 | 18 |
+| spur | tt, ss, ff | 10.1 | 4.1 (ss) | 30 | 9 |
+| divider | aalis (with both supply crossings), and the prescaler's configuration | 9.4 and 9.0 | 3.6 | 30 | 26 |
+| flow, bias, monitor, logic | | 5.2, 2.7, 1.1, 0.6 | 5.2 | 30 | 11 |
+| faults | filter (model, tt), converter (divider, hot crossing), controller (logic) | 10.3 | 7.7 | 45, 30, 30 | 9 |
 
 ## Tools and set-up
 
@@ -216,7 +221,7 @@ On a fresh machine two commands do all the set-up and the main work:
 
 | Command | Does |
 |---|---|
-| `make loop` | the loop bench at one corner (CORNER=tt N=32 by default): the chosen band, the pump and filter at the lock voltage, the settling run and the transistor run; about 15 minutes at tt and 25 at ss, one core |
+| `make loop` | the loop bench at one corner (CORNER=tt N=32 by default): the chosen band, the pump and filter at the lock voltage, the settling run and the transistor run; about 17 minutes at tt and 29 at ss, one core |
 | `make test` | the Python tests, the sizing tables, `signoff run` on every configuration in signoff/, then the datasheet |
 
 Other targets:
