@@ -197,7 +197,7 @@ A full settle on transistors would take over two hours of CPU time a corner, bey
 
 The last .ci/run was made on a clean clone of commit 274e343 with an empty HOME under `taskset -c 0-3`, so on four of the machine's eight cores. It took 74.8 minutes of wall time and 208.7 CPU-minutes, as GNU time measured `make test`, exited 0 and ended SIGNOFF OPEN for aalis (everything that failed stands in signoff/pending) and SIGNOFF PASS for the prescaler. The three planted faults were caught (467 s). The CPU time is 8.7 minutes over the 200 CPU-minutes that CI may take: the gated output bench took 37.8 minutes against 11.4 before the gate, its duty case now running to 74 ns (doc/failures/output-duty-window.md), and the loop bench's ss run 29.1 minutes against 25.2, while the spur bench fell from past its time-out to 10.1 minutes (doc/failures/spur-ff-charge-step.md).
 
-The last run on all eight cores is the project's CI run of commit d492458, before the spur bench's change and the gate: 41.0 minutes of wall time and 187.4 CPU-minutes, ending SIGNOFF FAIL for aalis on a row of its spec check (the part of its log that was kept names the verdict, not the row) and SIGNOFF PASS for the prescaler. No eight-core run was made of 274e343.
+The same design was run on all eight cores: .ci/run on a clean clone of commit 36d1998 (which changes only documents after 274e343) with an empty HOME took 39.7 minutes of wall time and 208.6 CPU-minutes, exited 0 with the same verdicts, and gave every figure of values.csv exactly as the four-core run did. The loop bench's ss run took 28.5 minutes there.
 
 Wall time of each bench's runs in the four-core run of 274e343, from the times of their files (one ngspice at a time in each run, one run a core, so wall time is close to CPU time), against the budget of the plan. Each bench's time-out is at least three times its longest run:
 
