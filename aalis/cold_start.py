@@ -127,8 +127,9 @@ def _cold_start(bands, loop_for, vdd, divide, bias_time, count_error, phase):
         raise loop_model.ModelError(f"the bias start-up time must be finite and positive, not {bias_time}")
     target = band_search.target(divide)
 
-    # the varactor taps' filter (about 2 us) is bypassed until vco_enable rises, so the taps
-    # have settled before the first count, and every count reads the bands as measured
+    # every count reads the bands as measured: the model adds no drift of the varactor taps,
+    # although at the top level one enable starts the bias cell and opens the taps' filter
+    # (about 2 us), so the taps are still charging during the first counts, which read fast
     search = band_search.search(bands, vdd, target, count_error)
     if search.cal_fail:
         raise CalFail(f"the band search ends in cal_fail on code {search.code} with a count of {search.count}")

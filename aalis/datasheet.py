@@ -46,8 +46,10 @@ BENCHES = {
     "loop": ("Closed loop", "The settling run holds the transistor detector, pump, filter, tuning monitor and bias "
              "cell around a behavioural oscillator and divider fitted at the corner, and starts from a 1 ns phase "
              "error. The transistor run is the whole IP on transistors for ten reference cycles started in lock."),
-    "output": ("Output path", "Transistor runs of the two divide_by_two stages and the output buffer driving a "
-               "clock-spine buffer, with mismatch samples at each corner."),
+    "output": ("Output path", "Transistor runs of the two divide_by_two stages and the output buffer driving one "
+               "sg13g2_buf_8 and 50 fF of wire, with mismatch samples at each corner. The duty-cycle figures hold for "
+               "that load. The trim senses a copy of the output stage, so it does not correct the load on clk_out, "
+               "and with a heavier load the duty cycle can leave 48 to 52%."),
     "bias": ("Bias", "Transistor runs of the bias cell over fast and slow supply ramps."),
     "monitor": ("Tuning monitor", "Transistor runs of the tuning monitor with mismatch samples at each corner."),
     "logic": ("Controller", "The controller's self-checking bench and reset test in Icarus under cocotb, around the "
@@ -81,8 +83,9 @@ PINS = {
     "vdd": ("supply", "vdd", "Supply of the CMOS blocks."),
     "vdd_div": ("supply", "vdd", "Supply of the counters alone. It is tied to vdd on the chip."),
     "vss": ("ground", "0", "Ground."),
-    "enable": ("input", "vdd", "Starts the bias cell and the oscillator and runs the output buffer's duty-cycle trim. "
-               "Low holds the bias core at zero current, presets the trim to mid-range and clears the clk_en flip-flop."),
+    "enable": ("input", "vdd", "From the controller's bias_enable. Starts the bias cell and the oscillator and runs "
+               "the output buffer's duty-cycle trim. Low holds the bias core at zero current, presets the trim to "
+               "mid-range and clears the clk_en flip-flop."),
     "ref": ("input", "vdd", "125 MHz reference clock to the detector."),
     "band": ("input", "vdd", "Capacitor bank code of the oscillator. Code 0 is the fastest band."),
     "icp": ("input", "vdd", "Pump current code. Codes 0 to 3 select a nominal 180, 195, 210 and 225 µA."),
@@ -91,7 +94,9 @@ PINS = {
     "s": ("input", "vdd_div", "Swallow code of the counters, N " + MINUS + " 28."),
     "clk_en": ("input", "vdd", "Output clock enable, from the controller's locked. Taken on a falling edge of the "
                "output clock, so clk_out starts and stops with whole pulses and stays low while it is low."),
-    "clk_out": ("output", "vdd", "1 GHz CMOS clock to the clock spine (968.75 MHz at N = 31)."),
+    "clk_out": ("output", "vdd", "1 GHz CMOS clock to the clock spine (968.75 MHz at N = 31). The duty-cycle "
+                "figures hold for a load of one sg13g2_buf_8 and 50 fF of wire, since the trim does not correct the "
+                "load on clk_out."),
     "bias_ok": ("output", "vdd", "Bias currents ready, to the controller."),
     "tune_low": ("output", "vdd", "vtune below 0.25 V."),
     "tune_high": ("output", "vdd", "vtune above vdd " + MINUS + " 0.25 V."),
@@ -786,8 +791,9 @@ def pins_section(root, configuration):
                        "sg13g2 standard cells and runs from vdd, and every port below is a vdd logic signal. Its "
                        "reference clock port ref_clk connects to the top-level net ref.")
     if "enable" in groups and "bias_enable" in declared and "vco_enable" in declared:
-        lines += paragraph("circuits/pll.sp has one enable for the bias cell and the oscillator, while the "
-                           "controller drives bias_enable and vco_enable apart.")
+        lines += paragraph("Drive the top level's enable from bias_enable and leave vco_enable unconnected. "
+                           "bias_ok cannot rise while enable is low, so with vco_enable on enable the controller "
+                           "waits in its bias state.")
     lines += table(["Port", "Direction", "Width", "Function"], rows, [18, 10, 8, 64])
     return lines
 
@@ -908,7 +914,28 @@ def results_tables(run, results, main=True):
                 + [margin_cell(result), result.status, result.view] for result in made]
         lines += table(["Figure (row)", "Limit"] + names + ["Least margin", "Status", "Netlist"], rows,
                        [30, 9] + [10] * len(names) + [11, 9, 11])
+        if bench == "model" and main:
+            lines += bandwidth_paragraph(run, made, names)
     return lines
+
+
+def bandwidth_paragraph(run, made, names):
+    """What loop bandwidth means, with the closed-loop -3 dB range that the model bench prints at each corner."""
+    corners = [name for name in names
+               if any(value.corner == name for result in made for value in result.values.values())]
+    ranges = []
+    for corner in corners:
+        folder = run_folder(run, "model", corner)
+        figures = bench_figures(folder)
+        low = single(figures, "closed_loop_3db_min_mhz", folder)
+        high = single(figures, "closed_loop_3db_max_mhz", folder)
+        ranges.append(f"{number(low, 3)} to {number(high, 3)} MHz at {corner}")
+    text = ("Loop bandwidth is the open-loop unity-gain frequency, and the phase margin is read there. The "
+            "closed-loop " + MINUS + "3 dB frequency, the corner of the jitter transfer, is higher")
+    if ranges:
+        text += (": over bands, tuning segments and N at the reset pump code the model bench gives "
+                 + ", ".join(ranges))
+    return paragraph(text + ".")
 
 
 def open_section(runs, judged):

@@ -58,7 +58,7 @@ xrtap0 tap0 tap1 vss rppd w=1u l=9.84u $ 2.53 kohm, tap0 at 1.08 v
 xrtap1 tap1 tap2 vss rppd w=1u l=9.84u $ 2.53 kohm, tap1 at 0.84 v
 xrtap2 tap2 vss vss rppd w=1u l=24.55u $ 6.32 kohm, tap2 at 0.60 v
 * each tap through 400 kohm into 5 pf, a pole at 80 khz; a pmos on enable shorts each filter
-* resistor while the oscillator is off, so the taps have settled when the first band count starts
+* resistor while enable is low
 xrfilter0 tap0 vg0 vss rppd w=0.5u l=95.5u b=7 $ 400 kohm
 xcvg0 vg0 vss cap_cmim w=57.7u l=57.7u $ 5 pf
 xmbypass0 tap0 enable vg0 tap0 sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ a few kohm at 0.6 v vsg, off at enable

@@ -169,7 +169,7 @@ Each step sets a code, lets the oscillator settle for 32 reference cycles and co
 
 A kept count more than 3 from 256 repeats the search once, and a second miss sets cal_fail with hold left on. Codes 0 and 15 are not held to this tolerance, because an end band can read far off and still reach the target. An end band that cannot reach it rails vtune, and the acquisition retries then end in cal_fail. aalis/band_search.py is the model of these rules, and the logic bench compares the two count for count.
 
-The varactors' bias taps are filtered with a time constant of about 2 µs, and the filter is bypassed until vco_enable rises. The taps have therefore settled before the first count, and the model adds no drift to any count.
+The varactors' bias taps are filtered with a time constant of about 2 µs. At the top level one enable starts the bias cell and opens the filter's bypass, so the taps are still charging during the first counts. Those counts read the oscillator fast, and the search can keep the next slower band. The model adds no such drift to any count.
 
 Count windows and lock time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

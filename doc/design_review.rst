@@ -351,8 +351,8 @@ The landed specification was reviewed from its netlists, short decks of its own 
    * - 53
      - A pole below 100 kHz is a time constant of about 2 µs, so a first count soon after the supply ramp would read the oscillator 30 to 45 MHz fast.
      - moderate
-     - A pmos on the oscillator's enable shorts each filter resistor while the oscillator is off, and the cold start takes the taps as settled when vco_enable rises.
-     - Row lock_time (the model's cold start) and tests/test_cold_start.py.
+     - A pmos on the oscillator's enable shorts each filter resistor while the oscillator is off. This precharges the taps only where the oscillator's enable is separate from the bias cell's, and the top level joins them, so the taps are still charging during the first counts.
+     - Row lock_time (the model's cold start, which adds no tap drift to the counts) and tests/test_cold_start.py.
 
 Review of the pump codes for 16 bands
 -------------------------------------

@@ -13,7 +13,7 @@ Until the cell is drawn, each tank node carries 48 fF of estimated route (about 
 Varactor bias
 -------------
 
-The varactor gates are biased from three taps at 1.08, 0.84 and 0.60 V. An npn copy of the 100 µA reference, through a cascoded pmos mirror on vcc, drives an rppd string, so the taps follow neither supply, and since the bias cell sets its currents against rppd the product stays flat over temperature. Each tap reaches its varactor gates through 400 kΩ and 5 pF, a pole at 80 kHz. A pmos across each filter resistor conducts while enable is low, so the taps have settled before the first band count, and opens when the oscillator is enabled.
+The varactor gates are biased from three taps at 1.08, 0.84 and 0.60 V. An npn copy of the 100 µA reference, through a cascoded pmos mirror on vcc, drives an rppd string, so the taps follow neither supply, and since the bias cell sets its currents against rppd the product stays flat over temperature. Each tap reaches its varactor gates through 400 kΩ and 5 pF, a pole at 80 kHz. A pmos across each filter resistor conducts while enable is low and opens when enable rises. At the top level that enable also starts the bias cell, whose reference current the taps carry, so the taps charge through the filters during the first band counts (controller document, Band search).
 
 Bench
 -----

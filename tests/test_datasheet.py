@@ -1,6 +1,7 @@
 import re
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -194,3 +195,27 @@ def test_pin_tables_cover_the_top_level_and_the_controller():
     registers = "\n".join(datasheet.registers_section(root))
     assert "* - Address" in registers and "- status" in registers
     assert "- [4] override, [3:0] code" in registers and "- band_status" in registers
+
+
+# what loop bandwidth means
+
+def test_bandwidth_paragraph_defines_bandwidth_and_gives_the_closed_loop_range(tmp_path):
+    run = SimpleNamespace(directory=tmp_path)
+    for corner, low, high in (("tt", 2.31, 3.32), ("ss", 2.05, 3.11)):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        folder.joinpath("command.log").write_text(
+            f"closed_loop_3db_min_mhz = {low}\nclosed_loop_3db_max_mhz = {high}\n")
+    made = [SimpleNamespace(values={corner: SimpleNamespace(corner=corner) for corner in ("tt", "ss")})]
+    text = "\n".join(datasheet.bandwidth_paragraph(run, made, ["tt", "ss", "ff"]))
+    assert text.startswith("Loop bandwidth is the open-loop unity-gain frequency")
+    assert "2.31 to 3.32 MHz at tt, 2.05 to 3.11 MHz at ss." in text and "at ff" not in text
+
+
+def test_bandwidth_paragraph_fails_without_the_closed_loop_figures(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    folder.joinpath("command.log").write_text("bandwidth_min_mhz = 1.6\n")
+    made = [SimpleNamespace(values={"tt": SimpleNamespace(corner="tt")})]
+    with pytest.raises(DatasheetError, match="closed_loop_3db_min_mhz"):
+        datasheet.bandwidth_paragraph(SimpleNamespace(directory=tmp_path), made, ["tt"])
