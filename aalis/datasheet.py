@@ -921,21 +921,23 @@ def results_tables(run, results, main=True):
 
 def bandwidth_paragraph(run, made, names):
     """What loop bandwidth means, with the closed-loop -3 dB range that the model bench prints at each corner."""
-    corners = [name for name in names
-               if any(value.corner == name for result in made for value in result.values.values())]
     ranges = []
-    for corner in corners:
+    for corner in corners_with_values(names, made):
         folder = run_folder(run, "model", corner)
         figures = bench_figures(folder)
         low = single(figures, "closed_loop_3db_min_mhz", folder)
         high = single(figures, "closed_loop_3db_max_mhz", folder)
         ranges.append(f"{number(low, 3)} to {number(high, 3)} MHz at {corner}")
-    text = ("Loop bandwidth is the open-loop unity-gain frequency, and the phase margin is read there. The "
-            "closed-loop " + MINUS + "3 dB frequency, the corner of the jitter transfer, is higher")
-    if ranges:
-        text += (": over bands, tuning segments and N at the reset pump code the model bench gives "
-                 + ", ".join(ranges))
-    return paragraph(text + ".")
+    return paragraph("Loop bandwidth is the open-loop unity-gain frequency, and the phase margin is read there. The "
+                     "closed-loop " + MINUS + "3 dB frequency, the corner of the jitter transfer, is higher: over "
+                     "bands, tuning segments and N at the reset pump code the model bench gives "
+                     + ", ".join(ranges) + ".")
+
+
+def corners_with_values(names, results):
+    """The corners, in the configuration's order, at which any of the results holds a value."""
+    return [name for name in names
+            if any(value.corner == name for result in results for value in result.values.values())]
 
 
 def open_section(runs, judged):
@@ -987,8 +989,7 @@ def jitter_section(run, results):
     rows_with_jitter = [result for result in results if result.row.figure == "model.jitter_ps" and result.values]
     if not rows_with_jitter:
         return lines + paragraph("The runs hold no jitter figure from the model bench.")
-    corners = [name for name in (corner["name"] for corner in configuration.corners)
-               if any(value.corner == name for value in rows_with_jitter[0].values.values())]
+    corners = corners_with_values([corner["name"] for corner in configuration.corners], rows_with_jitter[:1])
     columns = {}
     for corner in corners:
         folder = run_folder(run, "model", corner)
