@@ -191,11 +191,13 @@ A full settle on transistors would take over two hours of CPU time a corner, bey
 
 `make tables` sweeps sg13_lv_nmos, sg13_lv_pmos and npn13G2 at tt, ss and ff through `signoff sim` (tables/tables.toml), so each sweep gets its corner's models from signoff's header, and writes gm/ID, ft, intrinsic gain and current density against gate voltage and length for the MOS devices, ft, gm and delays against collector current density for npn13G2, and a CML gate's delay against its tail current, as CSV in build/tables (doc/tables.rst). The sizing notes of the prescaler, the pump and the detector cite the rows that set their sizes. At the prescaler's 300 µA tail a CML gate takes 14.9 ps at tt, 19.7 ps at ss and 11.6 ps at ff (make tables, schematic devices).
 
-`make datasheet` writes doc/datasheet.rst, the IP's reference manual, from the last signoff run of each configuration in build/signoff: pins, registers, operating conditions, every row at every corner and supply crossing with its limit, margin and provenance, jitter by source, power and area by block, and the plots. It fails when a configuration's values or report are missing. `make test` runs it last, and the committed datasheet comes from the CI run of commit 65f33d1 (CI time, below), whose figures are those of the table above.
+`make datasheet` writes doc/datasheet.rst, the IP's reference manual, from the last signoff run of each configuration in build/signoff: pins, registers, operating conditions, every row at every corner and supply crossing with its limit, margin and provenance, jitter by source, power and area by block, and the plots. It fails when a configuration's values or report are missing. `make test` runs it last, and the committed datasheet comes from the CI run of commit cd26c8f (CI time, below), whose figures are those of the table above.
 
 ## CI time
 
-The last .ci/run was made on a clean clone of commit 65f33d1 with an empty HOME on all eight cores, where signoff's lock check found its locked copies. It took 36.5 minutes of wall time and 192.0 CPU-minutes, as GNU time measured `make test`, exited 0 and ended SIGNOFF OPEN for aalis (everything that failed stands in signoff/pending) and SIGNOFF PASS for the prescaler, with the lock check passed and the three planted faults caught (428 s). A clean clone of the same commit in a folder without the locked copies, where the lock check has nothing to compare, took 35.7 minutes and 188.3 CPU-minutes with the same verdicts otherwise. After 36d1998, commit 65f33d1 changes only documents, comments, the datasheet's text and its tests, and both runs gave every figure of values.csv exactly as the runs below. In the 35.7-minute run the benches' runs took 3 to 15% less time than in the four-core run of 274e343 (loop 57.8 against 64.2 minutes, output 32.0 against 37.8, model 26.4 against 28.9, from the times of their files), on the same circuits and benches, so CI's CPU time moves by up to about a tenth with the state of the machine: it is within the 200 CPU-minutes in these two runs, by 8 and 12 minutes, and was over it in the two runs below.
+The last .ci/run was made on a clean clone of commit cd26c8f with an empty HOME on all eight cores, where signoff's lock check found its locked copies. It took 38.3 minutes of wall time and 200.4 CPU-minutes, as GNU time measured `make test`, exited 0 and ended SIGNOFF OPEN for aalis (everything that failed stands in signoff/pending) and SIGNOFF PASS for the prescaler, with the lock check passed and the three planted faults caught (473 s). The CPU time is 0.4 minutes over the 200 CPU-minutes that CI may take.
+
+Two clean clones of commit 65f33d1, on all eight cores, took 36.5 minutes and 192.0 CPU-minutes (lock check passed, faults caught in 428 s) and 35.7 minutes and 188.3 CPU-minutes (in a folder without the locked copies, so the lock check had nothing to compare), with the same verdicts otherwise. After 36d1998, commits 65f33d1 and cd26c8f change only documents, comments, the datasheet's text, its generator's code and its tests, and all three runs gave every figure of values.csv exactly as the runs below. The benches' runs took 3 to 15% less time in the 35.7-minute run than in the four-core run of 274e343 (loop 57.8 against 64.2 minutes, output 32.0 against 37.8, model 26.4 against 28.9, from the times of their files) on the same circuits and benches, so CI's CPU time moves by up to about a tenth with the state of the machine, between 188 and 209 CPU-minutes over these five runs, and it is not yet within its budget with any margin (doc/failures/ci-cpu-over-budget.md).
 
 Before that, .ci/run was made on a clean clone of commit 274e343 with an empty HOME under `taskset -c 0-3`, so on four of the machine's eight cores. It took 74.8 minutes of wall time and 208.7 CPU-minutes, as GNU time measured `make test`, exited 0 and ended SIGNOFF OPEN for aalis (everything that failed stands in signoff/pending) and SIGNOFF PASS for the prescaler. The three planted faults were caught (467 s). The CPU time is 8.7 minutes over the 200 CPU-minutes that CI may take: the gated output bench took 37.8 minutes against 11.4 before the gate, its duty case now running to 74 ns (doc/failures/output-duty-window.md), and the loop bench's ss run 29.1 minutes against 25.2, while the spur bench fell from past its time-out to 10.1 minutes (doc/failures/spur-ff-charge-step.md).
 
